@@ -1,0 +1,84 @@
+Slew rate of opamp as a unity-gain follower, rising and falling
+
+* SUPPLY
+Vdd vdd 0 {vdd}
+
+* BIAS
+* Until the reference is placed, its ss_cold current is drawn at every corner.
+Ibias ibias 0 2.5u
+
+* FOLLOWER
+Xdut vdd 0 inp out out ibias opamp
+Cload out 0 10p
+
+* INPUT STEPS
+Vin inp 0 pwl(0 0.5 0.5u 0.5 0.501u 1.5 2.5u 1.5 2.501u 0.5)
+
+.control
+set num_threads=1
+
+* MEASURE
+tran 1n 4.5u
+
+let bottom = 0.5
+let top = 1.5
+let low = bottom + 0.2*(top - bottom)
+let high = bottom + 0.8*(top - bottom)
+let output = v(out)
+let points = length(time)
+
+* RISING EDGE
+let rise_low = -1
+let rise_high = -1
+let index = 0
+while index < points - 1
+  if rise_low < 0
+    if output[index] < low & output[index + 1] >= low
+      let rise_low = time[index] + (low - output[index])*(time[index + 1] - time[index])/(output[index + 1] - output[index])
+    end
+  else
+    if output[index] < high & output[index + 1] >= high
+      let rise_high = time[index] + (high - output[index])*(time[index + 1] - time[index])/(output[index + 1] - output[index])
+      break
+    end
+  end
+  let index = index + 1
+end
+
+* FALLING EDGE
+let fall_high = -1
+let fall_low = -1
+let index = 0
+while index < points - 1
+  if fall_high < 0
+    if output[index] > high & output[index + 1] <= high
+      let fall_high = time[index] + (high - output[index])*(time[index + 1] - time[index])/(output[index + 1] - output[index])
+    end
+  else
+    if output[index] > low & output[index + 1] <= low
+      let fall_low = time[index] + (low - output[index])*(time[index + 1] - time[index])/(output[index + 1] - output[index])
+      break
+    end
+  end
+  let index = index + 1
+end
+
+let sr_rise_vus = -1
+if rise_high > 0
+  let sr_rise_vus = (high - low)/(rise_high - rise_low)/1e6
+else
+  echo "slew: output never rose from $&low V to $&high V, so sr_rise_vus is set to -1"
+end
+let sr_fall_vus = -1
+if fall_low > 0
+  let sr_fall_vus = (high - low)/(fall_low - fall_high)/1e6
+else
+  echo "slew: output never fell from $&high V to $&low V, so sr_fall_vus is set to -1"
+end
+
+print sr_rise_vus
+print sr_fall_vus
+* END MEASURE
+.endc
+
+.end

@@ -1,0 +1,104 @@
+Design review
+=============
+
+The plan of the block had a design review before any design work, and a second review worked from the plan and the specification alone. Each finding is kept here with the case that shows it, the fix and the test or run that covers it. A row stays open until its covering test or run exists in this repository.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 26 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 1
+     - The slew budget left out Cc. With I7 = 55 uA and Cc = 2.42 pF at ss_cold the rising edge reached 3.95 to 4.3 V/us.
+     - high
+     - Each floor is sized at ss_cold from SR (CL + 1.1 Cc + Cpar) and SR 1.1 Cc, with 10 % margin and 5 % for the 20 % to 80 % measure (doc/opamp.rst, Slew).
+     - Slew bench at ss_cold on the extracted netlist (rows sr_rise, sr_fall). The sizer's test of the output-stage limit comes with the sizer.
+     - bench closed, sizer test open
+   * - 2
+     - The bandwidth could not reach 10 MHz at ss_cold with Cc at 0.22 CL.
+     - high
+     - Cc is the smallest that holds the phase margin with Rz on the second pole (1.3 pF), and the budget allows 10 % for extraction.
+     - ac bench at tt, ss_cold and ff_hot on the extracted netlist (row gbw). Refinement comes with the tables.
+     - closed for the hand sizing
+   * - 3
+     - The current budget closed with about 2 % once the reference's spread of 1.8 was counted.
+     - high
+     - The current delivered to M8 may vary by at most 1.5 between ss_cold and ff_hot, planned as a VGS/R share added to the PTAT current.
+     - op bench at ff_hot (rows idd, idd_mc) and the spread measured with the reference. Both come with the reference.
+     - open
+   * - 4
+     - The enable bench passed a dead output, judged against its own final value.
+     - high
+     - Every pulse is judged against v(inp) plus the offset read at the end of a long final pulse. A pulse that never rises past VDD/4 prints its on-time.
+     - The no_startup fault and an enable run with en held low. Both come with the enable bench and the sequencer.
+     - open
+   * - 5
+     - The phase margin could wrap. vp() read a true margin of -60 deg as 300 deg.
+     - medium
+     - pm_deg comes from cph(). The phase at 1 Hz must lie within 5 deg of 0 and the gain must cross 0 dB exactly once, falling, or pm_deg = 0 is printed.
+     - tests/bench_measure.test runs the ac bench's measurement block on three-pole loops with a known negative and a known positive margin. The cc_fifth fault comes with the own layout checks.
+     - bench test closed, fault open
+   * - 6
+     - bias_ok kept its last value while disabled, so the clamp could be released on a stale level.
+     - medium
+     - The detector node is forced to "not ok" while en is low, the sequencer waits for bias_ok low and then high, and the enable bench checks the order of clamp and bias_ok in every pulse.
+     - The enable bench and the sequencer's testbench with a stale bias_ok. Both come with the sequencer.
+     - open
+   * - 7
+     - Own test misses had no rule.
+     - medium
+     - make test reads the miss: rows of signoff/pending. An unlisted failure fails it, and so does a listed case that passes.
+     - tests/runner.test, on planted cases in tests/cases.
+     - closed
+   * - 8
+     - No single rounding rule gave the course report's sizes.
+     - medium
+     - (W/L)8 is a design input, M5 and M7 follow by exact ratios, and every computed W/L is rounded down to an even integer.
+     - The sizer's acceptance test, which comes with the sizer.
+     - open
+   * - 9
+     - The kit's .spiceinit loaded the wrong kit, because PDK is sky130A on this machine.
+     - low
+     - Every ngspice run that the project starts sets PDK=ihp-sg13g2.
+     - The Makefile's probe sets it. A sweep test with PDK=sky130A in the environment comes with the tables.
+     - open
+   * - 10
+     - CI would run signoff on committed netlists that no longer match the sizes.
+     - low
+     - make writes build/cells from the sizes, signoff reads those, and a rebuilt entry holds cells/ equal to them.
+     - signoff's rebuilt check in every run.
+     - closed
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 26 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 11
+     - The crossings were to run only the shortest bench of each block, which for opamp is op and prints only idd. With a VGS/R share in the bias, ff at -40 C with VDD 3.0 V and wcs passives can give less current than ss_cold, and a slew, phase margin or start-up failure there would go unseen.
+     - medium
+     - Every crossing runs ac, slew, op and enable, and ff at -40 C with VDD 3.0 V and wcs passives is added to the crossings.
+     - The crossings study, which comes with the reference (pending row todo:study:crossings).
+     - open
+   * - 12
+     - A clamp switch too weak to hold out at vss passes every bench, because the enable bench looks only at the order of clamp and bias_ok and at the final band.
+     - medium
+     - The enable bench requires v(out) to stay below 100 mV from shortly after clamp rises until it falls, or prints a failing value.
+     - The enable bench, which comes with the sequencer (pending row todo:bench:enable).
+     - open

@@ -1,0 +1,132 @@
+package require json
+
+namespace eval ::todamp::sizes {
+    variable devices {
+        M1 pmos  M2 pmos  M3 nmos  M4 nmos
+        M5 pmos  M6 nmos  M7 pmos  M8 pmos
+    }
+    variable keys {
+        {} {written_by ibias_ua devices cc rz}
+        device {type w_um l_um fingers}
+        cc {w_um l_um}
+        rz {w_um l_um segments}
+    }
+}
+
+proc ::todamp::sizes::fail {message} {
+    return -code error -errorcode {TODAMP SIZES} "sizes: $message"
+}
+
+# The text of the value at path, as written in the file. json2dict drops the JSON types,
+# so a quoted "010" would otherwise reach expr and be read as octal 8. Object names
+# (M1 to M8, cc, rz) are unique in a sizes file, so the innermost one is searched alone.
+proc ::todamp::sizes::token {text path} {
+    set scope $text
+    if {[llength $path] > 1} {
+        set parent [lindex $path end-1]
+        if {![regexp "\"$parent\"\\s*:\\s*\\{(\[^{}\]*)\\}" $text -> scope]} {
+            return ""
+        }
+    }
+    set pattern "\"[lindex $path end]\"\\s*:\\s*(\"\[^\"\]*\"|\[^,\\s\}\]*)"
+    if {![regexp $pattern $scope -> token]} {
+        return ""
+    }
+    return $token
+}
+
+proc ::todamp::sizes::number {sizes text path kind} {
+    set key [join $path .]
+    if {![dict exists $sizes {*}$path]} {
+        fail "$key is missing"
+    }
+    set token [token $text $path]
+    if {![regexp {^-?(0|[1-9][0-9]*)(\.[0-9]+)?([eE][-+]?[0-9]+)?$} $token]} {
+        fail "$key is not a number: '[dict get $sizes {*}$path]'"
+    }
+    if {[catch {expr {double($token)}} value] || $value > 1e12} {
+        fail "$key is out of range: $token"
+    }
+    if {$value <= 0} {
+        fail "$key must be positive: $token"
+    }
+    if {$kind eq "count" && ![regexp {^[1-9][0-9]*$} $token]} {
+        fail "$key must be a whole number: $token"
+    }
+    return $value
+}
+
+# Finger widths off the 10 nm grid make the kit's PCells drop their contacts.
+proc ::todamp::sizes::on_grid {key value} {
+    set steps [expr {$value / 0.01}]
+    if {round($steps) < 1 || abs($steps - round($steps)) > 1e-6} {
+        fail "$key is not on the 10 nm grid: $value"
+    }
+}
+
+proc ::todamp::sizes::known_keys {dict allowed where} {
+    foreach key [dict keys $dict] {
+        if {$key ni $allowed} {
+            fail "$where$key is not a key of the sizes file"
+        }
+    }
+}
+
+proc ::todamp::sizes::read {path} {
+    if {![file readable $path]} {
+        fail "cannot read $path"
+    }
+    set channel [open $path r]
+    set text [::read $channel]
+    close $channel
+    if {[catch {::json::many-json2dict $text} values] || [llength $values] != 1} {
+        fail "$path is not one valid JSON object"
+    }
+    set sizes [lindex $values 0]
+    if {![string match "\{*" [string trim $text]] || [catch {dict size $sizes}]} {
+        fail "$path does not hold a JSON object"
+    }
+    validate $sizes $text
+    return $sizes
+}
+
+proc ::todamp::sizes::validate {sizes text} {
+    variable devices
+    variable keys
+    known_keys $sizes [dict get $keys {}] ""
+    number $sizes $text ibias_ua value
+    if {![dict exists $sizes devices]} {
+        fail "devices is missing"
+    }
+    foreach {name type} $devices {
+        if {![dict exists $sizes devices $name]} {
+            fail "devices.$name is missing"
+        }
+        known_keys [dict get $sizes devices $name] [dict get $keys device] devices.$name.
+        if {![dict exists $sizes devices $name type]} {
+            fail "devices.$name.type is missing"
+        }
+        set given [dict get $sizes devices $name type]
+        if {$given ne $type} {
+            fail "devices.$name.type must be $type, not '$given'"
+        }
+        set width [number $sizes $text [list devices $name w_um] value]
+        set length [number $sizes $text [list devices $name l_um] value]
+        set fingers [number $sizes $text [list devices $name fingers] count]
+        on_grid devices.$name.l_um $length
+        on_grid "devices.$name finger width (w_um/fingers)" [expr {$width / $fingers}]
+    }
+    foreach name [dict keys [dict get $sizes devices]] {
+        if {![dict exists $devices $name]} {
+            fail "devices.$name is not a device of opamp_core"
+        }
+    }
+    foreach part {cc rz} {
+        foreach key {w_um l_um} {
+            on_grid $part.$key [number $sizes $text [list $part $key] value]
+        }
+        known_keys [dict get $sizes $part] [dict get $keys $part] $part.
+    }
+    number $sizes $text {rz segments} count
+    return
+}

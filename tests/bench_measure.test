@@ -1,0 +1,238 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases]
+
+close [file tempfile work bench_measure]
+file delete $work
+file mkdir $work
+
+# The circuits are synthetic, so no kit start-up file may be read from the home folder.
+set env(SPICE_USERINIT_DIR) $work
+
+# BENCH TEXT
+proc measurement_block {bench} {
+    set handle [open [file join $::root benches $bench.sp]]
+    set lines [split [read $handle] \n]
+    close $handle
+    set start [lsearch -exact $lines "* MEASURE"]
+    set end [lsearch -exact $lines "* END MEASURE"]
+    if {$start < 0 || $end < $start} {
+        error "benches/$bench.sp has no * MEASURE ... * END MEASURE block"
+    }
+    join [lrange $lines [expr {$start + 1}] [expr {$end - 1}]] \n
+}
+
+# RUN ON A SYNTHETIC CIRCUIT
+proc run_block {name bench circuit parameters} {
+    set deck [file join $::work $name.sp]
+    set handle [open $deck w]
+    puts $handle "$name, synthetic circuit for the $bench measurement"
+    puts $handle ".param [join [lmap {key value} $parameters {string cat $key = $value}]]"
+    puts $handle ".include [file join $::cases $circuit]"
+    puts $handle ".control\nset num_threads=1"
+    puts $handle [measurement_block $bench]
+    puts $handle ".endc\n.end"
+    close $handle
+
+    set status [catch {exec ngspice -b $deck 2>@1} log]
+    set void {^\s*(Error|error:|ERROR|Fatal|FATAL)|^Warning from checkvalid|^Warning: (upper|lower) limit|failed!|Timestep too small|aborted|no such command|Undefined parameter}
+    if {$status || [regexp -line "^.*($void).*\$" $log problem]} {
+        error "ngspice run $name is void: [expr {[info exists problem] ? $problem : $log}]"
+    }
+
+    set values [dict create log $log]
+    foreach {line key value} [regexp -all -inline -line {^(\w+) = (\S+)$} $log] {
+        dict set values $key $value
+    }
+    return $values
+}
+
+# CHECKS
+proc within {values key expected tolerance} {
+    if {![dict exists $values $key]} {
+        return "$key not printed"
+    }
+    set value [dict get $values $key]
+    if {abs($value - $expected) > $tolerance} {
+        return "$key is $value, expected $expected within $tolerance"
+    }
+    return ""
+}
+
+proc below {values key limit} {
+    if {![dict exists $values $key]} {
+        return "$key not printed"
+    }
+    set value [dict get $values $key]
+    if {!($value < $limit)} {
+        return "$key is $value, not below $limit"
+    }
+    return ""
+}
+
+proc says {values pattern} {
+    if {![regexp -line $pattern [dict get $values log]]} {
+        return "no message matching $pattern"
+    }
+    return ""
+}
+
+proc problems {args} {
+    join [lsearch -all -inline -not -exact $args ""] "; "
+}
+
+# HAND VALUES OF A THREE-POLE LOOP
+proc loop_magnitude {gain poles frequency} {
+    set magnitude $gain
+    foreach pole $poles {
+        set magnitude [expr {$magnitude/sqrt(1 + ($frequency/$pole)**2)}]
+    }
+    return $magnitude
+}
+
+proc unity_crossing {gain poles} {
+    set low 0.0
+    set high 9.0
+    for {set step 0} {$step < 100} {incr step} {
+        set middle [expr {($low + $high)/2}]
+        if {[loop_magnitude $gain $poles [expr {10**$middle}]] >= 1} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    expr {10**$low}
+}
+
+proc phase_margin {poles frequency} {
+    set margin 180.0
+    foreach pole $poles {
+        set margin [expr {$margin - atan($frequency/$pole)*180/acos(-1)}]
+    }
+    return $margin
+}
+
+proc loop_parameters {polarity gain poles} {
+    lassign $poles pole1 pole2 pole3
+    list polarity $polarity gain $gain pole1 $pole1 pole2 $pole2 pole3 $pole3
+}
+
+# AC
+test ac_negative_margin {an unstable loop prints its true negative margin, which fails the row} -body {
+    set gain 1e5
+    set poles {1e3 5e6 20e6}
+    set crossing [unity_crossing $gain $poles]
+    set margin [phase_margin $poles $crossing]
+
+    # The phase at 1 Hz is near 0 and the gain crosses 0 dB once, so the block
+    # does not fall back to 0. It prints the true margin because cph() keeps the
+    # phase below -180 deg, where vp() would have wrapped it to margin + 360.
+    set values [run_block ac_negative_margin ac ac_three_pole.sp [loop_parameters 1 $gain $poles]]
+    problems \
+        [expr {$margin < -20 && $margin + 360 > 60 ? "" : "hand margin $margin is no test of wrapping"}] \
+        [below $values pm_deg 60] \
+        [within $values pm_deg $margin 1.0]
+} -result {}
+
+test ac_positive_margin {a stable loop prints the hand gain, crossing and margin} -body {
+    set gain 1e4
+    set poles {1e3 30e6 200e6}
+    set crossing [unity_crossing $gain $poles]
+    set margin [phase_margin $poles $crossing]
+    set gain_db [expr {20*log10([loop_magnitude $gain $poles 1.0])}]
+
+    set values [run_block ac_positive_margin ac ac_three_pole.sp [loop_parameters 1 $gain $poles]]
+    problems \
+        [within $values pm_deg $margin 1.0] \
+        [within $values gbw_mhz [expr {$crossing/1e6}] [expr {0.01*$crossing/1e6}]] \
+        [within $values gain_db $gain_db 0.1]
+} -result {}
+
+test ac_low_first_pole {a loop whose first pole is at 20 Hz reads its gain at 1 Hz, not later in the sweep} -body {
+    set gain 1e5
+    set poles {20 5e6 50e6}
+    set crossing [unity_crossing $gain $poles]
+    set margin [phase_margin $poles $crossing]
+    set gain_db [expr {20*log10([loop_magnitude $gain $poles 1.0])}]
+
+    set values [run_block ac_low_first_pole ac ac_three_pole.sp [loop_parameters 1 $gain $poles]]
+    problems \
+        [within $values pm_deg $margin 1.0] \
+        [within $values gbw_mhz [expr {$crossing/1e6}] [expr {0.01*$crossing/1e6}]] \
+        [within $values gain_db $gain_db 0.1]
+} -result {}
+
+test ac_no_crossing {a loop still above 0 dB at the end of the sweep prints failing values and says why} -body {
+    set values [run_block ac_no_crossing ac ac_three_pole.sp [loop_parameters 1 1e4 {10e6 1e9 10e9}]]
+    problems \
+        [within $values gbw_mhz -1 0] \
+        [within $values pm_deg 0 0] \
+        [says $values {^ac: gain crosses 0 dB 0 times falling}]
+} -result {}
+
+test ac_below_unity {a loop below 0 dB everywhere prints failing values and says why} -body {
+    set values [run_block ac_below_unity ac ac_three_pole.sp [loop_parameters 1 0.5 {1e3 30e6 200e6}]]
+    problems \
+        [within $values gbw_mhz -1 0] \
+        [within $values pm_deg 0 0] \
+        [says $values {^ac: gain crosses 0 dB 0 times falling}]
+} -result {}
+
+test ac_inverting {a loop whose phase at 1 Hz is 180 deg prints failing values and says why} -body {
+    set values [run_block ac_inverting ac ac_three_pole.sp [loop_parameters -1 1e4 {1e3 30e6 200e6}]]
+    problems \
+        [within $values gbw_mhz -1 0] \
+        [within $values pm_deg 0 0] \
+        [says $values {^ac: phase at 1 Hz is}]
+} -result {}
+
+test ac_three_crossings {a resonant peak that lifts the gain back above 0 dB prints failing values and says why} -body {
+    set values [run_block ac_three_crossings ac ac_resonant.sp {gain 1e4 pole1 1e3 resonance 30e6 quality 10}]
+    problems \
+        [within $values gbw_mhz -1 0] \
+        [within $values pm_deg 0 0] \
+        [says $values {^ac: gain crosses 0 dB 2 times falling and 1 times rising}]
+} -result {}
+
+# SLEW
+set slope 5e6
+set expected [expr {$slope/1e6}]
+
+test slew_rise_first {a rising then a falling ramp of 5 V/us read 5 V/us on both edges} -body {
+    set values [run_block slew_rise_first slew slew_ramp.sp \
+        [list start 0.5 finish 1.5 first 0.5u second 2.5u slope $slope]]
+    problems \
+        [within $values sr_rise_vus $expected [expr {0.01*$expected}]] \
+        [within $values sr_fall_vus $expected [expr {0.01*$expected}]]
+} -result {}
+
+test slew_fall_first {a falling then a rising ramp of 5 V/us read 5 V/us on both edges} -body {
+    set values [run_block slew_fall_first slew slew_ramp.sp \
+        [list start 1.5 finish 0.5 first 0.5u second 2.5u slope $slope]]
+    problems \
+        [within $values sr_rise_vus $expected [expr {0.01*$expected}]] \
+        [within $values sr_fall_vus $expected [expr {0.01*$expected}]]
+} -result {}
+
+test slew_flat {a dead output prints failing rates on both edges and says why} -body {
+    set values [run_block slew_flat slew slew_flat.sp {level 0.5}]
+    problems \
+        [within $values sr_rise_vus -1 0] \
+        [within $values sr_fall_vus -1 0] \
+        [says $values {^slew: output never rose}] \
+        [says $values {^slew: output never fell}]
+} -result {}
+
+test slew_stuck_high {an output that rises and never falls prints the rise and a failing fall} -body {
+    set values [run_block slew_stuck_high slew slew_ramp.sp \
+        [list start 0.5 finish 1.5 first 0.5u second 20u slope $slope]]
+    problems \
+        [within $values sr_rise_vus $expected [expr {0.01*$expected}]] \
+        [within $values sr_fall_vus -1 0] \
+        [says $values {^slew: output never fell}]
+} -result {}
+
+file delete -force $work
+cleanupTests

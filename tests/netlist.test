@@ -1,0 +1,364 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set tool [file join $root bin todampsizer]
+set known [file join $root tests cases netlist_known.json]
+set temporary [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}]
+set scratch [file join $temporary todamp-netlist-[pid]]
+file delete -force $scratch
+file mkdir $scratch
+set runs 0
+
+proc slurp {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc write {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+set knownText [slurp $known]
+
+# SIZES FILES
+# Each edit replaces text that must occur exactly once in the known file, so a variant
+# can never silently equal the known sizes.
+proc variant {name edits} {
+    set text $::knownText
+    foreach {from to} $edits {
+        set count [regexp -all -- "***=$from" $text]
+        if {$count != 1} {
+            return -code error "variant $name: '$from' occurs $count times in the known sizes"
+        }
+        set text [string map [list $from $to] $text]
+    }
+    set path [file join $::scratch $name.json]
+    write $path $text
+    return $path
+}
+
+proc device {name} {
+    set line [lsearch -inline -regexp [split $::knownText \n] "\"$name\": \\\{"]
+    if {$line eq ""} {
+        return -code error "no device $name in the known sizes"
+    }
+    return [string trim $line]
+}
+
+# RUNNING THE NETLIST STEP
+# Every run writes into a folder of its own, which exists and is empty beforehand.
+proc netlist {sizes {directory ""}} {
+    if {$directory eq ""} {
+        set directory [file join $::scratch out[incr ::runs]]
+        file mkdir $directory
+    }
+    set errorPath [file join $::scratch stderr]
+    set status [catch {exec [info nameofexecutable] $::tool netlist $sizes $directory 2> $errorPath} output options]
+    set code 0
+    if {$status} {
+        set errorCode [dict get $options -errorcode]
+        set code [expr {[lindex $errorCode 0] eq "CHILDSTATUS" ? [lindex $errorCode 2] : $errorCode}]
+        regsub {\n?child process exited abnormally$} $output "" output
+    }
+    return [dict create code $code stdout $output stderr [string trim [slurp $errorPath]] \
+        directory $directory files [lsort [glob -nocomplain -tails -directory $directory *]]]
+}
+
+proc deck {directory name} {
+    set lines {}
+    foreach line [split [slurp [file join $directory $name]] \n] {
+        if {$line ne "" && ![string match "\\**" $line]} {
+            lappend lines $line
+        }
+    }
+    return $lines
+}
+
+# Reports leave out the scratch folder, whose name changes from run to run.
+proc shown {text} {
+    return [string map [list $::scratch/ ""] $text]
+}
+
+# Returns what is wrong with a refusal, or nothing when the run was refused properly.
+proc refusal {sizes named} {
+    set run [netlist $sizes]
+    set problems {}
+    if {[dict get $run code] == 0} {
+        lappend problems "exit status 0"
+    }
+    if {[string first $named [dict get $run stderr]] < 0} {
+        lappend problems "stderr does not name [shown $named]: '[shown [dict get $run stderr]]'"
+    }
+    if {[llength [dict get $run files]]} {
+        lappend problems "files written: [dict get $run files]"
+    }
+    return [join $problems ", "]
+}
+
+# Returns the device line written for name, or what went wrong.
+proc accepted {sizes name} {
+    set run [netlist $sizes]
+    if {[dict get $run code] != 0} {
+        return "refused with exit status [dict get $run code]: [shown [dict get $run stderr]]"
+    }
+    return [lsearch -all -inline -glob [deck [dict get $run directory] opamp_core.spice] "X$name *"]
+}
+
+set knownRun [netlist $known]
+set knownDirectory [dict get $knownRun directory]
+
+# KNOWN SIZES
+test netlist-known-run {the known sizes are accepted and both netlists are written} -body {
+    list [dict get $knownRun code] [dict get $knownRun stderr] [dict get $knownRun files] \
+        [llength [split [dict get $knownRun stdout] \n]]
+} -result {0 {} {opamp.spice opamp_core.spice} 2}
+
+test netlist-core-transistors {every transistor line holds its nets, type and sizes} -body {
+    lsearch -all -inline -glob [deck $knownDirectory opamp_core.spice] XM*
+} -result {{XM1 mir inn tail tail sg13_hv_pmos w=120u l=0.6u ng=6} {XM2 st1 inp tail tail sg13_hv_pmos w=121.2u l=0.7u ng=6} {XM3 mir mir vss vss sg13_hv_nmos w=4.8u l=1.2u ng=2} {XM4 st1 mir vss vss sg13_hv_nmos w=5.4u l=1.3u ng=3} {XM5 tail ibias vdd vdd sg13_hv_pmos w=14u l=0.9u ng=5} {XM6 out st1 vss vss sg13_hv_nmos w=62.5u l=0.8u ng=25} {XM7 out ibias vdd vdd sg13_hv_pmos w=90.3u l=1.1u ng=21} {XM8 ibias ibias vdd vdd sg13_hv_pmos w=2.5u l=1.5u ng=1}}
+
+test netlist-core-rz {the rz segments form one chain from st1 to the top plate node cz} -body {
+    lsearch -all -inline -glob [deck $knownDirectory opamp_core.spice] XRZ*
+} -result {{XRZ1 st1 rz1 vss rppd w=0.5u l=7.25u b=0} {XRZ2 rz1 rz2 vss rppd w=0.5u l=7.25u b=0} {XRZ3 rz2 cz vss rppd w=0.5u l=7.25u b=0}}
+
+test netlist-core-rz-single {a single rz segment runs straight from st1 to cz} -body {
+    set run [netlist [variant rz_single {{"segments": 3} {"segments": 1}}]]
+    lsearch -all -inline -glob [deck [dict get $run directory] opamp_core.spice] XRZ*
+} -result {{XRZ1 st1 cz vss rppd w=0.5u l=7.25u b=0}}
+
+test netlist-core-cc {cc has its top plate on cz first and its bottom plate on out} -body {
+    lsearch -all -inline -glob [deck $knownDirectory opamp_core.spice] XCC*
+} -result {{XCC cz out cap_cmim w=25.1u l=24.9u}}
+
+test netlist-core-whole {opamp_core holds the expected lines and nothing else} -body {
+    join [deck $knownDirectory opamp_core.spice] \n
+} -result {.subckt opamp_core vdd vss inp inn out ibias
+XM1 mir inn tail tail sg13_hv_pmos w=120u l=0.6u ng=6
+XM2 st1 inp tail tail sg13_hv_pmos w=121.2u l=0.7u ng=6
+XM3 mir mir vss vss sg13_hv_nmos w=4.8u l=1.2u ng=2
+XM4 st1 mir vss vss sg13_hv_nmos w=5.4u l=1.3u ng=3
+XM5 tail ibias vdd vdd sg13_hv_pmos w=14u l=0.9u ng=5
+XM6 out st1 vss vss sg13_hv_nmos w=62.5u l=0.8u ng=25
+XM7 out ibias vdd vdd sg13_hv_pmos w=90.3u l=1.1u ng=21
+XM8 ibias ibias vdd vdd sg13_hv_pmos w=2.5u l=1.5u ng=1
+XRZ1 st1 rz1 vss rppd w=0.5u l=7.25u b=0
+XRZ2 rz1 rz2 vss rppd w=0.5u l=7.25u b=0
+XRZ3 rz2 cz vss rppd w=0.5u l=7.25u b=0
+XCC cz out cap_cmim w=25.1u l=24.9u
+.ends opamp_core}
+
+test netlist-top {opamp instantiates opamp_core with the ports vdd vss inp inn out ibias} -body {
+    join [deck $knownDirectory opamp.spice] \n
+} -result {.subckt opamp vdd vss inp inn out ibias
+Xcore vdd vss inp inn out ibias opamp_core
+.ends opamp}
+
+test netlist-no-multiplier {no line of either netlist carries m=} -body {
+    set design [netlist [file join $root design opamp_sizes.json]]
+    set found {}
+    foreach directory [list $knownDirectory [dict get $design directory]] {
+        foreach name {opamp_core.spice opamp.spice} {
+            lappend found {*}[lsearch -all -inline -glob [split [slurp [file join $directory $name]] \n] *m=*]
+        }
+    }
+    list [dict get $design code] $found
+} -result {0 {}}
+
+test netlist-precision {a size is written with every digit it was given} -body {
+    accepted [variant wide [list [device M8] {"M8": {"type": "pmos", "w_um": 10000.01, "l_um": 1.5, "fingers": 1}}]] M8
+} -result {{XM8 ibias ibias vdd vdd sg13_hv_pmos w=10000.01u l=1.5u ng=1}}
+
+# REFUSED INPUTS
+test netlist-refuse-missing-key {a missing key is refused} -body {
+    refusal [variant missing_key {{"w_um": 4.8, "l_um": 1.2, "fingers": 2} {"w_um": 4.8, "fingers": 2}}] devices.M3.l_um
+} -result {}
+
+test netlist-refuse-missing-type {a device without a type is refused} -body {
+    refusal [variant missing_type {{"type": "pmos", "w_um": 120.0} {"w_um": 120.0}}] devices.M1.type
+} -result {}
+
+test netlist-refuse-missing-device {a missing device is refused} -body {
+    refusal [variant missing_device [list "[device M5]\n" ""]] devices.M5
+} -result {}
+
+test netlist-refuse-missing-cc {a missing cc is refused} -body {
+    refusal [variant missing_cc {{"cc": {"w_um": 25.1, "l_um": 24.9},} {}}] cc.w_um
+} -result {}
+
+test netlist-refuse-missing-bias {a missing bias current is refused} -body {
+    refusal [variant missing_bias {{"ibias_ua": 3.0,} {}}] ibias_ua
+} -result {}
+
+test netlist-refuse-text {a width given as text is refused} -body {
+    refusal [variant text_width {{"w_um": 121.2} {"w_um": "wide"}}] devices.M2.w_um
+} -result {}
+
+test netlist-refuse-null {a null finger count is refused} -body {
+    refusal [variant null_fingers {{"fingers": 25} {"fingers": null}}] devices.M6.fingers
+} -result {}
+
+test netlist-refuse-quoted-number {a number written as a JSON string is refused} -body {
+    # Tcl reads the string "010" as octal 8, so M5 would get 8 fingers instead of 10.
+    refusal [variant quoted_fingers {{"fingers": 5} {"fingers": "010"}}] devices.M5.fingers
+} -result {}
+
+test netlist-refuse-overflow {a number too large for a double is refused} -body {
+    refusal [variant overflow {{"w_um": 120.0} {"w_um": 1e400}}] devices.M1.w_um
+} -result {}
+
+test netlist-refuse-zero-length {a zero length is refused} -body {
+    refusal [variant zero_length {{"l_um": 1.3} {"l_um": 0}}] devices.M4.l_um
+} -result {}
+
+test netlist-refuse-zero-fingers {a zero finger count is refused} -body {
+    refusal [variant zero_fingers {{"fingers": 5} {"fingers": 0}}] devices.M5.fingers
+} -result {}
+
+test netlist-refuse-zero-segments {a zero rz segment count is refused} -body {
+    refusal [variant zero_segments {{"segments": 3} {"segments": 0}}] rz.segments
+} -result {}
+
+test netlist-refuse-zero-bias {a zero bias current is refused} -body {
+    refusal [variant zero_bias {{"ibias_ua": 3.0} {"ibias_ua": 0.0}}] ibias_ua
+} -result {}
+
+test netlist-refuse-negative-width {a negative width is refused} -body {
+    refusal [variant negative_width {{"w_um": 90.3} {"w_um": -90.3}}] devices.M7.w_um
+} -result {}
+
+test netlist-refuse-negative-cc {a negative cc length is refused} -body {
+    refusal [variant negative_cc {{"l_um": 24.9} {"l_um": -24.9}}] cc.l_um
+} -result {}
+
+test netlist-refuse-negative-rz {a negative rz width is refused} -body {
+    refusal [variant negative_rz {{"w_um": 0.5} {"w_um": -0.5}}] rz.w_um
+} -result {}
+
+test netlist-refuse-fractional-fingers {a fractional finger count is refused} -body {
+    refusal [variant fractional_fingers {{"fingers": 25} {"fingers": 25.5}}] devices.M6.fingers
+} -result {}
+
+test netlist-refuse-fractional-segments {a fractional rz segment count is refused} -body {
+    refusal [variant fractional_segments {{"segments": 3} {"segments": 2.5}}] rz.segments
+} -result {}
+
+test netlist-refuse-wrong-type {a device of the wrong type is refused} -body {
+    refusal [variant wrong_type {{"type": "nmos", "w_um": 4.8} {"type": "pmos", "w_um": 4.8}}] devices.M3.type
+} -result {}
+
+test netlist-refuse-unknown-device {a device that opamp_core does not have is refused} -body {
+    set extra {"M9": {"type": "nmos", "w_um": 1.0, "l_um": 1.0, "fingers": 1},}
+    refusal [variant unknown_device [list "\"devices\": \{" "\"devices\": \{\n    $extra"]] devices.M9
+} -result {}
+
+test netlist-refuse-device-key {a key that a device does not have, such as a multiplier, is refused} -body {
+    refusal [variant multiplier {{"fingers": 5} {"fingers": 5, "m": 2}}] devices.M5.m
+} -result {}
+
+test netlist-refuse-top-key {a key that the sizes file does not have is refused} -body {
+    refusal [variant top_key {{"ibias_ua": 3.0,} {"ibias_ua": 3.0, "vdd": 3.3,}}] vdd
+} -result {}
+
+test netlist-refuse-garbled {a truncated JSON file is refused} -body {
+    set path [file join $scratch truncated.json]
+    write $path [string range $knownText 0 [string last "\}" $knownText]-1]
+    refusal $path $path
+} -result {}
+
+test netlist-refuse-trailing {text after the JSON object is refused} -body {
+    set path [file join $scratch trailing.json]
+    write $path "$knownText\}\n"
+    refusal $path $path
+} -result {}
+
+test netlist-refuse-not-object {a JSON value that is not an object is refused} -body {
+    set path [file join $scratch array.json]
+    write $path "\[1, 2, 3\]\n"
+    refusal $path $path
+} -result {}
+
+test netlist-refuse-empty {an empty sizes file is refused} -body {
+    set path [file join $scratch empty.json]
+    write $path ""
+    refusal $path $path
+} -result {}
+
+test netlist-refuse-absent {a sizes file that does not exist is refused} -body {
+    set path [file join $scratch absent.json]
+    refusal $path $path
+} -result {}
+
+test netlist-refuse-keeps-netlists {a refused run leaves the netlists already in the folder untouched} -body {
+    set directory [file join $scratch kept]
+    file copy $knownDirectory $directory
+    set before [list [slurp [file join $directory opamp_core.spice]] [slurp [file join $directory opamp.spice]]]
+    set run [netlist [variant kept {{"l_um": 1.3} {"l_um": 0}}] $directory]
+    set after [list [slurp [file join $directory opamp_core.spice]] [slurp [file join $directory opamp.spice]]]
+    list [expr {[dict get $run code] != 0}] [expr {$before eq $after}]
+} -result {1 1}
+
+# 10 NM GRID
+test netlist-grid-finger-on {a finger width on the 10 nm grid is accepted} -body {
+    accepted [variant finger_on {{"w_um": 2.5} {"w_um": 2.51}}] M8
+} -result {{XM8 ibias ibias vdd vdd sg13_hv_pmos w=2.51u l=1.5u ng=1}}
+
+test netlist-grid-finger-off {a finger width 1 nm off the grid is refused} -body {
+    refusal [variant finger_off {{"w_um": 2.5} {"w_um": 2.511}}] devices.M8
+} -result {}
+
+test netlist-grid-fingers-on {a width of 25 fingers on the grid is accepted} -body {
+    accepted [variant fingers_on {{"w_um": 62.5} {"w_um": 62.75}}] M6
+} -result {{XM6 out st1 vss vss sg13_hv_nmos w=62.75u l=0.8u ng=25}}
+
+test netlist-grid-fingers-off {a width of 25 fingers each 1 nm off the grid is refused} -body {
+    refusal [variant fingers_off {{"w_um": 62.5} {"w_um": 62.775}}] devices.M6
+} -result {}
+
+test netlist-grid-rounding {finger widths that binary floating point cannot hold exactly are accepted} -body {
+    list [accepted [variant rounding_three {{"w_um": 5.4} {"w_um": 0.21}}] M4] \
+        [accepted [variant rounding_one {{"w_um": 2.5} {"w_um": 0.29}}] M8]
+} -result {{{XM4 st1 mir vss vss sg13_hv_nmos w=0.21u l=1.3u ng=3}} {{XM8 ibias ibias vdd vdd sg13_hv_pmos w=0.29u l=1.5u ng=1}}}
+
+test netlist-grid-smallest {a finger width of one grid step is accepted} -body {
+    accepted [variant smallest {{"w_um": 2.5} {"w_um": 0.01}}] M8
+} -result {{XM8 ibias ibias vdd vdd sg13_hv_pmos w=0.01u l=1.5u ng=1}}
+
+test netlist-grid-half-step {a finger width of half a grid step is refused} -body {
+    refusal [variant half_step {{"w_um": 2.5} {"w_um": 0.005}}] devices.M8
+} -result {}
+
+test netlist-grid-far-below {a finger width far below one grid step is refused} -body {
+    refusal [variant far_below {{"w_um": 2.5} {"w_um": 1e-9}}] devices.M8
+} -result {}
+
+test netlist-grid-length-on {a length on the grid is accepted} -body {
+    accepted [variant length_on {{"l_um": 1.5} {"l_um": 1.51}}] M8
+} -result {{XM8 ibias ibias vdd vdd sg13_hv_pmos w=2.5u l=1.51u ng=1}}
+
+test netlist-grid-length-off {a length 1 nm off the grid is refused} -body {
+    refusal [variant length_off {{"l_um": 1.5} {"l_um": 1.511}}] devices.M8.l_um
+} -result {}
+
+test netlist-grid-cc-on {a cc width on the grid is accepted} -body {
+    accepted [variant cc_on {{"w_um": 25.1} {"w_um": 25.11}}] CC
+} -result {{XCC cz out cap_cmim w=25.11u l=24.9u}}
+
+test netlist-grid-cc-off {a cc width 1 nm off the grid is refused} -body {
+    refusal [variant cc_off {{"w_um": 25.1} {"w_um": 25.111}}] cc.w_um
+} -result {}
+
+test netlist-grid-rz-on {an rz length on the grid is accepted} -body {
+    accepted [variant rz_on {{"l_um": 7.25} {"l_um": 7.26}}] RZ1
+} -result {{XRZ1 st1 rz1 vss rppd w=0.5u l=7.26u b=0}}
+
+test netlist-grid-rz-off {an rz length 1 nm off the grid is refused} -body {
+    refusal [variant rz_off {{"l_um": 7.25} {"l_um": 7.251}}] rz.l_um
+} -result {}
+
+file delete -force $scratch
+cleanupTests
