@@ -4,6 +4,8 @@ NETLIST := $(CELLS:%=build/cells/%.spice)
 GDS     := $(CELLS:%=build/gds/%.gds)
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
+.DELETE_ON_ERROR:
+
 .PHONY: all require netlists layouts signoff test cells probe clean
 
 all: require netlists layouts signoff
@@ -35,7 +37,7 @@ test: require
 cells: $(NETLIST)
 	cp $(NETLIST) cells/
 
-probe: doc/probe/devices.out
+probe: doc/probe/devices.out doc/probe/rz_sweep.out
 
 doc/probe/devices.out: doc/probe/devices.sp
 	@mkdir -p build/probe
@@ -43,6 +45,9 @@ doc/probe/devices.out: doc/probe/devices.sp
 	cd build/probe && PDK=ihp-sg13g2 ngspice -b devices.sp > devices.log 2>&1
 	{ echo "written by make probe from doc/probe/devices.sp (ngspice, kit models at tt)"; \
 	  grep -E '^[a-z_0-9]+ = |^square' build/probe/devices.log; } > $@
+
+doc/probe/rz_sweep.out: doc/probe/rz_sweep.sh $(SIZES) benches/ac.sp bin/todampsizer lib/todamp/*.tcl
+	doc/probe/rz_sweep.sh > $@
 
 clean:
 	rm -rf build

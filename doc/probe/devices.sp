@@ -1,5 +1,7 @@
 * sg13_hv device probe for the hand sizing of opamp_core
 .lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
 
 * NMOS 4/1 and PMOS 3/1 in saturation, swept gate
 vdn dn 0 1.65
@@ -27,6 +29,12 @@ xnn gnn gnn sn 0 sg13_hv_nmos w=4u l=1u ng=2
 vs6 s6 0 0
 i6 0 g6 70u
 x6 g6 g6 s6 0 sg13_hv_nmos w=56u l=1u ng=28
+
+* Rz segment and Cc at typical
+vr rz 0 1
+xr rz 0 0 rppd w=1u l=13u b=0
+vc cc 0 dc 0 ac 1
+xc cc 0 cap_cmim w=29.5u l=29.5u
 
 .control
 set num_threads=1
@@ -57,5 +65,10 @@ let vgs_m6 = v(g6)
 let gm_m6 = @n.x6.nsg13_hv_nmos[gm]
 print vsg_pair_body_source vsg_pair_body_vdd gm_pair gm_over_id_pair
 print vsg_mirror_unit vgs_m3 gm_m3 vgs_m6 gm_m6
+let rz_segment = -1/i(vr)
+print rz_segment
+ac lin 1 1meg 1meg
+let cc = -imag(i(vc))/(2*pi*1e6)
+print cc
 .endc
 .end

@@ -1,0 +1,190 @@
+opamp_core
+==========
+
+opamp_core is the two-stage Miller amplifier of the block. A PMOS pair M1, M2 with its own n-well tied to the common source (tail) drives the NMOS mirror M3, M4. The second stage is the NMOS common source M6 with the PMOS current source M7. M5 feeds the tail, and M8 takes the bias current at the ibias port and sets the gates of M5 and M7. The Miller capacitor Cc (cap_cmim) runs from the first-stage output st1 through the nulling resistor Rz (four rppd segments in series) to out, with its bottom plate on out because out is driven.
+
+The top cell opamp holds opamp_core and has the ports vdd, vss, inp, inn, out and ibias. The ibias port goes away when the reference is placed.
+
+Sizes
+-----
+
+The sizes are in ``design/opamp_sizes.json``, from which ``make`` writes ``build/cells/opamp_core.spice`` and ``build/cells/opamp.spice`` (``todampsizer netlist``) and the layouts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Type
+     - W/L (um)
+     - Fingers
+     - Current at the ss_cold floor
+   * - M1, M2
+     - sg13_hv_pmos
+     - 150/0.5
+     - 4
+     - 5 uA
+   * - M3, M4
+     - sg13_hv_nmos
+     - 4/1
+     - 2
+     - 5 uA
+   * - M5
+     - sg13_hv_pmos
+     - 12/1
+     - 4
+     - 10 uA
+   * - M6
+     - sg13_hv_nmos
+     - 56/1
+     - 28
+     - 70 uA
+   * - M7
+     - sg13_hv_pmos
+     - 84/1
+     - 28
+     - 70 uA
+   * - M8
+     - sg13_hv_pmos
+     - 3/1
+     - 1
+     - 2.5 uA
+   * - Cc
+     - cap_cmim
+     - 29.5 x 29.5
+     -
+     - 1.31 pF typical, 1.44 pF at wcs
+   * - Rz
+     - rppd
+     - 4 x (1 x 13)
+     -
+     - 13.6 kOhm typical
+
+Until the reference is placed, every bench draws 2.5 uA from ibias at every corner. That is the ss_cold floor of the current budget, so the slew and bandwidth rows are judged at their least bias. The whole amplifier then takes 82.5 uA.
+
+Hand calculation
+----------------
+
+We follow the hand calculations of the course report (Two-stage op-amp, schematic-level design, layout and post-layout simulation, Appendix), with the design review's budget in place of the report's rule Cc >= 0.22 CL.
+
+Device numbers come from a short ngspice probe of the kit's models at tt and 27 C (``doc/probe/devices.sp``, printed values in ``doc/probe/devices.out``, remade by ``make probe``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - sg13_hv_nmos
+     - sg13_hv_pmos
+   * - VT from a two-point square-law fit (VGS 0.9 V and 1.1 V)
+     - 0.61 V
+     - 0.62 V
+   * - k' = uCox
+     - 106 uA/V2
+     - 28.2 uA/V2
+   * - VGS of a diode at its current
+     - 0.747 V (M3 at 5 uA)
+     - 0.861 V (mirror unit at 2.5 uA)
+   * - gm/ID of the pair device at 5 uA, W/L = 300
+     -
+     - 22.9 /V
+   * - VSG of the pair device at 5 uA, body at source / 1.1 V above it
+     -
+     - 0.556 V / 0.978 V
+
+The steps are as follows.
+
+1. **Cc.** The smallest Cc that holds 60 deg with Rz on the second pole is about 1.3 pF (design review, findings 1 and 2). A 29.5 um square of cap_cmim gives 1.31 pF at typical (probe) and about 1.44 pF at wcs.
+
+2. **Tail current.** The falling edge is SR = I5/(1.1 Cc). With 5 V/us, 10 % margin and 5 % for the 20 % to 80 % measure, I5 = 5 V/us x 1.44 pF x 1.155 = 8.3 uA, rounded up to 10 uA for bandwidth.
+
+3. **Output current.** The rising edge is SR = I7/(CL + 1.1 Cc + Cpar) with Cpar = 0.5 pF, so I7 = 5 V/us x 11.94 pF x 1.155 = 69 uA, taken as 70 uA.
+
+4. **Mirror unit.** M8 takes 2.5 uA, so M5 and M7 are 4 and 28 fingers of the same 3 um/1 um unit. At 2.5 uA a finger and an overdrive of 0.25 V the square law gives W/L = 2 I/(k'p Vov2) = 2.84, taken as 3. The probe gives VSG = 0.861 V, an overdrive of 0.24 V. L = 1 um keeps the output resistance of M7 high.
+
+5. **Mirror load.** M3 and M4 carry 5 uA. At an overdrive of 0.15 V, W/L = 2 x 5 uA/(106 uA/V2 x 0.0225 V2) = 4.2, taken as 4 (two fingers of 2 um/1 um).
+
+6. **Second stage.** The systematic-offset condition (W/L)6/(W/L)4 = 2 (W/L)7/(W/L)5 gives (W/L)6 = 2 x 4 x 84/12 = 56, so M6 is 28 fingers of 2 um/1 um and carries 70 uA at VGS = 0.747 V, equal to that of M3. Its gm is 785 uS (probe).
+
+7. **Input pair.** The bandwidth asks for gm1 = 2 pi GBW Cc. For 15 MHz at tt, gm1 = 123 uS, and the square law would give W/L = gm1^2/(2 k'p I1) = 54 at an overdrive of 81 mV. That overdrive is in weak inversion, where the square law no longer holds: gm/ID cannot exceed 1/(n UT), about 23 /V for this thick-oxide PMOS at 27 C. The pair is therefore made wide and short, 150 um/0.5 um (W/L = 300), which reaches gm/ID = 22.9 and gm1 = 114 uS. The hand figure is then GBW = gm1/(2 pi Cc) = 13.9 MHz.
+
+8. **Rz.** Rz = (1 + CL/Cc)/gm6 = (1 + 10/1.31)/785 uS = 11.0 kOhm puts the zero on the second pole. We take four segments of 1 um x 13 um (13.6 kOhm), which places the left-half-plane zero at 1/(2 pi Cc (Rz - 1/gm6)) = 9.8 MHz, a little below the second pole at gm6/(2 pi (CL + Cpar)) = 12.1 MHz. The third pole, Rz with the 0.2 pF on st1, lies near 58 MHz. The choice trades phase margin at ss_cold for bandwidth at ff_hot, as the sweep of the segment length on the schematic shows (``doc/probe/rz_sweep.out``, written by ``doc/probe/rz_sweep.sh`` through ``make probe``):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Segment length
+        - gbw at ff_hot
+        - pm at ss_cold
+      * - 10 um
+        - 10.48 MHz
+        - 77.7 deg
+      * - 12.5 um
+        - 11.45 MHz
+        - 72.3 deg
+      * - 13 um
+        - 11.68 MHz
+        - 70.7 deg
+      * - 13.75 um
+        - 12.07 MHz
+        - 68.0 deg
+
+9. **Gain.** With the conductances of the operating point at tt (gds2 = 0.40 uS, gds4 = 0.65 uS, gds6 = 6.6 uS, gds7 = 0.64 uS), A1 = gm1/(gds2 + gds4) = 110 and A2 = gm6/(gds6 + gds7) = 110, so the gain is 81.6 dB. The NMOS M6 has ten times the output conductance of M7 at the same current and sets the second stage's gain.
+
+10. **Phase margin.** PM = 90 - atan(GBW/p2) + atan(GBW/z) - atan(GBW/p3) = 90 - 48.9 + 54.8 - 13.5 = 82 deg at tt.
+
+11. **Slew rate.** At tt, I5/Cc = 7.6 V/us falling and I7/(CL + Cc + Cpar) = 5.9 V/us rising. At ss_cold, with Cc at wcs, 6.9 V/us and 5.9 V/us.
+
+Results
+-------
+
+The schematic figures come from ``signoff sim signoff/opamp.toml ac --schematic`` and the same for slew, on commit ccd95df. The extracted figures come from ``signoff run signoff/opamp.toml`` (signoff 1.6c, parasitics "rc") in ``.ci/run`` on a clean clone of commit ccd95df. Both runs are of 2026-12-25.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Hand, tt
+     - Schematic tt / ss_cold / ff_hot
+     - Extracted tt / ss_cold / ff_hot
+   * - Gain (dB)
+     - >= 70
+     - 81.6
+     - 81.57 / 81.79 / 81.16
+     - 81.57 / 81.79 / 81.17
+   * - Unity-gain bandwidth (MHz)
+     - >= 10
+     - 13.9
+     - 15.45 / 23.42 / 11.68
+     - 15.36 / 22.95 / 11.67
+   * - Phase margin (deg)
+     - >= 60
+     - 82
+     - 76.3 / 70.7 / 71.7
+     - 74.4 / 68.2 / 70.4
+   * - Slew rate, rising (V/us)
+     - >= 5
+     - 5.9
+     - 5.84 / 5.80 / 5.89
+     - 5.89 / 5.83 / 5.95
+   * - Slew rate, falling (V/us)
+     - >= 5
+     - 7.6
+     - 6.55 / 6.04 / 7.32
+     - 6.59 / 6.09 / 7.32
+
+Over 30 mismatch samples at tt the extracted netlist gave at least 81.49 dB, 14.31 MHz, 72.7 deg, 5.63 V/us rising and 6.18 V/us falling (the same run).
+
+Where the hand calculation and the simulation part:
+
+- The bandwidth is highest at ss_cold, not lowest. With a fixed bias current, gm/ID of the pair rises as the temperature falls, and at ff_hot it is lowest. ff_hot is therefore the bandwidth's worst corner until the reference gives more current there.
+- The simulated bandwidth is above gm1/(2 pi Cc) because the zero of Rz lies below the crossing and lifts the gain there.
+- The hand phase margin leaves out the mirror pole and its zero at mir, and the junction capacitance of the wide pair. It lies 6 deg above the simulation at tt.
+- The falling edge reads 14 % under I5/Cc, more than the 2 % to 10 % that the design review saw on its circuit. We have not yet split this loss into its causes. The rising edge, which is the binding one, reads within 1 % of I7/(CL + Cc + Cpar).
+- The schematic figures of the 13 um row of the Rz sweep, made with the kit's corner libraries outside signoff, equal signoff's schematic figures to the printed digits, so both set up the same corners.
+
+Layout
+------
+
+``layout/opamp_core.py`` and ``layout/opamp.py`` draw both cells with KLayout from the sizes. The PMOS current-source row (M7, M5, M8 with M8 in the middle and M5 on either side of it) runs along the top beside the vdd rail. The input pair is one row in the order D A B B A A B B A D in its own n-well, inside an n+ ring on tail and a p+ ring on vss. M3 and M4 (D A B B A D) and M6 sit along the vss rail at the bottom, and Rz and Cc fill the right side. Every end dummy has its gate, drain and source on one net. Ports are labelled on metal in both cells. The block measures 58.08 um x 55.2 um (3206 um2).
+
+Extraction adds 155.5 fF of wiring capacitance, of which about 34 fF is on st1 and 3.4 fF couples out to st1. Two faults of the extraction are listed in ``signoff/pending`` (rows ``tool:pex:diffusion_area`` and ``tool:pex:rppd_body``) with the schematic run that stands in for them.

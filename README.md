@@ -41,4 +41,4 @@ Both install Tcl and tcllib from Debian if they are missing and stop with a mess
 | tests/ | tcltest files, own inputs in tests/cases, fault patches in tests/faults |
 | doc/ | design notes (`opamp.rst`), the design review table, the device probe |
 
-After a change of sizes, `make cells` copies the new netlists into `cells/`, because signoff's rebuilt check holds the committed copies equal to the built ones.
+After a change of sizes, `make cells` copies the new netlists into `cells/`, because signoff's rebuilt check holds the committed copies equal to the built ones. `make probe` reruns the device probe and the Rz sweep that `doc/opamp.rst` quotes.
