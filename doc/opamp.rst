@@ -172,6 +172,8 @@ The schematic figures come from ``signoff sim signoff/opamp.toml ac --schematic`
      - 6.55 / 6.04 / 7.32
      - 6.59 / 6.09 / 7.32
 
+The Rz chain carries no DC current because it ends at Cc, and in some runs (ss_cold on the schematic, 6 of the 60 mismatch runs on the extracted netlist) ngspice's first operating-point solve reports a singular matrix at a node of that chain. Its gmin stepping then converges, and the figures of those runs lie inside the spread of the others.
+
 Over 30 mismatch samples at tt the extracted netlist gave at least 81.49 dB, 14.31 MHz, 72.7 deg, 5.63 V/us rising and 6.18 V/us falling (the same run).
 
 Where the hand calculation and the simulation part:
