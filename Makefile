@@ -39,7 +39,7 @@ cells: $(NETLIST)
 
 probe: doc/probe/devices.out doc/probe/rz_sweep.out
 
-doc/probe/devices.out: doc/probe/devices.sp
+doc/probe/devices.out: doc/probe/devices.sp $(NETLIST)
 	@mkdir -p build/probe
 	cp doc/probe/devices.sp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/probe/
 	cd build/probe && PDK=ihp-sg13g2 ngspice -b devices.sp > devices.log 2>&1

@@ -106,7 +106,7 @@ The steps are as follows.
 
 7. **Input pair.** The bandwidth asks for gm1 = 2 pi GBW Cc. For 15 MHz at tt, gm1 = 123 uS, and the square law would give W/L = gm1^2/(2 k'p I1) = 54 at an overdrive of 81 mV. That overdrive is in weak inversion, where the square law no longer holds: gm/ID cannot exceed 1/(n UT), about 23 /V for this thick-oxide PMOS at 27 C. The pair is therefore made wide and short, 150 um/0.5 um (W/L = 300), which reaches gm/ID = 22.9 and gm1 = 114 uS. The hand figure is then GBW = gm1/(2 pi Cc) = 13.9 MHz.
 
-8. **Rz.** Rz = (1 + CL/Cc)/gm6 = (1 + 10/1.31)/785 uS = 11.0 kOhm puts the zero on the second pole. We take four segments of 1 um x 13 um (13.6 kOhm), which places the left-half-plane zero at 1/(2 pi Cc (Rz - 1/gm6)) = 9.8 MHz, a little below the second pole at gm6/(2 pi (CL + Cpar)) = 12.1 MHz. The third pole, Rz with the 0.2 pF on st1, lies near 58 MHz. The choice trades phase margin at ss_cold for bandwidth at ff_hot, as the sweep of the segment length on the schematic shows (``doc/probe/rz_sweep.out``, written by ``doc/probe/rz_sweep.sh`` through ``make probe``):
+8. **Rz.** Rz = (1 + CL/Cc)/gm6 = (1 + 10/1.31)/785 uS = 11.0 kOhm puts the zero on the second pole. We take four segments of 1 um x 13 um (13.6 kOhm), which places the left-half-plane zero at 1/(2 pi Cc (Rz - 1/gm6)) = 9.8 MHz, a little below the second pole at gm6/(2 pi (CL + Cpar)) = 11.9 MHz. The third pole, Rz with the 0.2 pF on st1, lies near 58 MHz. The choice trades phase margin at ss_cold for bandwidth at ff_hot, as the sweep of the segment length on the schematic shows (``doc/probe/rz_sweep.out``, written by ``doc/probe/rz_sweep.sh`` through ``make probe``):
 
    .. list-table::
       :header-rows: 1
@@ -127,9 +127,9 @@ The steps are as follows.
         - 12.07 MHz
         - 68.0 deg
 
-9. **Gain.** With the conductances of the operating point at tt (gds2 = 0.40 uS, gds4 = 0.65 uS, gds6 = 6.6 uS, gds7 = 0.64 uS), A1 = gm1/(gds2 + gds4) = 110 and A2 = gm6/(gds6 + gds7) = 110, so the gain is 81.6 dB. The NMOS M6 has ten times the output conductance of M7 at the same current and sets the second stage's gain.
+9. **Gain.** With the amplifier's operating point at tt as a follower at VDD/2 (probe: gm1 = 115 uS, gds2 = 0.40 uS, gds4 = 0.65 uS, gm6 = 797 uS, gds6 = 6.6 uS, gds7 = 0.64 uS), A1 = gm1/(gds2 + gds4) = 110 and A2 = gm6/(gds6 + gds7) = 110, so the gain is 81.6 dB. The NMOS M6 has ten times the output conductance of M7 at the same current and sets the second stage's gain.
 
-10. **Phase margin.** PM = 90 - atan(GBW/p2) + atan(GBW/z) - atan(GBW/p3) = 90 - 48.9 + 54.8 - 13.5 = 82 deg at tt.
+10. **Phase margin.** PM = 90 - atan(GBW/p2) + atan(GBW/z) - atan(GBW/p3) = 90 - 49.4 + 54.8 - 13.4 = 82 deg at tt.
 
 11. **Slew rate.** At tt, I5/Cc = 7.6 V/us falling and I7/(CL + Cc + Cpar) = 5.9 V/us rising. At ss_cold, with Cc at wcs, 6.9 V/us and 5.9 V/us.
 
@@ -181,7 +181,7 @@ Where the hand calculation and the simulation part:
 - The bandwidth is highest at ss_cold, not lowest. With a fixed bias current, gm/ID of the pair rises as the temperature falls, and at ff_hot it is lowest. ff_hot is therefore the bandwidth's worst corner until the reference gives more current there.
 - The simulated bandwidth is above gm1/(2 pi Cc) because the zero of Rz lies below the crossing and lifts the gain there.
 - The hand phase margin leaves out the mirror pole and its zero at mir, and the junction capacitance of the wide pair. It lies 6 deg above the simulation at tt.
-- The falling edge reads 14 % under I5/Cc, more than the 2 % to 10 % that the design review saw on its circuit. We have not yet split this loss into its causes. The rising edge, which is the binding one, reads within 1 % of I7/(CL + Cc + Cpar).
+- The falling edge reads 14 % under I5/Cc, more than the 2 % to 10 % that the design review saw on its circuit. We have not yet split this loss into its causes. The rising edge, which is the binding one, reads 1.5 % under I7/(CL + Cc + Cpar) at tt.
 - The schematic figures of the 13 um row of the Rz sweep, made with the kit's corner libraries outside signoff, equal signoff's schematic figures to the printed digits, so both set up the same corners.
 
 Layout

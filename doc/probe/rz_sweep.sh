@@ -1,6 +1,4 @@
 #!/usr/bin/env bash
-# Runs benches/ac.sp on the schematic of opamp_core with Rz segments of several lengths,
-# at the three corners of the specification, and prints gbw and phase margin.
 set -eu
 root=$(cd "$(dirname "$0")/../.." && pwd)
 work=$root/build/rz_sweep
