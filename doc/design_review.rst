@@ -20,8 +20,8 @@ First review
      - The slew budget left out Cc. With I7 = 55 uA and Cc = 2.42 pF at ss_cold the rising edge reached 3.95 to 4.3 V/us.
      - high
      - Each floor is sized at ss_cold from SR (CL + 1.1 Cc + Cpar) and SR 1.1 Cc, with 10 % margin and 5 % for the 20 % to 80 % measure (doc/opamp.rst, Slew).
-     - Slew bench at ss_cold on the extracted netlist (rows sr_rise, sr_fall). The sizer's test of the output-stage limit comes with the sizer.
-     - bench closed, sizer test open
+     - Slew bench at ss_cold on the extracted netlist (rows sr_rise, sr_fall). tests/size.test checks the sizer's output-stage limit I7/(CL + Cc) on the course report's inputs and reports the lower limit in both orders.
+     - closed
    * - 2
      - The bandwidth could not reach 10 MHz at ss_cold with Cc at 0.22 CL.
      - high
@@ -62,8 +62,8 @@ First review
      - No single rounding rule gave the course report's sizes.
      - medium
      - (W/L)8 is a design input, M5 and M7 follow by exact ratios, and every computed W/L is rounded down to an even integer.
-     - The sizer's acceptance test, which comes with the sizer.
-     - open
+     - tests/size.test gives the course report's W/L of 16, 16, 8, 8, 40, 32, 80 and 10 from the method, and the swapped_mirror fault of signoff/opamp.toml must fail it.
+     - closed
    * - 9
      - The kit's .spiceinit loaded the wrong kit, because PDK is sky130A on this machine.
      - low

@@ -1,5 +1,6 @@
 package ifneeded todamp 0.1 [list apply {{dir} {
-    source [file join $dir sizes.tcl]
-    source [file join $dir netlist.tcl]
+    foreach file {kit spec sizes square ratios netlist} {
+        source [file join $dir $file.tcl]
+    }
     package provide todamp 0.1
 }} $dir]

@@ -6,8 +6,8 @@ namespace eval ::todamp::sizes {
         M5 pmos  M6 nmos  M7 pmos  M8 pmos
     }
     variable keys {
-        {} {written_by ibias_ua devices cc rz}
-        device {type w_um l_um fingers}
+        {} {written_by ibias_ua devices cc rz figures met}
+        device {type w_um l_um fingers id_ua vov_v}
         cc {w_um l_um}
         rz {w_um l_um segments}
     }
@@ -115,6 +115,11 @@ proc ::todamp::sizes::validate {sizes text} {
         set fingers [number $sizes $text [list devices $name fingers] count]
         on_grid devices.$name.l_um $length
         on_grid "devices.$name finger width (w_um/fingers)" [expr {$width / $fingers}]
+        foreach key {id_ua vov_v} {
+            if {[dict exists $sizes devices $name $key]} {
+                number $sizes $text [list devices $name $key] value
+            }
+        }
     }
     foreach name [dict keys [dict get $sizes devices]] {
         if {![dict exists $devices $name]} {
@@ -128,5 +133,24 @@ proc ::todamp::sizes::validate {sizes text} {
         known_keys [dict get $sizes $part] [dict get $keys $part] $part.
     }
     number $sizes $text {rz segments} count
+
+    # Figures and verdicts that the sizer writes beside the sizes
+    foreach part {figures met} {
+        if {[dict exists $sizes $part] && ![string match "\{*" [token $text $part]]} {
+            fail "$part must be an object"
+        }
+    }
+    if {[dict exists $sizes figures]} {
+        foreach key [dict keys [dict get $sizes figures]] {
+            number $sizes $text [list figures $key] value
+        }
+    }
+    if {[dict exists $sizes met]} {
+        foreach key [dict keys [dict get $sizes met]] {
+            if {[token $text [list met $key]] ni {true false}} {
+                fail "met.$key must be true or false"
+            }
+        }
+    }
     return
 }

@@ -1,0 +1,125 @@
+namespace eval ::todamp::spec {
+    # name: required, unit, meaning
+    variable names {
+        vdd     {1 V      "supply voltage"}
+        idd_max {1 A      "greatest supply current"}
+        cl      {1 F      "load capacitance"}
+        slew    {1 V/s    "least slew rate"}
+        gbw     {1 Hz     "least unity-gain bandwidth"}
+        vov     {1 V      "overdrive of every device"}
+        kn      {1 A/V2   "k' of the NMOS, uCox"}
+        kp      {1 A/V2   "k' of the PMOS, uCox"}
+        wl8     {1 {}     "W/L of the bias master M8"}
+        length  {0 m      "channel length of every device, 1u if not given"}
+        ibias   {0 A      "current of M8"}
+        itail   {0 A      "tail current of M5"}
+        iout    {0 A      "output stage current of M7"}
+        cc      {0 F      "Miller capacitance"}
+        gm1     {0 S      "transconductance of M1 and M2"}
+    }
+    variable suffixes {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+
+    # The phase-margin rule of the square-law method
+    variable cc_over_cl 0.22
+}
+
+proc ::todamp::spec::fail {message} {
+    return -code error -errorcode {TODAMP SPEC} "spec: $message"
+}
+
+# A number with an optional SPICE suffix (10p, 2e-12, 5meg). Trailing letters after
+# the suffix, which SPICE would ignore, are refused, so "10pF" is not read silently.
+proc ::todamp::spec::value {text} {
+    variable suffixes
+    set text [string tolower $text]
+    if {![regexp {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?$} \
+            $text -> mantissa suffix]} {
+        return -code error "not a number"
+    }
+    set scale [expr {$suffix eq "" ? 1.0 : [dict get $suffixes $suffix]}]
+    if {[catch {expr {double($mantissa) * $scale}} number] || $number != $number
+            || abs($number) > 1e30} {
+        return -code error "out of range"
+    }
+    return $number
+}
+
+proc ::todamp::spec::parse {text source} {
+    variable names
+    variable cc_over_cl
+    set spec {}
+    set where {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim [regsub {#.*$} $line ""]]
+        if {$line eq ""} {
+            continue
+        }
+        set at "$source line $number"
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != 2} {
+            fail "$at: expected 'name value', got '$line'"
+        }
+        lassign $words name text
+        set name [string tolower $name]
+        if {![dict exists $names $name]} {
+            fail "$at: unknown name '$name'"
+        }
+        if {[dict exists $spec $name]} {
+            fail "$at: $name is given twice (first on line [dict get $where $name])"
+        }
+        if {[catch {value $text} given]} {
+            fail "$at: $name is $given: '$text'"
+        }
+        if {$given <= 0} {
+            fail "$at: $name must be positive: '$text'"
+        }
+        dict set spec $name $given
+        dict set where $name $number
+    }
+    foreach {name about} $names {
+        if {[lindex $about 0] && ![dict exists $spec $name]} {
+            fail "$source: $name ([lindex $about 2]) is missing"
+        }
+    }
+    if {![dict exists $spec length]} {
+        dict set spec length 1e-6
+    } else {
+        set steps [expr {[dict get $spec length] / 10e-9}]
+        if {abs($steps - round($steps)) > 1e-6} {
+            fail [format "%s line %d: length of %s is not on the kit's 10 nm grid" $source \
+                [dict get $where length] [engineering [dict get $spec length] m]]
+        }
+    }
+
+    # The rule holds to the last digit that a spec file can give, so 2.2p is 0.22 of 10p.
+    if {[dict exists $spec cc]} {
+        set least [expr {$cc_over_cl * [dict get $spec cl]}]
+        if {[dict get $spec cc] < $least * (1 - 1e-9)} {
+            fail [format "%s line %d: cc of %s lies below %g CL (%s), on which the\
+                square-law method rests" $source [dict get $where cc] \
+                [engineering [dict get $spec cc] F] $cc_over_cl [engineering $least F]]
+        }
+    }
+    return $spec
+}
+
+proc ::todamp::spec::read {path} {
+    if {![file isfile $path] || ![file readable $path]} {
+        fail "cannot read $path"
+    }
+    set channel [open $path r]
+    set text [::read $channel]
+    close $channel
+    return [parse $text $path]
+}
+
+proc ::todamp::spec::engineering {number unit} {
+    foreach {scale prefix} {1e12 T 1e9 G 1e6 M 1e3 k 1 "" 1e-3 m 1e-6 u 1e-9 n 1e-12 p 1e-15 f} {
+        if {abs($number) >= $scale * 0.9995} {
+            break
+        }
+    }
+    return "[format %.4g [expr {$number / $scale}]] $prefix$unit"
+}

@@ -1,0 +1,223 @@
+namespace eval ::todamp::square {
+    variable finger_max_um 10.0     ;# widest finger that the sizer writes
+    variable rz_width_um 1.0
+    variable rz_segment_max_um 13.0
+}
+
+proc ::todamp::square::fail {message} {
+    return -code error -errorcode {TODAMP SIZE} "size: $message"
+}
+
+# Every computed W/L is rounded down to an even integer. The small allowance keeps
+# a ratio such as 8 from falling to 6 when binary floating point gives 7.999999.
+proc ::todamp::square::even_floor {device ratio} {
+    set rounded [expr {2 * int(floor($ratio / 2.0 + 1e-9))}]
+    if {$rounded < 2} {
+        fail [format "W/L of %s comes to %.3g, below the least even ratio of 2" $device $ratio]
+    }
+    return $rounded
+}
+
+proc ::todamp::square::overdrive {current kprime ratio} {
+    return [expr {sqrt(2.0 * $current / ($kprime * $ratio))}]
+}
+
+# Widths in steps of 10 nm. The finger count is the least that keeps fingers at most
+# finger_max_um wide and divides the width into whole steps.
+proc ::todamp::square::fingers {width_um} {
+    variable finger_max_um
+    set steps [expr {round($width_um * 100)}]
+    set count [expr {max(1, int(ceil($width_um / $finger_max_um - 1e-9)))}]
+    while {$steps % $count} {
+        incr count
+    }
+    return $count
+}
+
+proc ::todamp::square::grid {value_um} {
+    return [expr {round($value_um * 100) / 100.0}]
+}
+
+# The method of the course report, section 2 of its appendix, with every input in SI units
+proc ::todamp::square::size {spec} {
+    dict with spec {}
+    set cc [expr {[dict exists $spec cc] ? [dict get $spec cc] : $::todamp::spec::cc_over_cl * $cl}]
+
+    # CURRENTS
+    set i5 [expr {[dict exists $spec itail] ? $itail : $slew * $cc}]
+    set i7 [expr {[dict exists $spec iout] ? $iout : $slew * ($cl + $cc)}]
+    set i8 [expr {[dict exists $spec ibias] ? $ibias : 0.5 * $kp * $wl8 * $vov * $vov}]
+
+    # MIRRORS FROM M8
+    set ratio(M8) $wl8
+    set ratio(M5) [even_floor M5 [expr {$wl8 * $i5 / $i8}]]
+    set ratio(M7) [even_floor M7 [expr {$wl8 * $i7 / $i8}]]
+
+    # The mirrors set the currents, so a rounded ratio changes the current it delivers.
+    set current(M8) $i8
+    set current(M5) [expr {$i8 * $ratio(M5) / $wl8}]
+    set current(M7) [expr {$i8 * $ratio(M7) / $wl8}]
+    set half [expr {$current(M5) / 2.0}]
+
+    # FIRST STAGE
+    if {[dict exists $spec gm1]} {
+        set transconductance $gm1
+        set pair [expr {$gm1 * $gm1 / (2.0 * $kp * $half)}]
+    } else {
+        set transconductance [expr {2.0 * $half / $vov}]
+        set pair [expr {2.0 * $half / ($kp * $vov * $vov)}]
+    }
+    set ratio(M1) [even_floor M1 $pair]
+    set ratio(M2) $ratio(M1)
+    set ratio(M3) [even_floor M3 [expr {2.0 * $half / ($kn * $vov * $vov)}]]
+    set ratio(M4) $ratio(M3)
+    foreach device {M1 M2 M3 M4} {
+        set current($device) $half
+    }
+
+    # SECOND STAGE FROM THE SYSTEMATIC-OFFSET CONDITION
+    set ratio(M6) [even_floor M6 [expr {2.0 * $ratio(M4) * $ratio(M7) / double($ratio(M5))}]]
+    set current(M6) $current(M7)
+
+    # DEVICES
+    set devices {}
+    set l_um [grid [expr {$length * 1e6}]]
+    foreach device {M1 M2 M3 M4 M5 M6 M7 M8} {
+        set type [expr {$device in {M3 M4 M6} ? "nmos" : "pmos"}]
+        set kprime [expr {$type eq "nmos" ? $kn : $kp}]
+        set w_um [grid [expr {$ratio($device) * $l_um}]]
+        dict set devices $device [dict create type $type wl $ratio($device) \
+            w_um $w_um l_um $l_um fingers [fingers $w_um] id $current($device) \
+            vov [overdrive $current($device) $kprime $ratio($device)]]
+    }
+
+    # FIGURES
+    set idd [expr {$current(M8) + $current(M5) + $current(M7)}]
+    set gbw_reached [expr {$transconductance / (2 * acos(-1) * $cc)}]
+    set slew_internal [expr {$current(M5) / $cc}]
+    set slew_output [expr {$current(M7) / ($cl + $cc)}]
+    set slew_reached [expr {min($slew_internal, $slew_output)}]
+    set figures [dict create gm1 $transconductance gbw $gbw_reached idd $idd \
+        power [expr {$vdd * $idd}] slew_internal $slew_internal slew_output $slew_output \
+        slew $slew_reached]
+    set met [dict create idd [expr {$idd <= $idd_max}] gbw [expr {$gbw_reached >= $gbw}] \
+        slew [expr {$slew_reached >= $slew}]]
+
+    return [dict create devices $devices cc $cc figures $figures met $met \
+        passives [passives $spec $cc [dict get $devices M6]]]
+}
+
+# Cc as a square of cap_cmim and Rz as rppd segments, from the kit's typical values.
+# Rz = (1 + CL/Cc)/gm6 puts the zero of the nulling resistor on the second pole.
+proc ::todamp::square::passives {spec cc m6} {
+    variable rz_width_um
+    variable rz_segment_max_um
+    set density [::todamp::kit::parameter cornerCAP.lib cap_typ cap_carea]
+    set sheet [::todamp::kit::parameter cornerRES.lib res_typ rsh_rppd]
+    set side [grid [expr {sqrt($cc / $density)}]]
+
+    set gm6 [expr {2.0 * [dict get $m6 id] / [dict get $m6 vov]}]
+    set rz [expr {(1 + [dict get $spec cl] / $cc) / $gm6}]
+    set total_um [expr {$rz / $sheet * $rz_width_um}]
+    set segments [expr {max(1, int(ceil($total_um / $rz_segment_max_um - 1e-9)))}]
+    set segment_um [grid [expr {$total_um / $segments}]]
+    if {$segment_um < 0.5} {
+        fail [format "Rz of %.3g ohm is shorter than one rppd segment of 0.5 um" $rz]
+    }
+    return [dict create cc_side_um $side rz $rz gm6 $gm6 rz_width_um $rz_width_um \
+        rz_segment_um $segment_um rz_segments $segments]
+}
+
+# REPORTS
+proc ::todamp::square::trim {format value} {
+    set text [format $format $value]
+    if {[string first . $text] >= 0 && ![regexp {[eE]} $text]} {
+        set text [string trimright [string trimright $text 0] .]
+    }
+    return $text
+}
+
+proc ::todamp::square::table {spec sizing} {
+    set lines {}
+    lappend lines [format "%-7s %-5s %5s %12s %8s %13s %14s" device type W/L "W/L (um)" \
+        fingers "current (uA)" "overdrive (V)"]
+    dict for {name device} [dict get $sizing devices] {
+        dict with device {}
+        lappend lines [format "%-7s %-5s %5s %12s %8d %13s %14s" $name $type [trim %.4g $wl] \
+            "[trim %.2f $w_um]/[trim %.2f $l_um]" $fingers [trim %.4g [expr {$id * 1e6}]] \
+            [format %.3f $vov]]
+    }
+    set passives [dict get $sizing passives]
+    dict with passives {}
+    lappend lines "" [format "Cc %s (cap_cmim %s um square), Rz %s (rppd %d x %s/%s um)" \
+        [::todamp::spec::engineering [dict get $sizing cc] F] [trim %.2f $cc_side_um] \
+        [::todamp::spec::engineering $rz ohm] $rz_segments [trim %.2f $rz_width_um] \
+        [trim %.2f $rz_segment_um]]
+
+    set figures [dict get $sizing figures]
+    set met [dict get $sizing met]
+    set rows [list \
+        idd "supply current" [dict get $figures idd] A "<=" [dict get $spec idd_max] \
+        gbw "unity-gain bandwidth, gm1/(2 pi Cc)" [dict get $figures gbw] Hz ">=" [dict get $spec gbw] \
+        {} "slew rate inside, I5/Cc" [dict get $figures slew_internal] V/s {} {} \
+        {} "slew rate at the output, I7/(CL + Cc)" [dict get $figures slew_output] V/s {} {} \
+        slew "slew rate, the lower of the two" [dict get $figures slew] V/s ">=" [dict get $spec slew]]
+    lappend lines "" [format "%-40s %12s %15s  %s" figure value specification verdict]
+    foreach {key about value unit sense limit} $rows {
+        if {$unit eq "V/s"} {
+            set shown "[trim %.4g [expr {$value / 1e6}]] V/us"
+            set wanted [expr {$limit eq "" ? "" : "$sense [trim %.4g [expr {$limit / 1e6}]] V/us"}]
+        } else {
+            set shown [::todamp::spec::engineering $value $unit]
+            set wanted [expr {$limit eq "" ? "" : "$sense [::todamp::spec::engineering $limit $unit]"}]
+        }
+        set verdict [expr {$key eq "" ? "" : ([dict get $met $key] ? "met" : "NOT MET")}]
+        lappend lines [string trimright [format "%-40s %12s %15s  %s" $about $shown $wanted $verdict]]
+    }
+    return [join $lines \n]
+}
+
+# The JSON is a sizes file that the netlist step reads, with the currents, overdrives,
+# figures and verdicts beside the sizes.
+proc ::todamp::square::json {sizing written_by} {
+    set number {apply {{format value} {::todamp::square::trim $format $value}}}
+    set lines [list "\{" "  \"written_by\": \"$written_by\"," \
+        "  \"ibias_ua\": [{*}$number %.6g [expr {[dict get $sizing devices M8 id] * 1e6}]]," \
+        "  \"devices\": \{"]
+    set entries {}
+    dict for {name device} [dict get $sizing devices] {
+        dict with device {}
+        lappend entries [format {    "%s": {"type": "%s", "w_um": %s, "l_um": %s, "fingers": %d, "id_ua": %s, "vov_v": %s}} \
+            $name $type [{*}$number %.2f $w_um] [{*}$number %.2f $l_um] $fingers \
+            [{*}$number %.6g [expr {$id * 1e6}]] [{*}$number %.4f $vov]]
+    }
+    lappend lines [join $entries ",\n"] "  \},"
+    set passives [dict get $sizing passives]
+    dict with passives {}
+    set side [{*}$number %.2f $cc_side_um]
+    lappend lines "  \"cc\": \{\"w_um\": $side, \"l_um\": $side\}," \
+        [format {  "rz": {"w_um": %s, "l_um": %s, "segments": %d},} \
+            [{*}$number %.2f $rz_width_um] [{*}$number %.2f $rz_segment_um] $rz_segments]
+
+    set figures [dict get $sizing figures]
+    set values [list \
+        cc_pf [expr {[dict get $sizing cc] * 1e12}] \
+        rz_kohm [expr {$rz / 1e3}] \
+        gm1_us [expr {[dict get $figures gm1] * 1e6}] \
+        gbw_mhz [expr {[dict get $figures gbw] / 1e6}] \
+        slew_internal_vus [expr {[dict get $figures slew_internal] / 1e6}] \
+        slew_output_vus [expr {[dict get $figures slew_output] / 1e6}] \
+        slew_vus [expr {[dict get $figures slew] / 1e6}] \
+        idd_ua [expr {[dict get $figures idd] * 1e6}]]
+    set entries {}
+    foreach {key value} $values {
+        lappend entries "\"$key\": [{*}$number %.6g $value]"
+    }
+    lappend lines "  \"figures\": \{[join $entries {, }]\},"
+    set entries {}
+    dict for {key value} [dict get $sizing met] {
+        lappend entries "\"$key\": [expr {$value ? "true" : "false"}]"
+    }
+    lappend lines "  \"met\": \{[join $entries {, }]\}" "\}"
+    return [join $lines \n]\n
+}

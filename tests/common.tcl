@@ -1,0 +1,53 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set tool [file join $root bin todampsizer]
+lappend auto_path [file join $root lib]
+
+# Each test file gets one scratch folder, made empty at the start and removed by cleanup.
+proc scratch_folder {name} {
+    set temporary [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
+    set folder [file join $temporary todamp-$name-[pid]]
+    file delete -force $folder
+    file mkdir $folder
+    return $folder
+}
+
+proc slurp {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc write {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# The exit status of a finished child from the options of a caught exec or close.
+# A child that did not exit by itself is an error of the test, not a status.
+proc exit_status {options} {
+    set code [dict get $options -errorcode]
+    switch -- [lindex $code 0] {
+        NONE {return 0}
+        CHILDSTATUS {return [lindex $code 2]}
+        CHILDKILLED {return -code error "child killed by [lindex $code 2]"}
+        default {return -code error "child did not run: [dict get $options -errorinfo]"}
+    }
+}
+
+# Runs the tool and returns its exit status, stdout and stderr.
+proc run_tool {args} {
+    set errors [file tempfile errorPath]
+    close $errors
+    set status [catch {exec [info nameofexecutable] $::tool {*}$args 2> $errorPath} output options]
+    set code [expr {$status ? [exit_status $options] : 0}]
+    regsub {\n?child process exited abnormally$} $output "" output
+    set stderr [string trim [slurp $errorPath]]
+    file delete $errorPath
+    return [dict create code $code stdout $output stderr $stderr]
+}

@@ -1,0 +1,438 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+package require todamp
+
+set scratch [scratch_folder size]
+set cases [file join $root tests cases]
+set report [file join $cases course_report.spec]
+set rule [file join $cases course_report_rule.spec]
+set ruleText [slurp $rule]
+
+# SPECIFICATION FILES
+# Each edit replaces text that occurs exactly once, so a variant can never equal its base.
+proc variant {name edits {base ""}} {
+    set text [expr {$base eq "" ? $::ruleText : $base}]
+    foreach {from to} $edits {
+        set count [regexp -all -line -- "^[regsub -all {\W} $from {\\&}]" $text]
+        if {$count != 1} {
+            return -code error "variant $name: '$from' starts $count lines"
+        }
+        regsub -line -- "^[regsub -all {\W} $from {\\&}].*$" $text $to text
+    }
+    set path [file join $::scratch $name.spec]
+    write $path $text
+    return $path
+}
+
+# The method on the report's own inputs. The report's Cc of 2 pF is below the rule
+# that the spec reader holds, so it is set after reading.
+proc report_sizing {} {
+    set spec [::todamp::spec::parse [regsub -line {^cc .*$} $::ruleText ""] report]
+    dict set spec cc 2e-12
+    return [::todamp::square::size $spec]
+}
+
+proc ratios {sizing} {
+    set ratios {}
+    foreach device {M1 M2 M3 M4 M5 M6 M7 M8} {
+        lappend ratios [format %g [dict get $sizing devices $device wl]]
+    }
+    return $ratios
+}
+
+# Bandwidth in MHz and slew rates in V/us
+proc figure {sizing name} {
+    return [expr {[dict get $sizing figures $name] / 1e6}]
+}
+
+proc close_to {value wanted tolerance} {
+    if {abs($value - $wanted) <= $tolerance} {
+        return ok
+    }
+    return "$value, wanted $wanted within $tolerance"
+}
+
+# Returns what is wrong with a refusal, or nothing when the input was refused properly.
+proc refusal {spec named {json ""}} {
+    set arguments [list size $spec]
+    if {$json ne ""} {
+        lappend arguments --json $json
+    }
+    set run [run_tool {*}$arguments]
+    set problems {}
+    if {[dict get $run code] == 0} {
+        lappend problems "exit status 0"
+    }
+    if {[string first $named [dict get $run stderr]] < 0} {
+        lappend problems "stderr does not name '$named': '[dict get $run stderr]'"
+    }
+    if {[dict get $run stdout] ne ""} {
+        lappend problems "printed on stdout"
+    }
+    if {$json ne "" && [file exists $json]} {
+        lappend problems "$json was written"
+    }
+    return [join $problems ", "]
+}
+
+# The rows of a printed device table, as name and W/L
+proc printed_ratios {stdout} {
+    set found {}
+    foreach line [split $stdout \n] {
+        if {[regexp {^(M[1-8])\s+\S+\s+(\S+)} $line -> name ratio]} {
+            lappend found $name $ratio
+        }
+    }
+    return $found
+}
+
+# THE METHOD ON THE COURSE REPORT'S INPUTS
+test size-report-ratios {W/L of every device for the report's inputs} -body {
+    ratios [report_sizing]
+} -result {16 16 8 8 40 32 80 10}
+
+test size-report-gbw {GBW within 0.1 MHz of 15.9 MHz} -body {
+    close_to [figure [report_sizing] gbw] 15.9 0.1
+} -result ok
+
+test size-report-slew {internal limit 20 V/us, output-stage limit 6.67 V/us, slew rate 6.67 V/us} -body {
+    set sizing [report_sizing]
+    list [close_to [figure $sizing slew_internal] 20 0.01] \
+        [close_to [figure $sizing slew_output] 6.67 0.01] [close_to [figure $sizing slew] 6.67 0.01]
+} -result {ok ok ok}
+
+test size-report-currents {the mirrors deliver the report's 10, 40 and 80 uA and the supply current is 130 uA} -body {
+    set sizing [report_sizing]
+    set currents {}
+    foreach device {M8 M5 M7 M1 M6} {
+        lappend currents [format %.4g [expr {[dict get $sizing devices $device id] * 1e6}]]
+    }
+    list $currents [format %.4g [expr {[dict get $sizing figures idd] * 1e6}]] [dict get $sizing met]
+} -result {{10 40 80 20 80} 130 {idd 1 gbw 1 slew 1}}
+
+# The hand table of doc/sizing.rst, within 2 %, so a factor of 2 or an exchange of M5 and M7 fails.
+test size-report-hand {the method agrees with the hand calculation in doc/sizing.rst} -body {
+    set text [slurp [file join $root doc sizing.rst]]
+    if {![regexp {:name: hand-course-report\n\n((?:   [^\n]+\n)+)} $text -> rows]} {
+        return "no hand table in doc/sizing.rst"
+    }
+    set sizing [report_sizing]
+    set problems {}
+    set count 0
+    foreach row [split [string trim $rows] \n] {
+        lassign [split $row ,] name hand
+        set name [string trim $name]
+        set hand [string trim $hand]
+        if {[string match M? $name]} {
+            set value [dict get $sizing devices $name wl]
+        } else {
+            set value [figure $sizing $name]
+        }
+        incr count
+        if {abs($value / $hand - 1) > 0.02} {
+            lappend problems "$name: method $value, hand $hand"
+        }
+    }
+    list $count $problems
+} -result {12 {}}
+
+# THE STARTING POINT ON SG13G2
+test size-design-doc {doc/sizing.rst holds what size prints for design/opamp.spec} -body {
+    set text [slurp [file join $root doc sizing.rst]]
+    if {![regexp {:name: size-design-opamp\n\n((?:(?:   [^\n]*)?\n)+)} $text -> block]} {
+        return "no copy of the output in doc/sizing.rst"
+    }
+    set copy {}
+    foreach line [split [string trimright $block \n] \n] {
+        lappend copy [string range $line 3 end]
+    }
+    set run [run_tool size [file join $root design opamp.spec]]
+    list [dict get $run code] [expr {[join $copy \n] eq [string trimright [dict get $run stdout] \n]}]
+} -result {0 1}
+
+# THE COMMAND ON THE REPORT'S INPUTS
+# The report's Cc of 2 pF lies below 0.22 CL, so the command refuses the report's own file.
+test size-report-command {size prints the report's W/L for the report's own inputs} -body {
+    set run [run_tool size $report]
+    list [dict get $run code] [printed_ratios [dict get $run stdout]]
+} -result {0 {M1 16 M2 16 M3 8 M4 8 M5 40 M6 32 M7 80 M8 10}}
+
+test size-rule-command {with Cc at 0.22 CL the command prints the same W/L and its figures} -body {
+    set run [run_tool size $rule]
+    set stdout [dict get $run stdout]
+    list [dict get $run code] [printed_ratios $stdout] \
+        [regexp -line {^unity-gain bandwidth.* 14\.47 MHz .* met$} $stdout] \
+        [regexp -line {^slew rate, the lower of the two +6\.557 V/us .* met$} $stdout]
+} -result {0 {M1 16 M2 16 M3 8 M4 8 M5 40 M6 32 M7 80 M8 10} 1 1}
+
+# SLEW RATE: THE LOWER OF THE TWO LIMITS
+test size-slew-output-lower {the output-stage limit is reported when it is the lower} -body {
+    set sizing [::todamp::square::size [::todamp::spec::read $rule]]
+    list [expr {[figure $sizing slew_output] < [figure $sizing slew_internal]}] \
+        [expr {[figure $sizing slew] == [figure $sizing slew_output]}]
+} -result {1 1}
+
+test size-slew-internal-lower {the internal limit is reported when it is the lower} -body {
+    set sizing [::todamp::square::size [::todamp::spec::read [variant internal {itail "itail 10u"}]]]
+    list [format %.4g [figure $sizing slew_internal]] [format %.4g [figure $sizing slew_output]] \
+        [format %.4g [figure $sizing slew]] [dict get $sizing met slew]
+} -result {4.545 6.557 4.545 0}
+
+# DEFAULTS
+# Cc = 2.2 pF, I5 = 20 V/us x 2.2 pF = 44 uA, I7 = 20 V/us x 12.2 pF = 244 uA and
+# I8 = 60u x 10 x 0.2^2 / 2 = 12 uA. (W/L)5 = 36.7 rounds to 36 and delivers 43.2 uA,
+# (W/L)7 = 203.3 rounds to 202 and delivers 242.4 uA. I1 = 21.6 uA gives 18 for M1 and
+# 8.64 for M3, and (W/L)6 = 2 x 8 x 202/36 = 89.8.
+test size-defaults {without currents, Cc and gm1 the method takes them from the slew rate, the rule and the overdrive} -body {
+    set spec [::todamp::spec::read [variant defaults {ibias "" itail "" iout "" cc "" gm1 "" slew "slew 20meg"}]]
+    set sizing [::todamp::square::size $spec]
+    set currents {}
+    foreach device {M8 M5 M7} {
+        lappend currents [format %.4g [expr {[dict get $sizing devices $device id] * 1e6}]]
+    }
+    list [format %.4g [expr {[dict get $sizing cc] * 1e12}]] $currents [ratios $sizing]
+} -result {2.2 {12 43.2 242.4} {18 18 8 8 36 88 202 10}}
+
+test size-rounded-mirror {a mirror ratio rounded down delivers the lower current} -body {
+    set sizing [::todamp::square::size [::todamp::spec::read [variant rounded {itail "itail 43u"}]]]
+    list [dict get $sizing devices M5 wl] [format %.4g [expr {[dict get $sizing devices M5 id] * 1e6}]]
+} -result {42 42}
+
+# CC RULE
+test size-cc-at-rule {Cc at 0.22 CL is accepted} -body {
+    dict get [run_tool size $rule] code
+} -result 0
+
+test size-cc-below-rule {Cc just below 0.22 CL is refused} -body {
+    refusal [variant cc_below {cc "cc 2.199p"}] "line 15: cc of 2.199 pF lies below 0.22 CL (2.2 pF)"
+} -result {}
+
+# REFUSED INPUTS
+test size-refuse-missing {a missing required name is refused} -body {
+    refusal [variant missing {kn ""}] "kn (k' of the NMOS, uCox) is missing"
+} -result {}
+
+test size-refuse-unknown {an unknown name is refused with its line} -body {
+    refusal [variant unknown {length "lenght 1u"}] "line 11: unknown name 'lenght'"
+} -result {}
+
+test size-refuse-text {a value that is not a number is refused with its line} -body {
+    refusal [variant text {gbw "gbw fast"}] "line 6: gbw is not a number: 'fast'"
+} -result {}
+
+test size-refuse-unit {a value with a unit after its suffix is refused with its line} -body {
+    refusal [variant unit {cl "cl 10pF"}] "line 4: cl is not a number: '10pF'"
+} -result {}
+
+test size-refuse-zero {a zero value is refused with its line} -body {
+    refusal [variant zero {vov "vov 0"}] "line 7: vov must be positive: '0'"
+} -result {}
+
+test size-refuse-negative {a negative value is refused with its line} -body {
+    refusal [variant negative {kp "kp -60u"}] "line 9: kp must be positive: '-60u'"
+} -result {}
+
+test size-refuse-duplicate {a name given twice is refused with its line} -body {
+    refusal [variant duplicate {gm1 "gm1 200u\ngm1 210u"}] "line 17: gm1 is given twice (first on line 16)"
+} -result {}
+
+test size-refuse-grid {a length off the 10 nm grid is refused with its line} -body {
+    refusal [variant grid {length "length 1.005u"}] "line 11: length of 1.005 um is not on the kit's 10 nm grid"
+} -result {}
+
+test size-length-on-grid {a length on the grid sets every L} -body {
+    set sizing [::todamp::square::size [::todamp::spec::read [variant on_grid {length "length 0.51u"}]]]
+    list [dict get $sizing devices M1 l_um] [dict get $sizing devices M7 w_um]
+} -result {0.51 40.8}
+
+test size-refuse-words {a line of three words is refused with its line} -body {
+    refusal [variant words {vdd "vdd 3.3 V"}] "line 2: expected 'name value'"
+} -result {}
+
+test size-refuse-absent {a specification file that does not exist is refused} -body {
+    refusal [file join $scratch absent.spec] "cannot read"
+} -result {}
+
+test size-refuse-folder {a folder given as the specification is refused} -body {
+    refusal $scratch "cannot read $scratch"
+} -result {}
+
+test size-refuse-writes-nothing {a refused input writes no JSON} -body {
+    refusal [variant nothing {cc "cc 1p"}] "cc of 1 pF" [file join $scratch nothing.json]
+} -result {}
+
+test size-suffixes {SPICE suffixes and exponents are read} -body {
+    set values {}
+    foreach text {10p 2e-12 200u 5meg 5MEG 1.5k 3 .5n 1e3m} {
+        lappend values [format %.6g [::todamp::spec::value $text]]
+    }
+    set values
+} -result {1e-11 2e-12 0.0002 5e+06 5e+06 1500 3 5e-10 1}
+
+# PASSIVES FROM THE KIT
+# Hand calculation for the rule file: the side of Cc is sqrt(2.2 pF/1.5 fF/um2) = 38.30 um,
+# gm6 = 2 x 80 uA/0.2 V = 800 uS, Rz = (1 + 10/2.2)/800 uS = 6932 ohm, which at 260 ohm a
+# square and 1 um width is 26.66 um, three segments of 8.89 um.
+test size-passives-hand {Cc and Rz of the rule file agree with the hand calculation} -body {
+    set passives [dict get [::todamp::square::size [::todamp::spec::read $rule]] passives]
+    list [dict get $passives cc_side_um] [format %.0f [dict get $passives rz]] \
+        [dict get $passives rz_segments] [dict get $passives rz_segment_um]
+} -result {38.3 6932 3 8.89}
+
+proc with_kit_root {folder body} {
+    set saved $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) $folder
+    set status [catch {uplevel 1 $body} result]
+    set ::env(PDK_ROOT) $saved
+    return -code $status $result
+}
+
+test size-kit-absent {a PDK_ROOT without the kit is refused before any sizing} -body {
+    set folder [file join $scratch nokit]
+    file mkdir $folder
+    with_kit_root $folder {refusal $rule "ihp-sg13g2 is not installed under PDK_ROOT"}
+} -result {}
+
+test size-kit-garbled {a corner library without the section that the sizer reads is refused} -body {
+    set models [file join $scratch garbled ihp-sg13g2 libs.tech ngspice models]
+    write [file join $models cornerCAP.lib] ".LIB cap_wcs\n.param cap_carea = 1.6e-15\n.ENDL\n"
+    with_kit_root [file join $scratch garbled] {refusal $rule "cornerCAP.lib has no section cap_typ"}
+} -result {}
+
+test size-kit-no-number {a section that sets no number for the parameter is refused} -body {
+    set models [file join $scratch wordy ihp-sg13g2 libs.tech ngspice models]
+    write [file join $models cornerCAP.lib] ".LIB cap_typ\n.param cap_carea = {1.5e-15*k}\n.ENDL\n"
+    with_kit_root [file join $scratch wordy] {refusal $rule "sets no number cap_carea"}
+} -result {}
+
+test size-kit-next-section {a value in a later section is not read for the section asked} -body {
+    set models [file join $scratch later ihp-sg13g2 libs.tech ngspice models]
+    write [file join $models cornerCAP.lib] \
+        ".LIB cap_typ\n.param cap_other = 1\n.ENDL\n.LIB cap_wcs\n.param cap_carea = 1.6e-15\n.ENDL\n"
+    with_kit_root [file join $scratch later] {refusal $rule "section cap_typ of cornerCAP.lib sets no number cap_carea"}
+} -result {}
+
+# JSON
+test size-json-netlist {the JSON is a sizes file that the netlist step and check-ratios read} -body {
+    set json [file join $scratch rule.json]
+    set sized [run_tool size $rule --json $json]
+    set netlisted [run_tool netlist $json [file join $scratch rule_cells]]
+    set checked [run_tool check-ratios $json]
+    set deck [slurp [file join $scratch rule_cells opamp_core.spice]]
+    list [dict get $sized code] [dict get $netlisted code] [dict get $checked code] \
+        [regexp -line {^XM7 out ibias vdd vdd sg13_hv_pmos w=80u l=1u ng=8$} $deck]
+} -result {0 0 0 1}
+
+test size-json-figures {the JSON holds the figures and verdicts of the table} -body {
+    set json [file join $scratch figures.json]
+    run_tool size $rule --json $json
+    set sizes [::todamp::sizes::read $json]
+    list [format %.4g [dict get $sizes figures gbw_mhz]] [format %.4g [dict get $sizes figures slew_vus]] \
+        [dict get $sizes met] [dict get $sizes devices M5 id_ua] [dict get $sizes ibias_ua]
+} -result {14.47 6.557 {idd true gbw true slew true} 40 10}
+
+# CHECK OF A SIZING
+proc sizes_variant {name edits} {
+    set json [file join $::scratch base.json]
+    if {![file exists $json]} {
+        run_tool size $::rule --json $json
+    }
+    set text [slurp $json]
+    foreach {from to} $edits {
+        if {[regexp -all -- "***=$from" $text] != 1} {
+            return -code error "sizes variant $name: '$from' is not found once"
+        }
+        set text [string map [list $from $to] $text]
+    }
+    set path [file join $::scratch $name.json]
+    write $path $text
+    return $path
+}
+
+proc device_line {name w fingers current} {
+    return "\"$name\": \{\"type\": \"pmos\", \"w_um\": $w, \"l_um\": 1, \"fingers\": $fingers, \"id_ua\": $current"
+}
+
+test ratios-own-output {check-ratios accepts the sizer's own output} -body {
+    set run [run_tool check-ratios [sizes_variant own {}]]
+    list [dict get $run code] [llength [split [dict get $run stdout] \n]]
+} -result {0 5}
+
+test ratios-swapped-mirror {M5 and M7 exchanged are refused, naming the condition and both sides} -body {
+    set path [sizes_variant swapped [list [device_line M5 40 4 40] [device_line M5 80 8 40] \
+        [device_line M7 80 8 80] [device_line M7 40 4 80]]]
+    set run [run_tool check-ratios $path]
+    list [dict get $run code] \
+        [regexp {tail mirror +\(W/L\)5/\(W/L\)8 = 8, I5/I8 = 4 } [dict get $run stderr]] \
+        [regexp {output mirror +\(W/L\)7/\(W/L\)8 = 4, I7/I8 = 8 } [dict get $run stderr]]
+} -result {1 1 1}
+
+# (W/L)5/(W/L)8 = 4 is set against I5/I8, and their quotient may differ from 1 by at most 1 %:
+# 4/4.04 is -0.99 %, 4/4.041 is -1.01 %, 4/3.961 is +0.98 % and 4/3.96 is +1.01 %.
+foreach {name current code} {
+    tail-inside-above 40.4 0   tail-past-above 40.41 1
+    tail-inside-below 39.61 0  tail-past-below 39.6 1
+} {
+    test ratios-$name "a tail current of $current uA against (W/L)5/(W/L)8 = 4 gives status $code" -body {
+        dict get [run_tool check-ratios [sizes_variant $name \
+            [list [device_line M5 40 4 40] [device_line M5 40 4 $current]]]] code
+    } -result $code
+}
+
+proc nmos_line {name w fingers} {
+    return "\"$name\": \{\"type\": \"nmos\", \"w_um\": $w, \"l_um\": 1, \"fingers\": $fingers,"
+}
+
+# The offset condition is 4, with (W/L)6/(W/L)4 on the left and 2 (W/L)7/(W/L)5 on the right.
+test ratios-offset-left-high {(W/L)6 above the offset condition is refused} -body {
+    set path [sizes_variant left_high [list [nmos_line M6 32 4] [nmos_line M6 34 2]]]
+    set run [run_tool check-ratios $path]
+    list [dict get $run code] [regexp {systematic offset +\(W/L\)6/\(W/L\)4 = 4.25, 2 \(W/L\)7/\(W/L\)5 = 4 } [dict get $run stderr]]
+} -result {1 1}
+
+test ratios-offset-right-high {2 (W/L)7/(W/L)5 above (W/L)6/(W/L)4 is refused} -body {
+    set path [sizes_variant right_high [list [nmos_line M6 32 4] [nmos_line M6 30 3]]]
+    set run [run_tool check-ratios $path]
+    list [dict get $run code] [regexp {systematic offset +\(W/L\)6/\(W/L\)4 = 3.75, 2 \(W/L\)7/\(W/L\)5 = 4 } [dict get $run stderr]]
+} -result {1 1}
+
+test ratios-pair-unequal {an input pair of unequal W/L is refused in both orders} -body {
+    set codes {}
+    foreach {name width} {wide_m2 18 narrow_m2 14} {
+        set path [sizes_variant $name [list [device_line M2 16 2 20] [device_line M2 $width 2 20]]]
+        set run [run_tool check-ratios $path]
+        lappend codes [dict get $run code] [regexp {input pair +\(W/L\)2 = } [dict get $run stderr]]
+    }
+    set codes
+} -result {1 1 1 1}
+
+test ratios-missing-current {a sizes file without the currents is refused} -body {
+    set path [sizes_variant no_current [list {, "id_ua": 80, "vov_v": 0.1826} ""]]
+    set run [run_tool check-ratios $path]
+    list [dict get $run code] [string match "*devices.M7.id_ua is missing*" [dict get $run stderr]]
+} -result {1 1}
+
+test ratios-garbled {a truncated sizes file is refused} -body {
+    set path [file join $scratch truncated.json]
+    set text [slurp [sizes_variant whole {}]]
+    write $path [string range $text 0 [expr {[string length $text] / 2}]]
+    set run [run_tool check-ratios $path]
+    list [dict get $run code] [string match "*$path*" [dict get $run stderr]]
+} -result {1 1}
+
+test ratios-committed {check-ratios accepts the committed sizes of opamp_core} -body {
+    dict get [run_tool check-ratios [file join $root design opamp_sizes.json]] code
+} -result 0
+
+# COMMAND LINE
+test size-help {help lists size and check-ratios} -body {
+    set stdout [dict get [run_tool help] stdout]
+    list [regexp -line {^  size SPEC} $stdout] [regexp -line {^  check-ratios SIZES} $stdout]
+} -result {1 1}
+
+test size-no-spec {size without a specification is refused} -body {
+    set run [run_tool size]
+    list [dict get $run code] [dict get $run stderr]
+} -result {1 {todampsizer: size takes SPEC [--json FILE]}}
+
+file delete -force $scratch
+cleanupTests

@@ -2,7 +2,7 @@
 
 todampsizer sizes a Miller-compensated two-stage op-amp and its bias reference on IHP SG13G2 (sg13_hv_nmos and sg13_hv_pmos at 3.3 V, cap_cmim for the Miller capacitor, rppd for the nulling resistor), writes ngspice netlists and runs the benches. It is proved on the block `opamp`, which is taken through layout, DRC, LVS and extraction. The specification is `signoff/opamp.limits.toml`.
 
-The first cell built is the amplifier `opamp_core`, with a hand sizing in `design/opamp_sizes.json`. The reference, the sequencer and the sizer come later. Until the reference is placed, the top cell `opamp` has an `ibias` input that the benches feed at the least current of the budget.
+The first cell built is the amplifier `opamp_core`, with a hand sizing in `design/opamp_sizes.json`. The square-law sizer `todampsizer size` gives a first estimate from a specification file (below). The gm/ID tables, the refinement on simulation, the reference and the sequencer come later. Until the reference is placed, the top cell `opamp` has an `ibias` input that the benches feed at the least current of the budget.
 
 ## Getting started
 
@@ -14,6 +14,41 @@ make test   # the tool's and the benches' own tests, ending with "N passed, N fa
 ```
 
 Both install Tcl and tcllib from Debian if they are missing and stop with a message naming any EDA tool that is not on PATH.
+
+## Sizing from a specification
+
+`todampsizer size SPEC` follows the square-law method of the course report (Two-stage op-amp, schematic-level design, layout and post-layout simulation, Appendix). `doc/sizing.rst` gives the method, the names of a specification file and where the square law is off on SG13G2. The course report's own inputs are in `tests/cases/course_report.spec`. Their Cc of 2 pF lies below 0.22 CL, the rule on which the method's phase-margin estimate rests, so the command refuses them:
+
+```
+$ bin/todampsizer size tests/cases/course_report.spec
+todampsizer: spec: tests/cases/course_report.spec line 16: cc of 2 pF lies below 0.22 CL (2.2 pF), on which the square-law method rests
+```
+
+With Cc raised to 0.22 CL = 2.2 pF (`tests/cases/course_report_rule.spec`) it gives the report's W/L:
+
+```
+$ bin/todampsizer size tests/cases/course_report_rule.spec
+device  type    W/L     W/L (um)  fingers  current (uA)  overdrive (V)
+M1      pmos     16         16/1        2            20          0.204
+M2      pmos     16         16/1        2            20          0.204
+M3      nmos      8          8/1        1            20          0.200
+M4      nmos      8          8/1        1            20          0.200
+M5      pmos     40         40/1        4            40          0.183
+M6      nmos     32         32/1        4            80          0.200
+M7      pmos     80         80/1        8            80          0.183
+M8      pmos     10         10/1        1            10          0.183
+
+Cc 2.2 pF (cap_cmim 38.3 um square), Rz 6.932 kohm (rppd 3 x 1/8.89 um)
+
+figure                                          value   specification  verdict
+supply current                                 130 uA       <= 151 uA  met
+unity-gain bandwidth, gm1/(2 pi Cc)         14.47 MHz       >= 10 MHz  met
+slew rate inside, I5/Cc                    18.18 V/us
+slew rate at the output, I7/(CL + Cc)      6.557 V/us
+slew rate, the lower of the two            6.557 V/us       >= 5 V/us  met
+```
+
+`--json FILE` writes the same as a sizes file that `todampsizer netlist` reads, and `todampsizer check-ratios SIZES` holds the mirror ratios and the systematic-offset condition of a sizes file to 1 %. `todampsizer help` lists the commands.
 
 ## Tools
 
@@ -32,13 +67,13 @@ Both install Tcl and tcllib from Debian if they are missing and stop with a mess
 
 | Path | Holds |
 |---|---|
-| bin/, lib/todamp/ | the tool (`todampsizer netlist` so far) |
-| design/ | sizes of the amplifier |
+| bin/, lib/todamp/ | the tool: `size`, `check-ratios` and `netlist` |
+| design/ | sizes of the amplifier and the sizer's inputs for it (`opamp.spec`) |
 | cells/ | committed copies of the schematic netlists in build/cells |
 | layout/ | KLayout scripts that draw the cells from the sizes |
 | benches/ | ngspice benches ac and slew |
 | signoff/ | configuration, the locked specification, the pending list |
-| tests/ | tcltest files, own inputs in tests/cases, fault patches in tests/faults |
-| doc/ | design notes (`opamp.rst`), the design review table, the device probe |
+| tests/ | tcltest files, own inputs in tests/cases, the patches of the `[[fault]]` entries of `signoff/opamp.toml` in tests/faults |
+| doc/ | design notes (`opamp.rst`), the square-law sizer (`sizing.rst`), the design review table, the device probe |
 
 After a change of sizes, `make cells` copies the new netlists into `cells/`, because signoff's rebuilt check holds the committed copies equal to the built ones. `make probe` reruns the device probe and the Rz sweep that `doc/opamp.rst` quotes.
