@@ -1,36 +1,52 @@
 SIZES   := design/opamp_sizes.json
 CELLS   := opamp_core opamp
 NETLIST := $(CELLS:%=build/cells/%.spice)
+RECORD  := $(CELLS:%=build/cells/%.devices.json)
 GDS     := $(CELLS:%=build/gds/%.gds)
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 .DELETE_ON_ERROR:
 
-.PHONY: all require netlists layouts signoff test cells probe clean
+.PHONY: all require require-tcl require-layout require-signoff require-test netlists layouts signoff test cells probe clean
 
-all: require netlists layouts signoff
+all: netlists layouts signoff
 
-require:
-	@tools/require.sh
+# REQUIREMENTS OF EACH TARGET
+require: require-tcl require-layout require-signoff require-test
 
-netlists: $(NETLIST)
+require-tcl:
+	@tools/require.sh tcl
 
-layouts: $(GDS)
+require-layout:
+	@tools/require.sh klayout kit
 
-$(NETLIST) &: $(SIZES) bin/todampsizer lib/todamp/*.tcl
+require-signoff:
+	@tools/require.sh signoff magic netgen ngspice kit
+
+require-test:
+	@tools/require.sh tcl ngspice klayout kit
+
+# NETLISTS AND DEVICE RECORDS
+netlists: $(NETLIST) $(RECORD)
+
+$(NETLIST) $(RECORD) &: $(SIZES) bin/todampsizer lib/todamp/*.tcl | require-tcl
 	bin/todampsizer netlist $(SIZES) build/cells
 
-build/gds/opamp_core.gds: $(SIZES) layout/*.py
+# LAYOUTS
+# Each cell is drawn from its device record alone, and the top cell places the core's GDS.
+layouts: $(GDS)
+
+build/gds/opamp_core.gds: build/cells/opamp_core.devices.json layout/*.py | require-layout
 	@mkdir -p build/gds
-	$(KLAYOUT) -r layout/opamp_core.py -rd sizes=$(SIZES) -rd out=$@
+	$(KLAYOUT) -r layout/opamp_core.py -rd record=$< -rd out=$@
 
-build/gds/opamp.gds: build/gds/opamp_core.gds layout/*.py
-	$(KLAYOUT) -r layout/opamp.py -rd sizes=$(SIZES) -rd out=$@
+build/gds/opamp.gds: build/cells/opamp.devices.json build/gds/opamp_core.gds layout/*.py | require-layout
+	$(KLAYOUT) -r layout/opamp.py -rd record=$< -rd core=build/gds/opamp_core.gds -rd out=$@
 
-signoff: $(NETLIST) $(GDS)
+signoff: $(NETLIST) $(GDS) | require-signoff
 	signoff run signoff/opamp.toml
 
-test: require
+test: | require-test
 	tclsh tests/run.tcl
 
 # COMMITTED COPIES
@@ -46,7 +62,7 @@ doc/probe/devices.out: doc/probe/devices.sp $(NETLIST)
 	{ echo "written by make probe from doc/probe/devices.sp (ngspice, kit models at tt)"; \
 	  grep -E '^[a-z_0-9]+ = |^square' build/probe/devices.log; } > $@
 
-doc/probe/rz_sweep.out: doc/probe/rz_sweep.sh $(SIZES) benches/ac.sp bin/todampsizer lib/todamp/*.tcl
+doc/probe/rz_sweep.out: doc/probe/rz_sweep.sh $(SIZES) benches/ac.sp benches/conditions.sp bin/todampsizer lib/todamp/*.tcl
 	doc/probe/rz_sweep.sh > $@
 
 clean:

@@ -4,12 +4,12 @@ Open-loop gain, unity-gain bandwidth and phase margin of opamp
 Vdd vdd 0 {vdd}
 
 * BIAS
-* Until the reference is placed, its ss_cold current is drawn at every corner.
-Ibias ibias 0 2.5u
+* ibias and cload are set in benches/conditions.sp, which signoff includes in every run.
+Ibias ibias 0 {ibias}
 
 * AMPLIFIER
 Xdut vdd 0 inp inn out ibias opamp
-Cload out 0 10p
+Cload out 0 {cload}
 
 * DC FEEDBACK
 * The loop closes near 2e-6 Hz, so the amplifier is open over the whole sweep.

@@ -4,12 +4,12 @@ Slew rate of opamp as a unity-gain follower, rising and falling
 Vdd vdd 0 {vdd}
 
 * BIAS
-* Until the reference is placed, its ss_cold current is drawn at every corner.
-Ibias ibias 0 2.5u
+* ibias and cload are set in benches/conditions.sp, which signoff includes in every run.
+Ibias ibias 0 {ibias}
 
 * FOLLOWER
 Xdut vdd 0 inp out out ibias opamp
-Cload out 0 10p
+Cload out 0 {cload}
 
 * INPUT STEPS
 Vin inp 0 pwl(0 0.5 0.5u 0.5 0.501u 1.5 2.5u 1.5 2.501u 0.5)

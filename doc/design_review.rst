@@ -67,8 +67,8 @@ First review
    * - 9
      - The kit's .spiceinit loaded the wrong kit, because PDK is sky130A on this machine.
      - low
-     - Every ngspice run that the project starts sets PDK=ihp-sg13g2.
-     - The Makefile's probe sets it. A sweep test with PDK=sky130A in the environment comes with the tables.
+     - Every ngspice run on the kit's models that the project starts sets PDK=ihp-sg13g2. The measurement tests, which run the benches' measurement blocks on synthetic circuits, read no .spiceinit of the kit (SPICE_USERINIT_DIR names an empty folder, and they run from the project root, which holds none).
+     - The device probe of the Makefile and doc/probe/rz_sweep.sh set it. A sweep test with PDK=sky130A in the environment comes with the tables.
      - open
    * - 10
      - CI would run signoff on committed netlists that no longer match the sizes.

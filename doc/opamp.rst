@@ -187,6 +187,6 @@ Where the hand calculation and the simulation part:
 Layout
 ------
 
-``layout/opamp_core.py`` and ``layout/opamp.py`` draw both cells with KLayout from the sizes. The PMOS current-source row (M7, M5, M8 with M8 in the middle and M5 on either side of it) runs along the top beside the vdd rail. The input pair is one row in the order D A B B A A B B A D in its own n-well, inside an n+ ring on tail and a p+ ring on vss. M3 and M4 (D A B B A D) and M6 sit along the vss rail at the bottom, and Rz and Cc fill the right side. Every end dummy has its gate, drain and source on one net. Ports are labelled on metal in both cells. The block measures 58.08 um x 55.2 um (3206 um2).
+``layout/opamp_core.py`` draws opamp_core with KLayout from its device record (``build/cells/opamp_core.devices.json``, written by ``todampsizer netlist`` with the netlist), and ``layout/opamp.py`` places that cell's GDS in the top cell and labels the ports from the top's record. The PMOS current sources run along the top beside the vdd rail in two diffusion islands side by side: M7, M5 and M8 in the first and M5 and M7 in the second, so that M8 lies in the middle with M5 on either side of it. Each island has a dummy at both ends. The input pair is one row in the order D A B B A A B B A D in its own n-well, inside an n+ ring on tail and a p+ ring on vss. M3 and M4 (D A B B A D) and M6 sit along the vss rail at the bottom, and Rz and Cc fill the right side. Every end dummy has its gate, drain and source on one net. Ports are labelled on metal in both cells. The block measures 58.08 um x 55.2 um (3206 um2).
 
 Extraction adds 155.5 fF of wiring capacitance, of which about 34 fF is on st1 and 3.4 fF couples out to st1. Two faults of the extraction are listed in ``signoff/pending`` (rows ``tool:pex:diffusion_area`` and ``tool:pex:rppd_body``) with the schematic run that stands in for them.

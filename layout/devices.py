@@ -1,33 +1,51 @@
 import pya
 
-LAYERS = {
-    "Activ": 1, "GatPoly": 5, "Cont": 6, "pSD": 14, "NWell": 31, "ThickGateOx": 44,
-    "Metal1": 8, "Via1": 19, "Metal2": 10, "Via2": 29, "Metal3": 30, "Via3": 49, "Metal4": 50,
-    "Via4": 66, "Metal5": 67, "TopVia1": 125, "TopMetal1": 126,
-}
+from kit import drawn, layer_number, rule
+
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
-PIN, LABEL = 2, 25
 
-# RULES (nm)
-CONT, CONT_SPACE, CONT_ACTIV, CONT_GATE, CONT_POLY = 160, 180, 70, 110, 70
-POLY_CONT_ACTIV = 140  # contact on poly to Activ
-ENDCAP = 180
+# RULES OF THE KIT (nm)
+GRID = rule("grid")
+CONT, CONT_SPACE = rule("Cnt_a"), rule("Cnt_b")
+CONT_ACTIV, CONT_POLY = rule("Cnt_c"), rule("Cnt_d")  # Activ and GatPoly enclosure of Cont
+POLY_CONT_ACTIV = rule("Cnt_e")  # contact on poly to Activ
+CONT_GATE = rule("Cnt_f")  # contact on Activ to GatPoly
+ENDCAP = rule("Gat_c")
+METAL_ENDCAP = rule("M1_c1")  # Metal1 endcap enclosure of Cont
+CUT = {"Via1": rule("V1_a"), "Via2": rule("Vn_a"), "Via3": rule("Vn_a"), "Via4": rule("Vn_a"), "TopVia1": rule("TV1_a")}
+VIA, TOPVIA = CUT["Via1"], CUT["TopVia1"]
+TOPMETAL = rule("TM1_a")
+PSD_ACTIV = rule("pSD_c")  # pSD enclosure of P+Activ in NWell
+PSD_TIE = rule("pSD_c1")  # pSD enclosure of P+Activ in PWell
+PSD_GATE = rule("pSD_i1")  # pSD enclosure of a thick-oxide PFET gate
+WELL_OVER_ACTIV = rule("NW_c1")  # NWell enclosure of thick-oxide P+Activ
+WELL_OVER_TIE = rule("NW_e1")  # NWell enclosure of a thick-oxide NWell tie
+WELL_TO_TIE = rule("NW_f1")  # NWell to a thick-oxide substrate tie
+
+# DRAWN SIZES (nm)
 END, INNER = CONT_ACTIV + CONT + CONT_GATE, 2 * CONT_GATE + CONT  # outer and shared diffusion widths
-STRIP = 260  # Metal1 over a diffusion strip
-VIA, VIA_PAD = 190, 400
-TOPVIA, TOPVIA_METAL5, TOPMETAL = 420, 700, 1640
-WIRE = 300
-PSD_ACTIV, PSD_GATE = 180, 400
-BAR_GAP, BAR = 360, 300  # poly bar distance from Activ and its height
+STRIP = CONT + 2 * METAL_ENDCAP  # Metal1 over a diffusion strip
+BAR = CONT + 2 * CONT_POLY  # height of a contacted poly bar
+BUS_INSET = CONT_POLY - METAL_ENDCAP  # Metal1 bus inside its poly bar
+BAR_GAP = drawn(360, POLY_CONT_ACTIV - CONT_POLY, "Cnt_e")  # poly bar distance from Activ
+BAR_OVERLAP = 10  # bar poly from inside Activ, to merge with its gates
+PAD_REACH = 200  # Metal1 of a dummy's pad into its diffusion strips
+VIA_PAD = drawn(400, VIA + 2 * rule("V1_c1"), "V1_c1")  # metal pad on every via below TopVia1
+TOPVIA_METAL5 = drawn(700, TOPVIA + 2 * rule("TV1_c"), "TV1_c")  # Metal5 pad under TopVia1
+TOPVIA_TOPMETAL = drawn(TOPMETAL, TOPVIA + 2 * rule("TV1_d"), "TV1_d")  # TopMetal1 pad over TopVia1
+WIRE = drawn(300, rule("Mn_a"), "Mn_a")  # Metal2 and Metal3 wires
+RAIL_END = 100  # Metal2 rail past its last via
+FINGER_GRID = 10  # grid of the netlist's finger sizes
 
 
-def nm(value):
-    return int(round(value * 1000))
-
-
-def snap(value, grid=5):
+def snap(value, grid=GRID):
     return value - value % grid
+
+
+def grown(box, margin):
+    left, bottom, right, top = box
+    return left - margin, bottom - margin, right + margin, top + margin
 
 
 def row_span(count, length):
@@ -38,8 +56,8 @@ class Drawing:
     def __init__(self, layout, cell):
         self.layout, self.cell = layout, cell
 
-    def layer(self, name, purpose=0):
-        return self.layout.layer(LAYERS[name], purpose)
+    def layer(self, name, purpose="drawing"):
+        return self.layout.layer(*layer_number(name, purpose))
 
     def box(self, name, left, bottom, right, top):
         self.cell.shapes(self.layer(name)).insert(pya.Box(min(left, right), min(bottom, top), max(left, right), max(bottom, top)))
@@ -61,9 +79,10 @@ class Drawing:
 
     def via(self, lower, x, y):
         """One cut from metal index lower to the next, with pads on both metals."""
-        size = TOPVIA if VIAS[lower] == "TopVia1" else VIA
+        size = CUT[VIAS[lower]]
+        pads = {"Metal5": TOPVIA_METAL5, "TopMetal1": TOPVIA_TOPMETAL} if VIAS[lower] == "TopVia1" else {}
         for level in (lower, lower + 1):
-            pad = {"Metal5": TOPVIA_METAL5, "TopMetal1": TOPMETAL}.get(METALS[level], VIA_PAD) if size == TOPVIA else VIA_PAD
+            pad = pads.get(METALS[level], VIA_PAD)
             self.box(METALS[level], x - pad // 2, y - pad // 2, x + pad // 2, y + pad // 2)
         self.box(VIAS[lower], x - size // 2, y - size // 2, x + size // 2, y + size // 2)
 
@@ -72,12 +91,30 @@ class Drawing:
             self.via(level, x, y)
 
     def pin(self, metal, text, left, bottom, right, top):
-        number = LAYERS[metal]
-        self.cell.shapes(self.layout.layer(number, PIN)).insert(pya.Box(left, bottom, right, top))
-        self.cell.shapes(self.layout.layer(number, LABEL)).insert(pya.Text(text, pya.Trans(pya.Point((left + right) // 2, (bottom + top) // 2))))
+        self.cell.shapes(self.layer(metal, "pin")).insert(pya.Box(left, bottom, right, top))
+        self.cell.shapes(self.layer(metal, "text")).insert(pya.Text(text, pya.Trans(pya.Point((left + right) // 2, (bottom + top) // 2))))
 
     def place(self, cell, x, y):
         self.cell.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(x, y)))
+
+
+def pins(layout, cell):
+    """Every pin that Drawing.pin left in cell, as its label, metal and box, in metal order."""
+    found = []
+    for metal in METALS:
+        labels, shapes = (layout.find_layer(*layer_number(metal, purpose)) for purpose in ("text", "pin"))
+        if labels is None or shapes is None:
+            continue
+        boxes = [shape.bbox() for shape in cell.shapes(shapes).each()]
+        for label in cell.shapes(labels).each(pya.Shapes.STexts):
+            point = label.text_trans.disp.to_p()
+            found += [(label.text_string, metal, box) for box in boxes if box.contains(point)]
+    return found
+
+
+# Sizes go to the kit's PCells exactly as the netlist writes them (10000010 nm is 10000.01u).
+def um(value):
+    return f"{value // 1000}.{value % 1000:03d}".rstrip("0").rstrip(".") + "u"
 
 
 def kit_cell(layout, name, parameters):
@@ -92,7 +129,7 @@ def tap(drawing, left, bottom, right, top, kind):
     drawing.box("Metal1", left, bottom, right, top)
     drawing.cuts("Cont", left, bottom, right, top, CONT, CONT_SPACE, (min(right - left, top - bottom) - CONT) // 2)
     if kind == "p":
-        drawing.box("pSD", left - 30, bottom - 30, right + 30, top + 30)
+        drawing.box("pSD", left - PSD_TIE, bottom - PSD_TIE, right + PSD_TIE, top + PSD_TIE)
 
 
 def ring(drawing, left, bottom, right, top, width, kind):
@@ -103,8 +140,8 @@ def ring(drawing, left, bottom, right, top, width, kind):
         drawing.box("Metal1", side_left, side_bottom, side_right, side_top)
         drawing.cuts("Cont", side_left, side_bottom, side_right, side_top, CONT, CONT_SPACE, (width - CONT) // 2)
     if kind == "p":
-        outer = pya.Region(pya.Box(left - width - 30, bottom - width - 30, right + width + 30, top + width + 30))
-        drawing.region("pSD", outer - pya.Region(pya.Box(left + 30, bottom + 30, right - 30, top - 30)))
+        outer = pya.Region(pya.Box(*grown((left, bottom, right, top), width + PSD_TIE)))
+        drawing.region("pSD", outer - pya.Region(pya.Box(*grown((left, bottom, right, top), -PSD_TIE))))
     return left - width, bottom - width, right + width, top + width
 
 
@@ -131,8 +168,8 @@ class Row:
     """Fingers of one width and length in a single Activ, every diffusion contacted over its full width."""
 
     def __init__(self, drawing, x, y, kind, width, length, gates, strips):
-        if width % 10 or length % 10:
-            raise ValueError(f"finger {width} x {length} nm is off the 10 nm grid")
+        if width % FINGER_GRID or length % FINGER_GRID:
+            raise ValueError(f"finger {width} x {length} nm is off the {FINGER_GRID} nm grid")
         if len(strips) != len(gates) + 1:
             raise ValueError("a row needs one more diffusion than gates")
         self.drawing, self.x, self.y, self.joined = drawing, x, y, set()
@@ -163,13 +200,13 @@ class Row:
         lefts = [left for left, gate in zip(self.gate_left, self.gates) if gate == net]
         left, right = lefts[0], lefts[-1] + self.length
         for gate_left in lefts:
-            self.drawing.box("GatPoly", gate_left, self.outward(side, -10), gate_left + self.length, self.outward(side, BAR_GAP))
+            self.drawing.box("GatPoly", gate_left, self.outward(side, -BAR_OVERLAP), gate_left + self.length, self.outward(side, BAR_GAP))
         near, far = self.outward(side, BAR_GAP), self.outward(side, BAR_GAP + BAR)
         self.drawing.box("GatPoly", left, near, right, far)
         self.drawing.cuts("Cont", left, min(near, far), right, max(near, far), CONT, CONT_SPACE, CONT_POLY)
         strips = self.strips_of(net) or [left + STRIP // 2]
         left, right = min(left, strips[0] - STRIP // 2), max(right, strips[-1] + STRIP // 2)
-        bus = (left, min(near, far) + 20, right, max(near, far) - 20)
+        bus = (left, min(near, far) + BUS_INSET, right, max(near, far) - BUS_INSET)
         self.drawing.box("Metal1", *bus)
         return bus
 
@@ -184,8 +221,8 @@ class Row:
             self.drawing.box("GatPoly", left, self.outward(side, 0), left + self.length, self.outward(side, POLY_CONT_ACTIV + CONT + CONT_POLY))
             near, far = self.outward(side, POLY_CONT_ACTIV), self.outward(side, POLY_CONT_ACTIV + CONT)
             self.drawing.box("Cont", centre - CONT // 2, near, centre + CONT // 2, far)
-            self.drawing.box("Metal1", self.centres[index] - STRIP // 2, self.outward(side, -200),
-                             self.centres[index + 1] + STRIP // 2, self.outward(side, POLY_CONT_ACTIV + CONT + 50))
+            self.drawing.box("Metal1", self.centres[index] - STRIP // 2, self.outward(side, -PAD_REACH),
+                             self.centres[index + 1] + STRIP // 2, self.outward(side, POLY_CONT_ACTIV + CONT + METAL_ENDCAP))
 
     def extend(self, net, to):
         """Carry the Metal1 of every diffusion on net out to the height to."""
@@ -197,7 +234,7 @@ class Row:
 def rail(drawing, rows, net, centre, reach=()):
     """A Metal2 rail at height centre with a Via1 on every diffusion of net in rows; reach widens it to other x."""
     xs = [x for row in rows for x in row.strips_of(net)]
-    left, right = min(xs + list(reach)) - VIA // 2 - 100, max(xs + list(reach)) + VIA // 2 + 100
+    left, right = min(xs + list(reach)) - VIA // 2 - RAIL_END, max(xs + list(reach)) + VIA // 2 + RAIL_END
     drawing.box("Metal2", left, centre - WIRE // 2, right, centre + WIRE // 2)
     for x in xs:
         drawing.box("Via1", x - VIA // 2, centre - VIA // 2, x + VIA // 2, centre + VIA // 2)

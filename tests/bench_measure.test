@@ -1,21 +1,14 @@
-package require tcltest
-namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]
-
-close [file tempfile work bench_measure]
-file delete $work
-file mkdir $work
+set work [scratch_folder bench_measure]
 
 # The circuits are synthetic, so no kit start-up file may be read from the home folder.
 set env(SPICE_USERINIT_DIR) $work
 
 # BENCH TEXT
 proc measurement_block {bench} {
-    set handle [open [file join $::root benches $bench.sp]]
-    set lines [split [read $handle] \n]
-    close $handle
+    set lines [split [slurp [file join $::root benches $bench.sp]] \n]
     set start [lsearch -exact $lines "* MEASURE"]
     set end [lsearch -exact $lines "* END MEASURE"]
     if {$start < 0 || $end < $start} {

@@ -29,14 +29,14 @@ proc write {path text} {
 }
 
 # The exit status of a finished child from the options of a caught exec or close.
-# A child that did not exit by itself is an error of the test, not a status.
+# A child that did not exit by itself raises an error, never a status.
 proc exit_status {options} {
     set code [dict get $options -errorcode]
     switch -- [lindex $code 0] {
         NONE {return 0}
         CHILDSTATUS {return [lindex $code 2]}
-        CHILDKILLED {return -code error "child killed by [lindex $code 2]"}
-        default {return -code error "child did not run: [dict get $options -errorinfo]"}
+        CHILDKILLED {return -code error "killed by [lindex $code 2]"}
+        default {return -code error "did not run: [dict get $options -errorinfo]"}
     }
 }
 

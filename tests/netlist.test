@@ -1,27 +1,8 @@
-package require tcltest
-namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-set tool [file join $root bin todampsizer]
 set known [file join $root tests cases netlist_known.json]
-set temporary [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}]
-set scratch [file join $temporary todamp-netlist-[pid]]
-file delete -force $scratch
-file mkdir $scratch
+set scratch [scratch_folder netlist]
 set runs 0
-
-proc slurp {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
 
 set knownText [slurp $known]
 
@@ -57,16 +38,10 @@ proc netlist {sizes {directory ""}} {
         set directory [file join $::scratch out[incr ::runs]]
         file mkdir $directory
     }
-    set errorPath [file join $::scratch stderr]
-    set status [catch {exec [info nameofexecutable] $::tool netlist $sizes $directory 2> $errorPath} output options]
-    set code 0
-    if {$status} {
-        set errorCode [dict get $options -errorcode]
-        set code [expr {[lindex $errorCode 0] eq "CHILDSTATUS" ? [lindex $errorCode 2] : $errorCode}]
-        regsub {\n?child process exited abnormally$} $output "" output
-    }
-    return [dict create code $code stdout $output stderr [string trim [slurp $errorPath]] \
-        directory $directory files [lsort [glob -nocomplain -tails -directory $directory *]]]
+    set run [run_tool netlist $sizes $directory]
+    dict set run directory $directory
+    dict set run files [lsort [glob -nocomplain -tails -directory $directory *]]
+    return $run
 }
 
 proc deck {directory name} {
@@ -116,7 +91,7 @@ set knownDirectory [dict get $knownRun directory]
 test netlist-known-run {the known sizes are accepted and both netlists are written} -body {
     list [dict get $knownRun code] [dict get $knownRun stderr] [dict get $knownRun files] \
         [llength [split [dict get $knownRun stdout] \n]]
-} -result {0 {} {opamp.spice opamp_core.spice} 2}
+} -result {0 {} {opamp.devices.json opamp.spice opamp_core.devices.json opamp_core.spice} 4}
 
 test netlist-core-transistors {every transistor line holds its nets, type and sizes} -body {
     lsearch -all -inline -glob [deck $knownDirectory opamp_core.spice] XM*
@@ -172,6 +147,94 @@ test netlist-no-multiplier {no line of either netlist carries m=} -body {
 test netlist-precision {a size is written with every digit it was given} -body {
     accepted [variant wide [list [device M8] {"M8": {"type": "pmos", "w_um": 10000.01, "l_um": 1.5, "fingers": 1}}]] M8
 } -result {{XM8 ibias ibias vdd vdd sg13_hv_pmos w=10000.01u l=1.5u ng=1}}
+
+# DEVICE RECORDS
+package require json
+
+proc record {directory cell} {
+    return [::json::json2dict [slurp [file join $directory $cell.devices.json]]]
+}
+
+# Instance lines of a netlist as name, nets, model and parameters, read back into nm.
+proc netlist_devices {directory cell} {
+    set devices {}
+    foreach line [deck $directory $cell.spice] {
+        if {![string match X* $line]} {
+            continue
+        }
+        set words [split $line]
+        set parameters [lsearch -all -inline -glob $words *=*]
+        set positional [lsearch -all -inline -not -glob $words *=*]
+        set entry [list name [lindex $positional 0] nets [lrange $positional 1 end-1] \
+            model [lindex $positional end]]
+        foreach parameter $parameters {
+            lassign [split $parameter =] key value
+            if {[regexp {^([0-9.]+)u$} $value -> number]} {
+                set value [expr {round($number * 1000)}]
+            }
+            lappend entry $key $value
+        }
+        lappend devices $entry
+    }
+    return $devices
+}
+
+proc record_devices {directory cell} {
+    set devices {}
+    foreach device [dict get [record $directory $cell] devices] {
+        set entry [list name [dict get $device name] nets [dict values [dict get $device terminals]] \
+            model [dict get $device model] w [dict get $device w_nm] l [dict get $device l_nm]]
+        switch -- [dict get $device model] {
+            rppd {lappend entry b 0}
+            cap_cmim {}
+            default {lappend entry ng [dict get $device fingers]}
+        }
+        lappend devices $entry
+    }
+    return $devices
+}
+
+test netlist-record-agrees {the record and the netlist of opamp_core agree device by device} -body {
+    set netlisted [netlist_devices $knownDirectory opamp_core]
+    set recorded [record_devices $knownDirectory opamp_core]
+    set differing {}
+    foreach one $netlisted other $recorded {
+        if {$one ne $other} {
+            lappend differing "netlist '$one', record '$other'"
+        }
+    }
+    list [llength $netlisted] $differing
+} -result {12 {}}
+
+test netlist-record-reader {the comparison of record and netlist finds an exchanged terminal} -body {
+    set directory [file join $scratch exchanged]
+    file copy $knownDirectory $directory
+    set path [file join $directory opamp_core.devices.json]
+    write $path [string map {{"d": "out", "g": "st1"} {"d": "st1", "g": "out"}} [slurp $path]]
+    expr {[netlist_devices $directory opamp_core] eq [record_devices $directory opamp_core]}
+} -result 0
+
+test netlist-record-ports {both records name the ports of their netlists} -body {
+    set ports {}
+    foreach cell {opamp_core opamp} {
+        set subcircuit [lsearch -inline -glob [deck $knownDirectory $cell.spice] ".subckt *"]
+        lappend ports [expr {[lrange $subcircuit 2 end] eq [dict get [record $knownDirectory $cell] ports]}]
+    }
+    set ports
+} -result {1 1}
+
+test netlist-record-top {the top record places opamp_core with every port on its own net} -body {
+    set instance [lindex [dict get [record $knownDirectory opamp] instances] 0]
+    list [dict get $instance name] [dict get $instance cell] [dict get $instance nets] \
+        [dict get [record $knownDirectory opamp] devices]
+} -result {Xcore opamp_core {vdd vdd vss vss inp inp inn inn out out ibias ibias} {}}
+
+test netlist-record-precision {a size reaches the record in whole nm and the netlist with every digit} -body {
+    set run [netlist [variant wide_record [list [device M8] {"M8": {"type": "pmos", "w_um": 10000.01, "l_um": 1.5, "fingers": 1}}]]]
+    set device [lindex [dict get [record [dict get $run directory] opamp_core] devices] 7]
+    list [dict get $device w_nm] [dict get $device l_nm] \
+        [lsearch -inline -glob [deck [dict get $run directory] opamp_core.spice] "XM8 *"]
+} -result {10000010 1500 {XM8 ibias ibias vdd vdd sg13_hv_pmos w=10000.01u l=1.5u ng=1}}
 
 # REFUSED INPUTS
 test netlist-refuse-missing-key {a missing key is refused} -body {

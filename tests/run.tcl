@@ -1,4 +1,4 @@
-set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 set usage "usage: tclsh tests/run.tcl \[--pending FILE\] \[TESTFILE ...\]"
 
 # ARGUMENTS
@@ -108,11 +108,10 @@ proc run_file {path} {
     set output [read $channel]
     set status 0
     if {[catch {close $channel} message options]} {
-        set code [dict get $options -errorcode]
-        switch -- [lindex $code 0] {
-            CHILDSTATUS {set status "exited with status [lindex $code 2]"}
-            CHILDKILLED {set status "killed by [lindex $code 2]"}
-            default {set status $message}
+        if {[catch {exit_status $options} code]} {
+            set status $code
+        } else {
+            set status "exited with status $code"
         }
     }
     set errorChannel [open $errorPath r]

@@ -1,14 +1,9 @@
-package require tcltest
-namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-set root [file dirname [file dirname [file normalize [info script]]]]
 set runner [file join $root tests run.tcl]
 set cases [file join $root tests cases]
 set planted [file join $cases runner_planted.tcltest]
-set temporary [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}]
-set scratch [file join $temporary todamp-runner-[pid]]
-file delete -force $scratch
-file mkdir $scratch
+set scratch [scratch_folder runner]
 
 # Run the runner from the project root and return its exit status and output lines.
 proc run {arguments {directory ""}} {
@@ -21,11 +16,9 @@ proc run {arguments {directory ""}} {
     cd $here
     set code 0
     if {$status} {
-        set errorCode [dict get $options -errorcode]
-        if {[lindex $errorCode 0] ne "CHILDSTATUS"} {
-            return -code error "runner did not run: $output"
+        if {[catch {exit_status $options} code]} {
+            return -code error "runner $code"
         }
-        set code [lindex $errorCode 2]
         regsub {\nchild process exited abnormally$} $output "" output
     }
     return [list $code [split $output \n]]
@@ -42,13 +35,6 @@ proc lines {output pattern} {
     return [lsearch -all -inline -glob $output $pattern]
 }
 
-proc write {path text} {
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
 # A small project of its own, so a full run sees only the files planted here.
 proc tree {} {
     set tree [file join $::scratch tree]
@@ -57,6 +43,7 @@ proc tree {} {
     }
     file mkdir [file join $tree tests]
     file copy $::runner [file join $tree tests run.tcl]
+    file copy [file join $::root tests common.tcl] [file join $tree tests common.tcl]
     write [file join $tree tests alpha.test] [join {
         "package require tcltest"
         "namespace import ::tcltest::*"

@@ -431,7 +431,7 @@ test size-help {help lists size and check-ratios} -body {
 
 test size-no-spec {size without a specification is refused} -body {
     set run [run_tool size]
-    list [dict get $run code] [dict get $run stderr]
+    list [dict get $run code] [lindex [split [dict get $run stderr] \n] 0]
 } -result {1 {todampsizer: size takes SPEC [--json FILE]}}
 
 file delete -force $scratch

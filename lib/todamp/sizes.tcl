@@ -73,7 +73,7 @@ proc ::todamp::sizes::known_keys {dict allowed where} {
 }
 
 proc ::todamp::sizes::read {path} {
-    if {![file readable $path]} {
+    if {![file isfile $path] || ![file readable $path]} {
         fail "cannot read $path"
     }
     set channel [open $path r]
@@ -86,7 +86,12 @@ proc ::todamp::sizes::read {path} {
     if {![string match "\{*" [string trim $text]] || [catch {dict size $sizes}]} {
         fail "$path does not hold a JSON object"
     }
-    validate $sizes $text
+    if {[catch {validate $sizes $text} message options]} {
+        if {[dict get $options -errorcode] ne {TODAMP SIZES}} {
+            return -options $options $message
+        }
+        fail "$path: [string range $message [string length "sizes: "] end]"
+    }
     return $sizes
 }
 

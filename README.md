@@ -13,7 +13,7 @@ make        # checks the tools, builds netlists and layouts, runs signoff run si
 make test   # the tool's and the benches' own tests, ending with "N passed, N failed"
 ```
 
-Both install Tcl and tcllib from Debian if they are missing and stop with a message naming any EDA tool that is not on PATH.
+Each target checks only what it uses, installs Tcl and tcllib from Debian if they are missing, and stops with a message naming any other tool that is not on PATH. `make test` needs tclsh with tcllib, ngspice 45 or later, KLayout (for the test of the layout's record reader) and the kit. `make` needs Magic, Netgen and signoff as well.
 
 ## Sizing from a specification
 
@@ -52,14 +52,16 @@ slew rate, the lower of the two            6.557 V/us       >= 5 V/us  met
 
 ## Tools
 
-| Tool | Used for |
-|---|---|
-| tclsh 8.6, tcllib | the tool `bin/todampsizer` and the tests |
-| ngspice 45 | benches and probes |
-| KLayout | layout scripts in `layout/` |
-| Magic, Netgen | extraction and LVS, called by signoff |
-| signoff | the project's sign-off: DRC, LVS, extraction, the specification's rows on the extracted netlist, and the committed views |
-| IHP SG13G2 in `$PDK_ROOT` | models, PCells and rule decks |
+| Tool | Version run | Used for |
+|---|---|---|
+| tclsh, tcllib | 8.6.16, 2.0 | the tool `bin/todampsizer` and the tests |
+| ngspice | 45 | benches and probes |
+| KLayout | 0.30.8 | layout scripts in `layout/` |
+| Magic, Netgen | 8.3.629, 1.5.321 | extraction and LVS, called by signoff |
+| signoff | 1.6c | the project's sign-off: DRC, LVS, extraction, the specification's rows on the extracted netlist, and the committed views |
+| IHP SG13G2 in `$PDK_ROOT` | as installed on the CI machine | models, PCells and rule decks |
+
+`tools/require.sh` checks that ngspice is 45 or later. The other versions are those of the machine on which `.ci/run` last passed, and are not checked.
 
 `signoff run signoff/opamp.toml` prints a table of checks and rows and ends with a verdict line. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which `.ci/run` prints.
 
@@ -70,10 +72,12 @@ slew rate, the lower of the two            6.557 V/us       >= 5 V/us  met
 | bin/, lib/todamp/ | the tool: `size`, `check-ratios` and `netlist` |
 | design/ | sizes of the amplifier and the sizer's inputs for it (`opamp.spec`) |
 | cells/ | committed copies of the schematic netlists in build/cells |
-| layout/ | KLayout scripts that draw the cells from the sizes |
-| benches/ | ngspice benches ac and slew |
+| layout/ | KLayout scripts that draw the cells from their device records, and read the kit's rules and layers by name |
+| benches/ | ngspice benches ac and slew, and `conditions.sp` with the bias current and the load that signoff includes in every run |
 | signoff/ | configuration, the locked specification, the pending list |
 | tests/ | tcltest files, own inputs in tests/cases, the patches of the `[[fault]]` entries of `signoff/opamp.toml` in tests/faults |
 | doc/ | design notes (`opamp.rst`), the square-law sizer (`sizing.rst`), the design review table, the device probe |
+
+`todampsizer netlist` writes, beside each cell's netlist in `build/cells`, a device record (`opamp_core.devices.json`, `opamp.devices.json`) with every device's model, terminal nets and sizes in whole nm and the cell's ports. The layout scripts read only these records, so a sizes file that the reader refuses stops `make` before any layout is drawn, and the netlist and the layout take each size from the same number.
 
 After a change of sizes, `make cells` copies the new netlists into `cells/`, because signoff's rebuilt check holds the committed copies equal to the built ones. `make probe` reruns the device probe and the Rz sweep that `doc/opamp.rst` quotes.
