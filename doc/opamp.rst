@@ -136,7 +136,7 @@ The steps are as follows.
 Results
 -------
 
-The schematic figures come from ``signoff sim signoff/opamp.toml ac --schematic`` and the same for slew, on commit ccd95df. The extracted figures come from ``signoff run signoff/opamp.toml`` (signoff 1.6c, parasitics "rc") in ``.ci/run`` on a clean clone of commit ccd95df. Both runs are of 2026-12-25.
+The schematic figures come from ``signoff sim signoff/opamp.toml ac --schematic`` and the same for slew, on commit ccd95df. A rerun with the bench conditions of commit 64561da gave the same figures to the printed digits. The extracted figures come from ``signoff run signoff/opamp.toml`` (signoff 1.6c, parasitics "rc") in ``.ci/run`` on a clean clone of commit 64561da. All runs are of 2026-12-25.
 
 .. list-table::
    :header-rows: 1
@@ -155,7 +155,7 @@ The schematic figures come from ``signoff sim signoff/opamp.toml ac --schematic`
      - >= 10
      - 13.9
      - 15.45 / 23.42 / 11.68
-     - 15.36 / 22.95 / 11.67
+     - 15.36 / 22.95 / 11.66
    * - Phase margin (deg)
      - >= 60
      - 82
@@ -172,9 +172,9 @@ The schematic figures come from ``signoff sim signoff/opamp.toml ac --schematic`
      - 6.55 / 6.04 / 7.32
      - 6.59 / 6.09 / 7.32
 
-The Rz chain carries no DC current because it ends at Cc, and in some runs (ss_cold on the schematic, 6 of the 60 mismatch runs on the extracted netlist) ngspice's first operating-point solve reports a singular matrix at a node of that chain. Its gmin stepping then converges, and the figures of those runs lie inside the spread of the others.
+The Rz chain carries no DC current because it ends at Cc, and in some runs ngspice's first operating-point solve reports a singular matrix at a node of that chain. Its gmin stepping then converges, and the figures of those runs lie inside the spread of the others. Which runs report it changes from one extraction to the next, while the figures do not. On the schematic it was the ss_cold run. On the extracted netlist, the run on commit 64561da showed it in 6 of the 60 mismatch runs (ac samples 2 and 21, slew samples 5, 10, 24 and 25), a run on commit c2de37b in the tt slew run and 6 mismatch runs, and an earlier run in the tt ac run.
 
-Over 30 mismatch samples at tt the extracted netlist gave at least 81.49 dB, 14.31 MHz, 72.7 deg, 5.63 V/us rising and 6.18 V/us falling (the same run).
+Over 30 mismatch samples at tt the extracted netlist gave at least 81.49 dB (sample 24), 14.31 MHz (sample 1), 72.7 deg (sample 2), 5.63 V/us rising (sample 1) and 6.18 V/us falling (sample 1). Each is the least of its figure over the samples of the run on commit 64561da, so they come from different samples.
 
 Where the hand calculation and the simulation part:
 
