@@ -7,7 +7,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 .DELETE_ON_ERROR:
 
-.PHONY: all require require-tcl require-layout require-signoff require-test netlists layouts signoff test cells probe clean
+.PHONY: all require require-tcl require-layout require-signoff require-test netlists layouts signoff test cells probe plots clean
 
 all: netlists layouts signoff
 
@@ -64,6 +64,13 @@ doc/probe/devices.out: doc/probe/devices.sp $(NETLIST)
 
 doc/probe/rz_sweep.out: doc/probe/rz_sweep.sh $(SIZES) benches/ac.sp benches/conditions.sp bin/todampsizer lib/todamp/*.tcl
 	doc/probe/rz_sweep.sh > $@
+
+plots: doc/tables.svg
+
+doc/tables.svg: doc/plot_tables.py lib/todamp/tables.tcl signoff/opamp.limits.toml
+	@tools/require.sh tcl ngspice kit
+	bin/todampsizer tables
+	python3 doc/plot_tables.py build/tables --svg $@ > build/tables_peaks.txt
 
 clean:
 	rm -rf build

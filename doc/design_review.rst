@@ -68,8 +68,8 @@ First review
      - The kit's .spiceinit loaded the wrong kit, because PDK is sky130A on this machine.
      - low
      - Every ngspice run on the kit's models that the project starts sets PDK=ihp-sg13g2. The measurement tests, which run the benches' measurement blocks on synthetic circuits, read no .spiceinit of the kit (SPICE_USERINIT_DIR names an empty folder, and they run from the project root, which holds none).
-     - The device probe of the Makefile and doc/probe/rz_sweep.sh set it. A sweep test with PDK=sky130A in the environment comes with the tables.
-     - open
+     - The device probe of the Makefile, doc/probe/rz_sweep.sh and todampsizer tables set it. tests/tables.test (case tables-pdk-environment) sweeps a table with PDK=sky130A in the environment and one with PDK=ihp-sg13g2 and requires the two to be equal.
+     - closed
    * - 10
      - CI would run signoff on committed netlists that no longer match the sizes.
      - low

@@ -104,7 +104,7 @@ The steps are as follows.
 
 6. **Second stage.** The systematic-offset condition (W/L)6/(W/L)4 = 2 (W/L)7/(W/L)5 gives (W/L)6 = 2 x 4 x 84/12 = 56, so M6 is 28 fingers of 2 um/1 um and carries 70 uA at VGS = 0.747 V, equal to that of M3. Its gm is 785 uS (probe).
 
-7. **Input pair.** The bandwidth asks for gm1 = 2 pi GBW Cc. For 15 MHz at tt, gm1 = 123 uS, and the square law would give W/L = gm1^2/(2 k'p I1) = 54 at an overdrive of 81 mV. That overdrive is in weak inversion, where the square law no longer holds: gm/ID cannot exceed 1/(n UT), about 23 /V for this thick-oxide PMOS at 27 C. The pair is therefore made wide and short, 150 um/0.5 um (W/L = 300), which reaches gm/ID = 22.9 and gm1 = 114 uS. The hand figure is then GBW = gm1/(2 pi Cc) = 13.9 MHz.
+7. **Input pair.** The bandwidth asks for gm1 = 2 pi GBW Cc. For 15 MHz at tt, gm1 = 123 uS, and the square law would give W/L = gm1^2/(2 k'p I1) = 54 at an overdrive of 81 mV. That overdrive is in weak inversion, where the square law no longer holds: gm/ID cannot exceed 1/(n UT). The tables of ``todampsizer tables`` (``doc/tables.rst``) put that limit for the PMOS at L = 0.5 um near 25.6 /V at tt and 21.1 /V at ff_hot, where the bandwidth is lowest. The pair is therefore made wide and short, 150 um/0.5 um (W/L = 300), which reaches gm/ID = 22.9 and gm1 = 114 uS. The hand figure is then GBW = gm1/(2 pi Cc) = 13.9 MHz.
 
 8. **Rz.** Rz = (1 + CL/Cc)/gm6 = (1 + 10/1.31)/785 uS = 11.0 kOhm puts the zero on the second pole. We take four segments of 1 um x 13 um (13.6 kOhm), which places the left-half-plane zero at 1/(2 pi Cc (Rz - 1/gm6)) = 9.8 MHz, a little below the second pole at gm6/(2 pi (CL + Cpar)) = 11.9 MHz. The third pole, Rz with the 0.2 pF on st1, lies near 58 MHz. The choice trades phase margin at ss_cold for bandwidth at ff_hot, as the sweep of the segment length on the schematic shows (``doc/probe/rz_sweep.out``, written by ``doc/probe/rz_sweep.sh`` through ``make probe``):
 

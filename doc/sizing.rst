@@ -161,7 +161,7 @@ Beside the hand sizing of opamp_core (``doc/opamp.rst``, Hand calculation):
 
 The square law is off for these thick-oxide devices in three places.
 
-1. **Input pair.** At an overdrive of 0.2 V the method gives gm1 = 2 I1/Vov = 55 uS, a gm/ID of 10 /V, and 3.98 MHz. For 10 MHz at Cc = 2.2 pF the pair needs gm1 = 138 uS at 5.5 uA, a gm/ID of 25 /V. Given ``gm1 138.2u`` in the same file, the method asks for W/L = 60 at an overdrive of 81 mV and reports 9.998 MHz. That overdrive lies in weak inversion, where gm/ID no longer grows as 2/Vov: the probe's pair device reaches 22.9 /V at W/L = 300 and 5 uA, and no width gives 25 /V. The square law promises any gm/ID that a small enough overdrive asks for. The hand sizing went the other way: a wide, short pair at the highest gm/ID the device gives, and Cc of 1.31 pF, below the 0.22 CL rule, with Rz on the second pole to hold the phase margin. ``size`` refuses that Cc, because its phase-margin estimate rests on the rule.
+1. **Input pair.** At an overdrive of 0.2 V the method gives gm1 = 2 I1/Vov = 55 uS, a gm/ID of 10 /V, and 3.98 MHz. For 10 MHz at Cc = 2.2 pF the pair needs gm1 = 138 uS at 5.5 uA, a gm/ID of 25 /V. Given ``gm1 138.2u`` in the same file, the method asks for W/L = 60 at an overdrive of 81 mV and reports 9.998 MHz. That overdrive lies in weak inversion, where gm/ID no longer grows as 2/Vov: the probe's pair device reaches 22.9 /V at W/L = 300 and 5 uA. The tables of the next step show that 25 /V takes a width of 563 um at tt, and that no width gives it at ff_hot, where the limit lies near 21 /V. The square law promises any gm/ID that a small enough overdrive asks for. The hand sizing went the other way: a wide, short pair at the highest gm/ID the device gives, and Cc of 1.31 pF, below the 0.22 CL rule, with Rz on the second pole to hold the phase margin. ``size`` refuses that Cc, because its phase-margin estimate rests on the rule.
 
 2. **Gain.** The square law holds no output conductance, so the method says nothing of the gain row (70 dB). The probe shows that at the same current the NMOS M6 has ten times the output conductance of the PMOS M7, and M6 sets the second stage's gain.
 

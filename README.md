@@ -2,7 +2,7 @@
 
 todampsizer sizes a Miller-compensated two-stage op-amp and its bias reference on IHP SG13G2 (sg13_hv_nmos and sg13_hv_pmos at 3.3 V, cap_cmim for the Miller capacitor, rppd for the nulling resistor), writes ngspice netlists and runs the benches. It is proved on the block `opamp`, which is taken through layout, DRC, LVS and extraction. The specification is `signoff/opamp.limits.toml`.
 
-The first cell built is the amplifier `opamp_core`, with a hand sizing in `design/opamp_sizes.json`. The square-law sizer `todampsizer size` gives a first estimate from a specification file (below). The gm/ID tables, the refinement on simulation, the reference and the sequencer come later. Until the reference is placed, the top cell `opamp` has an `ibias` input that the benches feed at the least current of the budget.
+The first cell built is the amplifier `opamp_core`, with a hand sizing in `design/opamp_sizes.json`. The square-law sizer `todampsizer size` gives a first estimate from a specification file, and `todampsizer tables` sweeps the kit's devices into gm/ID tables (below). The refinement on simulation, the reference and the sequencer come later. Until the reference is placed, the top cell `opamp` has an `ibias` input that the benches feed at the least current of the budget.
 
 ## Getting started
 
@@ -50,6 +50,21 @@ slew rate, the lower of the two            6.557 V/us       >= 5 V/us  met
 
 `--json FILE` writes the same as a sizes file that `todampsizer netlist` reads, and `todampsizer check-ratios SIZES` holds the mirror ratios and the systematic-offset condition of a sizes file to 1 %. `todampsizer help` lists the commands.
 
+## Tables from the kit
+
+`todampsizer tables` sweeps sg13_hv_nmos and sg13_hv_pmos in ngspice at the corners of the specification and at lengths from the kit's least to 4 um, and keeps the tables in `build/tables` (`doc/tables.rst`). `todampsizer lookup DEVICE CORNER L=LENGTH gm_id=VALUE [vds=VOLTS] [id=CURRENT]` reads them:
+
+```
+$ bin/todampsizer lookup nmos tt L=1u gm_id=15 id=5u
+sg13_hv_nmos at tt, L = 1 um, VDS = 1.650 V, VSB = 0 V
+vgs = 0.6815 V
+gm_id = 15 /V
+id_w = 0.49344 uA/um
+gm_gds = 137.7
+ft = 521.6 MHz
+w = 10.13 um for id = 5 uA
+```
+
 ## Tools
 
 | Tool | Version run | Used for |
@@ -69,7 +84,7 @@ slew rate, the lower of the two            6.557 V/us       >= 5 V/us  met
 
 | Path | Holds |
 |---|---|
-| bin/, lib/todamp/ | the tool: `size`, `check-ratios` and `netlist` |
+| bin/, lib/todamp/ | the tool: `size`, `check-ratios`, `netlist`, `tables` and `lookup` |
 | design/ | sizes of the amplifier and the sizer's inputs for it (`opamp.spec`) |
 | cells/ | committed copies of the schematic netlists in build/cells |
 | layout/ | KLayout scripts that draw the cells from their device records, and read the kit's rules and layers by name |
