@@ -24,7 +24,7 @@ require-signoff:
 	@tools/require.sh signoff magic netgen ngspice kit
 
 require-test:
-	@tools/require.sh tcl ngspice klayout kit
+	@tools/require.sh tcl ngspice klayout signoff kit
 
 # NETLISTS AND DEVICE RECORDS
 netlists: $(NETLIST) $(RECORD)

@@ -65,6 +65,17 @@ proc below {values key limit} {
     return ""
 }
 
+proc at_least {values key limit} {
+    if {![dict exists $values $key]} {
+        return "$key not printed"
+    }
+    set value [dict get $values $key]
+    if {!($value >= $limit)} {
+        return "$key is $value, below $limit"
+    }
+    return ""
+}
+
 proc says {values pattern} {
     if {![regexp -line $pattern [dict get $values log]]} {
         return "no message matching $pattern"
@@ -225,6 +236,72 @@ test slew_stuck_high {an output that rises and never falls prints the rise and a
         [within $values sr_rise_vus $expected [expr {0.01*$expected}]] \
         [within $values sr_fall_vus -1 0] \
         [says $values {^slew: output never fell}]
+} -result {}
+
+# PSRR
+test psrr_lowpass {a low-pass from the supply with its pole at 4 kHz reads its hand rejection at 200 kHz} -body {
+    set pole 4e3
+    set rejection [expr {10*log10(1 + (200e3/$pole)**2)}]
+    set values [run_block psrr_lowpass psrr bench_psrr_lowpass.sp [list pole $pole]]
+    problems \
+        [within $values psrr_db $rejection 0.1]
+} -result {}
+
+test psrr_below_limit {a divider of 39.9 dB reads 39.9 dB, which fails the 40 dB row} -body {
+    set values [run_block psrr_below_limit psrr bench_psrr_divider.sp \
+        [list transfer [expr {10**(-39.9/20)}]]]
+    problems \
+        [within $values psrr_db 39.9 0.01] \
+        [below $values psrr_db 40]
+} -result {}
+
+test psrr_above_limit {a divider of 40.1 dB reads 40.1 dB, which passes the 40 dB row} -body {
+    set values [run_block psrr_above_limit psrr bench_psrr_divider.sp \
+        [list transfer [expr {10**(-40.1/20)}]]]
+    problems \
+        [within $values psrr_db 40.1 0.01] \
+        [at_least $values psrr_db 40]
+} -result {}
+
+test psrr_flat_supply {a supply without ripple prints a failing value and says why} -body {
+    set values [run_block psrr_flat_supply psrr bench_psrr_flat.sp {level 3.3}]
+    problems \
+        [within $values psrr_db 0 0] \
+        [says $values {^psrr: ripple at 200 kHz is 0}]
+} -result {}
+
+test psrr_held_output {an output without ripple prints a failing value, not an infinite rejection} -body {
+    set values [run_block psrr_held_output psrr bench_psrr_held.sp {level 1.65}]
+    problems \
+        [within $values psrr_db 0 0] \
+        [says $values {^psrr: ripple at 200 kHz is 1\S* V on vdd and 0}]
+} -result {}
+
+test psrr_amplified {an output ripple twice that of the supply prints a failing value and says why} -body {
+    set values [run_block psrr_amplified psrr bench_psrr_gain.sp {gain 2}]
+    problems \
+        [within $values psrr_db 0 0] \
+        [says $values {^psrr: supply to output is -6\.0\d* dB of rejection}]
+} -result {}
+
+# OFFSET
+# The block reads out - inp, so the hand value holds the follower's gain error as well.
+proc follower_offset {level offset gain} {
+    expr {($gain*$offset - $level)/(1 + $gain)*1000}
+}
+
+test offset_positive {a follower with +3 mV of input offset reads its hand offset with its sign} -body {
+    set parameters {level 1.65 offset 3m gain 1e4}
+    set values [run_block offset_positive offset bench_offset_follower.sp $parameters]
+    problems \
+        [within $values vos_mv [follower_offset 1.65 3e-3 1e4] 0.01]
+} -result {}
+
+test offset_negative {a follower with -2 mV of input offset reads its hand offset with its sign} -body {
+    set parameters {level 1.65 offset -2m gain 1e4}
+    set values [run_block offset_negative offset bench_offset_follower.sp $parameters]
+    problems \
+        [within $values vos_mv [follower_offset 1.65 -2e-3 1e4] 0.01]
 } -result {}
 
 file delete -force $work

@@ -112,16 +112,18 @@ proc spice_includes {path} {
 }
 
 # BENCHES
-test benches-decks {the bench folder holds the ac and slew decks} -body {
-    set tails [lmap deck [bench_decks $benches] {file tail $deck}]
-    list [expr {"ac.sp" in $tails}] [expr {"slew.sp" in $tails}] [expr {"conditions.sp" in $tails}]
-} -result {1 1 0}
+set decks {ac slew psrr offset}
+
+test benches-decks {the bench folder holds the decks of signoff/opamp.toml and no other} -body {
+    set tails [lsort [lmap deck [bench_decks $benches] {file tail $deck}]]
+    list $tails [expr {"conditions.sp" in $tails}]
+} -result [list [lsort [lmap bench $decks {string cat $bench .sp}]] 0]
 
 test benches-no-literal {no deck gives the bias or the load a value of its own} -body {
     literal_conditions $benches
 } -result {}
 
-foreach bench {ac slew} {
+foreach bench $decks {
     test benches-$bench-parameters "the $bench bench draws ibias and loads out with cload" -body {
         condition_elements [file join $benches $bench.sp]
     } -result {{Ibias ibias 0 {ibias}} {Cload out 0 {cload}}}

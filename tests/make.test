@@ -33,7 +33,9 @@ test make-layouts-drawn {with the committed sizes make calls the layout once a c
 } -result {0 2 {cells/opamp.devices.json cells/opamp.spice cells/opamp_core.devices.json cells/opamp_core.spice}}
 
 test make-refused-sizes {a sizes file that the reader refuses stops make before any layout} -body {
-    set refused [string map {{"fingers": 28} {"fingers": 28.5}} $sizesText]
+    if {![regsub {("M6": \{[^\}]*"fingers": )([0-9]+)} $sizesText {\1\2.5} refused]} {
+        return "the committed sizes hold no fingers of M6 to garble"
+    }
     lassign [make_layouts [project refused $refused]] code calls built
     list [expr {$code != 0}] $calls $built
 } -result {1 0 {}}

@@ -43,9 +43,15 @@ proc ::todamp::kit::parameter {library section parameter} {
     if {!$found} {
         fail "$library has no section $section"
     }
-    if {![regexp -nocase -line -- "^\\s*\\.param\\s+$parameter\\s*=\\s*(\[-+0-9.eE\]+)\\s*$" \
-            [join $body \n] -> value] || ![string is double -strict $value]} {
+    # A number, or a product of numbers such as 0.9*1.5E-15
+    set number {[-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?}
+    if {![regexp -nocase -line -- "^\\s*\\.param\\s+$parameter\\s*=\\s*(\\S+)\\s*$" \
+            [join $body \n] -> text] || ![regexp "^$number\(\\*$number\)*\$" $text]} {
         fail "section $section of $library sets no number $parameter"
+    }
+    set value 1.0
+    foreach factor [split $text *] {
+        set value [expr {$value * $factor}]
     }
     return $value
 }

@@ -16,6 +16,8 @@ namespace eval ::todamp::spec {
         iout    {0 A      "output stage current of M7"}
         cc      {0 F      "Miller capacitance"}
         gm1     {0 S      "transconductance of M1 and M2"}
+        gain    {0 dB     "least open-loop gain, for refine"}
+        pm      {0 deg    "least phase margin, for refine"}
     }
     variable suffixes {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
 
@@ -63,7 +65,7 @@ proc ::todamp::spec::parse {text source} {
         }
         lassign $words name text
         set name [string tolower $name]
-        if {![dict exists $names $name]} {
+        if {![dict exists $names $name] && ![regexp {^ibias_[a-z][a-z0-9_]*$} $name]} {
             fail "$at: unknown name '$name'"
         }
         if {[dict exists $spec $name]} {

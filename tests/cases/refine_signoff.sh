@@ -1,0 +1,22 @@
+#!/bin/sh
+# Stands in for signoff sim in tests/refine.test: it writes the planted figures of
+# REFINE_PLANTED (corners) or REFINE_PLANTED_MISMATCH (samples) as values.csv.
+out=""
+samples=0
+while [ $# -gt 0 ]; do
+    case $1 in
+        --out) out=$2; shift ;;
+        --samples) samples=$2; shift ;;
+    esac
+    shift
+done
+[ -n "$out" ] || { echo "SIGNOFF ERROR: no --out"; exit 2; }
+planted=$REFINE_PLANTED
+[ "$samples" -gt 0 ] && planted=$REFINE_PLANTED_MISMATCH
+if [ "$(head -n 1 "$planted")" = "ERROR" ]; then
+    echo "SIGNOFF ERROR: planted failure"
+    exit 2
+fi
+mkdir -p "$out/spec/ac/tt" "$out/spec/slew/tt"
+cp "$planted" "$out/spec/values.csv"
+echo "planted figures from $planted"

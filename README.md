@@ -2,7 +2,7 @@
 
 todampsizer sizes a Miller-compensated two-stage op-amp and its bias reference on IHP SG13G2 (sg13_hv_nmos and sg13_hv_pmos at 3.3 V, cap_cmim for the Miller capacitor, rppd for the nulling resistor), writes ngspice netlists and runs the benches. It is proved on the block `opamp`, which is taken through layout, DRC, LVS and extraction. The specification is `signoff/opamp.limits.toml`.
 
-The first cell built is the amplifier `opamp_core`, with a hand sizing in `design/opamp_sizes.json`. The square-law sizer `todampsizer size` gives a first estimate from a specification file, and `todampsizer tables` sweeps the kit's devices into gm/ID tables (below). The refinement on simulation, the reference and the sequencer come later. Until the reference is placed, the top cell `opamp` has an `ibias` input that the benches feed at the least current of the budget.
+The first cell built is the amplifier `opamp_core`. The square-law sizer `todampsizer size` gives a first estimate from a specification file, `todampsizer tables` sweeps the kit's devices into gm/ID tables, and `todampsizer refine` sizes the amplifier on the tables and on simulation (below). Its sizes in `design/opamp_sizes.json` are the ones built and signed off. The reference and the sequencer come later. Until the reference is placed, the top cell `opamp` has an `ibias` input that the benches feed at the least current of the budget.
 
 ## Getting started
 
@@ -13,7 +13,7 @@ make        # checks the tools, builds netlists and layouts, runs signoff run si
 make test   # the tool's and the benches' own tests, ending with "N passed, N failed"
 ```
 
-Each target checks only what it uses, installs Tcl and tcllib from Debian if they are missing, and stops with a message naming any other tool that is not on PATH. `make test` needs tclsh with tcllib, ngspice 45 or later, KLayout (for the test of the layout's record reader) and the kit. `make` needs Magic, Netgen and signoff as well.
+Each target checks only what it uses, installs Tcl and tcllib from Debian if they are missing, and stops with a message naming any other tool that is not on PATH. `make test` needs tclsh with tcllib, ngspice 45 or later, KLayout (for the test of the layout's record reader), signoff (for the runs of refine) and the kit. `make` needs Magic and Netgen as well.
 
 ## Sizing from a specification
 
@@ -65,6 +65,10 @@ ft = 521.6 MHz
 w = 10.13 um for id = 5 uA
 ```
 
+## Refinement on simulation
+
+`todampsizer refine SPEC [--from SIZES] [--iterations N] [-j N] [--json FILE]` sizes opamp_core on the tables, runs the benches on the schematic at tt, ss_cold and ff_hot under `signoff sim`, and moves currents, Cc and lengths until the gain, bandwidth, phase margin and both slew rates hold with 10 % margin at their worst corner and in 30 mismatch samples at tt (`doc/refine.rst`). The committed sizes in `design/opamp_sizes.json` are its output for `design/opamp.spec`, and `doc/refine.out` holds the run that wrote them.
+
 ## Tools
 
 | Tool | Version run | Used for |
@@ -84,11 +88,11 @@ w = 10.13 um for id = 5 uA
 
 | Path | Holds |
 |---|---|
-| bin/, lib/todamp/ | the tool: `size`, `check-ratios`, `netlist`, `tables` and `lookup` |
-| design/ | sizes of the amplifier and the sizer's inputs for it (`opamp.spec`) |
+| bin/, lib/todamp/ | the tool: `size`, `check-ratios`, `netlist`, `tables`, `lookup` and `refine` |
+| design/ | the specification file of the amplifier (`opamp.spec`) and the sizes that refine wrote for it |
 | cells/ | committed copies of the schematic netlists in build/cells |
 | layout/ | KLayout scripts that draw the cells from their device records, and read the kit's rules and layers by name |
-| benches/ | ngspice benches ac and slew, and `conditions.sp` with the bias current and the load that signoff includes in every run |
+| benches/ | ngspice benches ac, slew, psrr and offset, and `conditions.sp` with the bias current and the load that signoff includes in every run |
 | signoff/ | configuration, the locked specification, the pending list |
 | tests/ | tcltest files, own inputs in tests/cases, the patches of the `[[fault]]` entries of `signoff/opamp.toml` in tests/faults |
 | doc/ | design notes (`opamp.rst`), the square-law sizer (`sizing.rst`), the design review table, the device probe |
