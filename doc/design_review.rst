@@ -26,8 +26,8 @@ First review
      - The bandwidth could not reach 10 MHz at ss_cold with Cc at 0.22 CL.
      - high
      - Cc is the smallest that holds the phase margin with Rz on the second pole (1.3 pF), and the budget allows 10 % for extraction.
-     - ac bench at tt, ss_cold and ff_hot on the extracted netlist (row gbw). Refinement comes with the tables.
-     - closed for the hand sizing
+     - ac bench at tt, ss_cold and ff_hot on the extracted netlist (row gbw), on the sizing that todampsizer refine wrote for design/opamp.spec in the run of doc/refine.out. After extraction it holds 11.61 MHz at ff_hot, its worst corner (doc/refine.rst).
+     - closed
    * - 3
      - The current budget closed with about 2 % once the reference's spread of 1.8 was counted.
      - high

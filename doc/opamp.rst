@@ -1,14 +1,70 @@
 opamp_core
 ==========
 
-opamp_core is the two-stage Miller amplifier of the block. A PMOS pair M1, M2 with its own n-well tied to the common source (tail) drives the NMOS mirror M3, M4. The second stage is the NMOS common source M6 with the PMOS current source M7. M5 feeds the tail, and M8 takes the bias current at the ibias port and sets the gates of M5 and M7. The Miller capacitor Cc (cap_cmim) runs from the first-stage output st1 through the nulling resistor Rz (four rppd segments in series) to out, with its bottom plate on out because out is driven.
+opamp_core is the two-stage Miller amplifier of the block. A PMOS pair M1, M2 with its own n-well tied to the common source (tail) drives the NMOS mirror M3, M4. The second stage is the NMOS common source M6 with the PMOS current source M7. M5 feeds the tail, and M8 takes the bias current at the ibias port and sets the gates of M5 and M7. The Miller capacitor Cc (cap_cmim) runs from the first-stage output st1 through the nulling resistor Rz (rppd segments in series) to out, with its bottom plate on out because out is driven.
 
 The top cell opamp holds opamp_core and has the ports vdd, vss, inp, inn, out and ibias. The ibias port goes away when the reference is placed.
 
 Sizes
 -----
 
-The sizes are in ``design/opamp_sizes.json``, from which ``make`` writes ``build/cells/opamp_core.spice`` and ``build/cells/opamp.spice`` (``todampsizer netlist``) and the layouts.
+The sizes in ``design/opamp_sizes.json`` are written by ``todampsizer refine`` for ``design/opamp.spec`` (``doc/refine.rst``), and ``make`` writes ``build/cells/opamp_core.spice``, ``build/cells/opamp.spice``, their device records and the layouts from them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Type
+     - W/L (um)
+     - Fingers
+     - Current at the ss_cold floor
+   * - M1, M2
+     - sg13_hv_pmos
+     - 173.52/0.5
+     - 6
+     - 10 uA
+   * - M3, M4
+     - sg13_hv_nmos
+     - 10.88/1
+     - 2
+     - 10 uA
+   * - M5
+     - sg13_hv_pmos
+     - 26.16/1
+     - 8
+     - 20 uA
+   * - M6
+     - sg13_hv_nmos
+     - 84.32/1
+     - 16
+     - 77.5 uA
+   * - M7
+     - sg13_hv_pmos
+     - 101.37/1
+     - 31
+     - 77.5 uA
+   * - M8
+     - sg13_hv_pmos
+     - 3.27/1
+     - 1
+     - 2.5 uA
+   * - Cc
+     - cap_cmim
+     - 39.6 x 39.6
+     -
+     - 2.35 pF typical, 2.59 pF at wcs
+   * - Rz
+     - rppd
+     - 2 x (1 x 10.76)
+     -
+     - 5.6 kOhm typical
+
+Until the reference is placed, every bench draws 2.5 uA from ibias at every corner (``benches/conditions.sp``). That is the ss_cold floor of the current budget, so the slew and bandwidth rows are judged at their least bias. The whole amplifier then takes 100 uA.
+
+Hand sizing
+-----------
+
+The first sizing of opamp_core was made by hand, and it was the one built and signed off up to commit 206842f. It is kept here with its results, and ``doc/refine.rst`` sets it against refine's.
 
 .. list-table::
    :header-rows: 1
@@ -59,10 +115,8 @@ The sizes are in ``design/opamp_sizes.json``, from which ``make`` writes ``build
      -
      - 13.6 kOhm typical
 
-Until the reference is placed, every bench draws 2.5 uA from ibias at every corner. That is the ss_cold floor of the current budget, so the slew and bandwidth rows are judged at their least bias. The whole amplifier then takes 82.5 uA.
+With 2.5 uA from ibias the hand-sized amplifier takes 82.5 uA.
 
-Hand calculation
-----------------
 
 We follow the hand calculations of the course report (Two-stage op-amp, schematic-level design, layout and post-layout simulation, Appendix), with the design review's budget in place of the report's rule Cc >= 0.22 CL.
 
@@ -133,8 +187,8 @@ The steps are as follows.
 
 11. **Slew rate.** At tt, I5/Cc = 7.6 V/us falling and I7/(CL + Cc + Cpar) = 5.9 V/us rising. At ss_cold, with Cc at wcs, 6.9 V/us and 5.9 V/us.
 
-Results
--------
+Results of the hand sizing
+--------------------------
 
 The schematic figures come from ``signoff sim signoff/opamp.toml ac --schematic`` and the same for slew, on commit ccd95df. A rerun with the bench conditions of commit 64561da gave the same figures to the printed digits. The extracted figures come from ``signoff run signoff/opamp.toml`` (signoff 1.6c, parasitics "rc") in ``.ci/run`` on a clean clone of commit 64561da. All runs are of 2026-12-25.
 
@@ -172,7 +226,7 @@ The schematic figures come from ``signoff sim signoff/opamp.toml ac --schematic`
      - 6.55 / 6.04 / 7.32
      - 6.59 / 6.09 / 7.32
 
-The Rz chain carries no DC current because it ends at Cc, and in some runs ngspice's first operating-point solve reports a singular matrix at a node of that chain. Its gmin stepping then converges, and the figures of those runs lie inside the spread of the others. Which runs report it changes from one extraction to the next, while the figures do not. On the schematic it was the ss_cold run. On the extracted netlist, the run on commit 64561da showed it in 6 of the 60 mismatch runs (ac samples 2 and 21, slew samples 5, 10, 24 and 25), a run on commit c2de37b in the tt slew run and 6 mismatch runs, and an earlier run in the tt ac run.
+The Rz chain carries no DC current because it ends at Cc, and Magic leaves each rppd body of the chain floating behind 1e15 ohm (row ``tool:pex:rppd_body`` of ``signoff/pending``). In some runs ngspice's first operating-point solve then reported a singular matrix at a node of that chain and converged by gmin stepping, with figures inside the spread of the others. Which runs did so changed from one extraction to the next: on the run of commit 64561da, 6 of the 60 mismatch runs, and on commit c2de37b the tt slew run and 6 mismatch runs. On commit 8a85b71, with refine's sizes, the operating point of the extracted slew run at ss_cold diverged altogether. Since commit 8f2e828 the configuration sets ``rshunt=1e12`` for every run, 1e12 ohm from every node to ground. The diverged run then gave 5.743 V/us rising and 7.091 V/us falling, the same as a run of the same sizes without the shunt whose operating point had converged, and no run of ``.ci/run`` on 8f2e828 reported a singular matrix.
 
 Over 30 mismatch samples at tt the extracted netlist gave at least 81.49 dB (sample 24), 14.31 MHz (sample 1), 72.7 deg (sample 2), 5.63 V/us rising (sample 1) and 6.18 V/us falling (sample 1). Each is the least of its figure over the samples of the run on commit 64561da, so they come from different samples.
 
@@ -187,6 +241,6 @@ Where the hand calculation and the simulation part:
 Layout
 ------
 
-``layout/opamp_core.py`` draws opamp_core with KLayout from its device record (``build/cells/opamp_core.devices.json``, written by ``todampsizer netlist`` with the netlist), and ``layout/opamp.py`` places that cell's GDS in the top cell and labels the ports from the top's record. The PMOS current sources run along the top beside the vdd rail in two diffusion islands side by side: M7, M5 and M8 in the first and M5 and M7 in the second, so that M8 lies in the middle with M5 on either side of it. Each island has a dummy at both ends. The input pair is one row in the order D A B B A A B B A D in its own n-well, inside an n+ ring on tail and a p+ ring on vss. M3 and M4 (D A B B A D) and M6 sit along the vss rail at the bottom, and Rz and Cc fill the right side. Every end dummy has its gate, drain and source on one net. Ports are labelled on metal in both cells. The block measures 58.08 um x 55.2 um (3206 um2).
+``layout/opamp_core.py`` draws opamp_core with KLayout from its device record (``build/cells/opamp_core.devices.json``, written by ``todampsizer netlist`` with the netlist), and ``layout/opamp.py`` places that cell's GDS in the top cell and labels the ports from the top's record. The PMOS current sources run along the top beside the vdd rail in two diffusion islands side by side: M7, M5 and M8 in the first and M5 and M7 in the second, so that M8 lies in the middle with M5 on either side of it. Each island has a dummy at both ends. The input pair is one row of A B B A groups (A for M1, B for M2) in its own n-well, inside an n+ ring on tail and a p+ ring on vss, with a dummy at each end. M3 and M4 (D A B B A D) and M6 sit along the vss rail at the bottom, and Rz and Cc fill the right side. Every end dummy has its gate, drain and source on one net. Ports are labelled on metal in both cells. With refine's sizes the block measures 67.74 um x 50.33 um (3409 um2), and the hand sizing's measured 58.08 um x 55.2 um (3206 um2).
 
-Extraction adds 155.5 fF of wiring capacitance, of which about 34 fF is on st1 and 3.4 fF couples out to st1. Two faults of the extraction are listed in ``signoff/pending`` (rows ``tool:pex:diffusion_area`` and ``tool:pex:rppd_body``) with the schematic run that stands in for them.
+Extraction of refine's sizing adds 179.3 fF of wiring capacitance, of which about 36.0 fF is on st1 and 3.8 fF couples out to st1 (the extracted netlist of ``.ci/run`` on commit 8f2e828, summed over its capacitors). For the hand sizing the same sums gave 155.5 fF, 33.9 fF and 3.4 fF on commit 64561da. Two faults of the extraction are listed in ``signoff/pending`` (rows ``tool:pex:diffusion_area`` and ``tool:pex:rppd_body``) with the schematic run that stands in for them.
