@@ -1,5 +1,5 @@
 SIZES   := design/opamp_sizes.json
-CELLS   := opamp_core opamp
+CELLS   := opamp_core opamp_bias opamp
 NETLIST := $(CELLS:%=build/cells/%.spice)
 RECORD  := $(CELLS:%=build/cells/%.devices.json)
 GDS     := $(CELLS:%=build/gds/%.gds)
@@ -33,15 +33,19 @@ $(NETLIST) $(RECORD) &: $(SIZES) bin/todampsizer lib/todamp/*.tcl | require-tcl
 	bin/todampsizer netlist $(SIZES) build/cells
 
 # LAYOUTS
-# Each cell is drawn from its device record alone, and the top cell places the core's GDS.
+# Each cell is drawn from its device record alone, and the top cell places the GDS of the core and the reference.
 layouts: $(GDS)
 
 build/gds/opamp_core.gds: build/cells/opamp_core.devices.json layout/*.py | require-layout
 	@mkdir -p build/gds
 	$(KLAYOUT) -r layout/opamp_core.py -rd record=$< -rd out=$@
 
-build/gds/opamp.gds: build/cells/opamp.devices.json build/gds/opamp_core.gds layout/*.py | require-layout
-	$(KLAYOUT) -r layout/opamp.py -rd record=$< -rd core=build/gds/opamp_core.gds -rd out=$@
+build/gds/opamp_bias.gds: build/cells/opamp_bias.devices.json layout/*.py | require-layout
+	@mkdir -p build/gds
+	$(KLAYOUT) -r layout/opamp_bias.py -rd record=$< -rd out=$@
+
+build/gds/opamp.gds: build/cells/opamp.devices.json build/gds/opamp_core.gds build/gds/opamp_bias.gds layout/*.py | require-layout
+	$(KLAYOUT) -r layout/opamp.py -rd record=$< -rd core=build/gds/opamp_core.gds -rd bias=build/gds/opamp_bias.gds -rd out=$@
 
 signoff: $(NETLIST) $(GDS) | require-signoff
 	signoff run signoff/opamp.toml

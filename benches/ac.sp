@@ -3,12 +3,13 @@ Open-loop gain, unity-gain bandwidth and phase margin of opamp
 * SUPPLY
 Vdd vdd 0 {vdd}
 
-* BIAS
-* ibias and cload are set in benches/conditions.sp, which signoff includes in every run.
-Ibias ibias 0 {ibias}
+* CONTROLS
+Ven en 0 {vdd}
+Vclamp clamp 0 0
 
 * AMPLIFIER
-Xdut vdd 0 inp inn out ibias opamp
+* cload is set in benches/conditions.sp, which signoff includes in every run.
+Xdut vdd 0 inp inn out en clamp bias_ok opamp
 Cload out 0 {cload}
 
 * DC FEEDBACK

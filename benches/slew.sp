@@ -3,12 +3,13 @@ Slew rate of opamp as a unity-gain follower, rising and falling
 * SUPPLY
 Vdd vdd 0 {vdd}
 
-* BIAS
-* ibias and cload are set in benches/conditions.sp, which signoff includes in every run.
-Ibias ibias 0 {ibias}
+* CONTROLS
+Ven en 0 {vdd}
+Vclamp clamp 0 0
 
 * FOLLOWER
-Xdut vdd 0 inp out out ibias opamp
+* cload is set in benches/conditions.sp, which signoff includes in every run.
+Xdut vdd 0 inp out out en clamp bias_ok opamp
 Cload out 0 {cload}
 
 * INPUT STEPS

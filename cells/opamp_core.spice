@@ -1,14 +1,14 @@
 * opamp_core, written by todampsizer netlist from design/opamp_sizes.json
 .subckt opamp_core vdd vss inp inn out ibias
-XM1 mir inn tail tail sg13_hv_pmos w=173.52u l=0.5u ng=6
-XM2 st1 inp tail tail sg13_hv_pmos w=173.52u l=0.5u ng=6
-XM3 mir mir vss vss sg13_hv_nmos w=10.88u l=1u ng=2
-XM4 st1 mir vss vss sg13_hv_nmos w=10.88u l=1u ng=2
-XM5 tail ibias vdd vdd sg13_hv_pmos w=26.16u l=1u ng=8
-XM6 out st1 vss vss sg13_hv_nmos w=84.32u l=1u ng=16
-XM7 out ibias vdd vdd sg13_hv_pmos w=101.37u l=1u ng=31
-XM8 ibias ibias vdd vdd sg13_hv_pmos w=3.27u l=1u ng=1
-XRZ1 st1 rz1 vss rppd w=1u l=10.76u b=0
-XRZ2 rz1 cz vss rppd w=1u l=10.76u b=0
-XCC cz out cap_cmim w=39.6u l=39.6u
+XM1 mir inn tail tail sg13_hv_pmos w=188.1u l=0.5u ng=6
+XM2 st1 inp tail tail sg13_hv_pmos w=188.1u l=0.5u ng=6
+XM3 mir mir vss vss sg13_hv_nmos w=11.78u l=1u ng=2
+XM4 st1 mir vss vss sg13_hv_nmos w=11.78u l=1u ng=2
+XM5 tail ibias vdd vdd sg13_hv_pmos w=28.32u l=1u ng=8
+XM6 out st1 vss vss sg13_hv_nmos w=82.46u l=1u ng=14
+XM7 out ibias vdd vdd sg13_hv_pmos w=99.12u l=1u ng=28
+XM8 ibias ibias vdd vdd sg13_hv_pmos w=3.54u l=1u ng=1
+XRZ1 st1 rz1 vss rppd w=1u l=10.57u b=0
+XRZ2 rz1 cz vss rppd w=1u l=10.57u b=0
+XCC cz out cap_cmim w=40.58u l=40.58u
 .ends opamp_core

@@ -120,6 +120,13 @@ Starting point on SG13G2
    slew rate at the output, I7/(CL + Cc)          5 V/us
    slew rate, the lower of the two                5 V/us       >= 5 V/us  met
 
+   reference: RB 104.5 kohm, RV 248.8 kohm, RD 462.1 kohm (rhigh)
+   corner   delivered (uA)    branch (uA)
+   tt                2.886              1
+   ss_cold           2.875         0.7563
+   ff_hot            2.928          1.332
+   spread 1.02, detector threshold 1.443 uA
+
 Beside the hand sizing of opamp_core (``doc/opamp.rst``, Hand calculation):
 
 .. list-table::

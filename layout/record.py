@@ -4,6 +4,7 @@ MODELS = {  # terminals of every kit model a record may name
     "sg13_hv_nmos": ("d", "g", "s", "b"),
     "sg13_hv_pmos": ("d", "g", "s", "b"),
     "rppd": ("1", "2", "bn"),
+    "rhigh": ("1", "2", "bn"),
     "cap_cmim": ("PLUS", "MINUS"),
 }
 TRANSISTORS = ("sg13_hv_nmos", "sg13_hv_pmos")

@@ -304,5 +304,98 @@ test offset_negative {a follower with -2 mV of input offset reads its hand offse
         [within $values vos_mv [follower_offset 1.65 -2e-3 1e4] 0.01]
 } -result {}
 
+# SUPPLY CURRENT
+test op_drawn {a supply that feeds 120 uA into its load reads 120 uA} -body {
+    set values [run_block op_drawn op bench_op_supply.sp {level 3.3 load 120u back 0}]
+    problems \
+        [within $values idd_ua 120 1.2]
+} -result {}
+
+test op_fed_back {a supply that takes in more current than it delivers prints a failing value and says why} -body {
+    set values [run_block op_fed_back op bench_op_supply.sp {level 3.3 load 1u back 5u}]
+    problems \
+        [within $values idd_ua 1e6 0] \
+        [says $values {^op: the supply carries -4(\.0\d*)? uA}]
+} -result {}
+
+# POWER-DOWN CURRENT
+test pd_leakage {a supply that feeds 37 nA into a leakage path reads 37 nA} -body {
+    set values [run_block pd_leakage pd bench_pd_leakage.sp {level 3.3 leakage 37n back 0}]
+    problems \
+        [within $values ipd_na 37 0.37]
+} -result {}
+
+test pd_fed_back {a supply that takes in more current than it delivers prints a failing value and says why} -body {
+    set values [run_block pd_fed_back pd bench_pd_leakage.sp {level 3.3 leakage 10n back 25n}]
+    problems \
+        [within $values ipd_na 1e6 0] \
+        [says $values {^pd: the supply carries -15(\.0\d*)? nA}]
+} -result {}
+
+# REFERENCE CURRENT
+test bias_sunk {a reference that sinks 2.88 uA from ibias reads 2.88 uA} -body {
+    set values [run_block bias_sunk bias bench_bias_sink.sp {level 3.3 sink 2.88u}]
+    problems \
+        [within $values idel_ua 2.88 0.0288]
+} -result {}
+
+test bias_sourced {a reference that drives 1 uA into ibias prints a failing value and says why} -body {
+    set values [run_block bias_sourced bias bench_bias_sink.sp {level 3.3 sink -1u}]
+    problems \
+        [within $values idel_ua -1 0] \
+        [says $values {^bias: the reference sinks -1(\.0\d*)? uA from ibias}]
+} -result {}
+
+# START-UP
+# The block ramps the supply over 1 us, then again over 1 ms after alterparam.
+test startup_edge {a bias_ok edge 0.7 us after each ramp reads 1.7 us and 1000.7 us} -body {
+    set values [run_block startup_edge startup bench_startup_edge.sp {ramp 1u level 3.3 delay 0.7u}]
+    problems \
+        [within $values startup_fast_us 1.705 0.017] \
+        [within $values startup_slow_us 1000.705 1.0]
+} -result {}
+
+test startup_late {a bias_ok edge 5 us after each ramp reads 6 us and 1005 us, which fail both rows} -body {
+    set values [run_block startup_late startup bench_startup_edge.sp {ramp 1u level 3.3 delay 5u}]
+    problems \
+        [within $values startup_fast_us 6.005 0.06] \
+        [within $values startup_slow_us 1005.005 1.0] \
+        [at_least $values startup_fast_us 3] \
+        [at_least $values startup_slow_us 1002]
+} -result {}
+
+test startup_after_window {a bias_ok edge 30 us after each ramp, past both runs, prints failing values and says why} -body {
+    set values [run_block startup_after_window startup bench_startup_edge.sp {ramp 1u level 3.3 delay 30u}]
+    problems \
+        [within $values startup_fast_us 1e6 0] \
+        [within $values startup_slow_us 1e6 0] \
+        [says $values {^startup: bias_ok never rose above half the supply within 20 us}] \
+        [says $values {^startup: bias_ok never rose above half the supply within 1\.02 ms}]
+} -result {}
+
+test startup_never {a bias_ok that stops at 0.45 of the supply prints failing values and says why} -body {
+    set values [run_block startup_never startup bench_startup_low.sp {ramp 1u level 3.3}]
+    problems \
+        [within $values startup_fast_us 1e6 0] \
+        [within $values startup_slow_us 1e6 0] \
+        [says $values {^startup: bias_ok never rose above half the supply within 20 us}] \
+        [says $values {^startup: bias_ok never rose above half the supply within 1\.02 ms}]
+} -result {}
+
+test startup_falling {a bias_ok that is high as soon as the supply holds a logic level prints failing values} -body {
+    set values [run_block startup_falling startup bench_startup_falling.sp {ramp 1u level 3.3 delay 0.7u}]
+    problems \
+        [within $values startup_fast_us 1e6 0] \
+        [within $values startup_slow_us 1e6 0] \
+        [says $values {^startup: bias_ok was already high when the supply reached 1 V}]
+} -result {}
+
+test startup_glitch {a pulse on bias_ok once the supply passes 1 V is its first rise, and one below 1 V is not} -body {
+    set values [run_block startup_glitch startup bench_startup_glitch.sp {ramp 1u level 3.3 glitch 0.4u delay 0.7u}]
+    problems \
+        [within $values startup_fast_us 0.405 0.004] \
+        [within $values startup_slow_us 1000.705 1.0]
+} -result {}
+
 file delete -force $work
 cleanupTests

@@ -21,19 +21,49 @@ proc bench_decks {folder} {
     return $decks
 }
 
-# Lines of the decks that set the bias or the load with anything but its parameter,
-# or give the parameter a value of their own.
+# Lines of a deck after its title and outside its .control section
+proc circuit_lines {deck} {
+    set lines {}
+    set control 0
+    foreach line [lrange [split [slurp $deck] \n] 1 end] {
+        if {[regexp -nocase {^\s*\.control\M} $line]} {
+            set control 1
+        } elseif {[regexp -nocase {^\s*\.endc\M} $line]} {
+            set control 0
+        } elseif {!$control} {
+            lappend lines $line
+        }
+    }
+    return $lines
+}
+
+# Lines of the decks that set the load with anything but its parameter, or give the
+# parameter a value of their own.
 proc literal_conditions {folder} {
     set found {}
     foreach deck [bench_decks $folder] {
         foreach line [split [slurp $deck] \n] {
             set literal 0
-            if {[regexp -nocase {^\s*(ibias|cload)\S*\s+\S+\s+\S+\s*(.*?)\s*$} $line -> name value]} {
+            if {[regexp -nocase {^\s*(cload)\S*\s+\S+\s+\S+\s*(.*?)\s*$} $line -> name value]} {
                 set literal [expr {![string equal -nocase $value "\{$name\}"]}]
             } elseif {[regexp -nocase {^\s*\.param\M} $line]} {
-                set literal [regexp -nocase {\m(ibias|cload)\s*=} $line]
+                set literal [regexp -nocase {\mcload\s*=} $line]
             }
             if {$literal} {
+                lappend found "[file tail $deck]: $line"
+            }
+        }
+    }
+    return $found
+}
+
+# The reference feeds M8, so no deck may draw the bias from a current source or from
+# the old ibias parameter.
+proc bias_sources {folder} {
+    set found {}
+    foreach deck [bench_decks $folder] {
+        foreach line [circuit_lines $deck] {
+            if {[regexp -nocase {^\s*i\S*\s} $line] || [regexp -nocase {\{[^\}]*\mibias\M[^\}]*\}} $line]} {
                 lappend found "[file tail $deck]: $line"
             }
         }
@@ -45,51 +75,69 @@ proc condition_elements {deck} {
     lsearch -all -inline -regexp -nocase [split [slurp $deck] \n] {^\s*(ibias|cload)}
 }
 
+# Instances whose node count differs from the ports of their cell in the netlists.
+proc port_mismatches {folder cells} {
+    set ports {}
+    foreach path [glob -directory $cells *.spice] {
+        foreach {match name nodes} [regexp -all -inline -line -nocase {^\.subckt\s+(\S+)\s+(.*?)\s*$} [slurp $path]] {
+            dict set ports [string tolower $name] [llength $nodes]
+        }
+    }
+    set found {}
+    foreach deck [bench_decks $folder] {
+        foreach line [circuit_lines $deck] {
+            if {![regexp -nocase {^\s*x\S*\s+(.*?)\s*$} $line -> rest]} continue
+            set words [lsearch -all -inline -not -regexp $rest {=}]
+            set cell [string tolower [lindex $words end]]
+            if {![dict exists $ports $cell]} {
+                lappend found "[file tail $deck]: $line: no cell $cell"
+            } elseif {[llength $words] - 1 != [dict get $ports $cell]} {
+                lappend found "[file tail $deck]: $line: [expr {[llength $words] - 1}] nodes,\
+                    $cell has [dict get $ports $cell] ports"
+            }
+        }
+    }
+    return $found
+}
+
 # CONDITIONS FILE
-# The value of each condition, which the file must set exactly once.
+# The value of cload, which the file must set exactly once and beside no other parameter.
 proc read_conditions {path} {
     set assignments {}
     foreach line [split [slurp $path] \n] {
-        if {[regexp -nocase {^\s*\.param\M} $line]} {
-            lappend assignments {*}[regexp -all -inline -nocase \
-                {\m(ibias|cload)\s*=\s*([^\s=]+)} $line]
+        if {[regexp -nocase {^\s*\.param\M(.*)$} $line -> text]} {
+            lappend assignments {*}[regexp -all -inline -nocase {(\w+)\s*=\s*([^\s=]+)} $text]
         }
     }
-    set values {}
-    foreach name {ibias cload} {
-        set given [lmap {match key value} $assignments {
-            if {![string equal -nocase $key $name]} continue
-            set value
-        }]
-        if {[llength $given] != 1} {
-            error "$path sets $name [llength $given] times"
+    set given {}
+    foreach {match key value} $assignments {
+        set key [string tolower $key]
+        if {$key ne "cload"} {
+            error "$path sets $key, but only cload belongs there"
         }
-        if {[catch {::todamp::spec::value [lindex $given 0]} number]} {
-            error "$path sets $name to '[lindex $given 0]', which is $number"
-        }
-        dict set values $name $number
+        lappend given $value
     }
-    return $values
+    if {[llength $given] != 1} {
+        error "$path sets cload [llength $given] times"
+    }
+    if {[catch {::todamp::spec::value [lindex $given 0]} number]} {
+        error "$path sets cload to '[lindex $given 0]', which is $number"
+    }
+    dict create cload $number
 }
 
 proc same_value {first second} {
     expr {abs($first - $second) <= 1e-9 * max(abs($first), abs($second))}
 }
 
-# The bias must be the one that the sizing assumed, and the load the one it was sized for.
-proc condition_problems {conditionsPath sizesPath specPath} {
+# The load must be the one that the amplifier was sized for.
+proc condition_problems {conditionsPath specPath} {
     set values [read_conditions $conditionsPath]
-    set problems {}
-    set ibias [expr {[dict get [::todamp::sizes::read $sizesPath] ibias_ua] * 1e-6}]
-    if {![same_value [dict get $values ibias] $ibias]} {
-        lappend problems [format "ibias is %g A, ibias_ua of %s gives %g A" \
-            [dict get $values ibias] $sizesPath $ibias]
-    }
     set cl [dict get [::todamp::spec::read $specPath] cl]
     if {![same_value [dict get $values cload] $cl]} {
-        lappend problems [format "cload is %g F, cl of %s is %g F" [dict get $values cload] $specPath $cl]
+        return [list [format "cload is %g F, cl of %s is %g F" [dict get $values cload] $specPath $cl]]
     }
-    return $problems
+    return {}
 }
 
 # CONFIGURATION
@@ -111,30 +159,116 @@ proc spice_includes {path} {
     lmap {match entry} [regexp -all -inline {"([^"]*)"} $entries] {set entry}
 }
 
+# The deck of each [[bench]] entry, by the entry's name.
+proc bench_entries {path} {
+    set entries {}
+    set inside 0
+    set name ""
+    set deck ""
+    foreach line [concat [split [slurp $path] \n] {{[end]}}] {
+        set line [string trim [regsub {#.*$} $line ""]]
+        if {[string match {\[*} $line]} {
+            if {$inside && $deck ne ""} {
+                dict set entries $name $deck
+            }
+            set inside [expr {$line eq {[[bench]]}}]
+            set name ""
+            set deck ""
+        } elseif {$inside && [regexp {^(name|deck)\s*=\s*"([^"]*)"$} $line -> key value]} {
+            set $key $value
+        }
+    }
+    return $entries
+}
+
+# Decks of the folder that no entry names, and entries whose deck is not in the folder.
+# The folder stands for benches/ of the project.
+proc unmatched_decks {folder configurationPath} {
+    set named {}
+    set found {}
+    dict for {name deck} [bench_entries $configurationPath] {
+        if {[file dirname $deck] ne "benches" || ![file exists [file join $folder [file tail $deck]]]} {
+            lappend found "bench $name names $deck, which is not in the bench folder"
+        }
+        lappend named [file tail $deck]
+    }
+    foreach deck [bench_decks $folder] {
+        if {[file tail $deck] ni $named} {
+            lappend found "[file tail $deck] is in no \[\[bench\]\] entry"
+        }
+    }
+    return $found
+}
+
+# Netlists of the cells, written once for the port checks.
+proc netlist_cells {} {
+    set cells [file join $::scratch cells]
+    if {![file isdirectory $cells]} {
+        set run [run_tool netlist $::sizes $cells]
+        if {[dict get $run code]} {
+            error "netlist failed: [dict get $run stderr]"
+        }
+    }
+    return $cells
+}
+
+proc copy_benches {name} {
+    set folder [file join $::scratch $name]
+    file mkdir $folder
+    foreach deck [glob -directory $::benches *.sp] {
+        file copy -force $deck $folder
+    }
+    return $folder
+}
+
 # BENCHES
-set decks {ac slew psrr offset}
+set decks {ac bias offset op pd psrr slew startup}
+set loaded {ac offset op pd psrr slew startup}
 
 test benches-decks {the bench folder holds the decks of signoff/opamp.toml and no other} -body {
     set tails [lsort [lmap deck [bench_decks $benches] {file tail $deck}]]
-    list $tails [expr {"conditions.sp" in $tails}]
-} -result [list [lsort [lmap bench $decks {string cat $bench .sp}]] 0]
+    list $tails [expr {"conditions.sp" in $tails}] [unmatched_decks $benches $configuration]
+} -result [list [lsort [lmap bench $decks {string cat $bench .sp}]] 0 {}]
 
-test benches-no-literal {no deck gives the bias or the load a value of its own} -body {
+test benches-no-literal {no deck gives the load a value of its own} -body {
     literal_conditions $benches
 } -result {}
 
+test benches-no-bias-source {no deck draws the bias from a source of its own} -body {
+    bias_sources $benches
+} -result {}
+
 foreach bench $decks {
-    test benches-$bench-parameters "the $bench bench draws ibias and loads out with cload" -body {
+    set elements [expr {$bench in $loaded ? {{Cload out 0 {cload}}} : {}}]
+    test benches-$bench-parameters "the $bench bench loads its output with cload, if it has one, and holds no ibias element" -body {
         condition_elements [file join $benches $bench.sp]
-    } -result {{Ibias ibias 0 {ibias}} {Cload out 0 {cload}}}
+    } -result $elements
 }
 
-test benches-literal-bias {a deck with a literal bias current is refused} -body {
-    set folder [file join $scratch literal_bias]
-    write [file join $folder ac.sp] [regsub -line {^Ibias .*$} [slurp [file join $benches ac.sp]] \
-        "Ibias ibias 0 2.5u"]
-    literal_conditions $folder
+test benches-ports {every instance of the decks has as many nodes as its cell has ports} -body {
+    port_mismatches $benches [netlist_cells]
+} -result {}
+
+test benches-old-ports {an instance of opamp with the old ibias port is refused} -body {
+    set folder [copy_benches old_ports]
+    write [file join $folder ac.sp] [regsub -line {^Xdut .*$} [slurp [file join $benches ac.sp]] \
+        "Xdut vdd 0 inp inn out ibias opamp"]
+    port_mismatches $folder [netlist_cells]
+} -result {{ac.sp: Xdut vdd 0 inp inn out ibias opamp: 6 nodes, opamp has 8 ports}}
+
+test benches-ideal-bias {a deck with the old ideal bias source is refused} -body {
+    set folder [file join $scratch ideal_bias]
+    write [file join $folder ac.sp] [regsub -line {^\* CONTROLS$} [slurp [file join $benches ac.sp]] \
+        "* CONTROLS\nIbias ibias 0 2.5u"]
+    bias_sources $folder
 } -result {{ac.sp: Ibias ibias 0 2.5u}}
+
+test benches-bias-parameter {a deck that draws on the old ibias parameter is refused} -body {
+    set folder [file join $scratch bias_parameter]
+    write [file join $folder bias.sp] [regsub -line {^Vdiode .*$} [slurp [file join $benches bias.sp]] \
+        "Vdiode vdd ibias dc {0.9 + ibias*1k}"]
+    bias_sources $folder
+} -result {{bias.sp: Vdiode vdd ibias dc {0.9 + ibias*1k}}}
 
 test benches-literal-load {a deck with a literal load is refused} -body {
     set folder [file join $scratch literal_load]
@@ -143,12 +277,12 @@ test benches-literal-load {a deck with a literal load is refused} -body {
     literal_conditions $folder
 } -result {{slew.sp: Cload out 0 10p}}
 
-test benches-own-parameter {a deck that sets the bias parameter itself is refused} -body {
+test benches-own-parameter {a deck that sets the load parameter itself is refused} -body {
     set folder [file join $scratch own_parameter]
-    write [file join $folder ac.sp] [regsub -line {^\* BIAS$} [slurp [file join $benches ac.sp]] \
-        "* BIAS\n.PARAM ibias=3u"]
+    write [file join $folder op.sp] [regsub -line {^\* CONTROLS$} [slurp [file join $benches op.sp]] \
+        "* CONTROLS\n.PARAM cload=5p"]
     literal_conditions $folder
-} -result {{ac.sp: .PARAM ibias=3u}}
+} -result {{op.sp: .PARAM cload=5p}}
 
 test benches-no-decks {a folder without decks is an error, not a pass} -body {
     set folder [file join $scratch no_decks]
@@ -156,17 +290,55 @@ test benches-no-decks {a folder without decks is an error, not a pass} -body {
     literal_conditions $folder
 } -returnCodes error -match glob -result {no bench deck in *}
 
-# CONDITIONS
-test conditions-values {the conditions file sets the bias of the sizes file and the load of the spec} -body {
-    set values [dict map {name value} [read_conditions $conditions] {format %g $value}]
-    list $values [condition_problems $conditions $sizes $spec]
-} -result {{ibias 2.5e-06 cload 1e-11} {}}
+test benches-unlisted-deck {a deck that no [[bench]] entry names is reported} -body {
+    set folder [copy_benches unlisted_deck]
+    file copy [file join $benches op.sp] [file join $folder op_hot.sp]
+    unmatched_decks $folder $configuration
+} -result {{op_hot.sp is in no [[bench]] entry}}
 
-test conditions-twice {a conditions file that sets ibias twice is refused} -body {
-    set path [file join $scratch twice.sp]
-    write $path "$conditionsText.param ibias = 2.5u\n"
+test benches-dropped-entry {a deck whose [[bench]] entry is removed is reported} -body {
+    set path [file join $scratch dropped_entry.toml]
+    set text [string map [list "\[\[bench\]\]\nname = \"pd\"\ndeck = \"benches/pd.sp\"\n" ""] $configurationText]
+    if {$text eq $configurationText} {
+        error "no pd entry in $configuration"
+    }
+    write $path $text
+    unmatched_decks $benches $path
+} -result {{pd.sp is in no [[bench]] entry}}
+
+test benches-missing-deck {an entry whose deck is not in the folder is reported} -body {
+    set folder [copy_benches missing_deck]
+    file delete [file join $folder startup.sp]
+    unmatched_decks $folder $configuration
+} -result {{bench startup names benches/startup.sp, which is not in the bench folder}}
+
+test benches-other-table {a deck key outside a [[bench]] entry does not count} -body {
+    set path [file join $scratch other_table.toml]
+    set text [string map [list "\[\[bench\]\]\nname = \"bias\"" "\[\[benches\]\]\nname = \"bias\""] $configurationText]
+    if {$text eq $configurationText} {
+        error "no bias entry in $configuration"
+    }
+    write $path $text
+    unmatched_decks $benches $path
+} -result {{bias.sp is in no [[bench]] entry}}
+
+# CONDITIONS
+test conditions-values {the conditions file sets the load of the spec and nothing else} -body {
+    set values [dict map {name value} [read_conditions $conditions] {format %g $value}]
+    list $values [condition_problems $conditions $spec]
+} -result {{cload 1e-11} {}}
+
+test conditions-bias {a conditions file that sets ibias again is refused} -body {
+    set path [file join $scratch bias.sp]
+    write $path "* BIAS\n.param ibias = 2.5u\n\n$conditionsText"
     read_conditions $path
-} -returnCodes error -match glob -result {*sets ibias 2 times}
+} -returnCodes error -match glob -result {*sets ibias, but only cload belongs there}
+
+test conditions-twice {a conditions file that sets cload twice is refused} -body {
+    set path [file join $scratch twice.sp]
+    write $path "$conditionsText.param cload = 10p\n"
+    read_conditions $path
+} -returnCodes error -match glob -result {*sets cload 2 times}
 
 test conditions-missing {a conditions file without cload is refused} -body {
     set path [file join $scratch missing.sp]
@@ -174,36 +346,20 @@ test conditions-missing {a conditions file without cload is refused} -body {
     read_conditions $path
 } -returnCodes error -match glob -result {*sets cload 0 times}
 
-test conditions-garbled {a conditions file whose bias is no number is refused} -body {
+test conditions-garbled {a conditions file whose load is no number is refused} -body {
     set path [file join $scratch garbled.sp]
-    write $path [regsub -line {^\.param ibias.*$} $conditionsText ".param ibias = 2.5uA"]
+    write $path [regsub -line {^\.param cload.*$} $conditionsText ".param cload = 10pF"]
     read_conditions $path
-} -returnCodes error -match glob -result {*sets ibias to '2.5uA'*}
+} -returnCodes error -match glob -result {*sets cload to '10pF'*}
 
 test conditions-absent {a missing conditions file is an error} -body {
     read_conditions [file join $scratch absent.sp]
 } -returnCodes error -match glob -result {*absent.sp*}
 
-test conditions-other-bias {a bias other than ibias_ua of the sizes file is reported} -body {
-    set path [file join $scratch other_bias.sp]
-    write $path [regsub -line {^\.param ibias.*$} $conditionsText ".param ibias = 3u"]
-    condition_problems $path $sizes $spec
-} -match glob -result {{ibias is 3e-06 A, ibias_ua of * gives 2.5e-06 A}}
-
-test conditions-other-sizes {a sizes file with another ibias_ua is reported} -body {
-    set path [file join $scratch sizes.json]
-    set text [slurp $sizes]
-    if {[regsub {"ibias_ua": 2.5,} $text {"ibias_ua": 5,} text] != 1} {
-        error "no ibias_ua of 2.5 in $sizes"
-    }
-    write $path $text
-    condition_problems $conditions $path $spec
-} -match glob -result {{ibias is 2.5e-06 A, ibias_ua of * gives 5e-06 A}}
-
 test conditions-other-load {a load other than cl of the spec is reported} -body {
     set path [file join $scratch other_load.sp]
     write $path [regsub -line {^\.param cload.*$} $conditionsText ".param cload = 5p"]
-    condition_problems $path $sizes $spec
+    condition_problems $path $spec
 } -match glob -result {{cload is 5e-12 F, cl of * is 1e-11 F}}
 
 # CONFIGURATION
@@ -218,7 +374,7 @@ test configuration-no-include {a configuration without the [spice] include is re
 } -returnCodes error -match glob -result {*has no include list in its \[spice\] table}
 
 test configuration-other-table {an include list outside the [spice] table does not count} -body {
-    set path [file join $scratch other_table.toml]
+    set path [file join $scratch spicy.toml]
     set text [regsub -line {^\[spice\]$} $configurationText {[spicy]}]
     write $path $text
     spice_includes $path

@@ -9,11 +9,16 @@ set runs 0
 set cells [file join $scratch cells]
 set made [run_tool netlist [file join $root design opamp_sizes.json] $cells]
 set coreRecord [file join $cells opamp_core.devices.json]
+set biasRecord [file join $cells opamp_bias.devices.json]
 set topRecord [file join $cells opamp.devices.json]
 
-# Each variant edits the one line of the record that names device, so it can never equal the record.
-proc variant {name device pattern replacement} {
-    set lines [split [slurp $::coreRecord] \n]
+# Each variant edits the one line of a record (the core's unless given) that names device, so it
+# can never equal the record.
+proc variant {name device pattern replacement {source ""}} {
+    if {$source eq ""} {
+        set source $::coreRecord
+    }
+    set lines [split [slurp $source] \n]
     set index [lsearch -all -glob $lines "*\"name\": \"$device\"*"]
     if {[llength $index] != 1} {
         return -code error "variant $name: [llength $index] lines name $device"
@@ -53,6 +58,15 @@ proc core {record} {
     return [klayout [file join $::root layout opamp_core.py] record $record]
 }
 
+proc bias {record} {
+    return [klayout [file join $::root layout opamp_bias.py] record $record]
+}
+
+proc top {record} {
+    return [klayout [file join $::root layout opamp.py] record $record core [dict get $::accepted out] \
+        bias [dict get $::reference out]]
+}
+
 # Returns what is wrong with a refusal, or nothing when the record was refused properly.
 proc refusal {run record named} {
     set problems {}
@@ -71,9 +85,9 @@ proc refusal {run record named} {
 }
 
 # CORE
-test layout-record-made {the netlist step writes both records} -body {
-    list [dict get $made code] [file exists $coreRecord] [file exists $topRecord]
-} -result {0 1 1}
+test layout-record-made {the netlist step writes the three records} -body {
+    list [dict get $made code] [file exists $coreRecord] [file exists $biasRecord] [file exists $topRecord]
+} -result {0 1 1 1}
 
 test layout-record-accepted {the design's record is drawn and its GDS written} -body {
     set accepted [core $coreRecord]
@@ -105,18 +119,57 @@ test layout-record-unknown-model {a model the layout does not know is refused} -
     refusal [core $record] $record sg13_lv_nmos
 } -result {}
 
-# TOP
-test layout-record-top-accepted {the top places the core's GDS and labels its ports} -body {
-    set top [klayout [file join $root layout opamp.py] record $topRecord core [dict get $accepted out]]
-    list [dict get $top code] [dict get $top stderr] [file exists [dict get $top out]]
+# REFERENCE
+test layout-record-bias-accepted {the reference's record is drawn and its GDS written} -body {
+    set reference [bias $biasRecord]
+    list [dict get $reference code] [dict get $reference stderr] [file exists [dict get $reference out]]
 } -result {0 {} 1}
 
+test layout-record-bias-dummy {a resistor dummy with an end off ground is refused} -body {
+    set record [variant bias_dummy XRBD2 {"2": "vss"} {"2": "nr"} $biasRecord]
+    refusal [bias $record] $record XRBD2
+} -result {}
+
+test layout-record-bias-unit-size {multiplier units of unequal size are refused} -body {
+    set record [variant bias_unit_size XMB2_3 {"l_nm": ([0-9]+)} {"l_nm": 2500} $biasRecord]
+    refusal [bias $record] $record XMB2_3
+} -result {}
+
+# TOP
+# The script prints the cells that the top places and the ports that it labels itself.
+set placedScript [file join $scratch placed.py]
+write $placedScript [join {
+    "import sys"
+    "sys.dont_write_bytecode = True"
+    "sys.path.insert(0, folder)"
+    "import pya"
+    "from devices import pins"
+    "layout = pya.Layout()"
+    "layout.read(path)"
+    "top = layout.cell('opamp')"
+    "print(' '.join(sorted(layout.cell(index).name for index in top.each_child_cell())))"
+    "print(' '.join(sorted({label for label, _, _ in pins(layout, top)})))"
+} \n]\n
+
+test layout-record-top-accepted {the top places the core and the reference and labels its own ports} -body {
+    set placed [top $topRecord]
+    set cells [klayout $placedScript folder [file join $root layout] path [dict get $placed out]]
+    list [dict get $placed code] [dict get $placed stderr] [split [dict get $cells stdout] \n]
+} -result {0 {} {{opamp_bias opamp_core} {bias_ok clamp en inn inp out vdd vss}}}
+
 test layout-record-top-no-pin {a port of the top with no pin in the core is refused} -body {
-    set edits {{"ibias"]} {"ibias", "enable"]} {"ibias": "ibias"} {"ibias": "ibias", "enable": "enable"}}
+    set edits {{"bias_ok"]} {"bias_ok", "enable"]} {"out": "out", "ibias": "ibias"} {"out": "out", "ibias": "ibias", "enable": "enable"}}
     set text [string map $edits [slurp $topRecord]]
     set record [file join $scratch no_pin.devices.json]
     write $record $text
-    refusal [klayout [file join $root layout opamp.py] record $record core [dict get $accepted out]] $record enable
+    refusal [top $record] $record enable
+} -result {}
+
+test layout-record-top-reference-port {the reference current is refused as a port of the top} -body {
+    set text [string map {{"bias_ok"]} {"bias_ok", "ibias"]}} [slurp $topRecord]]
+    set record [file join $scratch reference_port.devices.json]
+    write $record $text
+    refusal [top $record] $record ibias
 } -result {}
 
 # SIZE STRINGS

@@ -30,7 +30,7 @@ set sizesText [slurp [file join $root design opamp_sizes.json]]
 test make-layouts-drawn {with the committed sizes make calls the layout once a cell} -body {
     lassign [make_layouts [project good $sizesText]] code calls built
     list $code $calls [lsearch -all -inline -glob $built cells/*]
-} -result {0 2 {cells/opamp.devices.json cells/opamp.spice cells/opamp_core.devices.json cells/opamp_core.spice}}
+} -result {0 3 {cells/opamp.devices.json cells/opamp.spice cells/opamp_bias.devices.json cells/opamp_bias.spice cells/opamp_core.devices.json cells/opamp_core.spice}}
 
 test make-refused-sizes {a sizes file that the reader refuses stops make before any layout} -body {
     if {![regsub {("M6": \{[^\}]*"fingers": )([0-9]+)} $sizesText {\1\2.5} refused]} {

@@ -88,10 +88,10 @@ set knownRun [netlist $known]
 set knownDirectory [dict get $knownRun directory]
 
 # KNOWN SIZES
-test netlist-known-run {the known sizes are accepted and both netlists are written} -body {
+test netlist-known-run {the known sizes are accepted and the netlists and records of the three cells are written} -body {
     list [dict get $knownRun code] [dict get $knownRun stderr] [dict get $knownRun files] \
         [llength [split [dict get $knownRun stdout] \n]]
-} -result {0 {} {opamp.devices.json opamp.spice opamp_core.devices.json opamp_core.spice} 4}
+} -result {0 {} {opamp.devices.json opamp.spice opamp_bias.devices.json opamp_bias.spice opamp_core.devices.json opamp_core.spice} 6}
 
 test netlist-core-transistors {every transistor line holds its nets, type and sizes} -body {
     lsearch -all -inline -glob [deck $knownDirectory opamp_core.spice] XM*
@@ -127,11 +127,27 @@ XRZ3 rz2 cz vss rppd w=0.5u l=7.25u b=0
 XCC cz out cap_cmim w=25.1u l=24.9u
 .ends opamp_core}
 
-test netlist-top {opamp instantiates opamp_core with the ports vdd vss inp inn out ibias} -body {
+test netlist-top {opamp holds the clamp switch, opamp_core and opamp_bias, joined by ibias} -body {
     join [deck $knownDirectory opamp.spice] \n
-} -result {.subckt opamp vdd vss inp inn out ibias
+} -result {.subckt opamp vdd vss inp inn out en clamp bias_ok
+XMC out clamp vss vss sg13_hv_nmos w=10u l=0.5u ng=2
 Xcore vdd vss inp inn out ibias opamp_core
+Xbias vdd vss en ibias bias_ok opamp_bias
 .ends opamp}
+
+test netlist-bias-multiplier {the K units of MB2 are repeated instances, not a multiplier} -body {
+    lsearch -all -inline -glob [deck $knownDirectory opamp_bias.spice] XMB2*
+} -result {{XMB2_1 pb nb nr vss sg13_hv_nmos w=2u l=2u ng=1} {XMB2_2 pb nb nr vss sg13_hv_nmos w=2u l=2u ng=1} {XMB2_3 pb nb nr vss sg13_hv_nmos w=2u l=2u ng=1} {XMB2_4 pb nb nr vss sg13_hv_nmos w=2u l=2u ng=1}}
+
+test netlist-bias-loop {MV3 carries the VGS/R current of x straight from ibias} -body {
+    lsearch -all -inline -glob [deck $knownDirectory opamp_bias.spice] {XMV*}
+} -result {{XMV1 y x vss vss sg13_hv_nmos w=2u l=2u ng=1} {XMV3 ibias y x vss sg13_hv_nmos w=4u l=1u ng=1}}
+
+test netlist-bias-resistors {each resistor is a chain between its node and vss with a dummy segment at each end} -body {
+    set lines [deck $knownDirectory opamp_bias.spice]
+    list [lsearch -all -inline -glob $lines XRD*] [llength [lsearch -all -glob $lines XRV*]] \
+        [lsearch -inline -glob $lines "XRB1 *"] [lsearch -inline -glob $lines "XRB12 *"]
+} -result {{{XRDD1 vss vss vss rhigh w=0.5u l=25.83u b=0} {XRD1 d rd1 vss rhigh w=0.5u l=25.83u b=0} {XRD2 rd1 rd2 vss rhigh w=0.5u l=25.83u b=0} {XRD3 rd2 rd3 vss rhigh w=0.5u l=25.83u b=0} {XRD4 rd3 rd4 vss rhigh w=0.5u l=25.83u b=0} {XRD5 rd4 rd5 vss rhigh w=0.5u l=25.83u b=0} {XRD6 rd5 vss vss rhigh w=0.5u l=25.83u b=0} {XRDD2 vss vss vss rhigh w=0.5u l=25.83u b=0}} 26 {XRB1 nr rb1 vss rppd w=1u l=25u b=0} {XRB12 rb11 vss vss rppd w=1u l=25u b=0}}
 
 test netlist-no-multiplier {no line of either netlist carries m=} -body {
     set design [netlist [file join $root design opamp_sizes.json]]
@@ -185,7 +201,7 @@ proc record_devices {directory cell} {
         set entry [list name [dict get $device name] nets [dict values [dict get $device terminals]] \
             model [dict get $device model] w [dict get $device w_nm] l [dict get $device l_nm]]
         switch -- [dict get $device model] {
-            rppd {lappend entry b 0}
+            rppd - rhigh {lappend entry b 0}
             cap_cmim {}
             default {lappend entry ng [dict get $device fingers]}
         }
@@ -223,11 +239,26 @@ test netlist-record-ports {both records name the ports of their netlists} -body 
     set ports
 } -result {1 1}
 
-test netlist-record-top {the top record places opamp_core with every port on its own net} -body {
-    set instance [lindex [dict get [record $knownDirectory opamp] instances] 0]
-    list [dict get $instance name] [dict get $instance cell] [dict get $instance nets] \
-        [dict get [record $knownDirectory opamp] devices]
-} -result {Xcore opamp_core {vdd vdd vss vss inp inp inn inn out out ibias ibias} {}}
+test netlist-record-top {the top record places opamp_core and opamp_bias and holds the clamp switch} -body {
+    set top [record $knownDirectory opamp]
+    set placed {}
+    foreach instance [dict get $top instances] {
+        lappend placed [dict get $instance name] [dict get $instance cell] [dict get $instance nets]
+    }
+    list $placed [lmap device [dict get $top devices] {dict get $device name}] [dict get $top ports]
+} -result {{Xcore opamp_core {vdd vdd vss vss inp inp inn inn out out ibias ibias} Xbias opamp_bias {vdd vdd vss vss en en ibias ibias bias_ok bias_ok}} XMC {vdd vss inp inn out en clamp bias_ok}}
+
+test netlist-record-bias {the record and the netlist of opamp_bias agree device by device} -body {
+    set netlisted [netlist_devices $knownDirectory opamp_bias]
+    set recorded [record_devices $knownDirectory opamp_bias]
+    set differing {}
+    foreach one $netlisted other $recorded {
+        if {$one ne $other} {
+            lappend differing "netlist '$one', record '$other'"
+        }
+    }
+    list [llength $netlisted] $differing
+} -result {77 {}}
 
 test netlist-record-precision {a size reaches the record in whole nm and the netlist with every digit} -body {
     set run [netlist [variant wide_record [list [device M8] {"M8": {"type": "pmos", "w_um": 10000.01, "l_um": 1.5, "fingers": 1}}]]]
@@ -299,7 +330,7 @@ test netlist-refuse-negative-cc {a negative cc length is refused} -body {
 } -result {}
 
 test netlist-refuse-negative-rz {a negative rz width is refused} -body {
-    refusal [variant negative_rz {{"w_um": 0.5} {"w_um": -0.5}}] rz.w_um
+    refusal [variant negative_rz [list "\"rz\": \{\"w_um\": 0.5" "\"rz\": \{\"w_um\": -0.5"]] rz.w_um
 } -result {}
 
 test netlist-refuse-fractional-fingers {a fractional finger count is refused} -body {
@@ -316,7 +347,8 @@ test netlist-refuse-wrong-type {a device of the wrong type is refused} -body {
 
 test netlist-refuse-unknown-device {a device that opamp_core does not have is refused} -body {
     set extra {"M9": {"type": "nmos", "w_um": 1.0, "l_um": 1.0, "fingers": 1},}
-    refusal [variant unknown_device [list "\"devices\": \{" "\"devices\": \{\n    $extra"]] devices.M9
+    refusal [variant unknown_device [list "\"ibias_ua\": 3.0,\n  \"devices\": \{" \
+        "\"ibias_ua\": 3.0,\n  \"devices\": \{\n    $extra"]] devices.M9
 } -result {}
 
 test netlist-refuse-device-key {a key that a device does not have, such as a multiplier, is refused} -body {
@@ -364,6 +396,39 @@ test netlist-refuse-keeps-netlists {a refused run leaves the netlists already in
     set after [list [slurp [file join $directory opamp_core.spice]] [slurp [file join $directory opamp.spice]]]
     list [expr {[dict get $run code] != 0}] [expr {$before eq $after}]
 } -result {1 1}
+
+# REFERENCE AND CLAMP
+test netlist-refuse-no-reference {a sizes file without the reference is refused} -body {
+    set text $::knownText
+    set start [string first {  "reference": } $text]
+    set path [file join $scratch no_reference.json]
+    write $path "[string trimright [string range $text 0 $start-1] " ,\n"]\n\}\n"
+    refusal $path "reference is missing"
+} -result {}
+
+test netlist-refuse-bias-type {a reference device of the wrong type is refused} -body {
+    refusal [variant bias_type [list "\"MB1\": \{\"type\": \"nmos\"" "\"MB1\": \{\"type\": \"pmos\""]] \
+        "reference.devices.MB1.type must be nmos"
+} -result {}
+
+test netlist-refuse-bias-units {a fractional count of multiplier units is refused} -body {
+    refusal [variant bias_units {{"units": 4} {"units": 4.5}}] "reference.devices.MB2.units"
+} -result {}
+
+test netlist-refuse-bias-device {a device that opamp_bias does not have is refused} -body {
+    refusal [variant bias_device [list "\"MG7\": " \
+        "\"MG8\": \{\"type\": \"pmos\", \"w_um\": 1, \"l_um\": 0.5, \"fingers\": 1\},\n      \"MG7\": "]] \
+        "reference.devices.MG8 is not a device of opamp_bias"
+} -result {}
+
+test netlist-refuse-bias-segments {a resistor without its segment count is refused} -body {
+    refusal [variant bias_segments {{"l_um": 40.33, "segments": 24} {"l_um": 40.33}}] "reference.rv.segments"
+} -result {}
+
+test netlist-refuse-clamp {a clamp switch off the grid is refused} -body {
+    refusal [variant clamp_grid [list "\"clamp\": \{\"w_um\": 10," "\"clamp\": \{\"w_um\": 10.005,"]] \
+        "clamp finger width"
+} -result {}
 
 # 10 NM GRID
 test netlist-grid-finger-on {a finger width on the 10 nm grid is accepted} -body {

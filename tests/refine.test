@@ -148,8 +148,8 @@ proc spec_variant {name from to} {
 }
 
 foreach {name from to message} {
-    bias-missing  "ibias_ss_cold 2.5u"  ""                  "names no bias current for corner ss_cold"
-    bias-corner   "ibias_ff_hot  2.5u"  "ibias_ff_hot  2.5u\nibias_hot 2.5u" "ibias_hot names no corner"
+    bias-missing  "ibias_ss_cold 2.77u" ""                  "names no bias current for corner ss_cold"
+    bias-corner   "ibias_ff_hot  2.71u" "ibias_ff_hot  2.71u\nibias_hot 2.5u" "ibias_hot names no corner"
     gain-missing  "gain          70"    ""                  "has no gain, which refine chases"
     gain-zero     "gain          70"    "gain          0"   "gain must be positive"
 } {
@@ -205,7 +205,7 @@ test refine-from-sizes {the knobs read back from the committed sizes give the co
 test refine-from-planted {refine --from starts from the given sizes} -body {
     set run [refine_planted [planted from $passing] [planted_mismatch from_mc $passing] \
         --from [file join $root design opamp_sizes.json]]
-    list [dict get $run code] [regexp -line {^M7 +pmos +101.37/1.0 +31 } [dict get $run stdout]]
+    list [dict get $run code] [regexp -line {^M7 +pmos +99.12/1.0 +28 } [dict get $run stdout]]
 } -result {0 1}
 
 # OWN SPECIFICATIONS

@@ -6,6 +6,7 @@ set cases [file join $root tests cases]
 set report [file join $cases course_report.spec]
 set rule [file join $cases course_report_rule.spec]
 set ruleText [slurp $rule]
+set cache [file join $scratch tables]
 
 # SPECIFICATION FILES
 # Each edit replaces text that occurs exactly once, so a variant can never equal its base.
@@ -83,6 +84,13 @@ proc printed_ratios {stdout} {
         }
     }
     return $found
+}
+
+# The rule file with the reference's inputs, for the sizes files that the netlist step reads
+set biasRule [variant bias_rule {gm1 "gm1     200u\nbias_floor 2.5u\nbias_spread 1.5"}]
+
+proc size_json {json} {
+    return [run_tool size $::biasRule --json $json --cache $::cache]
 }
 
 # THE METHOD ON THE COURSE REPORT'S INPUTS
@@ -311,10 +319,40 @@ test size-kit-next-section {a value in a later section is not read for the secti
     with_kit_root [file join $scratch later] {refusal $rule "section cap_typ of cornerCAP.lib sets no number cap_carea"}
 } -result {}
 
+# REFERENCE
+proc bias_refusal {name edits named} {
+    set path [variant $name $edits [slurp $::biasRule]]
+    set run [run_tool size $path --cache $::cache]
+    list [dict get $run code] [string match "*$named*" [dict get $run stderr]] [dict get $run stdout]
+}
+
+foreach {name edits named} {
+    floor-text     {bias_floor "bias_floor lots"}    "line 17: bias_floor is not a number: 'lots'"
+    floor-zero     {bias_floor "bias_floor 0"}       "line 17: bias_floor must be positive: '0'"
+    floor-negative {bias_floor "bias_floor -2.5u"}   "line 17: bias_floor must be positive: '-2.5u'"
+    floor-twice    {bias_spread "bias_spread 1.5\nbias_floor 3u"} "line 19: bias_floor is given twice (first on line 17)"
+    spread-missing {bias_spread ""}                  "the specification has no bias_spread"
+    spread-narrow  {bias_spread "bias_spread 1.01"}  "more than bias_spread 1.01"
+} {
+    test size-reference-$name "the reference's input is refused ($name)" -body {
+        bias_refusal $name $edits $named
+    } -result {1 1 {}}
+}
+
+test size-reference-sizes {the reference's resistors follow from the floor, and the detector threshold lies below 0.6 of the tt current} -body {
+    set spec [::todamp::spec::read $biasRule]
+    set reference [::todamp::reference::size $spec [file join $root signoff opamp.limits.toml] $cache \
+        {w_um 3.27 l_um 1}]
+    set tt [lindex [dict get $reference predicted tt] 0]
+    set least [tcl::mathfunc::min {*}[lmap {name entry} [dict get $reference predicted] {lindex $entry 0}]]
+    list [expr {abs($least / 2.875e-6 - 1) < 0.001}] [expr {[dict get $reference threshold] < 0.6 * $tt}] \
+        [dict get $reference rb segments] [dict get $reference rv segments] [dict get $reference devices MD1 w_um]
+} -result {1 1 12 24 3.27}
+
 # JSON
 test size-json-netlist {the JSON is a sizes file that the netlist step and check-ratios read} -body {
     set json [file join $scratch rule.json]
-    set sized [run_tool size $rule --json $json]
+    set sized [size_json $json]
     set netlisted [run_tool netlist $json [file join $scratch rule_cells]]
     set checked [run_tool check-ratios $json]
     set deck [slurp [file join $scratch rule_cells opamp_core.spice]]
@@ -324,7 +362,7 @@ test size-json-netlist {the JSON is a sizes file that the netlist step and check
 
 test size-json-figures {the JSON holds the figures and verdicts of the table} -body {
     set json [file join $scratch figures.json]
-    run_tool size $rule --json $json
+    size_json $json
     set sizes [::todamp::sizes::read $json]
     list [format %.4g [dict get $sizes figures gbw_mhz]] [format %.4g [dict get $sizes figures slew_vus]] \
         [dict get $sizes met] [dict get $sizes devices M5 id_ua] [dict get $sizes ibias_ua]
@@ -334,7 +372,7 @@ test size-json-figures {the JSON holds the figures and verdicts of the table} -b
 proc sizes_variant {name edits} {
     set json [file join $::scratch base.json]
     if {![file exists $json]} {
-        run_tool size $::rule --json $json
+        size_json $json
     }
     set text [slurp $json]
     foreach {from to} $edits {

@@ -38,11 +38,10 @@ xc cc 0 cap_cmim w=29.5u l=29.5u
 
 * Amplifier as a follower at VDD/2, for the conductances at its operating point
 .include ../cells/opamp_core.spice
-.include ../cells/opamp.spice
 vdd vdd 0 3.3
 vin inp 0 1.65
 iamp ibias 0 2.5u
-xamp vdd 0 inp out out ibias opamp
+xamp vdd 0 inp out out ibias opamp_core
 
 .control
 set num_threads=1
@@ -73,12 +72,12 @@ let vgs_m6 = v(g6)
 let gm_m6 = @n.x6.nsg13_hv_nmos[gm]
 print vsg_pair_body_source vsg_pair_body_vdd gm_pair gm_over_id_pair
 print vsg_mirror_unit vgs_m3 gm_m3 vgs_m6 gm_m6
-let gm_1 = @n.xamp.xcore.xm1.nsg13_hv_pmos[gm]
-let gds_2 = @n.xamp.xcore.xm2.nsg13_hv_pmos[gds]
-let gds_4 = @n.xamp.xcore.xm4.nsg13_hv_nmos[gds]
-let gm_6 = @n.xamp.xcore.xm6.nsg13_hv_nmos[gm]
-let gds_6 = @n.xamp.xcore.xm6.nsg13_hv_nmos[gds]
-let gds_7 = @n.xamp.xcore.xm7.nsg13_hv_pmos[gds]
+let gm_1 = @n.xamp.xm1.nsg13_hv_pmos[gm]
+let gds_2 = @n.xamp.xm2.nsg13_hv_pmos[gds]
+let gds_4 = @n.xamp.xm4.nsg13_hv_nmos[gds]
+let gm_6 = @n.xamp.xm6.nsg13_hv_nmos[gm]
+let gds_6 = @n.xamp.xm6.nsg13_hv_nmos[gds]
+let gds_7 = @n.xamp.xm7.nsg13_hv_pmos[gds]
 print gm_1 gds_2 gds_4 gm_6 gds_6 gds_7
 let rz_segment = -1/i(vr)
 print rz_segment

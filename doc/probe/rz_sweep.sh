@@ -7,10 +7,8 @@ mkdir -p "$work"
 cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$work/"
 
 conditions=$root/benches/conditions.sp
-ibias=$(sed -n 's/^\.param ibias *= *\([0-9.]*\)u$/\1/p' "$conditions")
-[ -n "$ibias" ] || { echo "rz_sweep: no ibias in microamperes in $conditions" >&2; exit 1; }
 
-echo "written by doc/probe/rz_sweep.sh (ngspice, schematic, ibias $ibias uA)"
+echo "written by doc/probe/rz_sweep.sh (ngspice, schematic, bias from opamp_bias)"
 printf '%-10s %-8s %-10s %-8s\n' rz_l_um corner gbw_mhz pm_deg
 for length in 10 12.5 13 13.75; do
     sizes=$work/sizes_$length.json
@@ -31,6 +29,7 @@ for length in 10 12.5 13 13.75; do
             echo ".param vdd=$6"
             echo ".include $conditions"
             echo ".include $work/cells_$length/opamp_core.spice"
+            echo ".include $work/cells_$length/opamp_bias.spice"
             echo ".include $work/cells_$length/opamp.spice"
             tail -n +2 "$root/benches/ac.sp"
         } > "$deck"

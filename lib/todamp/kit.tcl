@@ -55,3 +55,27 @@ proc ::todamp::kit::parameter {library section parameter} {
     }
     return $value
 }
+
+# The change of a resistor's width between drawing and model: the subcircuit's weff = w + a
+# and the model's xw (in um), so that R = rsh L/(w + a + xw) for the body.
+proc ::todamp::kit::width_change {kind} {
+    set path [file join [models] resistors_mod.lib]
+    if {![file readable $path]} {
+        fail "cannot read $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set start [string first ".subckt $kind " $text]
+    set end [string first ".ends" $text $start]
+    if {$start < 0 || $end < 0} {
+        fail "resistors_mod.lib has no subcircuit $kind"
+    }
+    set body [string range $text $start $end]
+    set number {[-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?}
+    if {![regexp -- "weff=w($number)" $body -> subcircuit]
+            || ![regexp -- "\\+xw=($number)" $body -> model]} {
+        fail "the subcircuit $kind of resistors_mod.lib sets no weff = w + a or no xw"
+    }
+    return [expr {$subcircuit + $model * 1e-6}]
+}

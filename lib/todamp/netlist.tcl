@@ -12,11 +12,32 @@ namespace eval ::todamp::netlist {
     }
     variable ports {vdd vss inp inn out ibias}
 
+    # REFERENCE
+    # device: drain gate source body, and type
+    variable reference_nets {
+        MB1 {nb nb vss vss nmos}    MB2 {pb nb nr vss nmos}
+        MB3 {pb pb vdd vdd pmos}    MB4 {nb pb vdd vdd pmos}
+        MB6 {y pb vdd vdd pmos}     MV1 {y x vss vss nmos}
+        MV3 {ibias y x vss nmos}
+        MS1 {pb s vss vss nmos}     MS2 {s enb vdd vdd pmos}    MS3 {s nb vss vss nmos}
+        MD1 {d ibias vdd vdd pmos}  MD2 {e d vss vss nmos}      MD3 {e vss vdd vdd pmos}
+        MO1 {bias_ok e vdd vdd pmos} MO2 {bias_ok e vss vss nmos}
+        MI1 {enb en vdd vdd pmos}   MI2 {enb en vss vss nmos}
+        MG1 {pb en vdd vdd pmos}    MG2 {nb enb vss vss nmos}   MG3 {y enb vss vss nmos}
+        MG4 {s enb vss vss nmos}    MG5 {d enb vss vss nmos}    MG6 {e en vdd vdd pmos}
+        MG7 {ibias en vdd vdd pmos}
+    }
+    # resistor: from, model
+    variable reference_resistors {rb {nr rppd} rv {x rppd} rd {d rhigh}}
+    variable reference_ports {vdd vss en ibias bias_ok}
+    variable top_ports {vdd vss inp inn out en clamp bias_ok}
+
     # Terminal names of the kit's subcircuits, in the order of an instance line
     variable pins {
         sg13_hv_nmos {d g s b}
         sg13_hv_pmos {d g s b}
         rppd         {1 2 bn}
+        rhigh        {1 2 bn}
         cap_cmim     {PLUS MINUS}
     }
 }
@@ -60,16 +81,70 @@ proc ::todamp::netlist::core_devices {sizes} {
     return $devices
 }
 
+# Each resistor is a chain of equal segments, with one dummy segment at each end whose
+# terminals and body lie on vss.
+proc ::todamp::netlist::reference_devices {sizes} {
+    variable reference_nets
+    variable reference_resistors
+    set reference [dict get $sizes reference]
+    set devices {}
+    dict for {name entry} $reference_nets {
+        lassign $entry drain gate source body type
+        set device [dict get $reference devices $name]
+        set units [expr {[dict exists $device units] ? int([dict get $device units]) : 1}]
+        for {set unit 1} {$unit <= $units} {incr unit} {
+            set instance [expr {$units > 1 ? "X${name}_$unit" : "X$name"}]
+            lappend devices [dict create name $instance model sg13_hv_$type \
+                nets [list $drain $gate $source $body] w_nm [nm [dict get $device w_um]] \
+                l_nm [nm [dict get $device l_um]] fingers [expr {int([dict get $device fingers])}]]
+        }
+    }
+    dict for {key entry} $reference_resistors {
+        lassign $entry from model
+        set resistor [dict get $reference $key]
+        set segments [expr {int([dict get $resistor segments])}]
+        set name [string toupper $key]
+        set w [nm [dict get $resistor w_um]]
+        set l [nm [dict get $resistor l_um]]
+        lappend devices [dict create name X${name}D1 model $model nets {vss vss vss} w_nm $w l_nm $l]
+        for {set index 1} {$index <= $segments} {incr index} {
+            set to [expr {$index == $segments ? "vss" : "[string tolower $name]$index"}]
+            lappend devices [dict create name X$name$index model $model nets [list $from $to vss] \
+                w_nm $w l_nm $l]
+            set from $to
+        }
+        lappend devices [dict create name X${name}D2 model $model nets {vss vss vss} w_nm $w l_nm $l]
+    }
+    lappend devices [dict create name XCY model cap_cmim nets {y vss} \
+        w_nm [nm [dict get $reference cy w_um]] l_nm [nm [dict get $reference cy l_um]]]
+
+    # CE holds the detector's node at vdd while the supply ramps and the reference is still off.
+    lappend devices [dict create name XCE model cap_cmim nets {e vdd} \
+        w_nm [nm [dict get $reference ce w_um]] l_nm [nm [dict get $reference ce l_um]]]
+    return $devices
+}
+
 proc ::todamp::netlist::records {sizes} {
     variable ports
+    variable reference_ports
+    variable top_ports
     set core [dict create cell opamp_core ports $ports devices [core_devices $sizes] instances {}]
-    set connections {}
-    foreach port $ports {
-        lappend connections $port $port
+    set bias [dict create cell opamp_bias ports $reference_ports devices [reference_devices $sizes] \
+        instances {}]
+    set clamp [dict get $sizes clamp]
+    set instances {}
+    foreach {name cell cell_ports} [list Xcore opamp_core $ports Xbias opamp_bias $reference_ports] {
+        set connections {}
+        foreach port $cell_ports {
+            lappend connections $port $port
+        }
+        lappend instances [dict create name $name cell $cell nets $connections]
     }
-    set top [dict create cell opamp ports $ports devices {} \
-        instances [list [dict create name Xcore cell opamp_core nets $connections]]]
-    return [list $core $top]
+    set top [dict create cell opamp ports $top_ports instances $instances \
+        devices [list [dict create name XMC model sg13_hv_nmos nets {out clamp vss vss} \
+            w_nm [nm [dict get $clamp w_um]] l_nm [nm [dict get $clamp l_um]] \
+            fingers [expr {int([dict get $clamp fingers])}]]]]
+    return [list $core $bias $top]
 }
 
 # NETLIST
@@ -81,7 +156,7 @@ proc ::todamp::netlist::spice {record source} {
         dict with device {}
         set line "$name [join $nets] $model w=[um $w_nm] l=[um $l_nm]"
         switch -- $model {
-            rppd {append line " b=0"}
+            rppd - rhigh {append line " b=0"}
             cap_cmim {}
             default {append line " ng=$fingers"}
         }

@@ -290,7 +290,7 @@ proc ::todamp::refine::read_values {path wanted} {
 }
 
 # SIZES FILE
-proc ::todamp::refine::json {sizes written_by} {
+proc ::todamp::refine::json {sizes written_by {reference ""}} {
     set lines [list "\{" "  \"written_by\": \"$written_by\"," "  \"ibias_ua\": [dict get $sizes ibias_ua],"]
     lappend lines "  \"devices\": \{"
     set entries {}
@@ -301,10 +301,26 @@ proc ::todamp::refine::json {sizes written_by} {
     }
     lappend lines [join $entries ",\n"] "  \},"
     lappend lines [format {  "cc": {"w_um": %s, "l_um": %s},} [dict get $sizes cc w_um] [dict get $sizes cc l_um]]
-    lappend lines [format {  "rz": {"w_um": %s, "l_um": %s, "segments": %d}} [dict get $sizes rz w_um] \
-        [dict get $sizes rz l_um] [dict get $sizes rz segments]]
+    lappend lines [format {  "rz": {"w_um": %s, "l_um": %s, "segments": %d}%s} [dict get $sizes rz w_um] \
+        [dict get $sizes rz l_um] [dict get $sizes rz segments] [expr {$reference eq "" ? "" : ","}]]
+    if {$reference ne ""} {
+        lappend lines [::todamp::reference::json $reference]
+    }
     lappend lines "\}"
     return [join $lines \n]\n
+}
+
+# The reference of a sizing: its copy of M8 follows the sizing, so it is sized again for
+# each M8 and kept.
+proc ::todamp::refine::reference {context sizes} {
+    variable references
+    set m8 [dict get $sizes devices M8]
+    set key [list [dict get $m8 w_um] [dict get $m8 l_um]]
+    if {![info exists references($key)]} {
+        set references($key) [::todamp::reference::size [dict get $context spec] \
+            [dict get $context limits] [dict get $context cache] $m8]
+    }
+    return $references($key)
 }
 
 # SIMULATION
@@ -317,7 +333,7 @@ proc ::todamp::refine::simulate {context sizes folder workers samples} {
     file mkdir $folder
     set path [file join $folder sizes.json]
     set channel [open $path w]
-    puts -nonewline $channel [json $sizes "todampsizer refine"]
+    puts -nonewline $channel [json $sizes "todampsizer refine" [reference $context $sizes]]
     close $channel
     ::todamp::sizes::read $path
     ::todamp::netlist::write $path [file join $folder cells]

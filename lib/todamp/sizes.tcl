@@ -6,7 +6,10 @@ namespace eval ::todamp::sizes {
         M5 pmos  M6 nmos  M7 pmos  M8 pmos
     }
     variable keys {
-        {} {written_by ibias_ua devices cc rz figures met}
+        {} {written_by ibias_ua devices cc rz figures met reference clamp}
+        reference {devices rb rv rd cy ce}
+        reference_device {type w_um l_um fingers units}
+        resistor {w_um l_um segments}
         device {type w_um l_um fingers id_ua vov_v}
         cc {w_um l_um}
         rz {w_um l_um segments}
@@ -138,6 +141,61 @@ proc ::todamp::sizes::validate {sizes text} {
         known_keys [dict get $sizes $part] [dict get $keys $part] $part.
     }
     number $sizes $text {rz segments} count
+
+    # REFERENCE AND CLAMP
+    foreach part {reference clamp} {
+        if {![dict exists $sizes $part]} {
+            fail "$part is missing"
+        }
+    }
+    set reference [dict get $sizes reference]
+    known_keys $reference [dict get $keys reference] reference.
+    if {![dict exists $reference devices]} {
+        fail "reference.devices is missing"
+    }
+    dict for {name entry} $::todamp::netlist::reference_nets {
+        set path [list reference devices $name]
+        if {![dict exists $sizes {*}$path]} {
+            fail "reference.devices.$name is missing"
+        }
+        known_keys [dict get $sizes {*}$path] [dict get $keys reference_device] reference.devices.$name.
+        set type [lindex $entry 4]
+        if {![dict exists $sizes {*}$path type] || [dict get $sizes {*}$path type] ne $type} {
+            fail "reference.devices.$name.type must be $type"
+        }
+        set width [number $sizes $text [concat $path w_um] value]
+        set length [number $sizes $text [concat $path l_um] value]
+        set fingers [number $sizes $text [concat $path fingers] count]
+        on_grid reference.devices.$name.l_um $length
+        on_grid "reference.devices.$name finger width (w_um/fingers)" [expr {$width / $fingers}]
+        if {[dict exists $sizes {*}$path units]} {
+            number $sizes $text [concat $path units] count
+        }
+    }
+    foreach name [dict keys [dict get $reference devices]] {
+        if {![dict exists $::todamp::netlist::reference_nets $name]} {
+            fail "reference.devices.$name is not a device of opamp_bias"
+        }
+    }
+    foreach part {rb rv rd} {
+        if {![dict exists $reference $part]} {
+            fail "reference.$part is missing"
+        }
+        known_keys [dict get $reference $part] [dict get $keys resistor] reference.$part.
+        foreach key {w_um l_um} {
+            on_grid reference.$part.$key [number $sizes $text [list reference $part $key] value]
+        }
+        number $sizes $text [list reference $part segments] count
+    }
+    foreach part {cy ce} {
+        foreach key {w_um l_um} {
+            on_grid reference.$part.$key [number $sizes $text [list reference $part $key] value]
+        }
+    }
+    known_keys [dict get $sizes clamp] {w_um l_um fingers} clamp.
+    set width [number $sizes $text {clamp w_um} value]
+    on_grid clamp.l_um [number $sizes $text {clamp l_um} value]
+    on_grid "clamp finger width (w_um/fingers)" [expr {$width / [number $sizes $text {clamp fingers} count]}]
 
     # Figures and verdicts that the sizer writes beside the sizes
     foreach part {figures met} {

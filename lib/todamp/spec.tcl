@@ -16,6 +16,8 @@ namespace eval ::todamp::spec {
         iout    {0 A      "output stage current of M7"}
         cc      {0 F      "Miller capacitance"}
         gm1     {0 S      "transconductance of M1 and M2"}
+        bias_floor  {0 A  "least current delivered to M8 by the reference"}
+        bias_spread {0 {} "greatest over least delivered current"}
         gain    {0 dB     "least open-loop gain, for refine"}
         pm      {0 deg    "least phase margin, for refine"}
     }

@@ -179,7 +179,7 @@ proc ::todamp::square::table {spec sizing} {
 
 # The JSON is a sizes file that the netlist step reads, with the currents, overdrives,
 # figures and verdicts beside the sizes.
-proc ::todamp::square::json {sizing written_by} {
+proc ::todamp::square::json {sizing written_by {reference ""}} {
     set number {apply {{format value} {::todamp::square::trim $format $value}}}
     set lines [list "\{" "  \"written_by\": \"$written_by\"," \
         "  \"ibias_ua\": [{*}$number %.6g [expr {[dict get $sizing devices M8 id] * 1e6}]]," \
@@ -218,6 +218,10 @@ proc ::todamp::square::json {sizing written_by} {
     dict for {key value} [dict get $sizing met] {
         lappend entries "\"$key\": [expr {$value ? "true" : "false"}]"
     }
-    lappend lines "  \"met\": \{[join $entries {, }]\}" "\}"
+    if {$reference eq ""} {
+        lappend lines "  \"met\": \{[join $entries {, }]\}" "\}"
+    } else {
+        lappend lines "  \"met\": \{[join $entries {, }]\}," [::todamp::reference::json $reference] "\}"
+    }
     return [join $lines \n]\n
 }

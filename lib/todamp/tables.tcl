@@ -467,6 +467,23 @@ proc ::todamp::tables::at_id_w {curve id_w where} {
     fail "ID/W of $id_w is not reached on a rising part of the table ($where)"
 }
 
+# The row of a curve at the given VGS
+proc ::todamp::tables::at_vgs {curve vgs where} {
+    if {$vgs < [lindex $curve 0 0] || $vgs > [lindex $curve end 0] + 1e-9} {
+        fail [format "VGS of %g V lies outside the table's %g V to %g V (%s)" $vgs \
+            [lindex $curve 0 0] [lindex $curve end 0] $where]
+    }
+    for {set index 0} {$index < [llength $curve] - 1} {incr index} {
+        set lower [lindex $curve $index]
+        set upper [lindex $curve $index+1]
+        if {[lindex $upper 0] >= $vgs - 1e-9} {
+            set fraction [expr {(double($vgs) - [lindex $lower 0]) / ([lindex $upper 0] - [lindex $lower 0])}]
+            return [blend $lower $upper [expr {min(1.0, max(0.0, $fraction))}]]
+        }
+    }
+    return [lindex $curve end]
+}
+
 # One table at the given VDS, linear between the two VDS values that bracket it.
 # by is gm_id or id_w.
 proc ::todamp::tables::at_vds {table vds by value where} {

@@ -1,0 +1,102 @@
+Start-up of opamp from a supply ramp to bias_ok, over 1 us and over 1 ms
+
+.param ramp = 1u
+
+* SUPPLY
+Vdd vdd 0 pwl(0 0 {ramp} {vdd})
+
+* CONTROLS
+* en is tied to vdd at the instance, so the amplifier is enabled as the supply comes up.
+Vclamp clamp 0 0
+
+* FOLLOWER
+* cload is set in benches/conditions.sp, which signoff includes in every run.
+Xdut vdd 0 inp out out vdd clamp bias_ok opamp
+Cload out 0 {cload}
+
+* INPUT
+Vin inp 0 pwl(0 0 {ramp} {vdd/2})
+
+.control
+set num_threads=1
+
+* MEASURE
+* bias_ok counts as high once it lies above half the supply, and only while the
+* supply is at least 1 V, below which no logic level holds. A bias_ok that is already
+* high then has not waited for the reference, and fails.
+* FAST RAMP
+tran 10n 20u 0 20n
+let supply = v(vdd)
+let level = v(bias_ok) - supply/2
+let points = length(time)
+let rise = -1
+let early = 0
+let valid = 0
+let index = 1
+while index < points
+  if supply[index] >= 1
+    if valid = 0 & level[index] > 0
+      let early = 1
+      break
+    end
+    if valid = 1 & level[index] > 0
+      let rise = time[index - 1] - level[index - 1]*(time[index] - time[index - 1])/(level[index] - level[index - 1])
+      break
+    end
+    let valid = 1
+  end
+  let index = index + 1
+end
+let startup_fast_us = 1e6
+if early = 1
+  echo "startup: bias_ok was already high when the supply reached 1 V in 20 us of a 1 us ramp, so startup_fast_us is set to 1e6"
+else
+  if rise > 0
+    let startup_fast_us = rise*1e6
+  else
+    echo "startup: bias_ok never rose above half the supply within 20 us of a 1 us ramp, so startup_fast_us is set to 1e6"
+  end
+end
+print startup_fast_us
+
+* SLOW RAMP
+* The slow run only needs the bias_ok edge to about 1 us, so its step is coarse.
+alterparam ramp = 1m
+reset
+tran 1u 1.02m 0 0.5u
+let supply = v(vdd)
+let level = v(bias_ok) - supply/2
+let points = length(time)
+let rise = -1
+let early = 0
+let valid = 0
+let index = 1
+while index < points
+  if supply[index] >= 1
+    if valid = 0 & level[index] > 0
+      let early = 1
+      break
+    end
+    if valid = 1 & level[index] > 0
+      let rise = time[index - 1] - level[index - 1]*(time[index] - time[index - 1])/(level[index] - level[index - 1])
+      break
+    end
+    let valid = 1
+  end
+  let index = index + 1
+end
+let startup_slow_us = 1e6
+if early = 1
+  echo "startup: bias_ok was already high when the supply reached 1 V in 1.02 ms of a 1 ms ramp, so startup_slow_us is set to 1e6"
+else
+  if rise > 0
+    let startup_slow_us = rise*1e6
+  else
+    echo "startup: bias_ok never rose above half the supply within 1.02 ms of a 1 ms ramp, so startup_slow_us is set to 1e6"
+  end
+end
+print startup_slow_us
+* END MEASURE
+.endc
+
+.end

@@ -1,0 +1,226 @@
+namespace eval ::todamp::reference {
+    # DESIGN CHOICES
+    variable unit {w_um 2 l_um 2}          ;# MB1, each MB2 unit and MV1
+    variable multiplier 4                  ;# K, the units of MB2
+    variable pair_current 1e-6             ;# beta-multiplier branch at tt
+    variable floor_margin 0.15             ;# least delivered current over the floor
+    variable threshold_share 0.5           ;# detector threshold as a share of the tt current
+    variable segments {rb 12 rv 24 rd 6}
+    variable widths {rb 1.0 rv 1.0 rd 0.5}
+    variable kinds {rb rppd rv rppd rd rhigh}
+    variable sheets {rppd rsh_rppd rhigh rsh_rhigh}
+    variable devices {
+        MB3 {pmos 2 2 1}    MB4 {pmos 2 2 1}    MB6 {pmos 2 2 1}
+        MV3 {nmos 4 1 1}
+        MS1 {nmos 0.5 1 1}  MS2 {pmos 0.5 100 1} MS3 {nmos 2 1 1}
+        MD2 {nmos 2 1 1}    MD3 {pmos 0.5 50 1}
+        MO1 {pmos 1 0.5 1}  MO2 {nmos 1 0.5 1}  MI1 {pmos 1 0.5 1}  MI2 {nmos 1 0.5 1}
+        MG1 {pmos 1 0.5 1}  MG2 {nmos 1 0.5 1}  MG3 {nmos 1 0.5 1}  MG4 {nmos 1 0.5 1}
+        MG5 {nmos 1 0.5 1}  MG6 {pmos 1 0.5 1}  MG7 {pmos 1 0.5 1}
+    }
+    variable cy_um 10.0                    ;# CY, on the loop's high-impedance node
+    variable ce_um 6.0                     ;# CE, holds the detector's node at vdd during ramps
+    variable clamp {w_um 10 l_um 0.5 fingers 2}
+}
+
+proc ::todamp::reference::fail {message} {
+    return -code error -errorcode {TODAMP REFERENCE} "reference: $message"
+}
+
+proc ::todamp::reference::grid {value_um} {
+    return [expr {round($value_um * 100) / 100.0}]
+}
+
+# Sheet resistance of a resistor kind at a corner, from the kit's corner library
+proc ::todamp::reference::sheet {kind corner} {
+    variable sheets
+    lassign [::todamp::corners::sections $corner] - - - res
+    return [::todamp::kit::parameter cornerRES.lib $res [dict get $sheets $kind]]
+}
+
+proc ::todamp::reference::vgs {limits cache corner current width_um length_um vds} {
+    return [lindex [::todamp::tables::point $limits $cache nmos [dict get $corner name] $length_um $vds \
+        id_w [expr {$current * 1e6 / $width_um}] {puts stderr}] 0]
+}
+
+# BETA MULTIPLIER
+# The branch current I solves I RB = VGS1(I) - VGS2(I), with MB2 made of K units. The
+# difference is read from the tables, which hold the moderate inversion that the weak-inversion
+# relation n UT ln K leaves out. Solved by bisection on log I.
+proc ::todamp::reference::branch {limits cache corner rb} {
+    variable unit
+    variable multiplier
+    set width [dict get $unit w_um]
+    set length [dict get $unit l_um]
+    set low 1e-8
+    set high 2e-5
+    for {set step 0} {$step < 50} {incr step} {
+        set current [expr {sqrt($low * $high)}]
+        set difference [expr {[vgs $limits $cache $corner $current $width $length 0.75]
+            - [vgs $limits $cache $corner $current [expr {$width * $multiplier}] $length 2.2]}]
+        if {$current * $rb < $difference} {
+            set low $current
+        } else {
+            set high $current
+        }
+    }
+    return [expr {sqrt($low * $high)}]
+}
+
+# The current of the VGS/R loop: the VGS of MV1 at the branch current across RV
+proc ::todamp::reference::delivered {limits cache corner rb rv} {
+    variable unit
+    set branch [branch $limits $cache $corner $rb]
+    set gate [vgs $limits $cache $corner $branch [dict get $unit w_um] [dict get $unit l_um] 1.5]
+    return [list [expr {$gate / $rv}] $branch $gate]
+}
+
+# SIZING
+# spec: bias_floor (least delivered current), bias_spread (greatest over least), and M8's
+# width and length, whose copy MD1 feeds the detector.
+proc ::todamp::reference::size {spec limits cache m8} {
+    variable pair_current
+    variable floor_margin
+    variable threshold_share
+    variable segments
+    variable widths
+    variable kinds
+    variable unit
+    variable devices
+    variable multiplier
+    variable cy_um
+    variable ce_um
+    variable clamp
+    foreach name {bias_floor bias_spread} {
+        if {![dict exists $spec $name]} {
+            fail "the specification has no $name, from which the reference is sized"
+        }
+    }
+    set corners [dict get [::todamp::corners::read $limits] corners]
+    set tt [::todamp::corners::find $corners tt]
+
+    # RB FOR THE BRANCH CURRENT AT TT
+    set width [dict get $unit w_um]
+    set length [dict get $unit l_um]
+    set difference [expr {[vgs $limits $cache $tt $pair_current $width $length 0.75]
+        - [vgs $limits $cache $tt $pair_current [expr {$width * $multiplier}] $length 2.2]}]
+    set rb [expr {$difference / $pair_current}]
+
+    # RV FOR THE FLOOR AT THE LEAST CORNER
+    # The loop current goes as 1/RV at every corner, so one trial sets RV.
+    set trial 1e5
+    set least ""
+    foreach corner $corners {
+        set scale [expr {[sheet rppd $corner] / [sheet rppd $tt]}]
+        lassign [delivered $limits $cache $corner [expr {$rb * $scale}] [expr {$trial * $scale}]] current
+        if {$least eq "" || $current < $least} {
+            set least $current
+        }
+    }
+    set wanted [expr {[dict get $spec bias_floor] * (1 + $floor_margin)}]
+    set rv [expr {$trial * $least / $wanted}]
+
+    # PREDICTED CURRENTS
+    set predicted {}
+    foreach corner $corners {
+        set scale [expr {[sheet rppd $corner] / [sheet rppd $tt]}]
+        lassign [delivered $limits $cache $corner [expr {$rb * $scale}] [expr {$rv * $scale}]] current branch
+        dict set predicted [dict get $corner name] [list $current $branch]
+    }
+    set currents [lmap {name entry} $predicted {lindex $entry 0}]
+    set spread [expr {[tcl::mathfunc::max {*}$currents] / [tcl::mathfunc::min {*}$currents]}]
+    if {$spread > [dict get $spec bias_spread]} {
+        fail [format "the delivered current spreads by %.3g over the corners, more than bias_spread %g" \
+            $spread [dict get $spec bias_spread]]
+    }
+
+    # DETECTOR
+    # bias_ok rises when the copy of the delivered current across RD reaches the VGS of MD2
+    # at the current of the weak pull-up MD3.
+    set threshold [expr {$threshold_share * [lindex [dict get $predicted tt] 0]}]
+    set pull_up [weak_current $limits $cache $tt]
+    set on [vgs $limits $cache $tt $pull_up 2.0 1.0 1.65]
+    set rd [expr {$on / $threshold}]
+
+    # RESISTOR SEGMENTS
+    # The kit draws a resistor narrower or wider than its drawn width (weff and xw).
+    set resistors {}
+    foreach {key value} [list rb $rb rv $rv rd $rd] {
+        set kind [dict get $kinds $key]
+        set effective_um [expr {[dict get $widths $key] + [::todamp::kit::width_change $kind] * 1e6}]
+        set total_um [expr {$value / [sheet $kind $tt] * $effective_um}]
+        set count [dict get $segments $key]
+        dict set resistors $key [dict create w_um [dict get $widths $key] \
+            l_um [grid [expr {$total_um / $count}]] segments $count]
+    }
+
+    # DEVICES
+    set sized [dict create \
+        MB1 [dict create type nmos w_um $width l_um $length fingers 1] \
+        MB2 [dict create type nmos w_um $width l_um $length fingers 1 units $multiplier] \
+        MV1 [dict create type nmos w_um $width l_um $length fingers 1] \
+        MD1 [dict create type pmos w_um [dict get $m8 w_um] l_um [dict get $m8 l_um] fingers 1]]
+    dict for {name entry} $devices {
+        lassign $entry type w l fingers
+        dict set sized $name [dict create type $type w_um $w l_um $l fingers $fingers]
+    }
+    set ordered {}
+    foreach name [dict keys $::todamp::netlist::reference_nets] {
+        dict set ordered $name [dict get $sized $name]
+    }
+    return [dict create devices $ordered {*}$resistors cy [dict create w_um $cy_um l_um $cy_um] \
+        ce [dict create w_um $ce_um l_um $ce_um] \
+        clamp $clamp predicted $predicted spread $spread threshold $threshold \
+        rb_ohm $rb rv_ohm $rv rd_ohm $rd]
+}
+
+# The saturation current of the weak pull-up MD3 at a full VSG: the PMOS table of the longest
+# length, 4 um, at VGS = VDD, scaled to the length of MD3 as a long channel goes, 1/L.
+proc ::todamp::reference::weak_current {limits cache corner} {
+    variable devices
+    lassign [dict get $devices MD3] - width length
+    set row [::todamp::tables::point $limits $cache pmos [dict get $corner name] 4 1.65 vgs \
+        [dict get $corner vdd] {puts stderr}]
+    return [expr {[lindex $row 3] * 1e-6 * $width * 4.0 / $length}]
+}
+
+# SIZES FILE
+# The reference and clamp sections, as lines of JSON to close a sizes file
+proc ::todamp::reference::json {reference} {
+    set entries {}
+    dict for {name device} [dict get $reference devices] {
+        set fields [list "\"type\": \"[dict get $device type]\"" "\"w_um\": [dict get $device w_um]" \
+            "\"l_um\": [dict get $device l_um]" "\"fingers\": [dict get $device fingers]"]
+        if {[dict exists $device units]} {
+            lappend fields "\"units\": [dict get $device units]"
+        }
+        lappend entries "      \"$name\": \{[join $fields {, }]\}"
+    }
+    set lines [list "  \"reference\": \{" "    \"devices\": \{" [join $entries ",\n"] "    \},"]
+    foreach key {rb rv rd} {
+        set resistor [dict get $reference $key]
+        lappend lines [format {    "%s": {"w_um": %s, "l_um": %s, "segments": %d},} $key \
+            [dict get $resistor w_um] [dict get $resistor l_um] [dict get $resistor segments]]
+    }
+    lappend lines [format {    "cy": {"w_um": %s, "l_um": %s},} [dict get $reference cy w_um] \
+        [dict get $reference cy l_um]] [format {    "ce": {"w_um": %s, "l_um": %s}} \
+        [dict get $reference ce w_um] [dict get $reference ce l_um]] "  \},"
+    set clamp [dict get $reference clamp]
+    lappend lines [format {  "clamp": {"w_um": %s, "l_um": %s, "fingers": %d}} [dict get $clamp w_um] \
+        [dict get $clamp l_um] [dict get $clamp fingers]]
+    return [join $lines \n]
+}
+
+proc ::todamp::reference::table {reference} {
+    set lines [list "" "reference: RB [format %.4g [expr {[dict get $reference rb_ohm] / 1e3}]] kohm,\
+        RV [format %.4g [expr {[dict get $reference rv_ohm] / 1e3}]] kohm,\
+        RD [format %.4g [expr {[dict get $reference rd_ohm] / 1e3}]] kohm (rhigh)" \
+        [format "%-8s %14s %14s" corner "delivered (uA)" "branch (uA)"]]
+    dict for {name entry} [dict get $reference predicted] {
+        lassign $entry current branch
+        lappend lines [format "%-8s %14.4g %14.4g" $name [expr {$current * 1e6}] [expr {$branch * 1e6}]]
+    }
+    lappend lines [format "spread %.3g, detector threshold %.4g uA" [dict get $reference spread] \
+        [expr {[dict get $reference threshold] * 1e6}]]
+    return [join $lines \n]
+}
