@@ -31,9 +31,9 @@ First review
    * - 3
      - The current budget closed with about 2 % once the reference's spread of 1.8 was counted.
      - high
-     - The current delivered to M8 may vary by at most 1.5 between ss_cold and ff_hot, planned as a VGS/R share added to the PTAT current.
-     - op bench at ff_hot (rows idd, idd_mc) and the spread measured with the reference. Both come with the reference.
-     - open
+     - The current delivered to M8 may vary by at most 1.5 between ss_cold and ff_hot. opamp_bias delivers the VGS/R current alone, whose spread is far smaller than the PTAT current's (doc/opamp_bias.rst).
+     - The rows bias_least and bias_greatest of signoff/opamp.toml and the specification's idd and idd_mc, after extraction in .ci/run on commit 42bd1f6: 2.707 uA to 2.768 uA, a spread of 1.023, and at most 108.4 uA (113.7 uA over the mismatch samples). At two crossings the current falls below the floor (rows crossing: of signoff/pending).
+     - closed at the corners, open at the crossings
    * - 4
      - The enable bench passed a dead output, judged against its own final value.
      - high
@@ -50,8 +50,8 @@ First review
      - bias_ok kept its last value while disabled, so the clamp could be released on a stale level.
      - medium
      - The detector node is forced to "not ok" while en is low, the sequencer waits for bias_ok low and then high, and the enable bench checks the order of clamp and bias_ok in every pulse.
-     - The enable bench and the sequencer's testbench with a stale bias_ok. Both come with the sequencer.
-     - open
+     - tests/detector.test (case detector-disable) drives en high, low and high and requires bias_ok low in between. The sequencer's testbench with a stale bias_ok and the enable bench come with the sequencer.
+     - cell closed, sequencer open
    * - 7
      - Own test misses had no rule.
      - medium
@@ -94,7 +94,7 @@ Second review
      - The crossings were to run only the shortest bench of each block, which for opamp is op and prints only idd. With a VGS/R share in the bias, ff at -40 C with VDD 3.0 V and wcs passives can give less current than ss_cold, and a slew, phase margin or start-up failure there would go unseen.
      - medium
      - Every crossing runs ac, slew, op and enable, and ff at -40 C with VDD 3.0 V and wcs passives is added to the crossings.
-     - The crossings study, which comes with the reference (pending row todo:study:crossings).
+     - doc/probe/crossing.sh runs bias, op, slew and ac at that crossing and at ss, 85 C, 3.0 V with wcs passives on the extracted netlists (doc/probe/crossing.out, commit 42bd1f6). The current falls to 2.42 uA and 2.46 uA, the rising slew rate to 4.92 V/us and 4.96 V/us, and the bandwidth at the second to 9.94 MHz, all listed in signoff/pending. The enable bench and the other crossings come with the crossings study (todo:study:crossings).
      - open
    * - 12
      - A clamp switch too weak to hold out at vss passes every bench, because the enable bench looks only at the order of clamp and bias_ok and at the final band.

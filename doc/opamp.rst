@@ -1,9 +1,9 @@
 opamp_core
 ==========
 
-opamp_core is the two-stage Miller amplifier of the block. A PMOS pair M1, M2 with its own n-well tied to the common source (tail) drives the NMOS mirror M3, M4. The second stage is the NMOS common source M6 with the PMOS current source M7. M5 feeds the tail, and M8 takes the bias current at the ibias port and sets the gates of M5 and M7. The Miller capacitor Cc (cap_cmim) runs from the first-stage output st1 through the nulling resistor Rz (rppd segments in series) to out, with its bottom plate on out because out is driven.
+opamp_core is the two-stage Miller amplifier of the block. A PMOS pair M1, M2 with its own n-well tied to the common source (tail) drives the NMOS mirror M3, M4. The second stage is the NMOS common source M6 with the PMOS current source M7. M5 feeds the tail, and M8 takes the bias current that opamp_bias sinks from the ibias port and sets the gates of M5 and M7. The Miller capacitor Cc (cap_cmim) runs from the first-stage output st1 through the nulling resistor Rz (rppd segments in series) to out, with its bottom plate on out because out is driven.
 
-The top cell opamp holds opamp_core and has the ports vdd, vss, inp, inn, out and ibias. The ibias port goes away when the reference is placed.
+The top cell opamp holds opamp_core, the reference opamp_bias (``doc/opamp_bias.rst``) and the clamp switch on out, and has the ports vdd, vss, inp, inn, out, en, clamp and bias_ok. ibias is a net inside it.
 
 Sizes
 -----
@@ -17,49 +17,49 @@ The sizes in ``design/opamp_sizes.json`` are written by ``todampsizer refine`` f
      - Type
      - W/L (um)
      - Fingers
-     - Current at the ss_cold floor
+     - Current at the least bias
    * - M1, M2
      - sg13_hv_pmos
-     - 173.52/0.5
+     - 188.1/0.5
      - 6
-     - 10 uA
+     - 10.84 uA
    * - M3, M4
      - sg13_hv_nmos
-     - 10.88/1
+     - 11.78/1
      - 2
-     - 10 uA
+     - 10.84 uA
    * - M5
      - sg13_hv_pmos
-     - 26.16/1
+     - 28.32/1
      - 8
-     - 20 uA
+     - 21.68 uA
    * - M6
      - sg13_hv_nmos
-     - 84.32/1
-     - 16
-     - 77.5 uA
+     - 82.46/1
+     - 14
+     - 75.88 uA
    * - M7
      - sg13_hv_pmos
-     - 101.37/1
-     - 31
-     - 77.5 uA
+     - 99.12/1
+     - 28
+     - 75.88 uA
    * - M8
      - sg13_hv_pmos
-     - 3.27/1
+     - 3.54/1
      - 1
-     - 2.5 uA
+     - 2.71 uA
    * - Cc
      - cap_cmim
-     - 39.6 x 39.6
+     - 40.58 x 40.58
      -
-     - 2.35 pF typical, 2.59 pF at wcs
+     - 2.47 pF typical, 2.72 pF at wcs
    * - Rz
      - rppd
-     - 2 x (1 x 10.76)
+     - 2 x (1 x 10.57)
      -
-     - 5.6 kOhm typical
+     - 5.5 kOhm typical
 
-Until the reference is placed, every bench draws 2.5 uA from ibias at every corner (``benches/conditions.sp``). That is the ss_cold floor of the current budget, so the slew and bandwidth rows are judged at their least bias. The whole amplifier then takes 100 uA.
+The currents are those at the least current that opamp_bias delivers over the corners, 2.71 uA at ff_hot, which ``design/opamp.spec`` gives refine. The whole amplifier then takes 100.3 uA.
 
 Hand sizing
 -----------
@@ -160,7 +160,7 @@ The steps are as follows.
 
 7. **Input pair.** The bandwidth asks for gm1 = 2 pi GBW Cc. For 15 MHz at tt, gm1 = 123 uS, and the square law would give W/L = gm1^2/(2 k'p I1) = 54 at an overdrive of 81 mV. That overdrive is in weak inversion, where the square law no longer holds: gm/ID cannot exceed 1/(n UT). The tables of ``todampsizer tables`` (``doc/tables.rst``) put that limit for the PMOS at L = 0.5 um near 25.6 /V at tt and 21.1 /V at ff_hot, where the bandwidth is lowest. The pair is therefore made wide and short, 150 um/0.5 um (W/L = 300), which reaches gm/ID = 22.9 and gm1 = 114 uS. The hand figure is then GBW = gm1/(2 pi Cc) = 13.9 MHz.
 
-8. **Rz.** Rz = (1 + CL/Cc)/gm6 = (1 + 10/1.31)/785 uS = 11.0 kOhm puts the zero on the second pole. We take four segments of 1 um x 13 um (13.6 kOhm), which places the left-half-plane zero at 1/(2 pi Cc (Rz - 1/gm6)) = 9.8 MHz, a little below the second pole at gm6/(2 pi (CL + Cpar)) = 11.9 MHz. The third pole, Rz with the 0.2 pF on st1, lies near 58 MHz. The choice trades phase margin at ss_cold for bandwidth at ff_hot, as the sweep of the segment length on the schematic shows (``doc/probe/rz_sweep.out``, written by ``doc/probe/rz_sweep.sh`` through ``make probe``):
+8. **Rz.** Rz = (1 + CL/Cc)/gm6 = (1 + 10/1.31)/785 uS = 11.0 kOhm puts the zero on the second pole. We take four segments of 1 um x 13 um (13.6 kOhm), which places the left-half-plane zero at 1/(2 pi Cc (Rz - 1/gm6)) = 9.8 MHz, a little below the second pole at gm6/(2 pi (CL + Cpar)) = 11.9 MHz. The third pole, Rz with the 0.2 pF on st1, lies near 58 MHz. The choice trades phase margin at ss_cold for bandwidth at ff_hot, as the sweep of the segment length on the schematic shows (``doc/probe/rz_sweep.out``, written by ``doc/probe/rz_sweep.sh`` through ``make probe`` on the hand sizing):
 
    .. list-table::
       :header-rows: 1
@@ -241,6 +241,6 @@ Where the hand calculation and the simulation part:
 Layout
 ------
 
-``layout/opamp_core.py`` draws opamp_core with KLayout from its device record (``build/cells/opamp_core.devices.json``, written by ``todampsizer netlist`` with the netlist), and ``layout/opamp.py`` places that cell's GDS in the top cell and labels the ports from the top's record. The PMOS current sources run along the top beside the vdd rail in two diffusion islands side by side: M7, M5 and M8 in the first and M5 and M7 in the second, so that M8 lies in the middle with M5 on either side of it. Each island has a dummy at both ends. The input pair is one row of A B B A groups (A for M1, B for M2) in its own n-well, inside an n+ ring on tail and a p+ ring on vss, with a dummy at each end. M3 and M4 (D A B B A D) and M6 sit along the vss rail at the bottom, and Rz and Cc fill the right side. Every end dummy has its gate, drain and source on one net. Ports are labelled on metal in both cells. With refine's sizes the block measures 67.74 um x 50.33 um (3409 um2), and the hand sizing's measured 58.08 um x 55.2 um (3206 um2).
+``layout/opamp_core.py`` draws opamp_core with KLayout from its device record (``build/cells/opamp_core.devices.json``, written by ``todampsizer netlist`` with the netlist), and ``layout/opamp.py`` places that cell's GDS and that of opamp_bias in the top cell and labels the ports from the top's record. The PMOS current sources run along the top beside the vdd rail in two diffusion islands side by side: M7, M5 and M8 in the first and M5 and M7 in the second, so that M8 lies in the middle with M5 on either side of it. Each island has a dummy at both ends. The input pair is one row of A B B A groups (A for M1, B for M2) in its own n-well, inside an n+ ring on tail and a p+ ring on vss, with a dummy at each end. M3 and M4 (D A B B A D) and M6 sit along the vss rail at the bottom, and Rz and Cc fill the right side. Every end dummy has its gate, drain and source on one net. Ports are labelled on metal in both cells. With the sizes of ``design/opamp_sizes.json`` opamp_core measures 68.34 um x 53.48 um (3655 um2), and the hand sizing's measured 58.08 um x 55.2 um (3206 um2).
 
-Extraction of refine's sizing adds 179.3 fF of wiring capacitance, of which about 36.0 fF is on st1 and 3.8 fF couples out to st1 (the extracted netlist of ``.ci/run`` on commit 8f2e828, summed over its capacitors). For the hand sizing the same sums gave 155.5 fF, 33.9 fF and 3.4 fF on commit 64561da. Two faults of the extraction are listed in ``signoff/pending`` (rows ``tool:pex:diffusion_area`` and ``tool:pex:rppd_body``) with the schematic run that stands in for them.
+Extraction of opamp_core adds 182.0 fF of wiring capacitance, of which about 36.2 fF is on st1 and 3.6 fF couples out to st1 (the extracted netlist of ``.ci/run`` on commit 42bd1f6, summed over its capacitors). For the hand sizing the same sums gave 155.5 fF, 33.9 fF and 3.4 fF on commit 64561da. Two faults of the extraction are listed in ``signoff/pending`` (rows ``tool:pex:diffusion_area`` and ``tool:pex:rppd_body``) with the schematic run that stands in for them.

@@ -42,58 +42,60 @@ When every row holds, the 30 mismatch samples run once at tt, and a sample below
 Committed run
 -------------
 
-``doc/refine.out`` holds the run that wrote ``design/opamp_sizes.json``, ``bin/todampsizer refine design/opamp.spec -j 4 --json design/opamp_sizes.json`` on the tree of commit 8a85b71. It took 2 iterations, 110 ngspice runs and 21.4 s of wall time on four workers, with the tables already in the cache. The same command on a clean clone of commit 8f2e828, with an empty cache, wrote the same sizes in 23.0 s. Each row gives the estimate and the simulated figure at the row's worst corner.
+``doc/refine.out`` holds the run that wrote ``design/opamp_sizes.json``, ``bin/todampsizer refine design/opamp.spec -j 4 --json design/opamp_sizes.json`` on the tree of commit 42bd1f6. The specification gives refine the currents that opamp_bias delivers at each corner (2.73, 2.77 and 2.71 uA, from its bias bench), and the units are sized on the least of them. The run took 1 iteration, 101 ngspice runs and 52.3 s of wall time on four workers, with the tables already in the cache. Each row gives the estimate and the simulated figure at the row's worst corner.
 
 .. literalinclude:: refine.out
    :language: text
 
-The estimates of the last iteration lie within 6 % of the simulation for the bandwidth and both slew rates. The phase margin is estimated 6 deg low, so the first Cc comes out larger than the simulation would need. ``tests/refine.test`` (case refine-estimates) makes these estimates again from the committed sizes and holds them within 20 % of the simulated figures.
+The estimates of that iteration lie within 8 % of the simulation for the bandwidth and both slew rates. The phase margin is estimated 6 deg low, so the first Cc comes out larger than the simulation would need. ``tests/refine.test`` (case refine-estimates) makes these estimates again from the committed sizes and holds them within 20 % of the simulated figures.
+
+An earlier run of the same command, on commit 8a85b71 with an ideal bias of 2.5 uA at every corner, took 2 iterations and 110 runs in 21.4 s. Its sizing was the one signed off before the reference was placed.
 
 Against the hand sizing
 -----------------------
 
-Both sizings after extraction, from ``signoff run signoff/opamp.toml`` in ``.ci/run`` on clean clones: the hand sizing on commit 64561da and refine's on commit 8f2e828. The margin is the distance from the limit at the worst corner, as a share of the limit.
+Both sizings after extraction, from ``signoff run signoff/opamp.toml`` in ``.ci/run`` on clean clones: the hand sizing on commit 64561da with an ideal bias of 2.5 uA, and refine's on commit 42bd1f6 with opamp_bias in place. The margin is the distance from the limit at the worst corner, as a share of the limit.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Hand sizing
-     - Refine
-   * - Supply current of the amplifier at 2.5 uA of bias
-     - 82.5 uA
-     - 100 uA
+     - Hand sizing, 2.5 uA ideal
+     - Refine, opamp_bias
+   * - Supply current
+     - 82.5 uA (amplifier alone)
+     - 108.4 uA at ss_cold (whole block)
    * - Cc typical
      - 1.31 pF
-     - 2.35 pF
-   * - Area of opamp
+     - 2.47 pF
+   * - Area of opamp_core
      - 3206 um2
-     - 3409 um2
+     - 3655 um2
    * - Gain, worst corner (margin)
      - 81.17 dB at ff_hot (16.0 %)
-     - 81.65 dB at ff_hot (16.6 %)
+     - 81.71 dB at ff_hot (16.7 %)
    * - Unity-gain bandwidth
      - 11.66 MHz at ff_hot (16.6 %)
-     - 11.61 MHz at ff_hot (16.1 %)
+     - 11.87 MHz at ff_hot (18.7 %)
    * - Phase margin
      - 68.2 deg at ss_cold (13.7 %)
-     - 70.6 deg at ff_hot (17.6 %)
+     - 70.1 deg at ff_hot (16.9 %)
    * - Slew rate, rising
      - 5.83 V/us at ss_cold (16.5 %)
-     - 5.74 V/us at ss_cold (14.9 %)
+     - 5.59 V/us at tt (11.8 %)
    * - Slew rate, falling
      - 6.09 V/us at ss_cold (21.8 %)
-     - 7.09 V/us at ss_cold (41.8 %)
+     - 7.21 V/us at ss_cold (44.2 %)
    * - PSRR at 200 kHz (stretch)
      - not measured
-     - 93.6 dB at ff_hot
+     - 84.3 dB at ff_hot
    * - Input offset, one sigma of 30 samples (stretch)
      - not measured
-     - 2.03 mV
+     - 1.76 mV
 
-Over the 30 mismatch samples at tt, refine's sizing gave at least 81.95 dB, 13.22 MHz, 77.6 deg, 5.50 V/us rising and 7.80 V/us falling (the least of each over the samples, from samples 7, 10, 12, 19 and 2).
+Over the 30 mismatch samples at tt, refine's sizing gave at least 81.99 dB, 13.68 MHz, 77.4 deg, 5.36 V/us rising and 8.04 V/us falling (the least of each over the samples, from samples 29, 21, 10, 17 and 20).
 
-Refine buys its phase margin with a larger Cc and pays for the bandwidth with 10 uA more in the tail, where the hand sizing took a Cc below the 0.22 CL rule and the widest pair that the PMOS allows. The hand sizing is the leaner of the two. Refine's first Cc follows from its estimate of the phase margin, which reads low for this load, so a sharper estimate is where its current can be won back.
+Refine buys its phase margin with a larger Cc and pays for the bandwidth with about twice the tail current, where the hand sizing took a Cc below the 0.22 CL rule and the widest pair that the PMOS allows. The hand sizing is the leaner of the two. Refine's first Cc follows from its estimate of the phase margin, which reads low for this load, so a sharper estimate is where its current can be won back. Refine sizes at the three corners only, and at two crossings of the range the rising slew rate and the bandwidth fall below their limits (``doc/opamp_bias.rst``, Results).
 
 Other specifications
 --------------------

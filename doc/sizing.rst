@@ -96,7 +96,7 @@ Starting point on SG13G2
 
 ``design/opamp.spec`` holds the inputs of our block: 3.3 V, a load of 10 pF, the specification's slew rate (5 V/us), bandwidth (10 MHz) and supply current (151 uA), the bias of 2.5 uA that the benches give at every corner (the ss_cold floor), an overdrive of 0.2 V, and k'n = 106 uA/V2 and k'p = 28.2 uA/V2 from the probe of the kit's models at tt (``doc/probe/devices.sp``, printed values in ``doc/probe/devices.out``). (W/L)8 = 5 lets M5 and M7 come out at whole even ratios. With (W/L)8 = 4 they round down to 16 and 96, deliver 10 uA and 60 uA, and miss the slew rate.
 
-``todampsizer size design/opamp.spec`` prints the table below. ``tests/size.test`` (case size-design-doc) runs the command and compares its output with this copy, line by line.
+``todampsizer size design/opamp.spec`` prints the table below. Because the file gives ``bias_floor`` and ``bias_spread``, the command also sizes the reference opamp_bias from the tables (``doc/opamp_bias.rst``, Hand calculation), and its resistors and predicted currents close the table. ``tests/size.test`` (case size-design-doc) runs the command and compares its output with this copy, line by line.
 
 .. code-block:: text
    :name: size-design-opamp

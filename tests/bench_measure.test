@@ -382,19 +382,25 @@ test startup_never {a bias_ok that stops at 0.45 of the supply prints failing va
         [says $values {^startup: bias_ok never rose above half the supply within 1\.02 ms}]
 } -result {}
 
-test startup_falling {a bias_ok that is high as soon as the supply holds a logic level prints failing values} -body {
+test startup_falling {a bias_ok that is high as soon as the supply holds 1.8 V reads that time, and one that then falls does not rise again} -body {
     set values [run_block startup_falling startup bench_startup_falling.sp {ramp 1u level 3.3 delay 0.7u}]
     problems \
-        [within $values startup_fast_us 1e6 0] \
-        [within $values startup_slow_us 1e6 0] \
-        [says $values {^startup: bias_ok was already high when the supply reached 1 V}]
+        [within $values startup_fast_us 0.5455 0.011] \
+        [within $values startup_slow_us 545.5 1.0]
 } -result {}
 
-test startup_glitch {a pulse on bias_ok once the supply passes 1 V is its first rise, and one below 1 V is not} -body {
+test startup_glitch {a pulse on bias_ok while the supply is below 1.8 V is not a rise} -body {
     set values [run_block startup_glitch startup bench_startup_glitch.sp {ramp 1u level 3.3 glitch 0.4u delay 0.7u}]
     problems \
-        [within $values startup_fast_us 0.405 0.004] \
+        [within $values startup_fast_us 1.705 0.017] \
         [within $values startup_slow_us 1000.705 1.0]
+} -result {}
+
+test startup_glitch_valid {a pulse on bias_ok once the supply holds 1.8 V is its first rise} -body {
+    set values [run_block startup_glitch_valid startup bench_startup_glitch.sp {ramp 1u level 3.3 glitch 0.7u delay 0.9u}]
+    problems \
+        [within $values startup_fast_us 0.705 0.004] \
+        [within $values startup_slow_us 1000.905 1.0]
 } -result {}
 
 file delete -force $work

@@ -1,0 +1,138 @@
+opamp_bias
+==========
+
+opamp_bias is the reference of the block. A beta multiplier sets a current close to PTAT, that current sets the VGS of an NMOS, and a local loop holds that VGS across an rppd resistor. The resulting current flows straight through M8 of the amplifier, so the amplifier's bias is the VGS/R current with no mirror between. VGS falls with temperature and at the ff process while rppd falls at bcs, so the current barely moves over the corners. A detector drives bias_ok, a start-up branch pulls the multiplier out of its zero-current state, and en gates the whole cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 3.0 V to 3.6 V
+   * - en
+     - input
+     - high to run the reference, low to gate it off
+   * - ibias
+     - output
+     - sinks the bias current from M8 of opamp_core
+   * - bias_ok
+     - output
+     - high once the delivered current is above the detector's threshold
+
+Circuit
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Role
+     - Size (um)
+   * - MB1, MB2
+     - beta-multiplier pair, MB2 as K = 4 units of MB1, with RB from its source to vss
+     - 2/2 a unit
+   * - MB3, MB4
+     - PMOS mirror of the multiplier
+     - 2/2
+   * - MB6, MV1
+     - a copy of the multiplier's current sets the VGS of MV1
+     - 2/2
+   * - MV3
+     - follower that holds VGS of MV1 across RV, its drain on ibias
+     - 4/1
+   * - CY
+     - cap_cmim on the loop's high-impedance node y, for its stability
+     - 10 x 10
+   * - MS1, MS2, MS3
+     - start-up: MS2 pulls s high while the multiplier is off, MS1 then pulls pb down, and MS3 turns it off once nb rises
+     - 0.5/1, 0.5/100, 2/1
+   * - MD1, RD, MD2, MD3
+     - detector: MD1 copies the current of M8 into RD (rhigh), and MD2 pulls e down once d reaches its VGS at the current of the weak pull-up MD3
+     - M8's size, 6 segments, 2/1, 0.5/50
+   * - CE
+     - cap_cmim from e to vdd, which holds e high while the supply ramps and the reference is still off
+     - 6 x 6
+   * - MO1, MO2
+     - inverter from e to bias_ok
+     - 1/0.5
+   * - MI1, MI2, MG1 to MG7
+     - inverter to enb and the gating switches: pb and ibias to vdd, nb, y, s and d to vss, and e to vdd, so that bias_ok reads low while en is low
+     - 1/0.5
+
+The architecture planned a sum of the PTAT current and the VGS/R share. In our first probe the PTAT branch spread by 1.82 between ss_cold and ff_hot while the VGS/R loop stayed within 1.1, so the PTAT share only widens the spread and its weight is zero. The multiplier now only biases MV1.
+
+Hand calculation
+----------------
+
+``todampsizer size design/opamp.spec`` sizes the reference from ``bias_floor`` (2.5 uA) and ``bias_spread`` (1.5). Its printout is in ``doc/sizing.rst`` (Starting point on SG13G2).
+
+1. **RB.** The branch current I solves I RB = VGS(MB1) - VGS(MB2), with MB2 of K units. The weak-inversion relation gives n UT ln K = 48.7 mV (n UT from the NMOS tables' peak gm/ID of 28.5 /V at L = 2 um). At 0.5 uA/um the pair works in moderate inversion, and the tables give 104.5 mV at 1 uA, so RB = 104.5 kOhm for 1 uA at tt, twelve segments of 1 um x 33.89 um.
+2. **RV.** The delivered current is VGS(MV1)/RV at every corner. RV is set so that the least of the three corners lies 15 % above the floor, 2.875 uA, and comes to 248.8 kOhm (24 segments of 1 um x 40.35 um). The tool predicts 2.886 uA at tt, 2.875 uA at ss_cold and 2.928 uA at ff_hot, a spread of 1.02.
+3. **Detector.** The threshold is half the predicted tt current, 1.443 uA. MD3 gives about 0.9 uA at tt, at which MD2 needs 0.672 V, so RD = 0.672 V/1.443 uA = 462 kOhm of rhigh. The kit draws rhigh 0.08 um narrower than its drawn width (weff and xw of its model), which the tool reads from the kit, so the six segments are 0.5 um x 23.79 um.
+4. **Clamp.** The top cell's switch XMC (10 um/0.5 um) must hold out below 100 mV against the whole of M7's current. At ff_hot M7 carries 28 units of 2.71 uA, 75.8 uA, and the switch's on-resistance at VGS = 3.6 V is about 1/(106 uA/V2 x 20 x 3.1 V) = 152 Ohm, which leaves about 12 mV on out. The enable bench of the sequencer is to measure it.
+
+The tables leave out the body effect of the MB2 units, whose sources sit on RB, so the branch runs below the 1 uA planned. The delivered current depends on it only through the logarithm in VGS(MV1), and ``tests/reference.test`` holds the predicted tt current within 15 % of an operating point of the committed cell.
+
+Results
+-------
+
+The extracted figures come from ``signoff run signoff/opamp.toml`` in ``.ci/run`` on a clean clone of commit 42bd1f6, and the crossings from ``doc/probe/crossing.sh`` on the extracted netlists of that run (``doc/probe/crossing.out``). The delivered current is read by the bias bench, which holds ibias at VDD - 0.9 V in place of M8.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - ff, -40 C, 3.0 V, wcs
+     - ss, 85 C, 3.0 V, wcs
+   * - Delivered current (uA)
+     - 2.731
+     - 2.768
+     - 2.707
+     - 2.42
+     - 2.459
+   * - Supply current of the block (uA)
+     - 108.0
+     - 108.4
+     - 108.2
+     - 95.5
+     - 96.9
+   * - Rising slew rate (V/us)
+     - 5.59
+     - 5.62
+     - 5.63
+     - 4.92
+     - 4.96
+   * - Unity-gain bandwidth (MHz)
+     - 14.43
+     - 20.20
+     - 11.87
+     - 17.86
+     - 9.94
+   * - Phase margin (deg)
+     - 77.9
+     - 81.0
+     - 70.1
+     - 81.8
+     - 79.8
+
+Over the three corners the delivered current spreads by 1.023, against the 1.02 that the tool predicted, and it stays between the rows ``bias_least`` (at least 2.5 uA) and ``bias_greatest`` (at most 3.75 uA) of ``signoff/opamp.toml``. The tool's tt prediction of 2.886 uA lies 5.7 % above the 2.731 uA measured. Over 30 mismatch samples at tt the supply current reached at most 113.7 uA against the limit of 151 uA. With en low and clamp high the block draws at most 2.03 nA (ff_hot).
+
+Where the passives go against the transistors, the current leaves the budget. At ff, -40 C and 3.0 V with wcs passives, VGS(MV1) is low while RV is high, and the reference delivers 2.42 uA, below the floor. The rising slew rate falls to 4.92 V/us there. At ss, 85 C and 3.0 V with wcs passives it delivers 2.46 uA, the rising slew rate is 4.96 V/us and the bandwidth 9.94 MHz. These rows are listed in ``signoff/pending`` under ``crossing:``. The floor margin of 15 % covers the tool's prediction at the three corners but not these crossings, and refine sizes the amplifier at the corners only.
+
+Start-up and bias_ok
+--------------------
+
+With en tied to vdd and the supply ramped from 0 in 1 us, bias_ok rises 0.95 us (tt), 1.24 us (ss_cold) and 0.75 us (ff_hot) after the start of the ramp (startup bench, commit 42bd1f6). The bench counts bias_ok as high once it lies above half the supply while the supply holds at least 1.8 V. Over a 1 ms ramp the reference is running before the supply reaches 1.8 V, so the bench reads the time at which the supply passes 1.8 V. The bench therefore cannot tell a bias_ok that rose early from one that rose with the reference, and the enable bench of the sequencer is what will judge the order of clamp and bias_ok.
+
+The detector switches at 1.438 uA in a sweep of the current into d, against 1.455 uA by hand with the narrowing of rhigh (``tests/detector.test``), 0.526 of the delivered tt current. CE was added after the first start-up runs, in which the node e sat below vss during a 1 us ramp and bias_ok followed the supply before the reference ran. MD3 was then shortened from 100 um to 50 um for the same reason at ff_hot.
+
+Layout
+------
+
+``layout/opamp_bias.py`` draws the cell from its device record. RB, RV and RD lie side by side along the bottom, each with a dummy segment at both ends on vss. Above them a row of NMOS devices on the left and the PMOS devices in their own n-well on the right run up into a channel of Metal2 tracks, and the long devices MS2 and MD3 sit above the channel. The multiplier's units lie in one row in the order D B2 B2 B1 B2 B2 D, with diffusion breaks around MB1. A p+ ring on vss surrounds the cell. It measures 105.7 um x 64.3 um (6794 um2). The top cell places it above opamp_core and joins ibias and vdd on Metal3, and the clamp switch sits beside the core's second stage. The block measures 109.1 um x 119.3 um (13014 um2).

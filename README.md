@@ -2,7 +2,7 @@
 
 todampsizer sizes a Miller-compensated two-stage op-amp and its bias reference on IHP SG13G2 (sg13_hv_nmos and sg13_hv_pmos at 3.3 V, cap_cmim for the Miller capacitor, rppd for the nulling resistor), writes ngspice netlists and runs the benches. It is proved on the block `opamp`, which is taken through layout, DRC, LVS and extraction. The specification is `signoff/opamp.limits.toml`.
 
-The first cell built is the amplifier `opamp_core`. The square-law sizer `todampsizer size` gives a first estimate from a specification file, `todampsizer tables` sweeps the kit's devices into gm/ID tables, and `todampsizer refine` sizes the amplifier on the tables and on simulation (below). Its sizes in `design/opamp_sizes.json` are the ones built and signed off. The reference and the sequencer come later. Until the reference is placed, the top cell `opamp` has an `ibias` input that the benches feed at the least current of the budget.
+The first cell built is the amplifier `opamp_core`. The square-law sizer `todampsizer size` gives a first estimate from a specification file, `todampsizer tables` sweeps the kit's devices into gm/ID tables, and `todampsizer refine` sizes the amplifier on the tables and on simulation (below). Its sizes in `design/opamp_sizes.json` are the ones built and signed off. The second cell, `opamp_bias`, is the reference that feeds M8 of the amplifier and drives `bias_ok`. `size` sizes it from the specification's `bias_floor` and `bias_spread`. The top cell `opamp` holds both with a clamp switch on out, and has the ports vdd, vss, inp, inn, out, en, clamp and bias_ok. The sequencer comes later.
 
 ## Getting started
 
@@ -92,11 +92,11 @@ w = 10.13 um for id = 5 uA
 | design/ | the specification file of the amplifier (`opamp.spec`) and the sizes that refine wrote for it |
 | cells/ | committed copies of the schematic netlists in build/cells |
 | layout/ | KLayout scripts that draw the cells from their device records, and read the kit's rules and layers by name |
-| benches/ | ngspice benches ac, slew, psrr and offset, and `conditions.sp` with the bias current and the load that signoff includes in every run |
+| benches/ | ngspice benches ac, slew, psrr, offset, op, pd, bias and startup, and `conditions.sp` with the load that signoff includes in every run |
 | signoff/ | configuration, the locked specification, the pending list |
 | tests/ | tcltest files, own inputs in tests/cases, the patches of the `[[fault]]` entries of `signoff/opamp.toml` in tests/faults |
-| doc/ | design notes (`opamp.rst`), the square-law sizer (`sizing.rst`), the design review table, the device probe |
+| doc/ | design notes (`opamp.rst`, `opamp_bias.rst`), the sizer (`sizing.rst`), the tables (`tables.rst`), refinement (`refine.rst`), the design review table, probes |
 
-`todampsizer netlist` writes, beside each cell's netlist in `build/cells`, a device record (`opamp_core.devices.json`, `opamp.devices.json`) with every device's model, terminal nets and sizes in whole nm and the cell's ports. The layout scripts read only these records, so a sizes file that the reader refuses stops `make` before any layout is drawn, and the netlist and the layout take each size from the same number.
+`todampsizer netlist` writes, beside each cell's netlist in `build/cells`, a device record (`opamp_core.devices.json`, `opamp_bias.devices.json`, `opamp.devices.json`) with every device's model, terminal nets and sizes in whole nm and the cell's ports. The layout scripts read only these records, so a sizes file that the reader refuses stops `make` before any layout is drawn, and the netlist and the layout take each size from the same number.
 
-After a change of sizes, `make cells` copies the new netlists into `cells/`, because signoff's rebuilt check holds the committed copies equal to the built ones. `make probe` reruns the device probe and the Rz sweep that `doc/opamp.rst` quotes.
+After a change of sizes, `make cells` copies the new netlists into `cells/`, because signoff's rebuilt check holds the committed copies equal to the built ones. `make probe` reruns the device probe and the Rz sweep that `doc/opamp.rst` quotes. Their committed outputs were written on the hand sizing (commit 02de12a for the device probe, e92ffd9 for the sweep), so a rerun on today's sizes gives other numbers. `doc/probe/crossing.sh` runs the benches at two crossings of the range on the extracted netlists of the last `signoff run`.
