@@ -32,7 +32,7 @@ First review
      - The current budget closed with about 2 % once the reference's spread of 1.8 was counted.
      - high
      - The current delivered to M8 may vary by at most 1.5 between ss_cold and ff_hot. opamp_bias delivers the VGS/R current alone, whose spread is far smaller than the PTAT current's (doc/opamp_bias.rst).
-     - The rows bias_least and bias_greatest of signoff/opamp.toml and the specification's idd and idd_mc, after extraction in .ci/run on commit 42bd1f6: 2.707 uA to 2.768 uA, a spread of 1.023, and at most 108.4 uA (113.7 uA over the mismatch samples). At two crossings the current falls below the floor (rows crossing: of signoff/pending).
+     - The rows bias_least and bias_greatest of signoff/opamp.toml and the specification's idd and idd_mc, after extraction in .ci/run on commit 42bd1f6: 2.707 uA to 2.768 uA, a spread of 1.023, and at most 108.4 uA (113.7 uA over the mismatch samples). At two crossings the current falls below the floor (row todo:study:crossings of signoff/pending).
      - closed at the corners, open at the crossings
    * - 4
      - The enable bench passed a dead output, judged against its own final value.

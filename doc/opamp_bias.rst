@@ -123,12 +123,12 @@ The extracted figures come from ``signoff run signoff/opamp.toml`` in ``.ci/run`
 
 Over the three corners the delivered current spreads by 1.023, against the 1.02 that the tool predicted, and it stays between the rows ``bias_least`` (at least 2.5 uA) and ``bias_greatest`` (at most 3.75 uA) of ``signoff/opamp.toml``. The tool's tt prediction of 2.886 uA lies 5.7 % above the 2.731 uA measured. Over 30 mismatch samples at tt the supply current reached at most 113.7 uA against the limit of 151 uA. With en low and clamp high the block draws at most 2.03 nA (ff_hot).
 
-Where the passives go against the transistors, the current leaves the budget. At ff, -40 C and 3.0 V with wcs passives, VGS(MV1) is low while RV is high, and the reference delivers 2.42 uA, below the floor. The rising slew rate falls to 4.92 V/us there. At ss, 85 C and 3.0 V with wcs passives it delivers 2.46 uA, the rising slew rate is 4.96 V/us and the bandwidth 9.94 MHz. These rows are listed in ``signoff/pending`` under ``crossing:``. The floor margin of 15 % covers the tool's prediction at the three corners but not these crossings, and refine sizes the amplifier at the corners only.
+Where the passives go against the transistors, the current leaves the budget. At ff, -40 C and 3.0 V with wcs passives, VGS(MV1) is low while RV is high, and the reference delivers 2.42 uA, below the floor. The rising slew rate falls to 4.92 V/us there. At ss, 85 C and 3.0 V with wcs passives it delivers 2.46 uA, the rising slew rate is 4.96 V/us and the bandwidth 9.94 MHz. These misses are listed in ``signoff/pending`` with the row of the crossings study, ``todo:study:crossings``. The floor margin of 15 % covers the tool's prediction at the three corners but not these crossings, and refine sizes the amplifier at the corners only.
 
 Start-up and bias_ok
 --------------------
 
-With en tied to vdd and the supply ramped from 0 in 1 us, bias_ok rises 0.95 us (tt), 1.24 us (ss_cold) and 0.75 us (ff_hot) after the start of the ramp (startup bench, commit 42bd1f6). The bench counts bias_ok as high once it lies above half the supply while the supply holds at least 1.8 V. Over a 1 ms ramp the reference is running before the supply reaches 1.8 V, so the bench reads the time at which the supply passes 1.8 V. The bench therefore cannot tell a bias_ok that rose early from one that rose with the reference, and the enable bench of the sequencer is what will judge the order of clamp and bias_ok.
+With en tied to vdd and the supply ramped from 0 in 1 us, bias_ok rises 0.95 us (tt), 1.24 us (ss_cold) and 0.75 us (ff_hot) after the start of the ramp (startup bench in ``.ci/run`` on commit beab6fc, the same design). The bench counts bias_ok as high once it lies above half the supply while the supply holds at least 1.8 V. Over a 1 ms ramp the reference is running before the supply reaches 1.8 V, so the bench reads the time at which the supply passes 1.8 V. The bench therefore cannot tell a bias_ok that rose early from one that rose with the reference, and the enable bench of the sequencer is what will judge the order of clamp and bias_ok.
 
 The detector switches at 1.438 uA in a sweep of the current into d, against 1.455 uA by hand with the narrowing of rhigh (``tests/detector.test``), 0.526 of the delivered tt current. CE was added after the first start-up runs, in which the node e sat below vss during a 1 us ramp and bias_ok followed the supply before the reference ran. MD3 was then shortened from 100 um to 50 um for the same reason at ff_hot.
 
