@@ -3,6 +3,8 @@ CELLS   := opamp_core opamp_bias opamp
 NETLIST := $(CELLS:%=build/cells/%.spice)
 RECORD  := $(CELLS:%=build/cells/%.devices.json)
 GDS     := $(CELLS:%=build/gds/%.gds)
+SEQUENCER := build/sequencer/sequencer.so
+VLNGGEN := $(dir $(shell command -v ngspice))../share/ngspice/scripts/vlnggen
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 .DELETE_ON_ERROR:
@@ -24,7 +26,7 @@ require-signoff:
 	@tools/require.sh signoff magic netgen ngspice kit
 
 require-test:
-	@tools/require.sh tcl ngspice klayout signoff kit
+	@tools/require.sh tcl ngspice klayout signoff iverilog kit
 
 # NETLISTS AND DEVICE RECORDS
 netlists: $(NETLIST) $(RECORD)
@@ -47,10 +49,20 @@ build/gds/opamp_bias.gds: build/cells/opamp_bias.devices.json layout/*.py | requ
 build/gds/opamp.gds: build/cells/opamp.devices.json build/gds/opamp_core.gds build/gds/opamp_bias.gds layout/*.py | require-layout
 	$(KLAYOUT) -r layout/opamp.py -rd record=$< -rd core=build/gds/opamp_core.gds -rd bias=build/gds/opamp_bias.gds -rd out=$@
 
-signoff: $(NETLIST) $(GDS) | require-signoff
+# SEQUENCER
+# vlnggen writes NAME.so and NAME_obj_dir into the folder that it runs in, and exits 0
+# when Verilator fails, so the library is removed first and must exist afterwards.
+$(SEQUENCER): rtl/sequencer.v
+	@tools/require.sh ngspice
+	@mkdir -p $(@D)
+	rm -f $@
+	cd $(@D) && ngspice -b $(VLNGGEN) $(CURDIR)/$< > vlnggen.log 2>&1
+	@test -f $@ || { cat $(@D)/vlnggen.log; echo "vlnggen wrote no $@" >&2; exit 1; }
+
+signoff: $(NETLIST) $(GDS) $(SEQUENCER) | require-signoff
 	signoff run signoff/opamp.toml
 
-test: | require-test
+test: $(SEQUENCER) | require-test
 	tclsh tests/run.tcl
 
 # COMMITTED COPIES

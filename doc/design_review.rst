@@ -38,8 +38,8 @@ First review
      - The enable bench passed a dead output, judged against its own final value.
      - high
      - Every pulse is judged against v(inp) plus the offset read at the end of a long final pulse. A pulse that never rises past VDD/4 prints its on-time.
-     - The no_startup fault and an enable run with en held low. Both come with the enable bench and the sequencer.
-     - open
+     - tests/enable.test runs the enable bench with en held low, which must print the final pulse's on-time and miss the settle row, and the no_startup fault of signoff/opamp.toml removes the start-up branch, which must fail spec:settle in signoff run.
+     - closed
    * - 5
      - The phase margin could wrap. vp() read a true margin of -60 deg as 300 deg.
      - medium
@@ -50,8 +50,8 @@ First review
      - bias_ok kept its last value while disabled, so the clamp could be released on a stale level.
      - medium
      - The detector node is forced to "not ok" while en is low, the sequencer waits for bias_ok low and then high, and the enable bench checks the order of clamp and bias_ok in every pulse.
-     - tests/detector.test (case detector-disable) drives en high, low and high and requires bias_ok low in between. The sequencer's testbench with a stale bias_ok and the enable bench come with the sequencer.
-     - cell closed, sequencer open
+     - tests/detector.test (case detector-disable) drives en high, low and high and requires bias_ok low in between. tests/sequencer.test runs the sequencer's testbench with a stale bias_ok and with one that rose in the cycle before en, and the enable bench prints a failing value when clamp falls before bias_ok rises.
+     - closed
    * - 7
      - Own test misses had no rule.
      - medium
@@ -100,5 +100,5 @@ Second review
      - A clamp switch too weak to hold out at vss passes every bench, because the enable bench looks only at the order of clamp and bias_ok and at the final band.
      - medium
      - The enable bench requires v(out) to stay below 100 mV from shortly after clamp rises until it falls, or prints a failing value.
-     - The enable bench, which comes with the sequencer (pending row todo:bench:enable).
-     - open
+     - The enable bench, 200 ns after each clamp rise, in every run of signoff run, and tests/enable.test on synthetic outputs held at 90 mV and at 110 mV while the clamp is high.
+     - closed

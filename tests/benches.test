@@ -222,8 +222,8 @@ proc copy_benches {name} {
 }
 
 # BENCHES
-set decks {ac bias offset op pd psrr slew startup}
-set loaded {ac offset op pd psrr slew startup}
+set decks {ac bias enable offset op pd psrr slew startup}
+set loaded {ac enable offset op pd psrr slew startup}
 
 test benches-decks {the bench folder holds the decks of signoff/opamp.toml and no other} -body {
     set tails [lsort [lmap deck [bench_decks $benches] {file tail $deck}]]

@@ -61,7 +61,7 @@ test require-kit-missing {a PDK_ROOT without the kit is refused} -body {
 } -result {1 {require: PDK_ROOT must name a folder holding ihp-sg13g2}}
 
 test require-test-needs {the needs of make test are met on this machine} -body {
-    lindex [exec bash $require tcl ngspice klayout signoff kit 2>@1] 0
+    lindex [exec bash $require tcl ngspice klayout signoff iverilog kit 2>@1] 0
 } -result {}
 
 file delete -force $scratch

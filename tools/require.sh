@@ -42,7 +42,7 @@ for need in "$@"; do
                 fail "PDK_ROOT must name a folder holding ihp-sg13g2"
             fi
             ;;
-        klayout | signoff | magic | netgen)
+        klayout | signoff | magic | netgen | iverilog | verilator)
             command -v "$need" >/dev/null 2>&1 || fail "$need is not on PATH; install it before running make"
             ;;
         *)

@@ -2,7 +2,7 @@
 
 todampsizer sizes a Miller-compensated two-stage op-amp and its bias reference on IHP SG13G2 (sg13_hv_nmos and sg13_hv_pmos at 3.3 V, cap_cmim for the Miller capacitor, rppd for the nulling resistor), writes ngspice netlists and runs the benches. It is proved on the block `opamp`, which is taken through layout, DRC, LVS and extraction. The specification is `signoff/opamp.limits.toml`.
 
-The first cell built is the amplifier `opamp_core`. The square-law sizer `todampsizer size` gives a first estimate from a specification file, `todampsizer tables` sweeps the kit's devices into gm/ID tables, and `todampsizer refine` sizes the amplifier on the tables and on simulation (below). Its sizes in `design/opamp_sizes.json` are the ones built and signed off. The second cell, `opamp_bias`, is the reference that feeds M8 of the amplifier and drives `bias_ok`. `size` sizes it from the specification's `bias_floor` and `bias_spread`. The top cell `opamp` holds both with a clamp switch on out, and has the ports vdd, vss, inp, inn, out, en, clamp and bias_ok. The sequencer comes later.
+The first cell built is the amplifier `opamp_core`. The square-law sizer `todampsizer size` gives a first estimate from a specification file, `todampsizer tables` sweeps the kit's devices into gm/ID tables, and `todampsizer refine` sizes the amplifier on the tables and on simulation (below). Its sizes in `design/opamp_sizes.json` are the ones built and signed off. The second cell, `opamp_bias`, is the reference that feeds M8 of the amplifier and drives `bias_ok`. `size` sizes it from the specification's `bias_floor` and `bias_spread`. The top cell `opamp` holds both with a clamp switch on out, and has the ports vdd, vss, inp, inn, out, en, clamp and bias_ok. The sequencer `rtl/sequencer.v` enables the block and releases the clamp once bias_ok has risen, and the enable bench runs it with the block under ngspice d_cosim (`doc/enable.rst`).
 
 ## Getting started
 
@@ -13,7 +13,7 @@ make        # checks the tools, builds netlists and layouts, runs signoff run si
 make test   # the tool's and the benches' own tests, ending with "N passed, N failed"
 ```
 
-Each target checks only what it uses, installs Tcl and tcllib from Debian if they are missing, and stops with a message naming any other tool that is not on PATH. `make test` needs tclsh with tcllib, ngspice 45 or later, KLayout (for the test of the layout's record reader), signoff (for the runs of refine) and the kit. `make` needs Magic and Netgen as well.
+Each target checks only what it uses, installs Tcl and tcllib from Debian if they are missing, and stops with a message naming any other tool that is not on PATH. `make test` needs tclsh with tcllib, ngspice 45 or later, KLayout (for the test of the layout's record reader), signoff (for the runs of refine), Icarus Verilog (for the sequencer's testbench) and the kit. `make` needs Magic and Netgen as well.
 
 ## Sizing from a specification
 
@@ -77,6 +77,7 @@ w = 10.13 um for id = 5 uA
 | ngspice | 45 | benches and probes |
 | KLayout | 0.30.8 | layout scripts in `layout/` |
 | Magic, Netgen | 8.3.629, 1.5.321 | extraction and LVS, called by signoff |
+| Icarus Verilog, Verilator | 13.0, 5.046 | the sequencer's testbench, and its model under ngspice d_cosim |
 | signoff | 1.6c | the project's sign-off: DRC, LVS, extraction, the specification's rows on the extracted netlist, and the committed views |
 | IHP SG13G2 in `$PDK_ROOT` | as installed on the CI machine | models, PCells and rule decks |
 
@@ -92,10 +93,11 @@ w = 10.13 um for id = 5 uA
 | design/ | the specification file of the amplifier (`opamp.spec`) and the sizes that refine wrote for it |
 | cells/ | committed copies of the schematic netlists in build/cells |
 | layout/ | KLayout scripts that draw the cells from their device records, and read the kit's rules and layers by name |
-| benches/ | ngspice benches ac, slew, psrr, offset, op, pd, bias and startup, and `conditions.sp` with the load that signoff includes in every run |
+| benches/ | ngspice benches ac, slew, psrr, offset, op, pd, bias, startup and enable, and `conditions.sp` with the load that signoff includes in every run |
+| rtl/ | the sequencer, built by `make` with Verilator into `build/sequencer` for the enable bench |
 | signoff/ | configuration, the locked specification, the pending list |
 | tests/ | tcltest files, own inputs in tests/cases, the patches of the `[[fault]]` entries of `signoff/opamp.toml` in tests/faults |
-| doc/ | design notes (`opamp.rst`, `opamp_bias.rst`), the sizer (`sizing.rst`), the tables (`tables.rst`), refinement (`refine.rst`), the design review table, probes |
+| doc/ | design notes (`opamp.rst`, `opamp_bias.rst`, `enable.rst`), the sizer (`sizing.rst`), the tables (`tables.rst`), refinement (`refine.rst`), the design review table, probes |
 
 `todampsizer netlist` writes, beside each cell's netlist in `build/cells`, a device record (`opamp_core.devices.json`, `opamp_bias.devices.json`, `opamp.devices.json`) with every device's model, terminal nets and sizes in whole nm and the cell's ports. The layout scripts read only these records, so a sizes file that the reader refuses stops `make` before any layout is drawn, and the netlist and the layout take each size from the same number.
 
