@@ -64,3 +64,26 @@ Hand check
      -
 
 The sum agrees within 0.3 %. The parts do not all agree as well. The start-up is 22 % faster than the hand value, and the linear settling takes 2.8 times the single-pole estimate. A slow tail of this kind comes from a pole-zero pair in the loop, here the zero of Rz near the second pole, and from the pair's transition out of slewing, which the hand calculation takes as a step at 95 mV. We have not yet split it further. Two faults of the kind that the check is there to catch would show: a swapped clock edge moves the synchroniser part by half a period and the sum by 4 %, which the table shows as a part, and a factor of 2 in the slew rate moves the sum by 23 %.
+
+Results
+-------
+
+From ``signoff run signoff/opamp.toml`` in ``.ci/run`` on a clean clone of commit 63a6c94, on the extracted netlists:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss_cold
+     - ff_hot
+     - worst of 30 samples at tt
+     - Limit
+   * - settle_us
+     - 1.331
+     - 1.332
+     - 1.222
+     - 1.341 (sample 17)
+     - at most 5
+
+The extracted figure at tt is 0.1 us, one clock period, later than the schematic's 1.234 us: the sequencer's steps move in whole cycles of the 10 MHz clock. The no_startup fault of ``signoff/opamp.toml`` ties the gate of the start-up device MS1 to vss in schematic and layout. The reference then stays off, bias_ok never rises, the clamp stays high, and the settle row fails, which signoff's faults check saw in the same run.
