@@ -27,10 +27,6 @@ proc ::todamp::reference::fail {message} {
     return -code error -errorcode {TODAMP REFERENCE} "reference: $message"
 }
 
-proc ::todamp::reference::grid {value_um} {
-    return [expr {round($value_um * 100) / 100.0}]
-}
-
 # Sheet resistance of a resistor kind at a corner, from the kit's corner library
 proc ::todamp::reference::sheet {kind corner} {
     variable sheets
@@ -151,7 +147,7 @@ proc ::todamp::reference::size {spec limits cache m8} {
         set total_um [expr {$value / [sheet $kind $tt] * $effective_um}]
         set count [dict get $segments $key]
         dict set resistors $key [dict create w_um [dict get $widths $key] \
-            l_um [grid [expr {$total_um / $count}]] segments $count]
+            l_um [::todamp::sizes::grid [expr {$total_um / $count}]] segments $count]
     }
 
     # DEVICES

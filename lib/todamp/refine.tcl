@@ -38,14 +38,6 @@ proc ::todamp::refine::number {text} {
     return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
 }
 
-proc ::todamp::refine::grid {value_um} {
-    return [expr {round($value_um * 100) / 100.0}]
-}
-
-proc ::todamp::refine::grid_floor {value_um} {
-    return [expr {floor($value_um * 100 + 1e-6) / 100.0}]
-}
-
 # CONTEXT
 # The specification, the corners of the limits file with their bias and passives, and
 # where the tables lie.
@@ -110,7 +102,7 @@ proc ::todamp::refine::design {context knobs} {
 
     # MIRROR UNIT
     set unit_id_w [lindex [point $context pmos tt $l_source 0.9 gm_id $gm_id_source] 3]
-    set unit_um [grid [expr {$i8_ua / $unit_id_w}]]
+    set unit_um [::todamp::sizes::grid [expr {$i8_ua / $unit_id_w}]]
     if {$unit_um < 0.5} {
         set unit_um 0.5
     }
@@ -120,19 +112,19 @@ proc ::todamp::refine::design {context knobs} {
     set pair_id_w [lindex [point $context pmos tt $l_pair 1.5 gm_id $gm_id_pair] 3]
     set pair_um [expr {min($i1_ua / $pair_id_w, $pair_width_max_um)}]
     set pair_fingers [expr {2 * int(ceil($pair_um / (2 * $pair_finger_max_um)))}]
-    set pair_finger [grid_floor [expr {$pair_um / $pair_fingers}]]
+    set pair_finger [::todamp::sizes::grid_floor [expr {$pair_um / $pair_fingers}]]
 
     # MIRROR LOAD
     set load_id_w [lindex [point $context nmos tt $l_load 0.75 gm_id $gm_id_load] 3]
     set load_um [expr {$i1_ua / $load_id_w}]
     set load_fingers [expr {max(2, 2 * int(ceil($load_um / (2 * $finger_max_um))))}]
-    set load_finger [expr {max(0.5, [grid [expr {$load_um / $load_fingers}]])}]
+    set load_finger [expr {max(0.5, [::todamp::sizes::grid [expr {$load_um / $load_fingers}]])}]
 
     # SECOND STAGE
     # Equal length and current density in M6 and M4 keep the systematic offset at zero.
     set second_um [expr {$load_fingers * $load_finger * 2.0 * $n7 / $n5}]
     set second_fingers [expr {max(1, round($second_um / $load_finger))}]
-    set second_finger [grid [expr {$second_um / $second_fingers}]]
+    set second_finger [::todamp::sizes::grid [expr {$second_um / $second_fingers}]]
 
     set devices [dict create \
         M1 [list pmos [expr {$pair_fingers * $pair_finger}] $l_pair $pair_fingers $i1_ua] \
@@ -146,13 +138,13 @@ proc ::todamp::refine::design {context knobs} {
     set sized {}
     dict for {name device} $devices {
         lassign $device type w l fingers current
-        dict set sized $name [dict create type $type w_um [grid $w] l_um $l fingers $fingers \
+        dict set sized $name [dict create type $type w_um [::todamp::sizes::grid $w] l_um $l fingers $fingers \
             id_ua [expr {round($current * 1000) / 1000.0}]]
     }
 
     # PASSIVES AT TT
     set density [dict get $context corners tt density]
-    set side [grid [expr {sqrt($cc / $density)}]]
+    set side [::todamp::sizes::grid [expr {sqrt($cc / $density)}]]
     set cc_nominal [expr {$side * $side * $density}]
     set m6 [dict get $sized M6]
     set gm6 [expr {[lindex [point $context nmos tt $l_load vdd2 id_w \
@@ -160,7 +152,7 @@ proc ::todamp::refine::design {context knobs} {
     set rz [expr {$rz_scale * (1 + [dict get $spec cl] / $cc_nominal) / $gm6}]
     set total_um [expr {$rz / [dict get $context corners tt sheet] * $rz_width_um}]
     set segments [expr {2 * int(ceil($total_um / (2 * $rz_segment_max_um)))}]
-    set segment_um [grid [expr {$total_um / $segments}]]
+    set segment_um [::todamp::sizes::grid [expr {$total_um / $segments}]]
     if {$segment_um < 0.5} {
         fail [format "Rz of %.3g ohm is too short for two rppd segments" $rz]
     }
@@ -471,7 +463,7 @@ proc ::todamp::refine::step {context knobs missed} {
                     continue
                 }
                 foreach knob {l_load l_source} {
-                    dict set knobs $knob [grid [expr {min(4.0, [dict get $knobs $knob] * 1.5)}]]
+                    dict set knobs $knob [::todamp::sizes::grid [expr {min(4.0, [dict get $knobs $knob] * 1.5)}]]
                 }
                 lappend changed [format "L of M3, M4, M6 %.2f um, of M5, M7, M8 %.2f um" \
                     [dict get $knobs l_load] [dict get $knobs l_source]]

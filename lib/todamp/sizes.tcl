@@ -59,6 +59,15 @@ proc ::todamp::sizes::number {sizes text path kind} {
     return $value
 }
 
+# SIZES ON THE 10 NM GRID
+proc ::todamp::sizes::grid {value_um} {
+    return [expr {round($value_um * 100) / 100.0}]
+}
+
+proc ::todamp::sizes::grid_floor {value_um} {
+    return [expr {floor($value_um * 100 + 1e-6) / 100.0}]
+}
+
 # Finger widths off the 10 nm grid make the kit's PCells drop their contacts.
 proc ::todamp::sizes::on_grid {key value} {
     set steps [expr {$value / 0.01}]

@@ -34,10 +34,6 @@ proc ::todamp::square::fingers {width_um} {
     return $count
 }
 
-proc ::todamp::square::grid {value_um} {
-    return [expr {round($value_um * 100) / 100.0}]
-}
-
 # The method of the course report, section 2 of its appendix, with every input in SI units
 proc ::todamp::square::size {spec} {
     dict with spec {}
@@ -81,11 +77,11 @@ proc ::todamp::square::size {spec} {
 
     # DEVICES
     set devices {}
-    set l_um [grid [expr {$length * 1e6}]]
+    set l_um [::todamp::sizes::grid [expr {$length * 1e6}]]
     foreach device {M1 M2 M3 M4 M5 M6 M7 M8} {
         set type [expr {$device in {M3 M4 M6} ? "nmos" : "pmos"}]
         set kprime [expr {$type eq "nmos" ? $kn : $kp}]
-        set w_um [grid [expr {$ratio($device) * $l_um}]]
+        set w_um [::todamp::sizes::grid [expr {$ratio($device) * $l_um}]]
         dict set devices $device [dict create type $type wl $ratio($device) \
             w_um $w_um l_um $l_um fingers [fingers $w_um] id $current($device) \
             vov [overdrive $current($device) $kprime $ratio($device)]]
@@ -114,13 +110,13 @@ proc ::todamp::square::passives {spec cc m6} {
     variable rz_segment_max_um
     set density [::todamp::kit::parameter cornerCAP.lib cap_typ cap_carea]
     set sheet [::todamp::kit::parameter cornerRES.lib res_typ rsh_rppd]
-    set side [grid [expr {sqrt($cc / $density)}]]
+    set side [::todamp::sizes::grid [expr {sqrt($cc / $density)}]]
 
     set gm6 [expr {2.0 * [dict get $m6 id] / [dict get $m6 vov]}]
     set rz [expr {(1 + [dict get $spec cl] / $cc) / $gm6}]
     set total_um [expr {$rz / $sheet * $rz_width_um}]
     set segments [expr {max(1, int(ceil($total_um / $rz_segment_max_um - 1e-9)))}]
-    set segment_um [grid [expr {$total_um / $segments}]]
+    set segment_um [::todamp::sizes::grid [expr {$total_um / $segments}]]
     if {$segment_um < 0.5} {
         fail [format "Rz of %.3g ohm is shorter than one rppd segment of 0.5 um" $rz]
     }
