@@ -48,25 +48,7 @@ def nets_of(record):
         if name != CLAMP:
             record.fail(f"device {name} has no place in the floorplan")
 
-    def net(terminal):
-        name, pin = terminal.split(".")
-        if name in record.instances:
-            if pin not in record.instances[name]["nets"]:
-                record.fail(f"instance {name} has no pin {pin}")
-            return record.instances[name]["nets"][pin]
-        return record.net(terminal)
-
-    nets = {}
-    for role, terminals in JOINED.items():
-        found = {net(terminal) for terminal in terminals}
-        if len(found) > 1:
-            record.fail(f"{', '.join(terminals)} are on {', '.join(sorted(found))}, where the floorplan joins them")
-        nets[role] = found.pop()
-    for role, found in nets.items():
-        shared = [other for other in nets if other != role and nets[other] == found]
-        if shared:
-            record.fail(f"net {found} is both {role} and {shared[0]}, which the floorplan keeps apart")
-    return nets
+    return record.roles(JOINED)
 
 
 def read_cell(layout, record, name, path):
@@ -169,12 +151,7 @@ def draw_top(layout, record, core_path, bias_path):
         found = pin_of(record, core_pins if name == "Xcore" else bias_pins, name, port, "Metal2", dy)
         drawing.box("Metal2", left, found[1], found[2], found[3])
         places[role] = ("Metal2", (left, found[1], left + PIN_LENGTH, found[3]))
-    roles = {value: role for role, value in net.items()}
-    for port in record.ports:
-        if roles.get(port) not in places:
-            record.fail(f"port {port} has no pin in the floorplan")
-        metal, box = places[roles[port]]
-        drawing.pin(metal, port, *box)
+    record.label(drawing, net, places)
     return cell
 
 

@@ -72,16 +72,7 @@ def nets_of(record):
         if name not in drawn_devices:
             record.fail(f"device {name} has no place in the floorplan")
 
-    nets = {}
-    for role, terminals in JOINED.items():
-        found = {record.net(terminal) for terminal in terminals}
-        if len(found) > 1:
-            record.fail(f"{', '.join(terminals)} are on {', '.join(sorted(found))}, where the floorplan joins them")
-        nets[role] = found.pop()
-    for role, net in nets.items():
-        shared = [other for other in nets if other != role and nets[other] == net]
-        if shared:
-            record.fail(f"net {net} is both {role} and {shared[0]}, which the floorplan keeps apart")
+    nets = record.roles(JOINED)
 
     # Rz runs from the first stage through every rppd segment, in the record's order, to the top plate of Cc
     if not segments or len(segments) % 2:
@@ -318,12 +309,7 @@ def draw_core(layout, record):
         "output": ("Metal3", (out_track - WIRE // 2, out_low, out_track + WIRE // 2, out_low + PIN_ON_WIRE)),
         "bias": ("Metal1", (0, buses[0][1], PIN_ON_WIRE, buses[0][3])),
     }
-    roles = {value: role for role, value in net.items()}
-    for port in record.ports:
-        if roles.get(port) not in places:
-            record.fail(f"port {port} has no pin in the floorplan")
-        metal, box = places[roles[port]]
-        drawing.pin(metal, port, *box)
+    record.label(drawing, net, places)
     return cell
 
 

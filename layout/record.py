@@ -143,8 +143,35 @@ class Record:
         return [device for device in self.devices.values() if device["model"] == model]
 
     def net(self, terminal):
-        """The net on a terminal written as DEVICE.TERMINAL."""
+        """The net on a terminal written as DEVICE.TERMINAL or INSTANCE.PIN."""
         name, pin = terminal.split(".")
+        if name in self.instances:
+            if pin not in self.instances[name]["nets"]:
+                self.fail(f"instance {name} has no pin {pin}")
+            return self.instances[name]["nets"][pin]
         if name not in self.devices:
             self.fail(f"has no device {name}")
         return self.devices[name]["terminals"][pin]
+
+    def roles(self, joined):
+        """The net of every role of a floorplan, given as role: terminals that it joins by metal."""
+        nets = {}
+        for role, terminals in joined.items():
+            found = {self.net(terminal) for terminal in terminals}
+            if len(found) > 1:
+                self.fail(f"{', '.join(terminals)} are on {', '.join(sorted(found))}, where the floorplan joins them")
+            nets[role] = found.pop()
+        for role, net in nets.items():
+            shared = [other for other in nets if other != role and nets[other] == net]
+            if shared:
+                self.fail(f"net {net} is both {role} and {shared[0]}, which the floorplan keeps apart")
+        return nets
+
+    def label(self, drawing, nets, places):
+        """A pin on every port, at the place of the role whose net it is."""
+        roles = {net: role for role, net in nets.items()}
+        for port in self.ports:
+            if roles.get(port) not in places:
+                self.fail(f"port {port} has no pin in the floorplan")
+            metal, box = places[roles[port]]
+            drawing.pin(metal, port, *box)

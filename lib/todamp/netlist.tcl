@@ -67,17 +67,25 @@ proc ::todamp::netlist::core_devices {sizes} {
 
     # RZ: series rppd segments from st1 to the top plate of CC
     set segments [expr {int([dict get $sizes rz segments])}]
-    set from st1
-    for {set index 1} {$index <= $segments} {incr index} {
-        set to [expr {$index == $segments ? "cz" : "rz$index"}]
-        lappend devices [dict create name XRZ$index model rppd nets [list $from $to vss] \
-            w_nm [nm [dict get $sizes rz w_um]] l_nm [nm [dict get $sizes rz l_um]]]
-        set from $to
-    }
+    lappend devices {*}[chain RZ rppd st1 cz [nm [dict get $sizes rz w_um]] [nm [dict get $sizes rz l_um]] \
+        $segments]
 
     # CC: top plate on the resistor, bottom plate on the driven output
     lappend devices [dict create name XCC model cap_cmim nets {cz out} \
         w_nm [nm [dict get $sizes cc w_um]] l_nm [nm [dict get $sizes cc l_um]]]
+    return $devices
+}
+
+# A resistor as equal segments in series from one net to another, body on vss, with the
+# inner nodes named after it (rz1, rz2 and so on)
+proc ::todamp::netlist::chain {name model from to w_nm l_nm segments} {
+    set devices {}
+    for {set index 1} {$index <= $segments} {incr index} {
+        set next [expr {$index == $segments ? $to : "[string tolower $name]$index"}]
+        lappend devices [dict create name X$name$index model $model nets [list $from $next vss] \
+            w_nm $w_nm l_nm $l_nm]
+        set from $next
+    }
     return $devices
 }
 
@@ -106,14 +114,9 @@ proc ::todamp::netlist::reference_devices {sizes} {
         set name [string toupper $key]
         set w [nm [dict get $resistor w_um]]
         set l [nm [dict get $resistor l_um]]
-        lappend devices [dict create name X${name}D1 model $model nets {vss vss vss} w_nm $w l_nm $l]
-        for {set index 1} {$index <= $segments} {incr index} {
-            set to [expr {$index == $segments ? "vss" : "[string tolower $name]$index"}]
-            lappend devices [dict create name X$name$index model $model nets [list $from $to vss] \
-                w_nm $w l_nm $l]
-            set from $to
-        }
-        lappend devices [dict create name X${name}D2 model $model nets {vss vss vss} w_nm $w l_nm $l]
+        lappend devices [dict create name X${name}D1 model $model nets {vss vss vss} w_nm $w l_nm $l] \
+            {*}[chain $name $model $from vss $w $l $segments] \
+            [dict create name X${name}D2 model $model nets {vss vss vss} w_nm $w l_nm $l]
     }
     lappend devices [dict create name XCY model cap_cmim nets {y vss} \
         w_nm [nm [dict get $reference cy w_um]] l_nm [nm [dict get $reference cy l_um]]]
