@@ -5,7 +5,10 @@ RECORD  := $(CELLS:%=build/cells/%.devices.json)
 GDS     := $(CELLS:%=build/gds/%.gds)
 SEQUENCER := build/sequencer/sequencer.so
 VLNGGEN := $(dir $(shell command -v ngspice))../share/ngspice/scripts/vlnggen
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+# The kit's PCell library writes fixed file names into the temporary folder, so every KLayout
+# run gets a folder of its own and two runs at once cannot collide.
+KLAYOUT = mkdir -p build/tmp/$(@F) && TMPDIR=$(CURDIR)/build/tmp/$(@F) \
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 .DELETE_ON_ERROR:
 

@@ -51,3 +51,18 @@ proc run_tool {args} {
     file delete $errorPath
     return [dict create code $code stdout $output stderr $stderr]
 }
+
+# KLAYOUT
+# A KLayout command with the kit's PCells, in a temporary folder of its own under build/tmp,
+# because the PCell library writes fixed file names there.
+proc klayout_command {script variables} {
+    set temporary [file join $::root build tmp test-[pid]-[incr ::klayoutRuns]]
+    file delete -force $temporary
+    file mkdir $temporary
+    set command [list env TMPDIR=$temporary \
+        KLAYOUT_PATH=[file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech klayout] klayout -zz -r $script]
+    foreach {name value} $variables {
+        lappend command -rd $name=$value
+    }
+    return $command
+}
