@@ -61,7 +61,7 @@ First review
    * - 8
      - No single rounding rule gave the course report's sizes.
      - medium
-     - (W/L)8 is a design input, M5 and M7 follow by exact ratios, and every computed W/L is rounded down to an even integer.
+     - (W/L)8 is a design input, M5 and M7 are whole units of M8 (the current ratios rounded down), and every other computed W/L is rounded down to an even integer.
      - tests/size.test gives the course report's W/L of 16, 16, 8, 8, 40, 32, 80 and 10 from the method, and the swapped_mirror fault of signoff/opamp.toml must fail it.
      - closed
    * - 9

@@ -48,10 +48,10 @@ Circuit
      - 10 x 10
    * - MS1, MS2, MS3
      - start-up: MS2 pulls s high while the multiplier is off, MS1 then pulls pb down, and MS3 turns it off once nb rises
-     - 0.5/1, 0.5/100, 2/1
+     - 0.5/1, ten of 0.5/10 in series, 2/1
    * - MD1, RD, MD2, MD3
      - detector: MD1 copies the current of M8 into RD (rhigh), and MD2 pulls e down once d reaches its VGS at the current of the weak pull-up MD3
-     - M8's size, 6 segments, 2/1, 0.5/50
+     - M8's size, 6 segments, 2/1, five of 0.5/10 in series
    * - CE
      - cap_cmim from e to vdd, which holds e high while the supply ramps and the reference is still off
      - 6 x 6
@@ -130,7 +130,7 @@ Start-up and bias_ok
 
 With en tied to vdd and the supply ramped from 0 in 1 us, bias_ok rises 0.95 us (tt), 1.24 us (ss_cold) and 0.75 us (ff_hot) after the start of the ramp (startup bench in ``.ci/run`` on commit beab6fc, the same design). The bench counts bias_ok as high once it lies above half the supply while the supply holds at least 1.8 V. Over a 1 ms ramp the reference is running before the supply reaches 1.8 V, so the bench reads the time at which the supply passes 1.8 V. The bench therefore cannot tell a bias_ok that rose early from one that rose with the reference, and the enable bench of the sequencer is what will judge the order of clamp and bias_ok.
 
-The detector switches at 1.438 uA in a sweep of the current into d, against 1.455 uA by hand with the narrowing of rhigh (``tests/detector.test``), 0.526 of the delivered tt current. CE was added after the first start-up runs, in which the node e sat below vss during a 1 us ramp and bias_ok followed the supply before the reference ran. MD3 was then shortened from 100 um to 50 um for the same reason at ff_hot.
+The detector switches at 1.438 uA in a sweep of the current into d, against 1.455 uA by hand with the narrowing of rhigh (``tests/detector.test``), 0.526 of the delivered tt current. CE was added after the first start-up runs, in which the node e sat below vss during a 1 us ramp and bias_ok followed the supply before the reference ran. MD3 was then shortened from 100 um to 50 um for the same reason at ff_hot. The kit's PCell library allows at most 10 um of length (``pmosHV_maxL`` of its ``sg13g2_tech.json``), so MS2 and MD3 are drawn as stacks of 10 um devices in series, ten and five, with the same gate and the same total length.
 
 Layout
 ------

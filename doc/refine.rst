@@ -9,9 +9,9 @@ Method
 Every device is sized by its role, at tt, from the tables:
 
 - The mirror unit M8 takes the bias of the least-bias corner (2.5 uA at ss_cold) at gm/ID = 8 and L = 1 um, which leaves headroom for the sources. M5 and M7 are whole numbers of that unit, so the mirror ratios are exact.
-- The input pair sits near the weak-inversion limit, at 0.95 of 0.9 times the peak gm/ID of the PMOS at L = 0.5 um, because the bandwidth per current grows with gm/ID. Its width comes from ID/W at that gm/ID and is split into an even count of fingers of at most 40 um.
-- The mirror load M3, M4 works at gm/ID = 12 and L = 1 um, for gain. M6 has the same length and current density as M4, so the systematic offset stays at zero.
-- Cc is a square of cap_cmim, and Rz = (1 + CL/Cc)/gm6 places the zero on the second pole, in an even count of rppd segments of at most 13 um.
+- The input pair sits near the weak-inversion limit, at 0.95 of 0.9 times the peak gm/ID of the PMOS at L = 0.5 um, because the bandwidth per current grows with gm/ID. Its width comes from ID/W at that gm/ID and is split into an even count of fingers no wider than the kit allows (``pmosHV_maxW``, 10 um).
+- The mirror load M3, M4 works at gm/ID = 12 and L = 1 um, for gain, in an even count of fingers. M6 has the same length and current density as M4, so the systematic offset stays at zero.
+- Cc is a square of cap_cmim, and Rz = (1 + CL/Cc)/gm6 places the zero on the second pole, in an even count of rppd segments of at most 13 um. ``size`` draws Cc and Rz by the same procedure.
 
 The first sizing takes both slew floors at the least-bias corner, with Cc at its wcs value, 10 % margin and 5 % for the 20 % to 80 % measure. I7 is SR (CL + Cc + 0.5 pF) and I5 is SR Cc, raised to at most twice that for bandwidth. Cc is the smallest, from 0.6 pF in steps of 5 %, whose estimates hold the phase margin and the bandwidth with 10 % margin at every corner.
 

@@ -16,6 +16,19 @@ class KitError(Exception):
     pass
 
 
+def load_json(file):
+    """JSON from an open file, refusing a key that one object gives twice, where json keeps the last."""
+
+    def unique(pairs):
+        keys = [key for key, _ in pairs]
+        twice = sorted({key for key in keys if keys.count(key) > 1})
+        if twice:
+            raise ValueError(f"key {twice[0]!r} is given twice in one object")
+        return dict(pairs)
+
+    return json.load(file, object_pairs_hook=unique)
+
+
 def technology():
     if not pya.Technology.has_technology(TECHNOLOGY):
         raise KitError(f"the kit's technology {TECHNOLOGY} is not loaded; set KLAYOUT_PATH to the kit's libs.tech/klayout")
@@ -54,7 +67,7 @@ def read_rules():
     path = os.path.join(technology().base_path(), RULES_FILE)
     try:
         with open(path) as file:
-            return path, json.load(file)["drc_rules"]
+            return path, load_json(file)["drc_rules"]
     except (OSError, ValueError, KeyError) as error:
         raise KitError(f"cannot read the kit's rule values {path}: {error}")
 

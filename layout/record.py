@@ -1,5 +1,7 @@
 import json
 
+from kit import load_json
+
 MODELS = {  # terminals of every kit model a record may name
     "sg13_hv_nmos": ("d", "g", "s", "b"),
     "sg13_hv_pmos": ("d", "g", "s", "b"),
@@ -25,7 +27,7 @@ class Record:
         self.path = path
         try:
             with open(path) as file:
-                text = json.load(file)
+                text = load_json(file)
         except OSError as error:
             self.fail(f"cannot be read: {error.strerror}")
         except ValueError as error:

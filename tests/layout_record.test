@@ -40,14 +40,10 @@ proc variant {name device pattern replacement {source ""}} {
 # Runs a script of layout/ with the given variables and a fresh out, and returns its exit
 # status, stdout, stderr and whether out was written. A missing klayout or kit is an error.
 proc klayout {script args} {
-    set ::env(KLAYOUT_PATH) [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech klayout]
     set out [file join $::scratch out[incr ::runs].gds]
     set errorPath [file join $::scratch stderr$::runs]
-    set arguments [list -zz -r $script]
-    foreach {name value} [concat $args [list out $out]] {
-        lappend arguments -rd $name=$value
-    }
-    set status [catch {exec klayout {*}$arguments 2> $errorPath} output options]
+    set status [catch {exec {*}[klayout_command $script [concat $args [list out $out]]] 2> $errorPath} \
+        output options]
     set code [expr {$status ? [exit_status $options] : 0}]
     regsub {\n?child process exited abnormally$} $output "" output
     return [dict create code $code stdout $output stderr [string trim [slurp $errorPath]] \
@@ -112,6 +108,11 @@ test layout-record-size-fraction {a size with a fraction of a nm is refused} -bo
 test layout-record-device-missing {a record without XM4 is refused} -body {
     set record [variant device_missing XM4 "" ""]
     refusal [core $record] $record XM4
+} -result {}
+
+test layout-record-duplicate-key {a key given twice in one device of the record is refused} -body {
+    set record [variant duplicate_key XM7 {"l_nm": ([0-9]+)} {"l_nm": \1, "l_nm": 1}]
+    refusal [core $record] $record "key 'l_nm' is given twice in one object"
 } -result {}
 
 test layout-record-unknown-model {a model the layout does not know is refused} -body {

@@ -95,7 +95,7 @@ test netlist-known-run {the known sizes are accepted and the netlists and record
 
 test netlist-core-transistors {every transistor line holds its nets, type and sizes} -body {
     lsearch -all -inline -glob [deck $knownDirectory opamp_core.spice] XM*
-} -result {{XM1 mir inn tail tail sg13_hv_pmos w=120u l=0.6u ng=6} {XM2 st1 inp tail tail sg13_hv_pmos w=121.2u l=0.7u ng=6} {XM3 mir mir vss vss sg13_hv_nmos w=4.8u l=1.2u ng=2} {XM4 st1 mir vss vss sg13_hv_nmos w=5.4u l=1.3u ng=3} {XM5 tail ibias vdd vdd sg13_hv_pmos w=14u l=0.9u ng=5} {XM6 out st1 vss vss sg13_hv_nmos w=62.5u l=0.8u ng=25} {XM7 out ibias vdd vdd sg13_hv_pmos w=90.3u l=1.1u ng=21} {XM8 ibias ibias vdd vdd sg13_hv_pmos w=2.5u l=1.5u ng=1}}
+} -result {{XM1 mir inn tail tail sg13_hv_pmos w=120u l=0.6u ng=12} {XM2 st1 inp tail tail sg13_hv_pmos w=121.2u l=0.7u ng=24} {XM3 mir mir vss vss sg13_hv_nmos w=4.8u l=1.2u ng=2} {XM4 st1 mir vss vss sg13_hv_nmos w=5.4u l=1.3u ng=3} {XM5 tail ibias vdd vdd sg13_hv_pmos w=14u l=0.9u ng=5} {XM6 out st1 vss vss sg13_hv_nmos w=62.5u l=0.8u ng=25} {XM7 out ibias vdd vdd sg13_hv_pmos w=90.3u l=1.1u ng=21} {XM8 ibias ibias vdd vdd sg13_hv_pmos w=2.5u l=1.5u ng=1}}
 
 test netlist-core-rz {the rz segments form one chain from st1 to the top plate node cz} -body {
     lsearch -all -inline -glob [deck $knownDirectory opamp_core.spice] XRZ*
@@ -113,8 +113,8 @@ test netlist-core-cc {cc has its top plate on cz first and its bottom plate on o
 test netlist-core-whole {opamp_core holds the expected lines and nothing else} -body {
     join [deck $knownDirectory opamp_core.spice] \n
 } -result {.subckt opamp_core vdd vss inp inn out ibias
-XM1 mir inn tail tail sg13_hv_pmos w=120u l=0.6u ng=6
-XM2 st1 inp tail tail sg13_hv_pmos w=121.2u l=0.7u ng=6
+XM1 mir inn tail tail sg13_hv_pmos w=120u l=0.6u ng=12
+XM2 st1 inp tail tail sg13_hv_pmos w=121.2u l=0.7u ng=24
 XM3 mir mir vss vss sg13_hv_nmos w=4.8u l=1.2u ng=2
 XM4 st1 mir vss vss sg13_hv_nmos w=5.4u l=1.3u ng=3
 XM5 tail ibias vdd vdd sg13_hv_pmos w=14u l=0.9u ng=5
@@ -161,8 +161,8 @@ test netlist-no-multiplier {no line of either netlist carries m=} -body {
 } -result {0 {}}
 
 test netlist-precision {a size is written with every digit it was given} -body {
-    accepted [variant wide [list [device M8] {"M8": {"type": "pmos", "w_um": 10000.01, "l_um": 1.5, "fingers": 1}}]] M8
-} -result {{XM8 ibias ibias vdd vdd sg13_hv_pmos w=10000.01u l=1.5u ng=1}}
+    accepted [variant wide [list [device M8] {"M8": {"type": "pmos", "w_um": 99.99, "l_um": 1.5, "fingers": 11}}]] M8
+} -result {{XM8 ibias ibias vdd vdd sg13_hv_pmos w=99.99u l=1.5u ng=11}}
 
 # DEVICE RECORDS
 package require json
@@ -258,14 +258,14 @@ test netlist-record-bias {the record and the netlist of opamp_bias agree device 
         }
     }
     list [llength $netlisted] $differing
-} -result {77 {}}
+} -result {90 {}}
 
 test netlist-record-precision {a size reaches the record in whole nm and the netlist with every digit} -body {
-    set run [netlist [variant wide_record [list [device M8] {"M8": {"type": "pmos", "w_um": 10000.01, "l_um": 1.5, "fingers": 1}}]]]
+    set run [netlist [variant wide_record [list [device M8] {"M8": {"type": "pmos", "w_um": 99.99, "l_um": 1.5, "fingers": 11}}]]]
     set device [lindex [dict get [record [dict get $run directory] opamp_core] devices] 7]
     list [dict get $device w_nm] [dict get $device l_nm] \
         [lsearch -inline -glob [deck [dict get $run directory] opamp_core.spice] "XM8 *"]
-} -result {10000010 1500 {XM8 ibias ibias vdd vdd sg13_hv_pmos w=10000.01u l=1.5u ng=1}}
+} -result {99990 1500 {XM8 ibias ibias vdd vdd sg13_hv_pmos w=99.99u l=1.5u ng=11}}
 
 # REFUSED INPUTS
 test netlist-refuse-missing-key {a missing key is refused} -body {
@@ -398,13 +398,33 @@ test netlist-refuse-keeps-netlists {a refused run leaves the netlists already in
 } -result {1 1}
 
 # REFERENCE AND CLAMP
-test netlist-refuse-no-reference {a sizes file without the reference is refused} -body {
+test netlist-refuse-no-reference {a sizes file with the clamp but without the reference is refused} -body {
     set text $::knownText
     set start [string first {  "reference": } $text]
+    set end [string first {  "clamp": } $text]
     set path [file join $scratch no_reference.json]
-    write $path "[string trimright [string range $text 0 $start-1] " ,\n"]\n\}\n"
+    write $path "[string range $text 0 $start-1][string range $text $end end]"
     refusal $path "reference is missing"
 } -result {}
+
+test netlist-refuse-no-clamp {a sizes file with the reference but without the clamp is refused} -body {
+    set text $::knownText
+    set end [string first {,
+  "clamp": } $text]
+    set path [file join $scratch no_clamp.json]
+    write $path "[string range $text 0 $end-1]\n\}\n"
+    refusal $path "clamp is missing"
+} -result {}
+
+test netlist-amplifier-alone {a sizes file of the amplifier alone gives opamp_core alone} -body {
+    set text $::knownText
+    set start [string first {  "reference": } $text]
+    set path [file join $scratch amplifier.json]
+    write $path "[string trimright [string range $text 0 $start-1] " ,\n"]\n\}\n"
+    set run [netlist $path]
+    list [dict get $run code] [dict get $run files] \
+        [expr {[deck [dict get $run directory] opamp_core.spice] eq [deck $knownDirectory opamp_core.spice]}]
+} -result {0 {opamp_core.devices.json opamp_core.spice} 1}
 
 test netlist-refuse-bias-type {a reference device of the wrong type is refused} -body {
     refusal [variant bias_type [list "\"MB1\": \{\"type\": \"nmos\"" "\"MB1\": \{\"type\": \"pmos\""]] \
@@ -448,13 +468,16 @@ test netlist-grid-fingers-off {a width of 25 fingers each 1 nm off the grid is r
 } -result {}
 
 test netlist-grid-rounding {finger widths that binary floating point cannot hold exactly are accepted} -body {
-    list [accepted [variant rounding_three {{"w_um": 5.4} {"w_um": 0.21}}] M4] \
-        [accepted [variant rounding_one {{"w_um": 2.5} {"w_um": 0.29}}] M8]
-} -result {{{XM4 st1 mir vss vss sg13_hv_nmos w=0.21u l=1.3u ng=3}} {{XM8 ibias ibias vdd vdd sg13_hv_pmos w=0.29u l=1.5u ng=1}}}
+    list [accepted [variant rounding_three {{"w_um": 5.4} {"w_um": 0.93}}] M4] \
+        [accepted [variant rounding_one {{"w_um": 2.5} {"w_um": 0.33}}] M8]
+} -result {{{XM4 st1 mir vss vss sg13_hv_nmos w=0.93u l=1.3u ng=3}} {{XM8 ibias ibias vdd vdd sg13_hv_pmos w=0.33u l=1.5u ng=1}}}
 
-test netlist-grid-smallest {a finger width of one grid step is accepted} -body {
-    accepted [variant smallest {{"w_um": 2.5} {"w_um": 0.01}}] M8
-} -result {{XM8 ibias ibias vdd vdd sg13_hv_pmos w=0.01u l=1.5u ng=1}}
+# One grid step passes the grid check and is then refused by the kit's least width.
+test netlist-grid-smallest {a finger width of one grid step is refused by the kit's least width, not by the grid} -body {
+    set path [variant smallest {{"w_um": 2.5} {"w_um": 0.01}}]
+    list [refusal $path "XM8 (sg13_hv_pmos), 0.01 um, lies below the kit's pmosHV_minW of 0.3 um"] \
+        [string match "*10 nm grid*" [dict get [netlist $path] stderr]]
+} -result {{} 0}
 
 test netlist-grid-half-step {a finger width of half a grid step is refused} -body {
     refusal [variant half_step {{"w_um": 2.5} {"w_um": 0.005}}] devices.M8
@@ -486,6 +509,67 @@ test netlist-grid-rz-on {an rz length on the grid is accepted} -body {
 
 test netlist-grid-rz-off {an rz length 1 nm off the grid is refused} -body {
     refusal [variant rz_off {{"l_um": 7.25} {"l_um": 7.251}}] rz.l_um
+} -result {}
+
+# KIT RANGES
+# Each range of the kit's technology file, at its bound and one 10 nm step past it. M8 is a
+# PMOS, M3 an NMOS and RZ1 an rppd segment.
+foreach {name edits code named} {
+    pmos-width-least     {{"w_um": 2.5} {"w_um": 0.3}}            0 {}
+    pmos-width-below     {{"w_um": 2.5} {"w_um": 0.29}}           1 "pmosHV_minW of 0.3 um"
+    pmos-width-greatest  {{"w_um": 2.5} {"w_um": 10.0}}           0 {}
+    pmos-width-above     {{"w_um": 2.5} {"w_um": 10.01}}          1 "pmosHV_maxW of 10 um"
+    pmos-length-least    {{"l_um": 1.5} {"l_um": 0.4}}            0 {}
+    pmos-length-below    {{"l_um": 1.5} {"l_um": 0.39}}           1 "pmosHV_minL of 0.4 um"
+    pmos-length-greatest {{"l_um": 1.5} {"l_um": 10}}             0 {}
+    pmos-length-above    {{"l_um": 1.5} {"l_um": 10.01}}          1 "pmosHV_maxL of 10 um"
+    nmos-length-least    {{"l_um": 1.2} {"l_um": 0.45}}           0 {}
+    nmos-length-below    {{"l_um": 1.2} {"l_um": 0.44}}           1 "nmosHV_minL of 0.45 um"
+    nmos-length-example  {{"l_um": 1.2} {"l_um": 0.05}}           1 "XM3 (sg13_hv_nmos), 0.05 um, lies below the kit's nmosHV_minL"
+    nmos-fingers-most    {{"w_um": 62.5, "l_um": 0.8, "fingers": 25} {"w_um": 63.0, "l_um": 0.8, "fingers": 100}} 0 {}
+    nmos-fingers-above   {{"w_um": 62.5, "l_um": 0.8, "fingers": 25} {"w_um": 63.63, "l_um": 0.8, "fingers": 101}} 1 "more than the kit's nmosHV_maxNG of 100"
+    rppd-length-least    {{"l_um": 7.25} {"l_um": 0.5}}           0 {}
+    rppd-length-below    {{"l_um": 7.25} {"l_um": 0.49}}          1 "rppd_minL of 0.5 um"
+} {
+    test netlist-kit-$name "a size at or past the kit's range gives status $code ($name)" -body {
+        set path [variant kit_$name $edits]
+        if {$code} {
+            refusal $path $named
+        } else {
+            dict get [netlist $path] code
+        }
+    } -result [expr {$code ? "" : 0}]
+}
+
+test netlist-kit-long-device {a single device of 100 um, past the kit's greatest length, is refused} -body {
+    refusal [variant long_device {{"l_um": 10, "fingers": 1, "series": 10} {"l_um": 100, "fingers": 1}}] \
+        "the length of XMS2 (sg13_hv_pmos), 100 um, lies above the kit's pmosHV_maxL of 10 um"
+} -result {}
+
+test netlist-kit-count {a segment count above 1000 is refused before any device is made} -body {
+    refusal [variant many_segments {{"segments": 3} {"segments": 1001}}] "rz.segments of 1001 is more than 1000"
+} -result {}
+
+# DUPLICATED KEYS
+# The JSON library that the reader once used kept the last of two keys, so a width of -5 was written.
+test netlist-refuse-duplicate-key {a key given twice in one object is refused, naming the file and the key} -body {
+    refusal [variant duplicate {{"w_um": 2.5, } {"w_um": 2.5, "w_um": -5, }}] \
+        "duplicate.json is not one valid JSON object: key \"w_um\" is given twice in one object at line 11"
+} -result {}
+
+test netlist-refuse-duplicate-device {a device given twice is refused} -body {
+    refusal [variant duplicate_device [list [device M8] "[device M8],\n    [device M8]"]] \
+        "key \"M8\" is given twice"
+} -result {}
+
+# STACKS
+test netlist-bias-stack {a long device is a stack in series from drain to source, each with the same gate} -body {
+    lsearch -all -inline -glob [deck $knownDirectory opamp_bias.spice] XMD3*
+} -result {{XMD3_1 e vss md3_1 vdd sg13_hv_pmos w=0.5u l=9.9u ng=1} {XMD3_2 md3_1 vss md3_2 vdd sg13_hv_pmos w=0.5u l=9.9u ng=1} {XMD3_3 md3_2 vss md3_3 vdd sg13_hv_pmos w=0.5u l=9.9u ng=1} {XMD3_4 md3_3 vss md3_4 vdd sg13_hv_pmos w=0.5u l=9.9u ng=1} {XMD3_5 md3_4 vss vdd vdd sg13_hv_pmos w=0.5u l=9.9u ng=1}}
+
+test netlist-refuse-units-and-series {a reference device with both units and series is refused} -body {
+    refusal [variant units_series {{"fingers": 1, "units": 4} {"fingers": 1, "units": 4, "series": 2}}] \
+        "reference.devices.MB2 has both units and series"
 } -result {}
 
 file delete -force $scratch

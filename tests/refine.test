@@ -202,6 +202,16 @@ test refine-from-sizes {the knobs read back from the committed sizes give the co
 } -result [list {} [dict get [::todamp::sizes::read [file join $root design opamp_sizes.json]] cc] \
     [dict get [::todamp::sizes::read [file join $root design opamp_sizes.json]] rz segments]]
 
+# size and refine draw Cc and Rz by one procedure (tests/layout_chain.test holds size to it).
+test refine-passives {refine draws its Cc and Rz by the procedure that size uses} -body {
+    set context [::todamp::refine::context [::todamp::spec::read $design] $limits $cache]
+    set sizes [::todamp::sizes::read [file join $root design opamp_sizes.json]]
+    lassign [::todamp::refine::knobs_from $context $sizes] context knobs
+    set again [::todamp::refine::design $context $knobs]
+    set drawn [::todamp::drawn::passives [dict get $again cc_f] [dict get $again rz_ohm]]
+    list [expr {[dict get $drawn cc] eq [dict get $again cc]}] [expr {[dict get $drawn rz] eq [dict get $again rz]}]
+} -result {1 1}
+
 test refine-from-planted {refine --from starts from the given sizes} -body {
     set run [refine_planted [planted from $passing] [planted_mismatch from_mc $passing] \
         --from [file join $root design opamp_sizes.json]]

@@ -24,12 +24,9 @@ proc variant {name edits {base ""}} {
     return $path
 }
 
-# The method on the report's own inputs. The report's Cc of 2 pF is below the rule
-# that the spec reader holds, so it is set after reading.
+# The method on the report's own inputs
 proc report_sizing {} {
-    set spec [::todamp::spec::parse [regsub -line {^cc .*$} $::ruleText ""] report]
-    dict set spec cc 2e-12
-    return [::todamp::square::size $spec]
+    return [::todamp::square::size [::todamp::spec::read $::report]]
 }
 
 proc ratios {sizing} {
@@ -144,6 +141,7 @@ test size-report-hand {the method agrees with the hand calculation in doc/sizing
 } -result {12 {}}
 
 # THE STARTING POINT ON SG13G2
+# The square law's bandwidth misses its row on design/opamp.spec, so the command exits 1.
 test size-design-doc {doc/sizing.rst holds what size prints for design/opamp.spec} -body {
     set text [slurp [file join $root doc sizing.rst]]
     if {![regexp {:name: size-design-opamp\n\n((?:(?:   [^\n]*)?\n)+)} $text -> block]} {
@@ -155,14 +153,25 @@ test size-design-doc {doc/sizing.rst holds what size prints for design/opamp.spe
     }
     set run [run_tool size [file join $root design opamp.spec]]
     list [dict get $run code] [expr {[join $copy \n] eq [string trimright [dict get $run stdout] \n]}]
-} -result {0 1}
+} -result {1 1}
 
 # THE COMMAND ON THE REPORT'S INPUTS
-# The report's Cc of 2 pF lies below 0.22 CL, so the command refuses the report's own file.
+# The report's Cc of 2 pF lies below 0.22 CL, which gives one warning line and no refusal.
 test size-report-command {size prints the report's W/L for the report's own inputs} -body {
     set run [run_tool size $report]
     list [dict get $run code] [printed_ratios [dict get $run stdout]]
 } -result {0 {M1 16 M2 16 M3 8 M4 8 M5 40 M6 32 M7 80 M8 10}}
+
+test size-report-figures {size prints the report's GBW and both slew limits for the report's own inputs} -body {
+    set stdout [dict get [run_tool size $report] stdout]
+    list [regexp -line {^unity-gain bandwidth.* 15\.92 MHz .* met$} $stdout] \
+        [regexp -line {^slew rate inside, I5/Cc +20 V/us$} $stdout] \
+        [regexp -line {^slew rate at the output, I7/\(CL \+ Cc\) +6\.667 V/us$} $stdout]
+} -result {1 1 1}
+
+test size-report-warning {the report's Cc below 0.22 CL gives one warning line on stderr} -body {
+    dict get [run_tool size $report] stderr
+} -result "todampsizer: warning: $report line 16: cc of 2 pF lies below 0.22 CL (2.2 pF), so the phase margin of the square-law method is optimistic"
 
 test size-rule-command {with Cc at 0.22 CL the command prints the same W/L and its figures} -body {
     set run [run_tool size $rule]
@@ -171,6 +180,59 @@ test size-rule-command {with Cc at 0.22 CL the command prints the same W/L and i
         [regexp -line {^unity-gain bandwidth.* 14\.47 MHz .* met$} $stdout] \
         [regexp -line {^slew rate, the lower of the two +6\.557 V/us .* met$} $stdout]
 } -result {0 {M1 16 M2 16 M3 8 M4 8 M5 40 M6 32 M7 80 M8 10} 1 1}
+
+# VERDICTS
+# A figure at its limit meets it, and one 1e-6 of the limit past it does not. The supply
+# current of the report's inputs is 130 uA (a max row) and its bandwidth 15.92 MHz (a min row).
+proc verdict_run {name edits} {
+    set run [run_tool size [variant $name $edits [slurp $::report]]]
+    set verdicts {}
+    foreach line [split [dict get $run stdout] \n] {
+        if {[regexp {^(supply current|unity-gain bandwidth).*  (met|NOT MET)$} $line -> row verdict]} {
+            lappend verdicts $verdict
+        }
+    }
+    list [dict get $run code] $verdicts [regexp -line {^slew rate, the lower of the two} [dict get $run stdout]]
+}
+
+set reportGbw [dict get [report_sizing] figures gbw]
+set reportIdd [dict get [report_sizing] figures idd]
+foreach {name key factor result} {
+    idd-at        idd_max 1          {0 {met met} 1}
+    idd-under     idd_max 0.999999   {1 {{NOT MET} met} 1}
+    idd-over      idd_max 1.000001   {0 {met met} 1}
+    gbw-at        gbw     1          {0 {met met} 1}
+    gbw-above     gbw     1.000001   {1 {met {NOT MET}} 1}
+    gbw-below     gbw     0.999999   {0 {met met} 1}
+} {
+    test size-verdict-$name "a limit of $factor times the figure ($key) gives exit status [lindex $result 0]" -body {
+        set figure [expr {$key eq "gbw" ? $reportGbw : $reportIdd}]
+        verdict_run verdict_$name [list $key [format "%s %.17g" $key [expr {$figure * $factor}]]]
+    } -result $result
+}
+
+test size-verdict-design {an unmet row of design/opamp.spec prints the whole table and exits 1} -body {
+    set run [run_tool size [variant design_gbw {gbw "gbw 500meg"} [slurp [file join $root design opamp.spec]]]]
+    list [dict get $run code] [regexp -line {^unity-gain bandwidth.*>= 500 MHz  NOT MET$} [dict get $run stdout]] \
+        [regexp -line {^spread } [dict get $run stdout]]
+} -result {1 1 1}
+
+foreach {name value sense limit result} {
+    min-at 5.0 min 5.0 1   min-below 4.999995 min 5.0 0   min-above 5.000005 min 5.0 1
+    max-at 5.0 max 5.0 1   max-above 5.000005 max 5.0 0   max-below 4.999995 max 5.0 1
+} {
+    test size-meets-$name "$value against a $sense limit of $limit" -body {
+        ::todamp::spec::meets $value $sense $limit
+    } -result $result
+}
+
+test size-meets-rounding {a figure one rounding step from its limit meets it} -body {
+    list [::todamp::spec::meets [expr {80e-6 / 16e-12}] min 5e6] [::todamp::spec::meets [expr {1e-5 + 4e-5 + 8e-5}] max 1.3e-4]
+} -result {1 1}
+
+test size-meets-sense {a sense other than min or max is an error} -body {
+    catch {::todamp::spec::meets 1 least 1}
+} -result 1
 
 # SLEW RATE: THE LOWER OF THE TWO LIMITS
 test size-slew-output-lower {the output-stage limit is reported when it is the lower} -body {
@@ -187,9 +249,9 @@ test size-slew-internal-lower {the internal limit is reported when it is the low
 
 # DEFAULTS
 # Cc = 2.2 pF, I5 = 20 V/us x 2.2 pF = 44 uA, I7 = 20 V/us x 12.2 pF = 244 uA and
-# I8 = 60u x 10 x 0.2^2 / 2 = 12 uA. (W/L)5 = 36.7 rounds to 36 and delivers 43.2 uA,
-# (W/L)7 = 203.3 rounds to 202 and delivers 242.4 uA. I1 = 21.6 uA gives 18 for M1 and
-# 8.64 for M3, and (W/L)6 = 2 x 8 x 202/36 = 89.8.
+# I8 = 60u x 10 x 0.2^2 / 2 = 12 uA. M5 is 3.67 units of M8, rounded down to 3 (W/L 30,
+# 36 uA), and M7 20.3 units, rounded down to 20 (W/L 200, 240 uA). I1 = 18 uA gives 15 for M1
+# and 7.2 for M3, rounded down to 14 and 6, and (W/L)6 = 2 x 6 x 200/30 = 80.
 test size-defaults {without currents, Cc and gm1 the method takes them from the slew rate, the rule and the overdrive} -body {
     set spec [::todamp::spec::read [variant defaults {ibias "" itail "" iout "" cc "" gm1 "" slew "slew 20meg"}]]
     set sizing [::todamp::square::size $spec]
@@ -198,21 +260,26 @@ test size-defaults {without currents, Cc and gm1 the method takes them from the 
         lappend currents [format %.4g [expr {[dict get $sizing devices $device id] * 1e6}]]
     }
     list [format %.4g [expr {[dict get $sizing cc] * 1e12}]] $currents [ratios $sizing]
-} -result {2.2 {12 43.2 242.4} {18 18 8 8 36 88 202 10}}
+} -result {2.2 {12 36 240} {14 14 6 6 30 80 200 10}}
 
-test size-rounded-mirror {a mirror ratio rounded down delivers the lower current} -body {
+# 43 uA is 4.3 units of M8 at 10 uA, rounded down to 4.
+test size-rounded-mirror {a mirror count rounded down delivers the lower current} -body {
     set sizing [::todamp::square::size [::todamp::spec::read [variant rounded {itail "itail 43u"}]]]
-    list [dict get $sizing devices M5 wl] [format %.4g [expr {[dict get $sizing devices M5 id] * 1e6}]]
-} -result {42 42}
+    list [format %g [dict get $sizing devices M5 wl]] [format %.4g [expr {[dict get $sizing devices M5 id] * 1e6}]]
+} -result {40 40}
 
 # CC RULE
-test size-cc-at-rule {Cc at 0.22 CL is accepted} -body {
-    dict get [run_tool size $rule] code
-} -result 0
+test size-cc-at-rule {Cc at 0.22 CL is sized without a warning} -body {
+    set run [run_tool size $rule]
+    list [dict get $run code] [dict get $run stderr]
+} -result {0 {}}
 
-test size-cc-below-rule {Cc just below 0.22 CL is refused} -body {
-    refusal [variant cc_below {cc "cc 2.199p"}] "line 15: cc of 2.199 pF lies below 0.22 CL (2.2 pF)"
-} -result {}
+test size-cc-below-rule {Cc just below 0.22 CL is sized with one warning line} -body {
+    set run [run_tool size [variant cc_below {cc "cc 2.199p"}]]
+    list [dict get $run code] [llength [split [dict get $run stderr] \n]] \
+        [string match "*line 15: cc of 2.199 pF lies below 0.22 CL (2.2 pF)*" [dict get $run stderr]] \
+        [printed_ratios [dict get $run stdout]]
+} -result {0 1 1 {M1 16 M2 16 M3 8 M4 8 M5 40 M6 32 M7 80 M8 10}}
 
 # REFUSED INPUTS
 test size-refuse-missing {a missing required name is refused} -body {
@@ -265,7 +332,7 @@ test size-refuse-folder {a folder given as the specification is refused} -body {
 } -result {}
 
 test size-refuse-writes-nothing {a refused input writes no JSON} -body {
-    refusal [variant nothing {cc "cc 1p"}] "cc of 1 pF" [file join $scratch nothing.json]
+    refusal [variant nothing {cc "cc 1"}] "cc of 1 F lies outside 10 fF to 100 pF" [file join $scratch nothing.json]
 } -result {}
 
 test size-suffixes {SPICE suffixes and exponents are read} -body {
@@ -279,12 +346,13 @@ test size-suffixes {SPICE suffixes and exponents are read} -body {
 # PASSIVES FROM THE KIT
 # Hand calculation for the rule file: the side of Cc is sqrt(2.2 pF/1.5 fF/um2) = 38.30 um,
 # gm6 = 2 x 80 uA/0.2 V = 800 uS, Rz = (1 + 10/2.2)/800 uS = 6932 ohm, which at 260 ohm a
-# square and 1 um width is 26.66 um, three segments of 8.89 um.
+# square and 1 um width is 26.66 um, in the least even count of segments of at most 13 um
+# four of 6.67 um.
 test size-passives-hand {Cc and Rz of the rule file agree with the hand calculation} -body {
     set passives [dict get [::todamp::square::size [::todamp::spec::read $rule]] passives]
     list [dict get $passives cc_side_um] [format %.0f [dict get $passives rz]] \
         [dict get $passives rz_segments] [dict get $passives rz_segment_um]
-} -result {38.3 6932 3 8.89}
+} -result {38.3 6932 4 6.67}
 
 proc with_kit_root {folder body} {
     set saved $::env(PDK_ROOT)
@@ -300,23 +368,38 @@ test size-kit-absent {a PDK_ROOT without the kit is refused before any sizing} -
     with_kit_root $folder {refusal $rule "ihp-sg13g2 is not installed under PDK_ROOT"}
 } -result {}
 
+# A kit of the real technology file and one corner library of our own
+proc fake_kit {name library} {
+    set kit [file join $::scratch $name ihp-sg13g2 libs.tech]
+    write [file join $kit ngspice models cornerCAP.lib] $library
+    set tech [file join klayout python sg13g2_pycell_lib sg13g2_tech.json]
+    file mkdir [file dirname [file join $kit $tech]]
+    file copy [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech $tech] [file join $kit $tech]
+    return [file join $::scratch $name]
+}
+
 test size-kit-garbled {a corner library without the section that the sizer reads is refused} -body {
-    set models [file join $scratch garbled ihp-sg13g2 libs.tech ngspice models]
-    write [file join $models cornerCAP.lib] ".LIB cap_wcs\n.param cap_carea = 1.6e-15\n.ENDL\n"
-    with_kit_root [file join $scratch garbled] {refusal $rule "cornerCAP.lib has no section cap_typ"}
+    with_kit_root [fake_kit garbled ".LIB cap_wcs\n.param cap_carea = 1.6e-15\n.ENDL\n"] {
+        refusal $rule "cornerCAP.lib has no section cap_typ"
+    }
 } -result {}
 
 test size-kit-no-number {a section that sets no number for the parameter is refused} -body {
-    set models [file join $scratch wordy ihp-sg13g2 libs.tech ngspice models]
-    write [file join $models cornerCAP.lib] ".LIB cap_typ\n.param cap_carea = {1.5e-15*k}\n.ENDL\n"
-    with_kit_root [file join $scratch wordy] {refusal $rule "sets no number cap_carea"}
+    with_kit_root [fake_kit wordy ".LIB cap_typ\n.param cap_carea = {1.5e-15*k}\n.ENDL\n"] {
+        refusal $rule "sets no number cap_carea"
+    }
 } -result {}
 
 test size-kit-next-section {a value in a later section is not read for the section asked} -body {
-    set models [file join $scratch later ihp-sg13g2 libs.tech ngspice models]
-    write [file join $models cornerCAP.lib] \
-        ".LIB cap_typ\n.param cap_other = 1\n.ENDL\n.LIB cap_wcs\n.param cap_carea = 1.6e-15\n.ENDL\n"
-    with_kit_root [file join $scratch later] {refusal $rule "section cap_typ of cornerCAP.lib sets no number cap_carea"}
+    with_kit_root [fake_kit later ".LIB cap_typ\n.param cap_other = 1\n.ENDL\n.LIB cap_wcs\n.param cap_carea = 1.6e-15\n.ENDL\n"] {
+        refusal $rule "section cap_typ of cornerCAP.lib sets no number cap_carea"
+    }
+} -result {}
+
+test size-kit-no-technology {a kit without its technology file is refused} -body {
+    set models [file join $scratch no_tech ihp-sg13g2 libs.tech ngspice models]
+    write [file join $models cornerCAP.lib] ".LIB cap_typ\n.param cap_carea = 1.5e-15\n.ENDL\n"
+    with_kit_root [file join $scratch no_tech] {refusal $rule "cannot read the kit's technology file"}
 } -result {}
 
 # REFERENCE
@@ -422,7 +505,7 @@ proc nmos_line {name w fingers} {
 
 # The offset condition is 4, with (W/L)6/(W/L)4 on the left and 2 (W/L)7/(W/L)5 on the right.
 test ratios-offset-left-high {(W/L)6 above the offset condition is refused} -body {
-    set path [sizes_variant left_high [list [nmos_line M6 32 4] [nmos_line M6 34 2]]]
+    set path [sizes_variant left_high [list [nmos_line M6 32 4] [nmos_line M6 34 4]]]
     set run [run_tool check-ratios $path]
     list [dict get $run code] [regexp {systematic offset +\(W/L\)6/\(W/L\)4 = 4.25, 2 \(W/L\)7/\(W/L\)5 = 4 } [dict get $run stderr]]
 } -result {1 1}

@@ -99,12 +99,27 @@ proc ::todamp::netlist::reference_devices {sizes} {
     dict for {name entry} $reference_nets {
         lassign $entry drain gate source body type
         set device [dict get $reference devices $name]
+        set sizes [list w_nm [nm [dict get $device w_um]] l_nm [nm [dict get $device l_um]] \
+            fingers [expr {int([dict get $device fingers])}]]
         set units [expr {[dict exists $device units] ? int([dict get $device units]) : 1}]
+        set series [expr {[dict exists $device series] ? int([dict get $device series]) : 1}]
+
+        # A long channel is a stack of devices in series from drain to source, with the
+        # nodes between them named after it (ms2_1, ms2_2 and so on).
+        if {$series > 1} {
+            set from $drain
+            for {set unit 1} {$unit <= $series} {incr unit} {
+                set to [expr {$unit == $series ? $source : "[string tolower $name]_$unit"}]
+                lappend devices [dict create name X${name}_$unit model sg13_hv_$type \
+                    nets [list $from $gate $to $body] {*}$sizes]
+                set from $to
+            }
+            continue
+        }
         for {set unit 1} {$unit <= $units} {incr unit} {
             set instance [expr {$units > 1 ? "X${name}_$unit" : "X$name"}]
             lappend devices [dict create name $instance model sg13_hv_$type \
-                nets [list $drain $gate $source $body] w_nm [nm [dict get $device w_um]] \
-                l_nm [nm [dict get $device l_um]] fingers [expr {int([dict get $device fingers])}]]
+                nets [list $drain $gate $source $body] {*}$sizes]
         }
     }
     dict for {key entry} $reference_resistors {
@@ -132,6 +147,9 @@ proc ::todamp::netlist::records {sizes} {
     variable reference_ports
     variable top_ports
     set core [dict create cell opamp_core ports $ports devices [core_devices $sizes] instances {}]
+    if {![dict exists $sizes reference]} {
+        return [list $core]
+    }
     set bias [dict create cell opamp_bias ports $reference_ports devices [reference_devices $sizes] \
         instances {}]
     set clamp [dict get $sizes clamp]

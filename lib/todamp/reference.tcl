@@ -9,11 +9,12 @@ namespace eval ::todamp::reference {
     variable widths {rb 1.0 rv 1.0 rd 0.5}
     variable kinds {rb rppd rv rppd rd rhigh}
     variable sheets {rppd rsh_rppd rhigh rsh_rhigh}
+    # type, W and L in um, fingers, and the devices in series where L passes the kit's greatest
     variable devices {
         MB3 {pmos 2 2 1}    MB4 {pmos 2 2 1}    MB6 {pmos 2 2 1}
         MV3 {nmos 4 1 1}
-        MS1 {nmos 0.5 1 1}  MS2 {pmos 0.5 100 1} MS3 {nmos 2 1 1}
-        MD2 {nmos 2 1 1}    MD3 {pmos 0.5 50 1}
+        MS1 {nmos 0.5 1 1}  MS2 {pmos 0.5 10 1 10} MS3 {nmos 2 1 1}
+        MD2 {nmos 2 1 1}    MD3 {pmos 0.5 10 1 5}
         MO1 {pmos 1 0.5 1}  MO2 {nmos 1 0.5 1}  MI1 {pmos 1 0.5 1}  MI2 {nmos 1 0.5 1}
         MG1 {pmos 1 0.5 1}  MG2 {nmos 1 0.5 1}  MG3 {nmos 1 0.5 1}  MG4 {nmos 1 0.5 1}
         MG5 {nmos 1 0.5 1}  MG6 {pmos 1 0.5 1}  MG7 {pmos 1 0.5 1}
@@ -44,23 +45,15 @@ proc ::todamp::reference::vgs {limits cache corner current width_um length_um vd
 # difference is read from the tables, which hold the moderate inversion that the weak-inversion
 # relation n UT ln K leaves out. Solved by bisection on log I.
 proc ::todamp::reference::branch {limits cache corner rb} {
-    variable unit
-    variable multiplier
-    set width [dict get $unit w_um]
-    set length [dict get $unit l_um]
-    set low 1e-8
-    set high 2e-5
-    for {set step 0} {$step < 50} {incr step} {
-        set current [expr {sqrt($low * $high)}]
-        set difference [expr {[vgs $limits $cache $corner $current $width $length 0.75]
-            - [vgs $limits $cache $corner $current [expr {$width * $multiplier}] $length 2.2]}]
-        if {$current * $rb < $difference} {
-            set low $current
-        } else {
-            set high $current
-        }
-    }
-    return [expr {sqrt($low * $high)}]
+    set drop {{limits cache corner rb current} {
+        set width [dict get $::todamp::reference::unit w_um]
+        set length [dict get $::todamp::reference::unit l_um]
+        set others [expr {$width * $::todamp::reference::multiplier}]
+        expr {([::todamp::reference::vgs $limits $cache $corner $current $width $length 0.75]
+            - [::todamp::reference::vgs $limits $cache $corner $current $others $length 2.2]) / ($current * $rb)}
+    }}
+    return [::todamp::numeric::bisect [list apply $drop $limits $cache $corner $rb] 1e-8 2e-5 \
+        "the branch current of the multiplier at [dict get $corner name]"]
 }
 
 # The current of the VGS/R loop: the VGS of MV1 at the branch current across RV
@@ -157,8 +150,11 @@ proc ::todamp::reference::size {spec limits cache m8} {
         MV1 [dict create type nmos w_um $width l_um $length fingers 1] \
         MD1 [dict create type pmos w_um [dict get $m8 w_um] l_um [dict get $m8 l_um] fingers 1]]
     dict for {name entry} $devices {
-        lassign $entry type w l fingers
+        lassign $entry type w l fingers series
         dict set sized $name [dict create type $type w_um $w l_um $l fingers $fingers]
+        if {$series ne ""} {
+            dict set sized $name series $series
+        }
     }
     set ordered {}
     foreach name [dict keys $::todamp::netlist::reference_nets] {
@@ -171,10 +167,12 @@ proc ::todamp::reference::size {spec limits cache m8} {
 }
 
 # The saturation current of the weak pull-up MD3 at a full VSG: the PMOS table of the longest
-# length, 4 um, at VGS = VDD, scaled to the length of MD3 as a long channel goes, 1/L.
+# length, 4 um, at VGS = VDD, scaled to the whole length of the stack of MD3 as a long channel
+# goes, 1/L.
 proc ::todamp::reference::weak_current {limits cache corner} {
     variable devices
-    lassign [dict get $devices MD3] - width length
+    lassign [dict get $devices MD3] - width unit - series
+    set length [expr {$unit * $series}]
     set row [::todamp::tables::point $limits $cache pmos [dict get $corner name] 4 1.65 vgs \
         [dict get $corner vdd] {puts stderr}]
     return [expr {[lindex $row 3] * 1e-6 * $width * 4.0 / $length}]
@@ -187,8 +185,10 @@ proc ::todamp::reference::json {reference} {
     dict for {name device} [dict get $reference devices] {
         set fields [list "\"type\": \"[dict get $device type]\"" "\"w_um\": [dict get $device w_um]" \
             "\"l_um\": [dict get $device l_um]" "\"fingers\": [dict get $device fingers]"]
-        if {[dict exists $device units]} {
-            lappend fields "\"units\": [dict get $device units]"
+        foreach key {units series} {
+            if {[dict exists $device $key]} {
+                lappend fields "\"$key\": [dict get $device $key]"
+            }
         }
         lappend entries "      \"$name\": \{[join $fields {, }]\}"
     }

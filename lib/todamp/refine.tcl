@@ -23,10 +23,6 @@ namespace eval ::todamp::refine {
         M7 {pmos l_source vdd2} M8 {pmos l_source 0.9}
     }
     variable pair_width_max_um 200.0
-    variable pair_finger_max_um 40.0
-    variable finger_max_um 10.0
-    variable rz_segment_max_um 13.0
-    variable rz_width_um 1.0
 }
 
 proc ::todamp::refine::fail {message} {
@@ -90,10 +86,6 @@ proc ::todamp::refine::point {context device corner length vds by value} {
 # gm_id_source, l_pair, l_load, l_source (um) and rz_scale.
 proc ::todamp::refine::design {context knobs} {
     variable pair_width_max_um
-    variable pair_finger_max_um
-    variable finger_max_um
-    variable rz_segment_max_um
-    variable rz_width_um
     dict with knobs {}
     set spec [dict get $context spec]
     set least [dict get $context least]
@@ -101,23 +93,23 @@ proc ::todamp::refine::design {context knobs} {
     set i8_ua [expr {$i8 * 1e6}]
 
     # MIRROR UNIT
+    # M8 is one unit, in as many fingers as the kit's widest finger asks, and M5 and M7 repeat them.
     set unit_id_w [lindex [point $context pmos tt $l_source 0.9 gm_id $gm_id_source] 3]
-    set unit_um [::todamp::sizes::grid [expr {$i8_ua / $unit_id_w}]]
-    if {$unit_um < 0.5} {
-        set unit_um 0.5
-    }
+    set unit_um [expr {max(0.5, [::todamp::sizes::grid [expr {$i8_ua / $unit_id_w}]])}]
+    set unit_fingers [::todamp::drawn::count sg13_hv_pmos $unit_um]
+    set unit_um [expr {$unit_fingers * [::todamp::sizes::grid_floor [expr {$unit_um / $unit_fingers}]]}]
 
     # INPUT PAIR
     set i1_ua [expr {$n5 * $i8_ua / 2.0}]
     set pair_id_w [lindex [point $context pmos tt $l_pair 1.5 gm_id $gm_id_pair] 3]
     set pair_um [expr {min($i1_ua / $pair_id_w, $pair_width_max_um)}]
-    set pair_fingers [expr {2 * int(ceil($pair_um / (2 * $pair_finger_max_um)))}]
+    set pair_fingers [::todamp::drawn::count sg13_hv_pmos $pair_um 1]
     set pair_finger [::todamp::sizes::grid_floor [expr {$pair_um / $pair_fingers}]]
 
     # MIRROR LOAD
     set load_id_w [lindex [point $context nmos tt $l_load 0.75 gm_id $gm_id_load] 3]
     set load_um [expr {$i1_ua / $load_id_w}]
-    set load_fingers [expr {max(2, 2 * int(ceil($load_um / (2 * $finger_max_um))))}]
+    set load_fingers [::todamp::drawn::count sg13_hv_nmos $load_um 1]
     set load_finger [expr {max(0.5, [::todamp::sizes::grid [expr {$load_um / $load_fingers}]])}]
 
     # SECOND STAGE
@@ -131,10 +123,10 @@ proc ::todamp::refine::design {context knobs} {
         M2 [list pmos [expr {$pair_fingers * $pair_finger}] $l_pair $pair_fingers $i1_ua] \
         M3 [list nmos [expr {$load_fingers * $load_finger}] $l_load $load_fingers $i1_ua] \
         M4 [list nmos [expr {$load_fingers * $load_finger}] $l_load $load_fingers $i1_ua] \
-        M5 [list pmos [expr {$n5 * $unit_um}] $l_source $n5 [expr {$n5 * $i8_ua}]] \
+        M5 [list pmos [expr {$n5 * $unit_um}] $l_source [expr {$n5 * $unit_fingers}] [expr {$n5 * $i8_ua}]] \
         M6 [list nmos [expr {$second_fingers * $second_finger}] $l_load $second_fingers [expr {$n7 * $i8_ua}]] \
-        M7 [list pmos [expr {$n7 * $unit_um}] $l_source $n7 [expr {$n7 * $i8_ua}]] \
-        M8 [list pmos $unit_um $l_source 1 $i8_ua]]
+        M7 [list pmos [expr {$n7 * $unit_um}] $l_source [expr {$n7 * $unit_fingers}] [expr {$n7 * $i8_ua}]] \
+        M8 [list pmos $unit_um $l_source $unit_fingers $i8_ua]]
     set sized {}
     dict for {name device} $devices {
         lassign $device type w l fingers current
@@ -150,14 +142,9 @@ proc ::todamp::refine::design {context knobs} {
     set gm6 [expr {[lindex [point $context nmos tt $l_load vdd2 id_w \
         [expr {[dict get $m6 id_ua] / [dict get $m6 w_um]}]] 4] * [dict get $m6 id_ua] * 1e-6}]
     set rz [expr {$rz_scale * (1 + [dict get $spec cl] / $cc_nominal) / $gm6}]
-    set total_um [expr {$rz / [dict get $context corners tt sheet] * $rz_width_um}]
-    set segments [expr {2 * int(ceil($total_um / (2 * $rz_segment_max_um)))}]
-    set segment_um [::todamp::sizes::grid [expr {$total_um / $segments}]]
-    if {$segment_um < 0.5} {
-        fail [format "Rz of %.3g ohm is too short for two rppd segments" $rz]
-    }
-    return [dict create ibias_ua $i8_ua devices $sized cc [dict create w_um $side l_um $side] \
-        rz [dict create w_um $rz_width_um l_um $segment_um segments $segments]]
+    set passives [::todamp::drawn::passives $cc_nominal $rz]
+    return [dict create ibias_ua $i8_ua devices $sized cc [dict get $passives cc] rz [dict get $passives rz] \
+        cc_f $cc_nominal rz_ohm $rz]
 }
 
 # ESTIMATES
@@ -203,19 +190,11 @@ proc ::todamp::refine::estimate {context sizes corner} {
     set zero_time [expr {2 * $pi * $cc * ($rz - 1 / $gm(M6))}]
     set p3 [expr {1 / (2 * $pi * $rz * $c1)}]
     set mirror [expr {$gm(M4) / (2 * $pi * (2 * $cgg(M4) + 0.3 * $cgg(M1)))}]
-    set low 1e3
-    set high 1e10
-    for {set step 0} {$step < 60} {incr step} {
-        set f [expr {sqrt($low * $high)}]
-        set magnitude [expr {$gm(M1) / (2 * $pi * $f * $cc) * hypot(1, $f * $zero_time) \
-            / hypot(1, $f / $p2) / hypot(1, $f / $p3)}]
-        if {$magnitude > 1} {
-            set low $f
-        } else {
-            set high $f
-        }
-    }
-    set gbw [expr {sqrt($low * $high)}]
+    set magnitude {{gm1 cc zero_time p2 p3 f} {
+        expr {$gm1 / (2 * acos(-1) * $f * $cc) * hypot(1, $f * $zero_time) / hypot(1, $f / $p2) / hypot(1, $f / $p3)}
+    }}
+    set gbw [::todamp::numeric::bisect [list apply $magnitude $gm(M1) $cc $zero_time $p2 $p3] 1e3 1e10 \
+        "the loop's unity-gain crossing at $corner"]
     set degrees [expr {180 / $pi}]
     set pm [expr {90 - atan($gbw / $p2) * $degrees + atan($gbw * $zero_time) * $degrees \
         - atan($gbw / $p3) * $degrees - (atan($gbw / $mirror) - atan($gbw / (2 * $mirror))) * $degrees}]
@@ -397,7 +376,7 @@ proc ::todamp::refine::short {context found suffix use_margin} {
         lassign [target $context $row] sense limit with_margin
         set wanted [expr {$use_margin ? $with_margin : $limit}]
         lassign [worst [dict get $found $row$suffix] $sense] where value
-        if {$sense eq "min" ? $value < $wanted : $value > $wanted} {
+        if {![::todamp::spec::meets $value $sense $wanted]} {
             dict set missed $row [list $where $value $wanted]
         }
     }
@@ -474,11 +453,14 @@ proc ::todamp::refine::step {context knobs missed} {
 }
 
 # START
+# Only a look-up past the table's edge is stepped over; any other error stops the search.
 proc ::todamp::refine::peak {context device corner length vds} {
-    set greatest 0
     foreach gm_id {30 28 26 25 24 23 22 21 20 19 18 17 16 15 14 13 12} {
-        if {![catch {point $context $device $corner $length $vds gm_id $gm_id}]} {
+        if {![catch {point $context $device $corner $length $vds gm_id $gm_id} message options]} {
             return $gm_id
+        }
+        if {[dict get $options -errorcode] ne {TODAMP TABLES RANGE}} {
+            return -options $options $message
         }
     }
     fail "the $device tables at $corner reach no gm/ID of 12 at L = $length um"
@@ -508,6 +490,15 @@ proc ::todamp::refine::start {context} {
         dict set knobs cc $cc
         dict set knobs n7 [expr {int(ceil($floor * ([dict get $spec cl] + $cc * $stretch + $cpar) / $i8))}]
         set slew_units [expr {int(ceil($floor * $cc * $stretch / $i8))}]
+        lassign [dict get [::todamp::kit::limits sg13_hv_pmos] fingers_max] key most
+        if {[dict get $knobs n7] > $most || 2 * $slew_units > $most} {
+            if {$closest ne ""} {
+                break
+            }
+            fail [format "the slew rate of %.3g V/us needs %d units of M8 in M7 and up to %d in M5 at\
+                the least bias, more than the kit's %s of %d" [expr {[dict get $spec slew] / 1e6}] \
+                [dict get $knobs n7] [expr {2 * $slew_units}] $key $most]
+        }
         for {set n5 $slew_units} {$n5 <= 2 * $slew_units} {incr n5} {
             dict set knobs n5 $n5
             set sizes [design $context $knobs]
@@ -593,7 +584,7 @@ proc ::todamp::refine::run {context knobs iterations workers report} {
         # the greatest bias stands in, and a sizing over the limit less the margin misses.
         set idd [idd $context $sizes]
         lassign $idd where value wanted
-        if {$value > $wanted} {
+        if {![::todamp::spec::meets $value max $wanted]} {
             dict set missed idd $idd
         }
 

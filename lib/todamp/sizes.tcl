@@ -1,6 +1,5 @@
-package require json
-
 namespace eval ::todamp::sizes {
+    variable count_max 1000          ;# fingers, units, series devices and segments
     variable devices {
         M1 pmos  M2 pmos  M3 nmos  M4 nmos
         M5 pmos  M6 nmos  M7 pmos  M8 pmos
@@ -8,7 +7,7 @@ namespace eval ::todamp::sizes {
     variable keys {
         {} {written_by ibias_ua devices cc rz figures met reference clamp}
         reference {devices rb rv rd cy ce}
-        reference_device {type w_um l_um fingers units}
+        reference_device {type w_um l_um fingers units series}
         resistor {w_um l_um segments}
         device {type w_um l_um fingers id_ua vov_v}
         cc {w_um l_um}
@@ -20,32 +19,22 @@ proc ::todamp::sizes::fail {message} {
     return -code error -errorcode {TODAMP SIZES} "sizes: $message"
 }
 
-# The text of the value at path, as written in the file. json2dict drops the JSON types,
-# so a quoted "010" would otherwise reach expr and be read as octal 8. Object names
-# (M1 to M8, cc, rz) are unique in a sizes file, so the innermost one is searched alone.
-proc ::todamp::sizes::token {text path} {
-    set scope $text
-    if {[llength $path] > 1} {
-        set parent [lindex $path end-1]
-        if {![regexp "\"$parent\"\\s*:\\s*\\{(\[^{}\]*)\\}" $text -> scope]} {
-            return ""
-        }
-    }
-    set pattern "\"[lindex $path end]\"\\s*:\\s*(\"\[^\"\]*\"|\[^,\\s\}\]*)"
-    if {![regexp $pattern $scope -> token]} {
+# The JSON kind of the value at path, from the reader's table of kinds
+proc ::todamp::sizes::kind {kinds path} {
+    if {![dict exists $kinds $path]} {
         return ""
     }
-    return $token
+    return [dict get $kinds $path]
 }
 
-proc ::todamp::sizes::number {sizes text path kind} {
+proc ::todamp::sizes::number {sizes kinds path kind} {
     set key [join $path .]
     if {![dict exists $sizes {*}$path]} {
         fail "$key is missing"
     }
-    set token [token $text $path]
-    if {![regexp {^-?(0|[1-9][0-9]*)(\.[0-9]+)?([eE][-+]?[0-9]+)?$} $token]} {
-        fail "$key is not a number: '[dict get $sizes {*}$path]'"
+    set token [dict get $sizes {*}$path]
+    if {[kind $kinds $path] ne "number"} {
+        fail "$key is not a number: '$token'"
     }
     if {[catch {expr {double($token)}} value] || $value > 1e12} {
         fail "$key is out of range: $token"
@@ -55,6 +44,9 @@ proc ::todamp::sizes::number {sizes text path kind} {
     }
     if {$kind eq "count" && ![regexp {^[1-9][0-9]*$} $token]} {
         fail "$key must be a whole number: $token"
+    }
+    if {$kind eq "count" && $value > $::todamp::sizes::count_max} {
+        fail "$key of $token is more than $::todamp::sizes::count_max"
     }
     return $value
 }
@@ -84,6 +76,7 @@ proc ::todamp::sizes::known_keys {dict allowed where} {
     }
 }
 
+# Every device that the netlist step would write is held to the kit's ranges too.
 proc ::todamp::sizes::read {path} {
     if {![file isfile $path] || ![file readable $path]} {
         fail "cannot read $path"
@@ -91,27 +84,36 @@ proc ::todamp::sizes::read {path} {
     set channel [open $path r]
     set text [::read $channel]
     close $channel
-    if {[catch {::json::many-json2dict $text} values] || [llength $values] != 1} {
-        fail "$path is not one valid JSON object"
+    if {[catch {::todamp::json::parse $text} parsed]} {
+        fail "$path is not one valid JSON object: $parsed"
     }
-    set sizes [lindex $values 0]
-    if {![string match "\{*" [string trim $text]] || [catch {dict size $sizes}]} {
+    lassign $parsed sizes kinds
+    if {[kind $kinds {}] ne "object"} {
         fail "$path does not hold a JSON object"
     }
-    if {[catch {validate $sizes $text} message options]} {
-        if {[dict get $options -errorcode] ne {TODAMP SIZES}} {
+    if {[catch {
+        validate $sizes $kinds
+        foreach record [::todamp::netlist::records $sizes] {
+            foreach device [dict get $record devices] {
+                dict with device {}
+                ::todamp::kit::check_device $name $model $w_nm $l_nm \
+                    [expr {[dict exists $device fingers] ? $fingers : 1}]
+            }
+        }
+    } message options]} {
+        if {[lrange [dict get $options -errorcode] 0 1] ni {{TODAMP SIZES} {TODAMP KIT}}} {
             return -options $options $message
         }
-        fail "$path: [string range $message [string length "sizes: "] end]"
+        fail "$path: [regsub {^(sizes|kit): } $message {}]"
     }
     return $sizes
 }
 
-proc ::todamp::sizes::validate {sizes text} {
+proc ::todamp::sizes::validate {sizes kinds} {
     variable devices
     variable keys
     known_keys $sizes [dict get $keys {}] ""
-    number $sizes $text ibias_ua value
+    number $sizes $kinds ibias_ua value
     if {![dict exists $sizes devices]} {
         fail "devices is missing"
     }
@@ -127,14 +129,14 @@ proc ::todamp::sizes::validate {sizes text} {
         if {$given ne $type} {
             fail "devices.$name.type must be $type, not '$given'"
         }
-        set width [number $sizes $text [list devices $name w_um] value]
-        set length [number $sizes $text [list devices $name l_um] value]
-        set fingers [number $sizes $text [list devices $name fingers] count]
+        set width [number $sizes $kinds [list devices $name w_um] value]
+        set length [number $sizes $kinds [list devices $name l_um] value]
+        set fingers [number $sizes $kinds [list devices $name fingers] count]
         on_grid devices.$name.l_um $length
         on_grid "devices.$name finger width (w_um/fingers)" [expr {$width / $fingers}]
         foreach key {id_ua vov_v} {
             if {[dict exists $sizes devices $name $key]} {
-                number $sizes $text [list devices $name $key] value
+                number $sizes $kinds [list devices $name $key] value
             }
         }
     }
@@ -145,13 +147,18 @@ proc ::todamp::sizes::validate {sizes text} {
     }
     foreach part {cc rz} {
         foreach key {w_um l_um} {
-            on_grid $part.$key [number $sizes $text [list $part $key] value]
+            on_grid $part.$key [number $sizes $kinds [list $part $key] value]
         }
         known_keys [dict get $sizes $part] [dict get $keys $part] $part.
     }
-    number $sizes $text {rz segments} count
+    number $sizes $kinds {rz segments} count
 
     # REFERENCE AND CLAMP
+    # A sizes file of the amplifier alone has neither, and the netlist step then writes opamp_core only.
+    if {![dict exists $sizes reference] && ![dict exists $sizes clamp]} {
+        validate_figures $sizes $kinds
+        return
+    }
     foreach part {reference clamp} {
         if {![dict exists $sizes $part]} {
             fail "$part is missing"
@@ -172,13 +179,18 @@ proc ::todamp::sizes::validate {sizes text} {
         if {![dict exists $sizes {*}$path type] || [dict get $sizes {*}$path type] ne $type} {
             fail "reference.devices.$name.type must be $type"
         }
-        set width [number $sizes $text [concat $path w_um] value]
-        set length [number $sizes $text [concat $path l_um] value]
-        set fingers [number $sizes $text [concat $path fingers] count]
+        set width [number $sizes $kinds [concat $path w_um] value]
+        set length [number $sizes $kinds [concat $path l_um] value]
+        set fingers [number $sizes $kinds [concat $path fingers] count]
         on_grid reference.devices.$name.l_um $length
         on_grid "reference.devices.$name finger width (w_um/fingers)" [expr {$width / $fingers}]
-        if {[dict exists $sizes {*}$path units]} {
-            number $sizes $text [concat $path units] count
+        foreach key {units series} {
+            if {[dict exists $sizes {*}$path $key]} {
+                number $sizes $kinds [concat $path $key] count
+            }
+        }
+        if {[dict exists $sizes {*}$path units] && [dict exists $sizes {*}$path series]} {
+            fail "reference.devices.$name has both units and series"
         }
     }
     foreach name [dict keys [dict get $reference devices]] {
@@ -192,37 +204,40 @@ proc ::todamp::sizes::validate {sizes text} {
         }
         known_keys [dict get $reference $part] [dict get $keys resistor] reference.$part.
         foreach key {w_um l_um} {
-            on_grid reference.$part.$key [number $sizes $text [list reference $part $key] value]
+            on_grid reference.$part.$key [number $sizes $kinds [list reference $part $key] value]
         }
-        number $sizes $text [list reference $part segments] count
+        number $sizes $kinds [list reference $part segments] count
     }
     foreach part {cy ce} {
         foreach key {w_um l_um} {
-            on_grid reference.$part.$key [number $sizes $text [list reference $part $key] value]
+            on_grid reference.$part.$key [number $sizes $kinds [list reference $part $key] value]
         }
     }
     known_keys [dict get $sizes clamp] {w_um l_um fingers} clamp.
-    set width [number $sizes $text {clamp w_um} value]
-    on_grid clamp.l_um [number $sizes $text {clamp l_um} value]
-    on_grid "clamp finger width (w_um/fingers)" [expr {$width / [number $sizes $text {clamp fingers} count]}]
+    set width [number $sizes $kinds {clamp w_um} value]
+    on_grid clamp.l_um [number $sizes $kinds {clamp l_um} value]
+    on_grid "clamp finger width (w_um/fingers)" [expr {$width / [number $sizes $kinds {clamp fingers} count]}]
 
-    # Figures and verdicts that the sizer writes beside the sizes
+    validate_figures $sizes $kinds
+}
+
+# Figures and verdicts that the sizer writes beside the sizes
+proc ::todamp::sizes::validate_figures {sizes kinds} {
     foreach part {figures met} {
-        if {[dict exists $sizes $part] && ![string match "\{*" [token $text $part]]} {
+        if {[dict exists $sizes $part] && [kind $kinds $part] ne "object"} {
             fail "$part must be an object"
         }
     }
     if {[dict exists $sizes figures]} {
         foreach key [dict keys [dict get $sizes figures]] {
-            number $sizes $text [list figures $key] value
+            number $sizes $kinds [list figures $key] value
         }
     }
     if {[dict exists $sizes met]} {
         foreach key [dict keys [dict get $sizes met]] {
-            if {[token $text [list met $key]] ni {true false}} {
+            if {[kind $kinds [list met $key]] ni {true false}} {
                 fail "met.$key must be true or false"
             }
         }
     }
-    return
 }

@@ -1,34 +1,50 @@
 namespace eval ::todamp::spec {
-    # name: required, unit, meaning
+    # name: required, unit, meaning, least and greatest value for which the method means anything
     variable names {
-        vdd     {1 V      "supply voltage"}
-        idd_max {1 A      "greatest supply current"}
-        cl      {1 F      "load capacitance"}
-        slew    {1 V/s    "least slew rate"}
-        gbw     {1 Hz     "least unity-gain bandwidth"}
-        vov     {1 V      "overdrive of every device"}
-        kn      {1 A/V2   "k' of the NMOS, uCox"}
-        kp      {1 A/V2   "k' of the PMOS, uCox"}
-        wl8     {1 {}     "W/L of the bias master M8"}
-        length  {0 m      "channel length of every device, 1u if not given"}
-        ibias   {0 A      "current of M8"}
-        itail   {0 A      "tail current of M5"}
-        iout    {0 A      "output stage current of M7"}
-        cc      {0 F      "Miller capacitance"}
-        gm1     {0 S      "transconductance of M1 and M2"}
-        bias_floor  {0 A  "least current delivered to M8 by the reference"}
-        bias_spread {0 {} "greatest over least delivered current"}
-        gain    {0 dB     "least open-loop gain, for refine"}
-        pm      {0 deg    "least phase margin, for refine"}
+        vdd     {1 V      "supply voltage"                      1.0 3.63}
+        idd_max {1 A      "greatest supply current"             100e-9 100e-3}
+        cl      {1 F      "load capacitance"                    10e-15 10e-9}
+        slew    {1 V/s    "least slew rate"                     10e3 1e9}
+        gbw     {1 Hz     "least unity-gain bandwidth"          1e3 10e9}
+        vov     {1 V      "overdrive of every device"           0.05 1.0}
+        kn      {1 A/V2   "k' of the NMOS, uCox"                1e-6 1e-3}
+        kp      {1 A/V2   "k' of the PMOS, uCox"                1e-6 1e-3}
+        wl8     {1 {}     "W/L of the bias master M8"           0.1 1000}
+        length  {0 m      "channel length of every device, 1u if not given" 10e-9 1e-3}
+        ibias   {0 A      "current of M8"                       1e-9 10e-3}
+        itail   {0 A      "tail current of M5"                  1e-9 10e-3}
+        iout    {0 A      "output stage current of M7"          1e-9 10e-3}
+        cc      {0 F      "Miller capacitance"                  10e-15 100e-12}
+        gm1     {0 S      "transconductance of M1 and M2"       1e-9 0.1}
+        bias_floor  {0 A  "least current delivered to M8 by the reference" 10e-9 1e-3}
+        bias_spread {0 {} "greatest over least delivered current" 1.0 10}
+        gain    {0 dB     "least open-loop gain, for refine"    1 200}
+        pm      {0 deg    "least phase margin, for refine"      1 90}
     }
+    variable bias_range {1e-9 10e-3}         ;# ibias_CORNER
     variable suffixes {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
 
     # The phase-margin rule of the square-law method
     variable cc_over_cl 0.22
+
+    # A figure within this share of its limit meets it, so that the rounding of binary floating
+    # point never turns a figure exactly at its limit into a miss.
+    variable tolerance 1e-9
 }
 
 proc ::todamp::spec::fail {message} {
     return -code error -errorcode {TODAMP SPEC} "spec: $message"
+}
+
+# Whether a figure meets a limit, sense min (at least) or max (at most)
+proc ::todamp::spec::meets {value sense limit} {
+    variable tolerance
+    set allowance [expr {$tolerance * abs($limit)}]
+    switch -- $sense {
+        min {return [expr {$value >= $limit - $allowance}]}
+        max {return [expr {$value <= $limit + $allowance}]}
+    }
+    return -code error "sense must be min or max, not '$sense'"
 }
 
 # A number with an optional SPICE suffix (10p, 2e-12, 5meg). Trailing letters after
@@ -48,9 +64,15 @@ proc ::todamp::spec::value {text} {
     return $number
 }
 
-proc ::todamp::spec::parse {text source} {
+# Warnings, such as a Cc below the method's rule, go into the list named by warningsVar.
+proc ::todamp::spec::parse {text source {warningsVar ""}} {
     variable names
     variable cc_over_cl
+    variable bias_range
+    if {$warningsVar ne ""} {
+        upvar 1 $warningsVar warnings
+    }
+    set warnings {}
     set spec {}
     set where {}
     set number 0
@@ -79,6 +101,13 @@ proc ::todamp::spec::parse {text source} {
         if {$given <= 0} {
             fail "$at: $name must be positive: '$text'"
         }
+        lassign [expr {[dict exists $names $name] ? [lrange [dict get $names $name] 3 4] : $bias_range}] \
+            least greatest
+        set unit [expr {[dict exists $names $name] ? [lindex [dict get $names $name] 1] : "A"}]
+        if {$given < $least || $given > $greatest} {
+            fail [format "%s: %s of %s lies outside %s to %s, where the method holds" $at $name \
+                [engineering $given $unit] [engineering $least $unit] [engineering $greatest $unit]]
+        }
         dict set spec $name $given
         dict set where $name $number
     }
@@ -97,26 +126,32 @@ proc ::todamp::spec::parse {text source} {
         }
     }
 
-    # The rule holds to the last digit that a spec file can give, so 2.2p is 0.22 of 10p.
+    # Below the rule the method's phase-margin estimate is optimistic, which a user may choose.
     if {[dict exists $spec cc]} {
         set least [expr {$cc_over_cl * [dict get $spec cl]}]
-        if {[dict get $spec cc] < $least * (1 - 1e-9)} {
-            fail [format "%s line %d: cc of %s lies below %g CL (%s), on which the\
-                square-law method rests" $source [dict get $where cc] \
+        if {![meets [dict get $spec cc] min $least]} {
+            lappend warnings [format "%s line %d: cc of %s lies below %g CL (%s), so the phase\
+                margin of the square-law method is optimistic" $source [dict get $where cc] \
                 [engineering [dict get $spec cc] F] $cc_over_cl [engineering $least F]]
         }
     }
     return $spec
 }
 
-proc ::todamp::spec::read {path} {
+proc ::todamp::spec::read {path {warningsVar ""}} {
+    if {$warningsVar ne ""} {
+        upvar 1 $warningsVar warnings
+    }
     if {![file isfile $path] || ![file readable $path]} {
         fail "cannot read $path"
     }
     set channel [open $path r]
     set text [::read $channel]
     close $channel
-    return [parse $text $path]
+    if {[string trim $text] eq ""} {
+        fail "$path is empty"
+    }
+    return [parse $text $path warnings]
 }
 
 proc ::todamp::spec::engineering {number unit} {

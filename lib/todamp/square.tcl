@@ -1,8 +1,4 @@
-namespace eval ::todamp::square {
-    variable finger_max_um 10.0     ;# widest finger that the sizer writes
-    variable rz_width_um 1.0
-    variable rz_segment_max_um 13.0
-}
+namespace eval ::todamp::square {}
 
 proc ::todamp::square::fail {message} {
     return -code error -errorcode {TODAMP SIZE} "size: $message"
@@ -22,14 +18,11 @@ proc ::todamp::square::overdrive {current kprime ratio} {
     return [expr {sqrt(2.0 * $current / ($kprime * $ratio))}]
 }
 
-# Widths in steps of 10 nm. The finger count is the least that keeps fingers at most
-# finger_max_um wide and divides the width into whole steps.
-proc ::todamp::square::fingers {width_um} {
-    variable finger_max_um
-    set steps [expr {round($width_um * 100)}]
-    set count [expr {max(1, int(ceil($width_um / $finger_max_um - 1e-9)))}]
-    while {$steps % $count} {
-        incr count
+# M5 and M7 are whole units of M8, rounded down like every other computed size.
+proc ::todamp::square::units {device ratio} {
+    set count [expr {int(floor($ratio + 1e-9))}]
+    if {$count < 1} {
+        fail [format "%s comes to %.3g units of M8, below one" $device $ratio]
     }
     return $count
 }
@@ -45,14 +38,15 @@ proc ::todamp::square::size {spec} {
     set i8 [expr {[dict exists $spec ibias] ? $ibias : 0.5 * $kp * $wl8 * $vov * $vov}]
 
     # MIRRORS FROM M8
-    set ratio(M8) $wl8
-    set ratio(M5) [even_floor M5 [expr {$wl8 * $i5 / $i8}]]
-    set ratio(M7) [even_floor M7 [expr {$wl8 * $i7 / $i8}]]
+    set count(M8) 1
+    set count(M5) [units M5 [expr {$i5 / $i8}]]
+    set count(M7) [units M7 [expr {$i7 / $i8}]]
 
-    # The mirrors set the currents, so a rounded ratio changes the current it delivers.
-    set current(M8) $i8
-    set current(M5) [expr {$i8 * $ratio(M5) / $wl8}]
-    set current(M7) [expr {$i8 * $ratio(M7) / $wl8}]
+    # The mirrors set the currents, so a rounded count changes the current it delivers.
+    foreach device {M8 M5 M7} {
+        set ratio($device) [expr {$count($device) * $wl8}]
+        set current($device) [expr {$count($device) * $i8}]
+    }
     set half [expr {$current(M5) / 2.0}]
 
     # FIRST STAGE
@@ -76,14 +70,26 @@ proc ::todamp::square::size {spec} {
     set current(M6) $current(M7)
 
     # DEVICES
-    set devices {}
+    # The pair and the mirror load are interdigitated with their twins, so each has an even
+    # finger count, and M5 and M7 repeat the fingers of M8.
     set l_um [::todamp::sizes::grid [expr {$length * 1e6}]]
+    foreach device {M1 M2 M3 M4 M6 M8} {
+        set model [expr {$device in {M3 M4 M6} ? "sg13_hv_nmos" : "sg13_hv_pmos"}]
+        set w_um($device) [::todamp::sizes::grid [expr {$ratio($device) * $l_um}]]
+        set fingers($device) [::todamp::drawn::fingers $model $w_um($device) [expr {$device ni {M6 M8}}]]
+    }
+    foreach device {M5 M7} {
+        set w_um($device) [::todamp::sizes::grid [expr {$count($device) * $w_um(M8)}]]
+        set fingers($device) [expr {$count($device) * $fingers(M8)}]
+    }
+    set devices {}
     foreach device {M1 M2 M3 M4 M5 M6 M7 M8} {
         set type [expr {$device in {M3 M4 M6} ? "nmos" : "pmos"}]
         set kprime [expr {$type eq "nmos" ? $kn : $kp}]
-        set w_um [::todamp::sizes::grid [expr {$ratio($device) * $l_um}]]
+        ::todamp::kit::check_device $device sg13_hv_$type [::todamp::netlist::nm $w_um($device)] \
+            [::todamp::netlist::nm $l_um] $fingers($device)
         dict set devices $device [dict create type $type wl $ratio($device) \
-            w_um $w_um l_um $l_um fingers [fingers $w_um] id $current($device) \
+            w_um $w_um($device) l_um $l_um fingers $fingers($device) id $current($device) \
             vov [overdrive $current($device) $kprime $ratio($device)]]
     }
 
@@ -96,32 +102,21 @@ proc ::todamp::square::size {spec} {
     set figures [dict create gm1 $transconductance gbw $gbw_reached idd $idd \
         power [expr {$vdd * $idd}] slew_internal $slew_internal slew_output $slew_output \
         slew $slew_reached]
-    set met [dict create idd [expr {$idd <= $idd_max}] gbw [expr {$gbw_reached >= $gbw}] \
-        slew [expr {$slew_reached >= $slew}]]
+    set met [dict create idd [::todamp::spec::meets $idd max $idd_max] \
+        gbw [::todamp::spec::meets $gbw_reached min $gbw] slew [::todamp::spec::meets $slew_reached min $slew]]
 
     return [dict create devices $devices cc $cc figures $figures met $met \
         passives [passives $spec $cc [dict get $devices M6]]]
 }
 
-# Cc as a square of cap_cmim and Rz as rppd segments, from the kit's typical values.
 # Rz = (1 + CL/Cc)/gm6 puts the zero of the nulling resistor on the second pole.
 proc ::todamp::square::passives {spec cc m6} {
-    variable rz_width_um
-    variable rz_segment_max_um
-    set density [::todamp::kit::parameter cornerCAP.lib cap_typ cap_carea]
-    set sheet [::todamp::kit::parameter cornerRES.lib res_typ rsh_rppd]
-    set side [::todamp::sizes::grid [expr {sqrt($cc / $density)}]]
-
     set gm6 [expr {2.0 * [dict get $m6 id] / [dict get $m6 vov]}]
     set rz [expr {(1 + [dict get $spec cl] / $cc) / $gm6}]
-    set total_um [expr {$rz / $sheet * $rz_width_um}]
-    set segments [expr {max(1, int(ceil($total_um / $rz_segment_max_um - 1e-9)))}]
-    set segment_um [::todamp::sizes::grid [expr {$total_um / $segments}]]
-    if {$segment_um < 0.5} {
-        fail [format "Rz of %.3g ohm is shorter than one rppd segment of 0.5 um" $rz]
-    }
-    return [dict create cc_side_um $side rz $rz gm6 $gm6 rz_width_um $rz_width_um \
-        rz_segment_um $segment_um rz_segments $segments]
+    set drawn [::todamp::drawn::passives $cc $rz]
+    return [dict create cc_side_um [dict get $drawn cc w_um] rz $rz gm6 $gm6 \
+        rz_width_um [dict get $drawn rz w_um] rz_segment_um [dict get $drawn rz l_um] \
+        rz_segments [dict get $drawn rz segments]]
 }
 
 # REPORTS

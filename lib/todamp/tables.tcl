@@ -19,6 +19,11 @@ proc ::todamp::tables::fail {message} {
     return -code error -errorcode {TODAMP TABLES} "tables: $message"
 }
 
+# A look-up past the edge of a table, which a search along a table may step over
+proc ::todamp::tables::outside {message} {
+    return -code error -errorcode {TODAMP TABLES RANGE} "tables: $message"
+}
+
 # KIT
 proc ::todamp::tables::kit_folder {kit} {
     if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
@@ -43,24 +48,9 @@ proc ::todamp::tables::model {device} {
 }
 
 # The least drawn length of a device, from the kit's PCell technology file
-proc ::todamp::tables::least_length_um {folder device} {
+proc ::todamp::tables::least_length_um {device} {
     variable kit_devices
-    package require json
-    set path [file join $folder libs.tech klayout python sg13g2_pycell_lib sg13g2_tech.json]
-    if {[catch {
-        set channel [open $path r]
-        set text [read $channel]
-        close $channel
-        set tech [::json::json2dict $text]
-    } message]} {
-        fail "cannot read the kit's technology file $path: $message"
-    }
-    set key [dict get $kit_devices $device]_minL
-    set found [lsearch -inline -all -regexp [dict keys [dict get $tech techParams]] "^$key\$"]
-    if {![llength $found] || ![regexp {^([0-9.]+)u$} [dict get $tech techParams $key] -> least]} {
-        fail "$path gives no $key"
-    }
-    return $least
+    return [::todamp::kit::tech_length_um [dict get $kit_devices $device]_minL]
 }
 
 # Checks of the kit, the devices and the model files, made before any run starts
@@ -98,7 +88,7 @@ proc ::todamp::tables::length_text {length_um} {
 
 proc ::todamp::tables::lengths {folder device} {
     variable lengths_um
-    set least [least_length_um $folder $device]
+    set least [least_length_um $device]
     return [lsort -real -unique [concat $least [lmap length $lengths_um {
         if {$length < $least} continue
         set length
@@ -347,7 +337,7 @@ proc ::todamp::tables::sweep {limits devices corner_names lengths workers cache 
     set plan {}
     foreach device $devices {
         set device_lengths [expr {[llength $lengths] ? $lengths : [lengths $folder $device]}]
-        set least [least_length_um $folder $device]
+        set least [least_length_um $device]
         foreach length $device_lengths {
             if {$length < $least - 1e-9 || $length > 4 + 1e-9} {
                 fail [format "length %s um of %s lies outside %s um to 4 um" $length $device $least]
@@ -430,11 +420,11 @@ proc ::todamp::tables::at_gm_id {curve gm_id where} {
     set highest [lindex $curve $peak 4]
     set lowest [lindex $curve end 4]
     if {$gm_id > $highest} {
-        fail [format "gm/ID of %g lies above the greatest of the table, %.2f at VGS = %.2f V (%s)" \
+        outside [format "gm/ID of %g lies above the greatest of the table, %.2f at VGS = %.2f V (%s)" \
             $gm_id $highest [lindex $curve $peak 0] $where]
     }
     if {$gm_id < $lowest} {
-        fail [format "gm/ID of %g lies below the least of the table, %.3f at VGS = %.2f V (%s)" \
+        outside [format "gm/ID of %g lies below the least of the table, %.3f at VGS = %.2f V (%s)" \
             $gm_id $lowest [lindex $curve end 0] $where]
     }
     for {set index $peak} {$index < [llength $curve] - 1} {incr index} {
@@ -446,13 +436,13 @@ proc ::todamp::tables::at_gm_id {curve gm_id where} {
             return [blend $upper $lower $fraction]
         }
     }
-    fail "gm/ID of $gm_id is not reached on the falling side of the table ($where)"
+    outside "gm/ID of $gm_id is not reached on the falling side of the table ($where)"
 }
 
 # The row of a curve at the given ID/W, which rises with VGS
 proc ::todamp::tables::at_id_w {curve id_w where} {
     if {$id_w < [lindex $curve 0 3] || $id_w > [lindex $curve end 3]} {
-        fail [format "ID/W of %.4g uA/um lies outside the table's %.4g to %.4g uA/um (%s)" \
+        outside [format "ID/W of %.4g uA/um lies outside the table's %.4g to %.4g uA/um (%s)" \
             $id_w [lindex $curve 0 3] [lindex $curve end 3] $where]
     }
     for {set index 0} {$index < [llength $curve] - 1} {incr index} {
@@ -464,13 +454,13 @@ proc ::todamp::tables::at_id_w {curve id_w where} {
             return [blend $lower $upper $fraction]
         }
     }
-    fail "ID/W of $id_w is not reached on a rising part of the table ($where)"
+    outside "ID/W of $id_w is not reached on a rising part of the table ($where)"
 }
 
 # The row of a curve at the given VGS
 proc ::todamp::tables::at_vgs {curve vgs where} {
     if {$vgs < [lindex $curve 0 0] || $vgs > [lindex $curve end 0] + 1e-9} {
-        fail [format "VGS of %g V lies outside the table's %g V to %g V (%s)" $vgs \
+        outside [format "VGS of %g V lies outside the table's %g V to %g V (%s)" $vgs \
             [lindex $curve 0 0] [lindex $curve end 0] $where]
     }
     for {set index 0} {$index < [llength $curve] - 1} {incr index} {
@@ -491,7 +481,7 @@ proc ::todamp::tables::at_vds {table vds by value where} {
     set least [lindex $vds_list 0]
     set greatest [lindex $vds_list end]
     if {$vds < $least - 1e-9 || $vds > $greatest + 1e-9} {
-        fail [format "VDS of %g V lies outside the table's %g V to %g V (%s)" $vds $least $greatest $where]
+        outside [format "VDS of %g V lies outside the table's %g V to %g V (%s)" $vds $least $greatest $where]
     }
     for {set index 0} {$index < [llength $vds_list] - 1} {incr index} {
         set low [lindex $vds_list $index]
@@ -527,7 +517,7 @@ proc ::todamp::tables::point {limits cache device corner_name length_um vds by v
     lassign $contexts($key) corner sums swept
     set step $::todamp::tables::step
     if {$length_um < [lindex $swept 0] - 1e-9 || $length_um > [lindex $swept end] + 1e-9} {
-        fail "L of [length_text $length_um] um lies outside the tables of $device, [lindex $swept 0] um to [lindex $swept end] um"
+        outside "L of [length_text $length_um] um lies outside the tables of $device, [lindex $swept 0] um to [lindex $swept end] um"
     }
     if {$vds eq ""} {
         set vds [expr {[dict get $corner vdd] / 2.0}]

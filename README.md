@@ -13,42 +13,38 @@ make        # checks the tools, builds netlists and layouts, runs signoff run si
 make test   # the tool's and the benches' own tests, ending with "N passed, N failed"
 ```
 
-Each target checks only what it uses, installs Tcl and tcllib from Debian if they are missing, and stops with a message naming any other tool that is not on PATH. `make test` needs tclsh with tcllib, ngspice 45 or later, KLayout (for the test of the layout's record reader), signoff (for the runs of refine), Icarus Verilog (for the sequencer's testbench) and the kit. `make` needs Magic and Netgen as well.
+Each target checks only what it uses, installs Tcl and tcllib from Debian if they are missing, and stops with a message naming any other tool that is not on PATH. Every KLayout run of `make` and of the tests gets a temporary folder of its own under `build/tmp`, because the kit's PCell library writes fixed file names there, so two builds can run side by side. `make test` needs tclsh with tcllib, ngspice 45 or later, KLayout (for the test of the layout's record reader), signoff (for the runs of refine), Icarus Verilog (for the sequencer's testbench) and the kit. `make` needs Magic and Netgen as well.
 
 ## Sizing from a specification
 
-`todampsizer size SPEC` follows the square-law method of the course report (Two-stage op-amp, schematic-level design, layout and post-layout simulation, Appendix). `doc/sizing.rst` gives the method, the names of a specification file and where the square law is off on SG13G2. The course report's own inputs are in `tests/cases/course_report.spec`. Their Cc of 2 pF lies below 0.22 CL, the rule on which the method's phase-margin estimate rests, so the command refuses them:
+`todampsizer size SPEC` follows the square-law method of the course report (Two-stage op-amp, schematic-level design, layout and post-layout simulation, Appendix). `doc/sizing.rst` gives the method, the names of a specification file and where the square law is off on SG13G2. The course report's own inputs are in `tests/cases/course_report.spec`, and the command gives the report's W/L, GBW and slew limits on them:
 
 ```
 $ bin/todampsizer size tests/cases/course_report.spec
-todampsizer: spec: tests/cases/course_report.spec line 16: cc of 2 pF lies below 0.22 CL (2.2 pF), on which the square-law method rests
-```
-
-With Cc raised to 0.22 CL = 2.2 pF (`tests/cases/course_report_rule.spec`) it gives the report's W/L:
-
-```
-$ bin/todampsizer size tests/cases/course_report_rule.spec
+todampsizer: warning: tests/cases/course_report.spec line 16: cc of 2 pF lies below 0.22 CL (2.2 pF), so the phase margin of the square-law method is optimistic
 device  type    W/L     W/L (um)  fingers  current (uA)  overdrive (V)
 M1      pmos     16         16/1        2            20          0.204
 M2      pmos     16         16/1        2            20          0.204
-M3      nmos      8          8/1        1            20          0.200
-M4      nmos      8          8/1        1            20          0.200
+M3      nmos      8          8/1        2            20          0.200
+M4      nmos      8          8/1        2            20          0.200
 M5      pmos     40         40/1        4            40          0.183
 M6      nmos     32         32/1        4            80          0.200
 M7      pmos     80         80/1        8            80          0.183
 M8      pmos     10         10/1        1            10          0.183
 
-Cc 2.2 pF (cap_cmim 38.3 um square), Rz 6.932 kohm (rppd 3 x 1/8.89 um)
+Cc 2 pF (cap_cmim 36.51 um square), Rz 7.5 kohm (rppd 4 x 1/7.21 um)
 
 figure                                          value   specification  verdict
 supply current                                 130 uA       <= 151 uA  met
-unity-gain bandwidth, gm1/(2 pi Cc)         14.47 MHz       >= 10 MHz  met
-slew rate inside, I5/Cc                    18.18 V/us
-slew rate at the output, I7/(CL + Cc)      6.557 V/us
-slew rate, the lower of the two            6.557 V/us       >= 5 V/us  met
+unity-gain bandwidth, gm1/(2 pi Cc)         15.92 MHz       >= 10 MHz  met
+slew rate inside, I5/Cc                       20 V/us
+slew rate at the output, I7/(CL + Cc)      6.667 V/us
+slew rate, the lower of the two            6.667 V/us       >= 5 V/us  met
 ```
 
-`--json FILE` writes the same as a sizes file that `todampsizer netlist` reads, and `todampsizer check-ratios SIZES` holds the mirror ratios and the systematic-offset condition of a sizes file to 1 %. `todampsizer help` lists the commands.
+The warning goes to stderr. A figure exactly at its limit is met, and a command that prints a row NOT MET exits 1 once its whole table is printed. Input that a command cannot use (a missing or empty file, an unknown name, a number without its unit or outside the range where the method holds, a key given twice in a JSON file, a size outside the kit's ranges, or an output that is an input, a folder or an unwritable place) gets one line on stderr and exit status 1, and no file is written or changed.
+
+`--json FILE` writes the same as a sizes file that `todampsizer netlist` reads, also when a row is not met, and `todampsizer check-ratios SIZES` holds the mirror ratios and the systematic-offset condition of a sizes file to 1 %. M5 and M7 are drawn as whole units of M8, and the pair and the mirror load in even finger counts, so the layout scripts draw what `size` writes. A sizes file without the reference gives `opamp_core` alone. `todampsizer help` lists the commands.
 
 ## Tables from the kit
 
@@ -99,6 +95,6 @@ w = 10.13 um for id = 5 uA
 | tests/ | tcltest files, own inputs in tests/cases, the patches of the `[[fault]]` entries of `signoff/opamp.toml` in tests/faults |
 | doc/ | design notes (`opamp.rst`, `opamp_bias.rst`, `enable.rst`), the sizer (`sizing.rst`), the tables (`tables.rst`), refinement (`refine.rst`), the design review table, probes |
 
-`todampsizer netlist` writes, beside each cell's netlist in `build/cells`, a device record (`opamp_core.devices.json`, `opamp_bias.devices.json`, `opamp.devices.json`) with every device's model, terminal nets and sizes in whole nm and the cell's ports. The layout scripts read only these records, so a sizes file that the reader refuses stops `make` before any layout is drawn, and the netlist and the layout take each size from the same number.
+Every device of a sizes file is held to the kit's own ranges of finger width, length and finger count, read by name from the PCell library's `sg13g2_tech.json` (for example `pmosHV_maxL` of 10 um, so the reference's long weak devices are stacks of 10 um devices in series). `todampsizer netlist` writes, beside each cell's netlist in `build/cells`, a device record (`opamp_core.devices.json`, `opamp_bias.devices.json`, `opamp.devices.json`) with every device's model, terminal nets and sizes in whole nm and the cell's ports. The layout scripts read only these records, so a sizes file that the reader refuses stops `make` before any layout is drawn, and the netlist and the layout take each size from the same number.
 
 After a change of sizes, `make cells` copies the new netlists into `cells/`, because signoff's rebuilt check holds the committed copies equal to the built ones. `make probe` reruns the device probe and the Rz sweep that `doc/opamp.rst` quotes. Their committed outputs were written on the hand sizing (commit 02de12a for the device probe, e92ffd9 for the sweep), so a rerun on today's sizes gives other numbers. `doc/probe/crossing.sh` runs the benches at two crossings of the range on the extracted netlists of the last `signoff run`.
