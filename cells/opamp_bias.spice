@@ -11,11 +11,24 @@ XMB6 y pb vdd vdd sg13_hv_pmos w=2u l=2u ng=1
 XMV1 y x vss vss sg13_hv_nmos w=2u l=2u ng=1
 XMV3 ibias y x vss sg13_hv_nmos w=4u l=1u ng=1
 XMS1 pb s vss vss sg13_hv_nmos w=0.5u l=1u ng=1
-XMS2 s enb vdd vdd sg13_hv_pmos w=0.5u l=100u ng=1
+XMS2_1 s enb ms2_1 vdd sg13_hv_pmos w=0.5u l=10u ng=1
+XMS2_2 ms2_1 enb ms2_2 vdd sg13_hv_pmos w=0.5u l=10u ng=1
+XMS2_3 ms2_2 enb ms2_3 vdd sg13_hv_pmos w=0.5u l=10u ng=1
+XMS2_4 ms2_3 enb ms2_4 vdd sg13_hv_pmos w=0.5u l=10u ng=1
+XMS2_5 ms2_4 enb ms2_5 vdd sg13_hv_pmos w=0.5u l=10u ng=1
+XMS2_6 ms2_5 enb ms2_6 vdd sg13_hv_pmos w=0.5u l=10u ng=1
+XMS2_7 ms2_6 enb ms2_7 vdd sg13_hv_pmos w=0.5u l=10u ng=1
+XMS2_8 ms2_7 enb ms2_8 vdd sg13_hv_pmos w=0.5u l=10u ng=1
+XMS2_9 ms2_8 enb ms2_9 vdd sg13_hv_pmos w=0.5u l=10u ng=1
+XMS2_10 ms2_9 enb vdd vdd sg13_hv_pmos w=0.5u l=10u ng=1
 XMS3 s nb vss vss sg13_hv_nmos w=2u l=1u ng=1
 XMD1 d ibias vdd vdd sg13_hv_pmos w=3.54u l=1u ng=1
 XMD2 e d vss vss sg13_hv_nmos w=2u l=1u ng=1
-XMD3 e vss vdd vdd sg13_hv_pmos w=0.5u l=50u ng=1
+XMD3_1 e vss md3_1 vdd sg13_hv_pmos w=0.5u l=10u ng=1
+XMD3_2 md3_1 vss md3_2 vdd sg13_hv_pmos w=0.5u l=10u ng=1
+XMD3_3 md3_2 vss md3_3 vdd sg13_hv_pmos w=0.5u l=10u ng=1
+XMD3_4 md3_3 vss md3_4 vdd sg13_hv_pmos w=0.5u l=10u ng=1
+XMD3_5 md3_4 vss vdd vdd sg13_hv_pmos w=0.5u l=10u ng=1
 XMO1 bias_ok e vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1
 XMO2 bias_ok e vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 XMI1 enb en vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1

@@ -1,7 +1,7 @@
 * opamp_core, written by todampsizer netlist from design/opamp_sizes.json
 .subckt opamp_core vdd vss inp inn out ibias
-XM1 mir inn tail tail sg13_hv_pmos w=188.1u l=0.5u ng=6
-XM2 st1 inp tail tail sg13_hv_pmos w=188.1u l=0.5u ng=6
+XM1 mir inn tail tail sg13_hv_pmos w=188u l=0.5u ng=20
+XM2 st1 inp tail tail sg13_hv_pmos w=188u l=0.5u ng=20
 XM3 mir mir vss vss sg13_hv_nmos w=11.78u l=1u ng=2
 XM4 st1 mir vss vss sg13_hv_nmos w=11.78u l=1u ng=2
 XM5 tail ibias vdd vdd sg13_hv_pmos w=28.32u l=1u ng=8

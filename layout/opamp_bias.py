@@ -54,11 +54,10 @@ CENTRE = "XMB1"
 MIRROR = ("XMB4", "XMB3", "XMB6")
 NMOS_GROUPS = (("XMV1",), ("XMV3",), ("XMS3", "XMD2"), ("XMS1",), ("XMG2", "XMG3", "XMG4", "XMG5", "XMI2", "XMO2"))
 PMOS_GROUPS = (("XMD1",), ("XMG6", "XMG1", "XMG7", "XMI1", "XMO1"))
-LONG = ("XMS2", "XMD3")  # a row each above the channel, the longer on top
+STACKS = ("MS2", "MD3")  # XMS2_1 to XMS2_N in series and so on, a row each above the channel, the longer on top
 RESISTORS = (("RB", "rppd"), ("RV", "rppd"), ("RD", "rhigh"))  # left to right
 CAPACITORS = ("XCY", "XCE")  # over the resistors or beside them
 MODELS = {CENTRE: NMOS}
-MODELS.update({name: PMOS for name in LONG})
 MODELS.update({name: "cap_cmim" for name in CAPACITORS})
 MODELS.update({name: PMOS for name in MIRROR})
 MODELS.update({name: NMOS for group in NMOS_GROUPS for name in group})
@@ -107,14 +106,47 @@ def chain(record, prefix, model, ground):
     return segments
 
 
+def stack(record, prefix, supply):
+    """The devices of one long channel, drain end first, once the record is seen to wire them in series to supply."""
+    pattern = re.compile(f"X{prefix}_(\\d+)")
+    names = sorted((name for name in record.devices if pattern.fullmatch(name)), key=lambda name: int(pattern.fullmatch(name).group(1)))
+    if names != [f"X{prefix}_{index}" for index in range(1, len(names) + 1)] or not names:
+        record.fail(f"the devices of {prefix} are not X{prefix}_1 to X{prefix}_N")
+    devices = [record.get(name, PMOS) for name in names]
+    for device in devices:
+        if device["fingers"] != 1:
+            record.fail(f"{device['name']} has {device['fingers']} fingers, where the row of {prefix} draws each device as one gate")
+    if len({(device["w_nm"], device["l_nm"]) for device in devices}) > 1:
+        record.fail(f"the devices of {prefix} differ in size, where its row draws one gate size")
+
+    gate = devices[0]["terminals"]["g"]
+    start = net = devices[0]["terminals"]["d"]
+    links = []
+    for device in devices:
+        if device["terminals"]["d"] != net or device["terminals"]["g"] != gate:
+            record.fail(f"{device['name']} is not the next device of {prefix} from {net} with its gate on {gate}")
+        net = device["terminals"]["s"]
+        links.append(net)
+    if start == supply or links.pop() != supply:
+        record.fail(f"{prefix} runs from {start} to {net}, where its row starts off {supply} and ends on the NWell tie of {supply}")
+    if len(set(links)) != len(links) or set(links) & {start, gate}:
+        record.fail(f"the nets inside {prefix}, {', '.join(links)}, must each join two devices only")
+    for device in record.devices.values():
+        if device["name"] not in names and set(device["terminals"].values()) & set(links):
+            record.fail(f"{device['name']} is on a net inside {prefix}")
+    return devices
+
+
 def check(record):
-    """The multiplier units, resistor chains, ground and supply, once every device is seen to have its place."""
+    """The multiplier units, resistor chains, stacks, ground and supply, once every device is seen to have its place."""
     units = units_of(record)
     for name, model in list(MODELS.items()) + [(unit, NMOS) for unit in units]:
         record.get(name, model)
     ground, supply = record.net(f"{CENTRE}.s"), record.net(f"{MIRROR[0]}.s")
     chains = {prefix: chain(record, prefix, model, ground) for prefix, model in RESISTORS}
+    stacks = {prefix: stack(record, prefix, supply) for prefix in STACKS}
     placed = set(MODELS) | set(units) | {segment["name"] for segments in chains.values() for segment in segments}
+    placed |= {device["name"] for devices in stacks.values() for device in devices}
     for name in record.devices:
         if name not in placed:
             record.fail(f"device {name} has no place in the floorplan")
@@ -123,11 +155,6 @@ def check(record):
         body = {NMOS: ground, PMOS: supply}.get(device["model"])
         if body and device["terminals"]["b"] != body:
             record.fail(f"{device['name']} has its body on {device['terminals']['b']}, where the floorplan ties it to {body}")
-    for name in LONG:
-        if record.net(f"{name}.s") != supply:
-            record.fail(f"the source of {name} is on {record.net(name + '.s')}, where its row ends on the NWell tie of {supply}")
-        if record.devices[name]["fingers"] != 1:
-            record.fail(f"{name} has {record.devices[name]['fingers']} fingers, where its long row draws one")
     for name in CAPACITORS:
         if record.net(f"{name}.MINUS") not in (ground, supply):
             record.fail(f"the bottom plate of {name} is on {record.net(name + '.MINUS')}, where the floorplan straps it to a tie")
@@ -137,7 +164,7 @@ def check(record):
         record.fail(f"{supply} and {ground} must be ports, because the floorplan pins the NWell tie and the ring")
     matched(record, *units, CENTRE)
     matched(record, *MIRROR)
-    return units, chains, ground, supply
+    return units, chains, stacks, ground, supply
 
 
 # ROWS
@@ -305,7 +332,7 @@ def pack(frames, skyline, floor, right, top):
 
 
 def draw_bias(layout, record):
-    units, chains, ground, supply = check(record)
+    units, chains, stacks, ground, supply = check(record)
     cell = layout.create_cell(record.cell)
     drawing = Drawing(layout, cell)
     terminals = {name: tuple(device["terminals"][pin] for pin in "dgs")
@@ -340,9 +367,10 @@ def draw_bias(layout, record):
     for names in PMOS_GROUPS:
         pmos.group(record, terminals, names, False)
     well_right = pmos.right() + PSD_ACTIV + WELL_OVER_ACTIV
-    lower, upper = sorted(LONG, key=lambda name: record.devices[name]["l_nm"])
+    spans = {prefix: row_span(len(devices), devices[0]["l_nm"]) for prefix, devices in stacks.items()}
+    lower, upper = sorted(STACKS, key=lambda prefix: spans[prefix])
     long_x = {lower: LONG_LEFT, upper: LONG_LEFT + LONG_OFFSET}
-    long_right = {name: x + row_span(1, record.devices[name]["l_nm"]) for name, x in long_x.items()}
+    long_right = {prefix: x + spans[prefix] for prefix, x in long_x.items()}
     inner_right = max(long_right[upper] + WELL_OVER_ACTIV + RING_FROM_WELL, well_right + RING_FROM_WELL,
                       resistors_right + RESISTORS_FROM_RING)
 
@@ -398,12 +426,13 @@ def draw_bias(layout, record):
     pmos_bottom = min(rows_top - row[1] for row in pmos.rows)
 
     # LONG ROW DRAINS
-    # Each long row runs from its drain on the left, taken down by a drop, to its source on the NWell
-    # tie. The longer row is on top, so that its source strip passes the end of the lower one.
+    # Each long row is a stack of series gates from its drain on the left, taken down by a drop, to its
+    # source on the NWell tie. The nets inside a stack stay on their own strips. The longer row is on
+    # top, so that its source strip passes the end of the lower one.
     drain_drops, gate_drops = {}, {}
-    for name, x in long_x.items():
-        drain = record.net(f"{name}.d")
-        drain_drops[name] = drops.add(drain, x + STRIP_CENTRE)
+    for prefix, x in long_x.items():
+        drain = stacks[prefix][0]["terminals"]["d"]
+        drain_drops[prefix] = drops.add(drain, x + STRIP_CENTRE)
         channel.add(drain, x + STRIP_CENTRE)
 
     # BOTTOM PLATE STRAPS
@@ -414,12 +443,12 @@ def draw_bias(layout, record):
         drops.add(None, straps[name])
 
     # GATE, RESISTOR AND TOP PLATE DROPS
-    for name, x in long_x.items():
-        gate = record.net(f"{name}.g")
+    for prefix, x in long_x.items():
+        gate = stacks[prefix][0]["terminals"]["g"]
         reach = channel.reach.get(gate, [x])
-        inside = (x + row_span(0, 0) + VIA_PAD, long_right[name] - row_span(0, 0) - VIA_PAD)
-        gate_drops[name] = drops.add(gate, drops.free(sum(reach) // len(reach), *inside))
-        channel.add(gate, gate_drops[name][1])
+        inside = (x + row_span(0, 0) + VIA_PAD, long_right[prefix] - row_span(0, 0) - VIA_PAD)
+        gate_drops[prefix] = drops.add(gate, drops.free(sum(reach) // len(reach), *inside))
+        channel.add(gate, gate_drops[prefix][1])
     for prefix, _ in RESISTORS:
         left, bottom, right, top = starts[prefix]
         head_x, head_y = (left + right) // 2, (bottom + top) // 2
@@ -466,17 +495,18 @@ def draw_bias(layout, record):
 
     # LONG ROWS
     y, long_rows = tie_y + TIE + LONG_ABOVE_TIE, {}
-    for name in (lower, upper):
-        device = record.devices[name]
-        row = Row(drawing, long_x[name], y, "p", device["w_nm"], device["l_nm"], [record.net(f"{name}.g")],
-                  [record.net(f"{name}.d"), supply])
-        long_rows[name], middle = row, (row.y + row.top) // 2
+    for prefix in (lower, upper):
+        devices = stacks[prefix]
+        gate = devices[0]["terminals"]["g"]
+        strips = [devices[0]["terminals"]["d"]] + [device["terminals"]["s"] for device in devices]
+        row = Row(drawing, long_x[prefix], y, "p", devices[0]["w_nm"], devices[0]["l_nm"], [gate] * len(devices), strips)
+        long_rows[prefix], middle = row, (row.y + row.top) // 2
         drawing.stack(row.centres[0], middle, 0, 2)
-        drain_drops[name][2] = middle
-        drawing.box("Metal1", row.centres[1] - STRIP // 2, tie_middle, row.centres[1] + STRIP // 2, middle)
-        bus = row.bar(record.net(f"{name}.g"), "top")
-        gate_drops[name][2] = (bus[1] + bus[3]) // 2
-        drawing.stack(gate_drops[name][1], gate_drops[name][2], 0, 2)
+        drain_drops[prefix][2] = middle
+        drawing.box("Metal1", row.centres[-1] - STRIP // 2, tie_middle, row.centres[-1] + STRIP // 2, middle)
+        bus = row.bar(gate, "top")
+        gate_drops[prefix][2] = (bus[1] + bus[3]) // 2
+        drawing.stack(gate_drops[prefix][1], gate_drops[prefix][2], 0, 2)
         y = row.top + BAR_GAP + BAR + LONG_ROW_GAP
     top_row = long_rows[upper]
     inner_top = top_row.top + RING_ABOVE_LONG

@@ -274,10 +274,12 @@ def draw_core(layout, record):
     rail(drawing, [second], net["output"], out_low, (out_track,))
     rail(drawing, pmos_rows, net["output"], out_high, (out_track,))
     rail(drawing, pmos_rows, net["tail"], pmos_top - SOURCE_RAIL_INSET, (tail_track,))
-    drawing.box("Metal3", out_track - WIRE // 2, out_low, out_track + WIRE // 2, out_high)
+
+    # A short input pair leaves the middle of Cc above the current sources, so the track runs on up to its tab.
+    tab_y = (cc_y + cc_top) // 2
+    drawing.box("Metal3", out_track - WIRE // 2, out_low, out_track + WIRE // 2, max(out_high, tab_y))
     drawing.via(1, out_track, out_low)
     drawing.via(1, out_track, out_high)
-    tab_y = (cc_y + cc_top) // 2
     drawing.box("Metal5", cc_right - TAB_OVER_CC, tab_y - VIA_PAD, out_track + VIA_PAD // 2, tab_y + VIA_PAD)
     drawing.stack(out_track, tab_y, 2, 4)
 

@@ -136,6 +136,11 @@ test layout-record-bias-unit-size {multiplier units of unequal size are refused}
     refusal [bias $record] $record XMB2_3
 } -result {}
 
+test layout-record-bias-stack {a stack whose devices do not chain from drain to source is refused} -body {
+    set record [variant bias_stack XMS2_5 {"d": "ms2_4"} {"d": "ms2_3"} $biasRecord]
+    refusal [bias $record] $record XMS2_5
+} -result {}
+
 # TOP
 # The script prints the cells that the top places and the ports that it labels itself.
 set placedScript [file join $scratch placed.py]
