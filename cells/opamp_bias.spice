@@ -12,15 +12,15 @@ XMV1 y x vss vss sg13_hv_nmos w=2u l=2u ng=1
 XMV3 ibias y x vss sg13_hv_nmos w=4u l=1u ng=1
 XMS1 pb s vss vss sg13_hv_nmos w=0.5u l=1u ng=1
 XMS2_1 s enb ms2_1 vdd sg13_hv_pmos w=0.5u l=10u ng=1
-XMS2_2 ms2_1 enb ms2_2 vdd sg13_hv_pmos w=0.5u l=10u ng=1
-XMS2_3 ms2_2 enb ms2_3 vdd sg13_hv_pmos w=0.5u l=10u ng=1
-XMS2_4 ms2_3 enb ms2_4 vdd sg13_hv_pmos w=0.5u l=10u ng=1
-XMS2_5 ms2_4 enb ms2_5 vdd sg13_hv_pmos w=0.5u l=10u ng=1
-XMS2_6 ms2_5 enb ms2_6 vdd sg13_hv_pmos w=0.5u l=10u ng=1
-XMS2_7 ms2_6 enb ms2_7 vdd sg13_hv_pmos w=0.5u l=10u ng=1
-XMS2_8 ms2_7 enb ms2_8 vdd sg13_hv_pmos w=0.5u l=10u ng=1
-XMS2_9 ms2_8 enb ms2_9 vdd sg13_hv_pmos w=0.5u l=10u ng=1
-XMS2_10 ms2_9 enb vdd vdd sg13_hv_pmos w=0.5u l=10u ng=1
+XMS2_2 ms2_1 vss ms2_2 vdd sg13_hv_pmos w=0.5u l=10u ng=1
+XMS2_3 ms2_2 vss ms2_3 vdd sg13_hv_pmos w=0.5u l=10u ng=1
+XMS2_4 ms2_3 vss ms2_4 vdd sg13_hv_pmos w=0.5u l=10u ng=1
+XMS2_5 ms2_4 vss ms2_5 vdd sg13_hv_pmos w=0.5u l=10u ng=1
+XMS2_6 ms2_5 vss ms2_6 vdd sg13_hv_pmos w=0.5u l=10u ng=1
+XMS2_7 ms2_6 vss ms2_7 vdd sg13_hv_pmos w=0.5u l=10u ng=1
+XMS2_8 ms2_7 vss ms2_8 vdd sg13_hv_pmos w=0.5u l=10u ng=1
+XMS2_9 ms2_8 vss ms2_9 vdd sg13_hv_pmos w=0.5u l=10u ng=1
+XMS2_10 ms2_9 vss vdd vdd sg13_hv_pmos w=0.5u l=10u ng=1
 XMS3 s nb vss vss sg13_hv_nmos w=2u l=1u ng=1
 XMD1 d ibias vdd vdd sg13_hv_pmos w=3.54u l=1u ng=1
 XMD2 e d vss vss sg13_hv_nmos w=2u l=1u ng=1

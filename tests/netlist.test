@@ -567,6 +567,10 @@ test netlist-bias-stack {a long device is a stack in series from drain to source
     lsearch -all -inline -glob [deck $knownDirectory opamp_bias.spice] XMD3*
 } -result {{XMD3_1 e vss md3_1 vdd sg13_hv_pmos w=0.5u l=9.9u ng=1} {XMD3_2 md3_1 vss md3_2 vdd sg13_hv_pmos w=0.5u l=9.9u ng=1} {XMD3_3 md3_2 vss md3_3 vdd sg13_hv_pmos w=0.5u l=9.9u ng=1} {XMD3_4 md3_3 vss md3_4 vdd sg13_hv_pmos w=0.5u l=9.9u ng=1} {XMD3_5 md3_4 vss vdd vdd sg13_hv_pmos w=0.5u l=9.9u ng=1}}
 
+test netlist-bias-stack-gate {only the device of a stack at its drain takes the gate, and the others are held on by vss} -body {
+    lmap line [lsearch -all -inline -glob [deck $knownDirectory opamp_bias.spice] XMS2*] {lrange $line 0 4}
+} -result {{XMS2_1 s enb ms2_1 vdd} {XMS2_2 ms2_1 vss ms2_2 vdd} {XMS2_3 ms2_2 vss ms2_3 vdd} {XMS2_4 ms2_3 vss ms2_4 vdd} {XMS2_5 ms2_4 vss ms2_5 vdd} {XMS2_6 ms2_5 vss ms2_6 vdd} {XMS2_7 ms2_6 vss ms2_7 vdd} {XMS2_8 ms2_7 vss ms2_8 vdd} {XMS2_9 ms2_8 vss ms2_9 vdd} {XMS2_10 ms2_9 vss vdd vdd}}
+
 test netlist-refuse-units-and-series {a reference device with both units and series is refused} -body {
     refusal [variant units_series {{"fingers": 1, "units": 4} {"fingers": 1, "units": 4, "series": 2}}] \
         "reference.devices.MB2 has both units and series"

@@ -105,13 +105,17 @@ proc ::todamp::netlist::reference_devices {sizes} {
         set series [expr {[dict exists $device series] ? int([dict get $device series]) : 1}]
 
         # A long channel is a stack of devices in series from drain to source, with the
-        # nodes between them named after it (ms2_1, ms2_2 and so on).
+        # nodes between them named after it (ms2_1, ms2_2 and so on). Only the device at the
+        # drain takes the gate, and the others are held on by the opposite rail. Gated together,
+        # the stack's inner nodes floated once it turned off and were coupled above vdd, where
+        # the enable transient stopped with "Timestep too small".
         if {$series > 1} {
             set from $drain
+            set on [expr {$type eq "pmos" ? "vss" : "vdd"}]
             for {set unit 1} {$unit <= $series} {incr unit} {
                 set to [expr {$unit == $series ? $source : "[string tolower $name]_$unit"}]
                 lappend devices [dict create name X${name}_$unit model sg13_hv_$type \
-                    nets [list $from $gate $to $body] {*}$sizes]
+                    nets [list $from [expr {$unit == 1 ? $gate : $on}] $to $body] {*}$sizes]
                 set from $to
             }
             continue
