@@ -20,8 +20,8 @@ The sizes in ``design/opamp_sizes.json`` are written by ``todampsizer refine`` f
      - Current at the least bias
    * - M1, M2
      - sg13_hv_pmos
-     - 188.1/0.5
-     - 6
+     - 188/0.5
+     - 20
      - 10.84 uA
    * - M3, M4
      - sg13_hv_nmos

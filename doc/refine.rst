@@ -42,12 +42,12 @@ When every row holds, the 30 mismatch samples run once at tt, and a sample below
 Committed run
 -------------
 
-``doc/refine.out`` holds the run that wrote ``design/opamp_sizes.json``, ``bin/todampsizer refine design/opamp.spec -j 4 --json design/opamp_sizes.json`` on the tree of commit 42bd1f6. The specification gives refine the currents that opamp_bias delivers at each corner (2.73, 2.77 and 2.71 uA, from its bias bench), and the units are sized on the least of them. The run took 1 iteration, 101 ngspice runs and 52.3 s of wall time on four workers, with the tables already in the cache. Each row gives the estimate and the simulated figure at the row's worst corner.
+``doc/refine.out`` holds the run that wrote ``design/opamp_sizes.json``, ``bin/todampsizer refine design/opamp.spec -j 2 --json design/opamp_sizes.json`` on the tree of commit 262cc5e. The specification gives refine the currents that opamp_bias delivers at each corner (2.73, 2.77 and 2.71 uA, from its bias bench), and the units are sized on the least of them. The run took 1 iteration, 101 ngspice runs and 127 s of wall time on two workers, with the tables already in the cache. Each row gives the estimate and the simulated figure at the row's worst corner. It gives the sizes of the earlier run on commit 42bd1f6 but for the input pair, which the kit's widest finger of 10 um now splits into 20 fingers of 9.4 um (188 um) where that run drew 6 of 31.35 um.
 
 .. literalinclude:: refine.out
    :language: text
 
-The estimates of that iteration lie within 8 % of the simulation for the bandwidth and both slew rates. The phase margin is estimated 6 deg low, so the first Cc comes out larger than the simulation would need. ``tests/refine.test`` (case refine-estimates) makes these estimates again from the committed sizes and holds them within 20 % of the simulated figures.
+The estimates of that iteration lie within 9 % of the simulation for the bandwidth and both slew rates. The phase margin is estimated 6 deg low, so the first Cc comes out larger than the simulation would need. ``tests/refine.test`` (case refine-estimates) makes these estimates again from the committed sizes and holds them within 20 % of the simulated figures.
 
 An earlier run of the same command, on commit 8a85b71 with an ideal bias of 2.5 uA at every corner, took 2 iterations and 110 runs in 21.4 s. Its sizing was the one signed off before the reference was placed.
 
