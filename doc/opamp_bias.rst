@@ -130,9 +130,9 @@ Start-up and bias_ok
 
 With en tied to vdd and the supply ramped from 0 in 1 us, bias_ok rises 0.95 us (tt), 1.24 us (ss_cold) and 0.75 us (ff_hot) after the start of the ramp (startup bench in ``.ci/run`` on commit beab6fc, the same design). The bench counts bias_ok as high once it lies above half the supply while the supply holds at least 1.8 V. Over a 1 ms ramp the reference is running before the supply reaches 1.8 V, so the bench reads the time at which the supply passes 1.8 V. The bench therefore cannot tell a bias_ok that rose early from one that rose with the reference, and the enable bench of the sequencer is what will judge the order of clamp and bias_ok.
 
-The detector switches at 1.438 uA in a sweep of the current into d, against 1.455 uA by hand with the narrowing of rhigh (``tests/detector.test``), 0.526 of the delivered tt current. CE was added after the first start-up runs, in which the node e sat below vss during a 1 us ramp and bias_ok followed the supply before the reference ran. MD3 was then shortened from 100 um to 50 um for the same reason at ff_hot. The kit's PCell library allows at most 10 um of length (``pmosHV_maxL`` of its ``sg13g2_tech.json``), so MS2 and MD3 are drawn as stacks of 10 um devices in series, ten and five, with the same gate and the same total length.
+The detector switches at 1.438 uA in a sweep of the current into d, against 1.455 uA by hand with the narrowing of rhigh (``tests/detector.test``), 0.526 of the delivered tt current. CE was added after the first start-up runs, in which the node e sat below vss during a 1 us ramp and bias_ok followed the supply before the reference ran. MD3 was then shortened from 100 um to 50 um for the same reason at ff_hot. The kit's PCell library allows at most 10 um of length (``pmosHV_maxL`` of its ``sg13g2_tech.json``), so MS2 and MD3 are drawn as stacks of 10 um devices in series, ten and five, with the same total length. Only the device at the drain takes the gate, and the others are held on by vss. With every device of MS2 on enb, the nodes inside the stack floated once it turned off, were coupled above vdd, and the enable transient stopped.
 
 Layout
 ------
 
-``layout/opamp_bias.py`` draws the cell from its device record. RB, RV and RD lie side by side along the bottom, each with a dummy segment at both ends on vss. Above them a row of NMOS devices on the left and the PMOS devices in their own n-well on the right run up into a channel of Metal2 tracks, and the long devices MS2 and MD3 sit above the channel. The multiplier's units lie in one row in the order D B2 B2 B1 B2 B2 D, with diffusion breaks around MB1. A p+ ring on vss surrounds the cell. It measures 105.7 um x 64.3 um (6794 um2). The top cell places it above opamp_core and joins ibias and vdd on Metal3, and the clamp switch sits beside the core's second stage. The block measures 109.1 um x 119.3 um (13014 um2).
+``layout/opamp_bias.py`` draws the cell from its device record. RB, RV and RD lie side by side along the bottom, each with a dummy segment at both ends on vss. Above them a row of NMOS devices on the left and the PMOS devices in their own n-well on the right run up into a channel of Metal2 tracks, and the long devices MS2 and MD3 sit above the channel, each a row of series gates with a poly bar for each gate net: MD3's one bar on vss, and MS2's first gate on enb beside a bar that holds the other nine on vss. The multiplier's units lie in one row in the order D B2 B2 B1 B2 B2 D, with diffusion breaks around MB1. A p+ ring on vss surrounds the cell. It measures 109.1 um x 64.9 um (7079 um2). The top cell places it above opamp_core and joins ibias and vdd on Metal3, and the clamp switch sits beside the core's second stage. The block measures 112.6 um x 117.5 um (13229 um2).

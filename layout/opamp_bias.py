@@ -6,8 +6,9 @@ import pya
 
 sys.dont_write_bytecode = True
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from devices import (BAR, BAR_GAP, CONT, CONT_ACTIV, CUT, GRID, PSD_ACTIV, PSD_GATE, RAIL_END, STRIP, TOPMETAL, TOPVIA_METAL5, VIA,
-                     VIA_PAD, WELL_OVER_ACTIV, WELL_OVER_TIE, WIRE, Drawing, Row, islands, kit_cell, ring, row_span, snap, tap, um)
+from devices import (BAR, BAR_GAP, CONT, CONT_ACTIV, CUT, END, GRID, INNER, PSD_ACTIV, PSD_GATE, RAIL_END, STRIP, TOPMETAL,
+                     TOPVIA_METAL5, VIA, VIA_PAD, WELL_OVER_ACTIV, WELL_OVER_TIE, WIRE, Drawing, Row, islands, kit_cell, ring,
+                     row_span, snap, tap, um)
 from opamp_core import OXIDE_OVER_ACTIV, finger, matched, new_layout, run, shapes_of
 from record import Record
 
@@ -106,8 +107,10 @@ def chain(record, prefix, model, ground):
     return segments
 
 
-def stack(record, prefix, supply):
-    """The devices of one long channel, drain end first, once the record is seen to wire them in series to supply."""
+def stack(record, prefix, supply, ground):
+    """The devices of one long channel, drain end first, once the record is seen to wire them in series to supply.
+
+    Only the device at the drain takes the stack's gate, and the others are held on by ground."""
     pattern = re.compile(f"X{prefix}_(\\d+)")
     names = sorted((name for name in record.devices if pattern.fullmatch(name)), key=lambda name: int(pattern.fullmatch(name).group(1)))
     if names != [f"X{prefix}_{index}" for index in range(1, len(names) + 1)] or not names:
@@ -123,13 +126,14 @@ def stack(record, prefix, supply):
     start = net = devices[0]["terminals"]["d"]
     links = []
     for device in devices:
-        if device["terminals"]["d"] != net or device["terminals"]["g"] != gate:
-            record.fail(f"{device['name']} is not the next device of {prefix} from {net} with its gate on {gate}")
+        wanted = gate if device is devices[0] else ground
+        if device["terminals"]["d"] != net or device["terminals"]["g"] != wanted:
+            record.fail(f"{device['name']} is not the next device of {prefix} from {net} with its gate on {wanted}")
         net = device["terminals"]["s"]
         links.append(net)
     if start == supply or links.pop() != supply:
         record.fail(f"{prefix} runs from {start} to {net}, where its row starts off {supply} and ends on the NWell tie of {supply}")
-    if len(set(links)) != len(links) or set(links) & {start, gate}:
+    if len(set(links)) != len(links) or set(links) & {start, gate, ground}:
         record.fail(f"the nets inside {prefix}, {', '.join(links)}, must each join two devices only")
     for device in record.devices.values():
         if device["name"] not in names and set(device["terminals"].values()) & set(links):
@@ -144,7 +148,7 @@ def check(record):
         record.get(name, model)
     ground, supply = record.net(f"{CENTRE}.s"), record.net(f"{MIRROR[0]}.s")
     chains = {prefix: chain(record, prefix, model, ground) for prefix, model in RESISTORS}
-    stacks = {prefix: stack(record, prefix, supply) for prefix in STACKS}
+    stacks = {prefix: stack(record, prefix, supply, ground) for prefix in STACKS}
     placed = set(MODELS) | set(units) | {segment["name"] for segments in chains.values() for segment in segments}
     placed |= {device["name"] for devices in stacks.values() for device in devices}
     for name in record.devices:
@@ -168,6 +172,12 @@ def check(record):
 
 
 # ROWS
+def bar_span(x, length, indices):
+    """Left and right of the poly bar that Row.bar draws over the gates at indices of a row from x."""
+    pitch = length + INNER
+    return x + END + indices[0] * pitch, x + END + indices[-1] * pitch + length
+
+
 def trimmed(found, ends):
     """Islands without the dummies that islands() puts at every end, keeping the two at the row's ends if ends."""
     rows = []
@@ -252,6 +262,8 @@ class Drops:
         return self.wanted[-1]
 
     def free(self, wanted, low, high):
+        """The free x nearest wanted between low and high."""
+        wanted = min(max(wanted, low), high)
         for step in range(0, max(high - low, 0) + 1, 20 * GRID):
             for x in (snap(wanted + step), snap(wanted - step)):
                 if low <= x <= high and all(abs(other[1] - x) >= DROP_SPACE for other in self.wanted):
@@ -443,12 +455,15 @@ def draw_bias(layout, record):
         drops.add(None, straps[name])
 
     # GATE, RESISTOR AND TOP PLATE DROPS
+    # A long row has a gate bar and a drop for each net of its gates, the first gate's own and ground's.
     for prefix, x in long_x.items():
-        gate = stacks[prefix][0]["terminals"]["g"]
-        reach = channel.reach.get(gate, [x])
-        inside = (x + row_span(0, 0) + VIA_PAD, long_right[prefix] - row_span(0, 0) - VIA_PAD)
-        gate_drops[prefix] = drops.add(gate, drops.free(sum(reach) // len(reach), *inside))
-        channel.add(gate, gate_drops[prefix][1])
+        gates = [device["terminals"]["g"] for device in stacks[prefix]]
+        length, gate_drops[prefix] = stacks[prefix][0]["l_nm"], {}
+        for gate in dict.fromkeys(gates):
+            left, right = bar_span(x, length, [index for index, net in enumerate(gates) if net == gate])
+            reach = channel.reach.get(gate, [x])
+            gate_drops[prefix][gate] = drops.add(gate, drops.free(sum(reach) // len(reach), left + VIA_PAD, right - VIA_PAD))
+            channel.add(gate, gate_drops[prefix][gate][1])
     for prefix, _ in RESISTORS:
         left, bottom, right, top = starts[prefix]
         head_x, head_y = (left + right) // 2, (bottom + top) // 2
@@ -497,16 +512,17 @@ def draw_bias(layout, record):
     y, long_rows = tie_y + TIE + LONG_ABOVE_TIE, {}
     for prefix in (lower, upper):
         devices = stacks[prefix]
-        gate = devices[0]["terminals"]["g"]
+        gates = [device["terminals"]["g"] for device in devices]
         strips = [devices[0]["terminals"]["d"]] + [device["terminals"]["s"] for device in devices]
-        row = Row(drawing, long_x[prefix], y, "p", devices[0]["w_nm"], devices[0]["l_nm"], [gate] * len(devices), strips)
+        row = Row(drawing, long_x[prefix], y, "p", devices[0]["w_nm"], devices[0]["l_nm"], gates, strips)
         long_rows[prefix], middle = row, (row.y + row.top) // 2
         drawing.stack(row.centres[0], middle, 0, 2)
         drain_drops[prefix][2] = middle
         drawing.box("Metal1", row.centres[-1] - STRIP // 2, tie_middle, row.centres[-1] + STRIP // 2, middle)
-        bus = row.bar(gate, "top")
-        gate_drops[prefix][2] = (bus[1] + bus[3]) // 2
-        drawing.stack(gate_drops[prefix][1], gate_drops[prefix][2], 0, 2)
+        for gate, drop in gate_drops[prefix].items():
+            bus = row.bar(gate, "top")
+            drop[2] = (bus[1] + bus[3]) // 2
+            drawing.stack(drop[1], drop[2], 0, 2)
         y = row.top + BAR_GAP + BAR + LONG_ROW_GAP
     top_row = long_rows[upper]
     inner_top = top_row.top + RING_ABOVE_LONG

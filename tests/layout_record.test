@@ -141,6 +141,11 @@ test layout-record-bias-stack {a stack whose devices do not chain from drain to 
     refusal [bias $record] $record XMS2_5
 } -result {}
 
+test layout-record-bias-stack-gate {a stack with an inner device gated by the stack's gate, not held on by vss, is refused} -body {
+    set record [variant bias_stack_gate XMS2_4 {"g": "vss"} {"g": "enb"} $biasRecord]
+    refusal [bias $record] $record XMS2_4
+} -result {}
+
 # TOP
 # The script prints the cells that the top places and the ports that it labels itself.
 set placedScript [file join $scratch placed.py]
