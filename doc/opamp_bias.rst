@@ -135,4 +135,4 @@ The detector switches at 1.438 uA in a sweep of the current into d, against 1.45
 Layout
 ------
 
-``layout/opamp_bias.py`` draws the cell from its device record. RB, RV and RD lie side by side along the bottom, each with a dummy segment at both ends on vss. Above them a row of NMOS devices on the left and the PMOS devices in their own n-well on the right run up into a channel of Metal2 tracks, and the long devices MS2 and MD3 sit above the channel, each a row of series gates with a poly bar for each gate net: MD3's one bar on vss, and MS2's first gate on enb beside a bar that holds the other nine on vss. The multiplier's units lie in one row in the order D B2 B2 B1 B2 B2 D, with diffusion breaks around MB1. A p+ ring on vss surrounds the cell. It measures 109.1 um x 64.9 um (7079 um2). The top cell places it above opamp_core and joins ibias and vdd on Metal3, and the clamp switch sits beside the core's second stage. The block measures 112.6 um x 117.5 um (13229 um2).
+``layout/opamp_bias.py`` draws the cell from its device record. RB, RV and RD lie side by side along the bottom, each with a dummy segment at both ends on vss. Above them a row of NMOS devices on the left and the PMOS devices in their own n-well on the right run up into a channel of Metal2 tracks, and the long devices MS2 and MD3 sit above the channel, each a row of series gates with a poly bar for each gate net: MD3's one bar on vss, and MS2's first gate on enb beside a bar that holds the other nine on vss. The multiplier's units lie in one row in the order D B2 B2 B1 B2 B2 D, with diffusion breaks around MB1. A p+ ring on vss surrounds the cell. It measures 109.1 um x 64.9 um (7079 um2, signoff run on the layout of commit 57e9fdb). The top cell places it above opamp_core and joins ibias and vdd on Metal3, and the clamp switch sits beside the core's second stage. The block measures 112.6 um x 117.5 um (13229 um2).
