@@ -17,6 +17,13 @@ Cload out 0 {cload}
 * INPUT
 Vin inp 0 pwl(0 0 {ramp} {vdd/2})
 
+* NUMERICS
+* abstol is ten times below its default of 1 pA. With the default, the slow ramp stopped on
+* one extraction with "Timestep too small" on a node inside the stack MD3 at 211 us (tt,
+* VDD 0.70 V, 0.4 nA in the stack). The same deck converged with abstol at 1e-13, with the
+* gear method, or without the rshunt of 1e12 ohm.
+.options abstol=1e-13
+
 .control
 set num_threads=1
 
