@@ -24,11 +24,7 @@ XMS2_10 ms2_9 vss vdd vdd sg13_hv_pmos w=0.5u l=10u ng=1
 XMS3 s nb vss vss sg13_hv_nmos w=2u l=1u ng=1
 XMD1 d ibias vdd vdd sg13_hv_pmos w=3.54u l=1u ng=1
 XMD2 e d vss vss sg13_hv_nmos w=2u l=1u ng=1
-XMD3_1 e vss md3_1 vdd sg13_hv_pmos w=0.5u l=10u ng=1
-XMD3_2 md3_1 vss md3_2 vdd sg13_hv_pmos w=0.5u l=10u ng=1
-XMD3_3 md3_2 vss md3_3 vdd sg13_hv_pmos w=0.5u l=10u ng=1
-XMD3_4 md3_3 vss md3_4 vdd sg13_hv_pmos w=0.5u l=10u ng=1
-XMD3_5 md3_4 vss vdd vdd sg13_hv_pmos w=0.5u l=10u ng=1
+XMD3 e vss vdd vdd sg13_hv_pmos w=0.3u l=10u ng=1
 XMO1 bias_ok e vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1
 XMO2 bias_ok e vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 XMI1 enb en vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1
@@ -80,14 +76,14 @@ XRV22 rv21 rv22 vss rppd w=1u l=40.35u b=0
 XRV23 rv22 rv23 vss rppd w=1u l=40.35u b=0
 XRV24 rv23 vss vss rppd w=1u l=40.35u b=0
 XRVD2 vss vss vss rppd w=1u l=40.35u b=0
-XRDD1 vss vss vss rhigh w=0.5u l=23.79u b=0
-XRD1 d rd1 vss rhigh w=0.5u l=23.79u b=0
-XRD2 rd1 rd2 vss rhigh w=0.5u l=23.79u b=0
-XRD3 rd2 rd3 vss rhigh w=0.5u l=23.79u b=0
-XRD4 rd3 rd4 vss rhigh w=0.5u l=23.79u b=0
-XRD5 rd4 rd5 vss rhigh w=0.5u l=23.79u b=0
-XRD6 rd5 vss vss rhigh w=0.5u l=23.79u b=0
-XRDD2 vss vss vss rhigh w=0.5u l=23.79u b=0
+XRDD1 vss vss vss rhigh w=0.5u l=26.73u b=0
+XRD1 d rd1 vss rhigh w=0.5u l=26.73u b=0
+XRD2 rd1 rd2 vss rhigh w=0.5u l=26.73u b=0
+XRD3 rd2 rd3 vss rhigh w=0.5u l=26.73u b=0
+XRD4 rd3 rd4 vss rhigh w=0.5u l=26.73u b=0
+XRD5 rd4 rd5 vss rhigh w=0.5u l=26.73u b=0
+XRD6 rd5 vss vss rhigh w=0.5u l=26.73u b=0
+XRDD2 vss vss vss rhigh w=0.5u l=26.73u b=0
 XCY y vss cap_cmim w=10u l=10u
 XCE e vdd cap_cmim w=6u l=6u
 .ends opamp_bias

@@ -110,11 +110,14 @@ def chain(record, prefix, model, ground):
 def stack(record, prefix, supply, ground):
     """The devices of one long channel, drain end first, once the record is seen to wire them in series to supply.
 
-    Only the device at the drain takes the stack's gate, and the others are held on by ground."""
+    A channel is one device X{prefix} or a stack X{prefix}_1 to X{prefix}_N. Only the device at the drain takes
+    the stack's gate, and the others are held on by ground."""
     pattern = re.compile(f"X{prefix}_(\\d+)")
     names = sorted((name for name in record.devices if pattern.fullmatch(name)), key=lambda name: int(pattern.fullmatch(name).group(1)))
-    if names != [f"X{prefix}_{index}" for index in range(1, len(names) + 1)] or not names:
-        record.fail(f"the devices of {prefix} are not X{prefix}_1 to X{prefix}_N")
+    if not names and f"X{prefix}" in record.devices:
+        names = [f"X{prefix}"]
+    elif names != [f"X{prefix}_{index}" for index in range(1, len(names) + 1)] or not names or f"X{prefix}" in record.devices:
+        record.fail(f"the devices of {prefix} are not X{prefix} alone or X{prefix}_1 to X{prefix}_N")
     devices = [record.get(name, PMOS) for name in names]
     for device in devices:
         if device["fingers"] != 1:

@@ -61,7 +61,7 @@ proc instance_value {line key} {
 # The copy current from MD1 is replaced by an ideal current into d, swept up to 3 uA.
 proc detector_threshold {} {
     set lines [list "Vdd vdd 0 $::vdd" "Vss vss 0 0" "Isense 0 d dc 0"]
-    lappend lines {*}[devices opamp_bias {XMD2|XMD3_[0-9]+|XRD[0-9]+|XMO1|XMO2}]
+    lappend lines {*}[devices opamp_bias {XMD2|XMD3(_[0-9]+)?|XRD[0-9]+|XMO1|XMO2}]
     lappend lines ".control" "set num_threads=1" "set wr_singlescale" "option numdgt=7" \
         "dc isense 0 3u 1n" "wrdata sweep.dat v(bias_ok)" ".endc" ".end"
     kit_run threshold $lines
@@ -82,14 +82,14 @@ proc detector_threshold {} {
     dict create first [lindex $rows 0 1] last [lindex $rows end 1] rising $rising falling $falling
 }
 
-# Gate voltage of MD2 at the current of MD3, both drains at VDD/2. MD3 is a stack of devices
+# Gate voltage of MD2 at the current of MD3, both drains at VDD/2. MD3 may be a stack of devices
 # in series, whose first device holds the drain on e.
 proc switching_voltage {} {
-    set pullup [devices opamp_bias {XMD3_[0-9]+}]
+    set pullup [devices opamp_bias {XMD3(_[0-9]+)?}]
     set pulldown [lindex [devices opamp_bias XMD2] 0]
     set lines [list "Vdd vdd 0 $::vdd" "Vss vss 0 0" "Vhalf half 0 [expr {$::vdd/2}]" \
         "Vpull pull half 0" "Fcopy 0 g Vpull 1" \
-        {*}[lmap line $pullup {regsub {^(XMD3_1)\s+e\s} $line {\1 pull }}] \
+        {*}[lmap line $pullup {regsub {^(XMD3(?:_1)?)\s+e\s} $line {\1 pull }}] \
         [regsub {^(\S+)\s+\S+\s+\S+} $pulldown {\1 g g}] \
         ".control" "set num_threads=1" "op" "print v(g)" "print i(vpull)" ".endc" ".end"]
     set log [kit_run switching $lines]

@@ -14,7 +14,7 @@ namespace eval ::todamp::reference {
         MB3 {pmos 2 2 1}    MB4 {pmos 2 2 1}    MB6 {pmos 2 2 1}
         MV3 {nmos 4 1 1}
         MS1 {nmos 0.5 1 1}  MS2 {pmos 0.5 10 1 10} MS3 {nmos 2 1 1}
-        MD2 {nmos 2 1 1}    MD3 {pmos 0.5 10 1 5}
+        MD2 {nmos 2 1 1}    MD3 {pmos 0.3 10 1}
         MO1 {pmos 1 0.5 1}  MO2 {nmos 1 0.5 1}  MI1 {pmos 1 0.5 1}  MI2 {nmos 1 0.5 1}
         MG1 {pmos 1 0.5 1}  MG2 {nmos 1 0.5 1}  MG3 {nmos 1 0.5 1}  MG4 {nmos 1 0.5 1}
         MG5 {nmos 1 0.5 1}  MG6 {pmos 1 0.5 1}  MG7 {pmos 1 0.5 1}
@@ -172,7 +172,7 @@ proc ::todamp::reference::size {spec limits cache m8} {
 proc ::todamp::reference::weak_current {limits cache corner} {
     variable devices
     lassign [dict get $devices MD3] - width unit - series
-    set length [expr {$unit * $series}]
+    set length [expr {$series eq "" ? $unit : $unit * $series}]
     set row [::todamp::tables::point $limits $cache pmos [dict get $corner name] 4 1.65 vgs \
         [dict get $corner vdd] {puts stderr}]
     return [expr {[lindex $row 3] * 1e-6 * $width * 4.0 / $length}]
