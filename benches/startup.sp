@@ -18,11 +18,11 @@ Cload out 0 {cload}
 Vin inp 0 pwl(0 0 {ramp} {vdd/2})
 
 * NUMERICS
-* abstol is ten times below its default of 1 pA. With the default, the slow ramp stopped on
-* one extraction with "Timestep too small" on a node inside the stack MD3 at 211 us (tt,
-* VDD 0.70 V, 0.4 nA in the stack). The same deck converged with abstol at 1e-13, with the
-* gear method, or without the rshunt of 1e12 ohm.
-.options abstol=1e-13
+* reltol and abstol are ten times below their defaults. The slow ramp stopped with "Timestep
+* too small" while the reference came on, where the supply current rises from nA to uA: with
+* the defaults on one extraction near VDD = 0.7 V at tt (211 us), and with abstol alone lowered
+* on another near 0.83 V at ss_cold (277 us). Both decks converged with these tolerances.
+.options reltol=1e-4 abstol=1e-13
 
 .control
 set num_threads=1

@@ -51,7 +51,7 @@ Circuit
      - 0.5/1, ten of 0.5/10 in series, 2/1
    * - MD1, RD, MD2, MD3
      - detector: MD1 copies the current of M8 into RD (rhigh), and MD2 pulls e down once d reaches its VGS at the current of the weak pull-up MD3
-     - M8's size, 6 segments, 2/1, five of 0.5/10 in series
+     - M8's size, 6 segments, 2/1, 0.3/10
    * - CE
      - cap_cmim from e to vdd, which holds e high while the supply ramps and the reference is still off
      - 6 x 6
@@ -71,7 +71,7 @@ Hand calculation
 
 1. **RB.** The branch current I solves I RB = VGS(MB1) - VGS(MB2), with MB2 of K units. The weak-inversion relation gives n UT ln K = 48.7 mV (n UT from the NMOS tables' peak gm/ID of 28.5 /V at L = 2 um). At 0.5 uA/um the pair works in moderate inversion, and the tables give 104.5 mV at 1 uA, so RB = 104.5 kOhm for 1 uA at tt, twelve segments of 1 um x 33.89 um.
 2. **RV.** The delivered current is VGS(MV1)/RV at every corner. RV is set so that the least of the three corners lies 15 % above the floor, 2.875 uA, and comes to 248.8 kOhm (24 segments of 1 um x 40.35 um). The tool predicts 2.886 uA at tt, 2.875 uA at ss_cold and 2.928 uA at ff_hot, a spread of 1.02.
-3. **Detector.** The threshold is half the predicted tt current, 1.443 uA. MD3 gives about 0.9 uA at tt, at which MD2 needs 0.672 V, so RD = 0.672 V/1.443 uA = 462 kOhm of rhigh. The kit draws rhigh 0.08 um narrower than its drawn width (weff and xw of its model), which the tool reads from the kit, so the six segments are 0.5 um x 23.79 um.
+3. **Detector.** The threshold is half the predicted tt current, 1.443 uA. MD3 gives about 2.4 uA at tt (the PMOS table at 4 um and a full VSG, scaled to 10 um), at which MD2 needs 0.749 V, so RD = 0.749 V/1.443 uA = 519 kOhm of rhigh. The kit draws rhigh 0.08 um narrower than its drawn width (weff and xw of its model), which the tool reads from the kit, so the six segments are 0.5 um x 26.73 um.
 4. **Clamp.** The top cell's switch XMC (10 um/0.5 um) must hold out below 100 mV against the whole of M7's current. At ff_hot M7 carries 28 units of 2.71 uA, 75.8 uA, and the switch's on-resistance at VGS = 3.6 V is about 1/(106 uA/V2 x 20 x 3.1 V) = 152 Ohm, which leaves about 12 mV on out. The enable bench of the sequencer is to measure it.
 
 The tables leave out the body effect of the MB2 units, whose sources sit on RB, so the branch runs below the 1 uA planned. The delivered current depends on it only through the logarithm in VGS(MV1), and ``tests/reference.test`` holds the predicted tt current within 15 % of an operating point of the committed cell.
@@ -130,9 +130,11 @@ Start-up and bias_ok
 
 With en tied to vdd and the supply ramped from 0 in 1 us, bias_ok rises 0.95 us (tt), 1.24 us (ss_cold) and 0.75 us (ff_hot) after the start of the ramp (startup bench in ``.ci/run`` on commit beab6fc, the same design). The bench counts bias_ok as high once it lies above half the supply while the supply holds at least 1.8 V. Over a 1 ms ramp the reference is running before the supply reaches 1.8 V, so the bench reads the time at which the supply passes 1.8 V. The bench therefore cannot tell a bias_ok that rose early from one that rose with the reference, and the enable bench of the sequencer is what will judge the order of clamp and bias_ok.
 
-The detector switches at 1.438 uA in a sweep of the current into d, against 1.455 uA by hand with the narrowing of rhigh (``tests/detector.test``), 0.526 of the delivered tt current. CE was added after the first start-up runs, in which the node e sat below vss during a 1 us ramp and bias_ok followed the supply before the reference ran. MD3 was then shortened from 100 um to 50 um for the same reason at ff_hot. The kit's PCell library allows at most 10 um of length (``pmosHV_maxL`` of its ``sg13g2_tech.json``), so MS2 and MD3 are drawn as stacks of 10 um devices in series, ten and five, with the same total length. Only the device at the drain takes the gate, and the others are held on by vss. With every device of MS2 on enb, the nodes inside the stack floated once it turned off, were coupled above vdd, and the enable transient stopped.
+The detector switches at 1.456 uA in a sweep of the current into d, against 1.469 uA by hand from the simulated 0.763 V at the 2.96 uA of MD3 with the narrowing of rhigh (``tests/detector.test``), 0.533 of the delivered tt current. CE was added after the first start-up runs, in which the node e sat below vss during a 1 us ramp and bias_ok followed the supply before the reference ran. MD3 was then shortened from 100 um to 50 um for the same reason at ff_hot.
+
+The kit's PCell library allows at most 10 um of length (``pmosHV_maxL`` of its ``sg13g2_tech.json``). MS2 is therefore a stack of ten 0.5/10 um devices in series, with the length of the earlier 0.5/100 um device. Only the device at the drain takes enb, and the others are held on by vss. With every device on enb, the nodes inside the stack floated once it turned off, were coupled above vdd, and the enable transient stopped. MD3 was first a stack of five 0.5/10 um devices in the same way, but the slow supply ramp of the startup bench stopped on nodes inside it on two extractions (at tt and at ss_cold, "Timestep too small" near VDD = 0.7 V). It is now one 0.3/10 um device, which gives about three times the current of the 0.5/50 um device, and RD follows from that current. The block then draws about 2 uA more (110.1 uA at tt on the schematic, against 108.0 uA with the stack, op bench under signoff sim).
 
 Layout
 ------
 
-``layout/opamp_bias.py`` draws the cell from its device record. RB, RV and RD lie side by side along the bottom, each with a dummy segment at both ends on vss. Above them a row of NMOS devices on the left and the PMOS devices in their own n-well on the right run up into a channel of Metal2 tracks, and the long devices MS2 and MD3 sit above the channel, each a row of series gates with a poly bar for each gate net: MD3's one bar on vss, and MS2's first gate on enb beside a bar that holds the other nine on vss. The multiplier's units lie in one row in the order D B2 B2 B1 B2 B2 D, with diffusion breaks around MB1. A p+ ring on vss surrounds the cell. It measures 109.1 um x 64.9 um (7079 um2, signoff run on the layout of commit 57e9fdb). The top cell places it above opamp_core and joins ibias and vdd on Metal3, and the clamp switch sits beside the core's second stage. The block measures 112.6 um x 117.5 um (13229 um2).
+``layout/opamp_bias.py`` draws the cell from its device record. RB, RV and RD lie side by side along the bottom, each with a dummy segment at both ends on vss. Above them a row of NMOS devices on the left and the PMOS devices in their own n-well on the right run up into a channel of Metal2 tracks, and the long devices MS2 and MD3 sit above the channel, MS2 as a row of ten series gates, whose first gate is barred to enb beside a bar that holds the other nine on vss, and MD3 as one gate on vss. The multiplier's units lie in one row in the order D B2 B2 B1 B2 B2 D, with diffusion breaks around MB1. A p+ ring on vss surrounds the cell. It measures 109.1 um x 64.9 um (7079 um2, signoff run on the layout of commit 57e9fdb). The top cell places it above opamp_core and joins ibias and vdd on Metal3, and the clamp switch sits beside the core's second stage. The block measures 112.6 um x 117.5 um (13229 um2).

@@ -136,7 +136,7 @@ Starting point on SG13G2
    slew rate at the output, I7/(CL + Cc)      5.533 V/us
    slew rate, the lower of the two            5.533 V/us       >= 5 V/us  met
 
-   reference: RB 104.5 kohm, RV 248.8 kohm, RD 462.1 kohm (rhigh)
+   reference: RB 104.5 kohm, RV 248.8 kohm, RD 519.3 kohm (rhigh)
    corner   delivered (uA)    branch (uA)
    tt                2.886              1
    ss_cold           2.875         0.7563
