@@ -58,6 +58,14 @@ let place = vector(points)
 let stamp = time[1,$&last]
 let settle_us = 0
 
+* END OF THE RUN
+* A transient that stopped early leaves a partial waveform, which must not read as settled.
+let run_end_us = time[last]*1e6
+if run_end_us < 95.9
+  echo "enable: the transient ended at $&run_end_us us, before 96 us, so settle_us is set to 1000"
+  let settle_us = 1000
+end
+
 * ENABLE EDGES
 let enable_high = v(enable) gt half
 let enable_rising = enable_high[1,$&last]*(1 - enable_high[0,$&before_last])

@@ -19,13 +19,13 @@ proc measurement_block {} {
 }
 
 # RUN ON A SYNTHETIC CIRCUIT
-proc run_block {name circuit parameters} {
+proc run_block {name circuit parameters {edits {}}} {
     set deck [file join $::work $name.sp]
     write $deck [join [list \
         "$name, synthetic circuit for the enable measurement" \
         ".param [join [lmap {key value} $parameters {string cat $key = $value}]]" \
         ".include [file join $::cases $circuit]" \
-        ".control" "set num_threads=1" [measurement_block] ".endc" ".end" ""] \n]
+        ".control" "set num_threads=1" [string map $edits [measurement_block]] ".endc" ".end" ""] \n]
 
     set status [catch {exec ngspice -b $deck 2>@1} log]
     set void {^\s*(Error|error:|ERROR|Fatal|FATAL)|^Warning from checkvalid|^Warning: (upper|lower) limit|failed!|Timestep too small|aborted|no such command|Undefined parameter}
@@ -170,6 +170,21 @@ test enable-held-high {an output at 110 mV while the clamp is high prints a fail
         [within $values settle_us 1000 0] \
         [says $values {^enable: v\(out\) reached 0\.11\d* V while clamp was high}]
 } -result {}
+
+# A transient cut at 60 us stands in for one that stopped early, whose partial waveform
+# would otherwise read as settled.
+test enable-ended-early {a transient that ends before 96 us prints a failing value and says why} -body {
+    set values [run_block ended_early enable_settle.sp {level 3.3 first 1.5u second 2u ramp 1u offset 3m} \
+        {{tran 50n 96u} {tran 50n 60u}}]
+    problems \
+        [within $values settle_us 1000 0] \
+        [says $values {^enable: the transient ended at 60 us, before 96 us}]
+} -result {}
+
+test enable-ended-on-time {a transient that reaches 96 us is judged as usual} -body {
+    set values [run_block ended_on_time enable_settle.sp {level 3.3 first 1.5u second 2u ramp 1u offset 3m}]
+    expr {[dict get $values settle_us] < 1000 && ![regexp {transient ended} [dict get $values log]]}
+} -result 1
 
 # CHARGE TOLERANCE
 test enable-charge-tolerance {the deck holds chgtol at 1e-16 C or below, so the step control follows the block's fF nodes} -body {
