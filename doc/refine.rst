@@ -42,7 +42,7 @@ When every row holds, the 30 mismatch samples run once at tt, and a sample below
 Committed run
 -------------
 
-``doc/refine.out`` holds the run that wrote ``design/opamp_sizes.json``, ``bin/todampsizer refine design/opamp.spec -j 2 --json design/opamp_sizes.json`` on the tree of commit 262cc5e. The specification gives refine the currents that opamp_bias delivers at each corner (2.73, 2.77 and 2.71 uA, from its bias bench), and the units are sized on the least of them. The run took 1 iteration, 101 ngspice runs and 127 s of wall time on two workers, with the tables already in the cache. Each row gives the estimate and the simulated figure at the row's worst corner. It gives the sizes of the earlier run on commit 42bd1f6 but for the input pair, which the kit's widest finger of 10 um now splits into 20 fingers of 9.4 um (188 um) where that run drew 6 of 31.35 um.
+``doc/refine.out`` holds the run that wrote ``design/opamp_sizes.json``, ``bin/todampsizer refine design/opamp.spec -j 2 --json design/opamp_sizes.json`` on the tree of commit ea4ddc2. The specification gives refine the currents that opamp_bias delivers at each corner (2.73, 2.77 and 2.71 uA, from its bias bench), and the units are sized on the least of them. The run took 1 iteration, 101 ngspice runs and 121 s of wall time on two workers, with the tables already in the cache. Each row gives the estimate and the simulated figure at the row's worst corner. It gives the sizes of the earlier run on commit 42bd1f6 but for the input pair, which the kit's widest finger of 10 um now splits into 20 fingers of 9.4 um (188 um) where that run drew 6 of 31.35 um, and for MS2, MD3 and RD of the reference, which now lie within the kit's length (``doc/opamp_bias.rst``).
 
 .. literalinclude:: refine.out
    :language: text
