@@ -52,6 +52,11 @@ def row_span(count, length):
     return 2 * END + count * length + (count - 1) * INNER
 
 
+def gate_left(x, length, index):
+    """Left edge of gate index in a row of gates of length from x."""
+    return x + END + index * (length + INNER)
+
+
 class Drawing:
     def __init__(self, layout, cell):
         self.layout, self.cell = layout, cell
@@ -174,7 +179,7 @@ class Row:
             raise ValueError("a row needs one more diffusion than gates")
         self.drawing, self.x, self.y, self.joined = drawing, x, y, set()
         self.length, self.gates, self.strips = length, gates, strips
-        self.gate_left = [x + END + index * (length + INNER) for index in range(len(gates))]
+        self.gate_left = [gate_left(x, length, index) for index in range(len(gates))]
         self.centres = [x + CONT_ACTIV + CONT // 2] + [left + length + CONT_GATE + CONT // 2 for left in self.gate_left]
         self.right = x + row_span(len(gates), length)
         self.top = y + width

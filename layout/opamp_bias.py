@@ -6,9 +6,9 @@ import pya
 
 sys.dont_write_bytecode = True
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from devices import (BAR, BAR_GAP, CONT, CONT_ACTIV, CUT, END, GRID, INNER, PSD_ACTIV, PSD_GATE, RAIL_END, STRIP, TOPMETAL,
-                     TOPVIA_METAL5, VIA, VIA_PAD, WELL_OVER_ACTIV, WELL_OVER_TIE, WIRE, Drawing, Row, islands, kit_cell, ring,
-                     row_span, snap, tap, um)
+from devices import (BAR, BAR_GAP, CONT, CONT_ACTIV, CUT, GRID, PSD_ACTIV, PSD_GATE, RAIL_END, STRIP, TOPMETAL, TOPVIA_METAL5,
+                     VIA, VIA_PAD, WELL_OVER_ACTIV, WELL_OVER_TIE, WIRE, Drawing, Row, gate_left, islands, kit_cell, ring, row_span,
+                     snap, tap, um)
 from opamp_core import OXIDE_OVER_ACTIV, finger, matched, new_layout, run, shapes_of
 from record import Record
 
@@ -177,8 +177,7 @@ def check(record):
 # ROWS
 def bar_span(x, length, indices):
     """Left and right of the poly bar that Row.bar draws over the gates at indices of a row from x."""
-    pitch = length + INNER
-    return x + END + indices[0] * pitch, x + END + indices[-1] * pitch + length
+    return gate_left(x, length, indices[0]), gate_left(x, length, indices[-1]) + length
 
 
 def trimmed(found, ends):
