@@ -33,19 +33,12 @@ Cload out 0 {cload}
 * INPUT
 Vin inp 0 dc {vdd/2}
 
-* NUMERICS
-* chgtol is set 100 times below its default so that the step control follows the charges
-* of the fF nodes inside the block. With the default, a step of tens of ns through the
-* swing of such a node (the pair's tail, the reference at start-up) could make Newton
-* diverge, and the run stopped with "Timestep too small".
-.options chgtol=1e-16
-
 .control
 set num_threads=1
 
 * MEASURE
-* ngspice takes short steps through the settling, so a 50 ns limit reads the settling
-* time within 1 ns of a 1 ns limit.
+* ngspice takes short steps through the settling, so with the chgtol of signoff/opamp.toml
+* a 50 ns limit reads the settling time within 1 ns of a 1 ns limit.
 tran 50n 96u
 let half = v(vdd)[0]/2
 let band = 1e-3*half

@@ -18,14 +18,13 @@ Cload out 0 {cload}
 Vin inp 0 pwl(0 0 {ramp} {vdd/2})
 
 * NUMERICS
-* reltol and abstol are ten times below their defaults and chgtol a hundred times, as in the
-* enable bench, so that the step control follows the block's fF nodes. The slow ramp stopped
-* with "Timestep too small" while the reference came on, where the supply current rises from
-* nA to uA: with the defaults on one extraction near VDD = 0.7 V at tt, and with abstol alone
-* lowered on another near 0.83 V at ss_cold. With reltol and abstol lowered, the fast ramp
-* still stopped near 0.5 us on a piece of vss on three of ten extractions of one layout, and
-* on none of them with chgtol added (doc/enable.rst, Convergence).
-.options reltol=1e-4 abstol=1e-13 chgtol=1e-16
+* reltol and abstol are ten times below their defaults, beside the chgtol of signoff/opamp.toml.
+* The slow ramp stopped with "Timestep too small" while the reference came on, where the supply
+* current rises from nA to uA: with the defaults on one extraction near VDD = 0.7 V at tt, and
+* with abstol alone lowered on another near 0.83 V at ss_cold. With reltol and abstol lowered,
+* the fast ramp still stopped near 0.5 us on a piece of vss on three of ten extractions of one
+* layout, and on none of them with chgtol added (doc/enable.rst, Start-up).
+.options reltol=1e-4 abstol=1e-13
 
 .control
 set num_threads=1

@@ -110,7 +110,7 @@ Five successive clean runs of ``make clean; make`` on commit 3842eee (under ``ta
      - 1.2534
      - SIGNOFF PASS
 
-Run 3 failed on the startup bench, not on the enable bench. Its fast supply ramp at tt stopped with "Timestep too small" at 0.516 us on a piece of vss, so startup_fast had no value (Start-up, below). The bench of 3842eee set reltol and abstol but not chgtol; commit 25388cb adds chgtol to it.
+Run 3 failed on the startup bench, not on the enable bench. Its fast supply ramp at tt stopped with "Timestep too small" at 0.516 us on a piece of vss, so startup_fast had no value (Start-up, below). The startup bench of 3842eee set reltol and abstol but not chgtol. Commit 25388cb added chgtol to it, and the chgtol of both benches now comes from the options of ``signoff/opamp.toml``, which signoff puts into every run.
 
 The figure at tt lies 3 ns under the schematic's 1.234 us of the hand check. The extracted reference raises bias_ok at tt a few ns before a clock edge, so a few ns more in its start-up move the release, and settle_us with it, by one clock period of 0.1 us. Hand runs of the tt deck of a full run on 1670cc5 show it. With chgtol set and a 1 ns step limit, bias_ok rose at 1.3456 us. With the default chgtol, even under a 2 ns step limit, it rose at 1.3514 us, the release came one edge later, and settle_us read 1.331 us, as on every extraction of 1670cc5 and in the run on 63a6c94.
 
@@ -131,7 +131,7 @@ The node order and the orientation of symmetric devices change from one extracti
 
 On a scratch copy of 1670cc5 with Rz made of 2 x 5.29 um of rppd in place of 2 x 10.57 um, the mismatch samples at tt converged on one extraction (``signoff sim signoff/opamp.toml enable --corner tt -j 2``) and in 59 of 60 hand runs of the sample decks on two more. Sample 8 of the third extraction stopped at 1.094 us, in the start-up of the reference, as in the stop first seen on such a copy. There the iterates reached kV on the start-up device MS2 before psp103 returned NaN.
 
-The bench now sets chgtol to 1e-16 C, so the step control follows the charges of the fF nodes. On the failing extraction ngspice then takes steps of 3 to 8 ns from 29.169 us to 29.22 us, and the run converges. On the netlist of the full run on 1670cc5, with the option added to its decks, the bench's 50 ns limit reads within 0.5 ns of a 1 ns limit, and an extracted run takes about 21 s in place of 16 s:
+The bench then set chgtol to 1e-16 C, so the step control follows the charges of the fF nodes. The setting now stands among the options of ``signoff/opamp.toml`` for every run. On the failing extraction ngspice then takes steps of 3 to 8 ns from 29.169 us to 29.22 us, and the run converges. On the netlist of the full run on 1670cc5, with the option added to its decks, the bench's 50 ns limit reads within 0.5 ns of a 1 ns limit, and an extracted run takes about 21 s in place of 16 s:
 
 .. list-table::
    :header-rows: 1
@@ -249,4 +249,4 @@ The startup bench then stopped on pieces of vss while the reference came on, on 
      - 15 of 15 (14 distinct netlists)
      - none
 
-With the options in place the figures agree with those of the runs that converged without them: startup_fast 0.919, 1.203 and 0.725 us and startup_slow 545.5 to 545.6, 600.0 to 600.4 and 500.4 us at tt, ss_cold and ff_hot. The slew bench still runs with the default chgtol, and no stop has been seen on it.
+With the options in place the figures agree with those of the runs that converged without them: startup_fast 0.919, 1.203 and 0.725 us and startup_slow 545.5 to 545.6, 600.0 to 600.4 and 500.4 us at tt, ss_cold and ff_hot. With chgtol in the options of ``signoff/opamp.toml`` the slew bench runs with it too, where no stop had been seen. On the schematic its rates moved by less than 0.03 % (``signoff sim signoff/opamp.toml slew --schematic`` with and without the option, sr_rise 5.5228 against 5.5228 V/us and sr_fall 8.4389 against 8.4371 V/us at tt).

@@ -141,8 +141,8 @@ proc condition_problems {conditionsPath specPath} {
 }
 
 # CONFIGURATION
-# The entries of include in the [spice] table, in double quotes on one or more lines.
-proc spice_includes {path} {
+# The [spice] table of a configuration, without its comments
+proc spice_table {path} {
     set table ""
     set section ""
     foreach line [split [slurp $path] \n] {
@@ -153,10 +153,36 @@ proc spice_includes {path} {
             append section [regsub {#.*$} $line ""] \n
         }
     }
+    return $section
+}
+
+# The entries of include in the [spice] table, in double quotes on one or more lines.
+proc spice_includes {path} {
+    set section [spice_table $path]
     if {![regexp {(?:^|\n)\s*include\s*=\s*\[([^\]]*)\]} $section -> entries]} {
         error "$path has no include list in its \[spice\] table"
     }
     lmap {match entry} [regexp -all -inline {"([^"]*)"} $entries] {set entry}
+}
+
+# The chgtol of the options in the [spice] table, which signoff puts into every run, or ""
+proc charge_tolerance {path} {
+    set value ""
+    regexp {(?:^|\n)\s*options\s*=\s*"[^"]*\mchgtol\s*=\s*([-+0-9.eE]+)} [spice_table $path] -> value
+    return $value
+}
+
+# Decks that set a chgtol of their own, which would stand in place of the configuration's
+proc own_charge_tolerance {decks} {
+    set found {}
+    foreach deck $decks {
+        foreach line [circuit_lines $deck] {
+            if {[regexp -nocase {^\s*\.options?\M.*\mchgtol\s*=} $line]} {
+                lappend found [file tail $deck]
+            }
+        }
+    }
+    return $found
 }
 
 # The deck of each [[bench]] entry, by the entry's name.
@@ -391,6 +417,36 @@ test configuration-several-lines {an include list over several lines is read} -b
     write $path "\[spice\]\ninclude = \[\n    \"models/extra.lib\", # kit extras\n    \"benches/conditions.sp\",\n\]\n"
     spice_includes $path
 } -result {models/extra.lib benches/conditions.sp}
+
+# CHARGE TOLERANCE
+test configuration-charge-tolerance {every run gets chgtol at 1e-16 C or below, so the step control follows the block's fF nodes} -body {
+    set value [charge_tolerance $configuration]
+    expr {$value eq "" ? "no chgtol" : $value <= 1e-16}
+} -result 1
+
+test configuration-charge-tolerance-missing {a configuration without chgtol among its options is reported} -body {
+    set path [file join $scratch no_chgtol.toml]
+    write $path [regsub -line {^options = "rshunt=1e12 chgtol=1e-16"$} $configurationText {options = "rshunt=1e12"}]
+    list [charge_tolerance $path] [expr {[slurp $path] ne $configurationText}]
+} -result {{} 1}
+
+test configuration-charge-tolerance-comment {a chgtol in a comment of the [spice] table does not count} -body {
+    set path [file join $scratch comment_chgtol.toml]
+    write $path [regsub -line {^options = "rshunt=1e12 chgtol=1e-16"$} $configurationText \
+        "options = \"rshunt=1e12\" # chgtol=1e-16"]
+    charge_tolerance $path
+} -result {}
+
+test benches-own-charge-tolerance {no deck sets a chgtol of its own in place of the configuration's} -body {
+    own_charge_tolerance [bench_decks $benches]
+} -result {}
+
+test benches-own-charge-tolerance-planted {a deck that sets a chgtol of its own is reported} -body {
+    set folder [file join $scratch own_chgtol]
+    file mkdir $folder
+    write [file join $folder slow.sp] "slow\n.options reltol=1e-4 chgtol=1e-14\n.control\n.endc\n.end\n"
+    own_charge_tolerance [list [file join $folder slow.sp]]
+} -result slow.sp
 
 file delete -force $scratch
 cleanupTests

@@ -66,19 +66,6 @@ proc problems {args} {
     join [lsearch -all -inline -not -exact $args ""] "; "
 }
 
-# NUMERICS
-# The charge tolerance that a deck sets outside its .control section, or "" when it sets none
-proc charge_tolerance {deck} {
-    set value ""
-    foreach line [lrange [split [slurp $deck] \n] 1 end] {
-        if {[regexp -nocase {^\s*\.control\M} $line]} {
-            break
-        }
-        regexp -nocase {^\s*\.options?\M.*\mchgtol\s*=\s*([-+0-9.eE]+)} $line -> value
-    }
-    return $value
-}
-
 # HAND VALUES
 # Enable crosses half the supply 0.5 ns into its 1 ns edge, and out starts its ramp 1 ns
 # after the release. The band is 0.1 % of VDD/2 around the level that the ramp ends at.
@@ -185,18 +172,6 @@ test enable-ended-on-time {a transient that reaches 96 us is judged as usual} -b
     set values [run_block ended_on_time enable_settle.sp {level 3.3 first 1.5u second 2u ramp 1u offset 3m}]
     expr {[dict get $values settle_us] < 1000 && ![regexp {transient ended} [dict get $values log]]}
 } -result 1
-
-# CHARGE TOLERANCE
-test enable-charge-tolerance {the deck holds chgtol at 1e-16 C or below, so the step control follows the block's fF nodes} -body {
-    set value [charge_tolerance [file join $root benches enable.sp]]
-    expr {$value eq "" ? "no chgtol" : $value <= 1e-16}
-} -result 1
-
-test enable-charge-tolerance-missing {a deck without a chgtol of its own is reported} -body {
-    set deck [file join $work no_chgtol.sp]
-    write $deck [regsub -line -all {^\.options chgtol=.*$} [slurp [file join $root benches enable.sp]] ""]
-    charge_tolerance $deck
-} -result {}
 
 # EN HELD LOW ON THE KIT
 # The bench runs under signoff sim at tt on the schematic, from a copy whose en is tied to
