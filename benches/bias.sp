@@ -28,7 +28,18 @@ else
   echo "bias: the reference sinks $&delivered uA from ibias, no current for M8, so idel_ua is set to -1"
 end
 
+* The reference's own branches, detector and start-up. The supply also feeds Vdiode, so the
+* delivered current is taken off.
+let own = -i(vdd)*1e6 - i(vdiode)*1e6
+let iref_ua = 1e6
+if own > 0
+  let iref_ua = own
+else
+  echo "bias: the supply carries $&own uA, not a current into the reference, so iref_ua is set to 1e6"
+end
+
 print idel_ua
+print iref_ua
 * END MEASURE
 .endc
 

@@ -102,3 +102,25 @@ Second review
      - The enable bench requires v(out) to stay below 100 mV from shortly after clamp rises until it falls, or prints a failing value.
      - The enable bench, 200 ns after each clamp rise, in every run of signoff run, and tests/enable.test on synthetic outputs held at 90 mV and at 110 mV while the clamp is high.
      - closed
+
+Review of the reference over the range
+--------------------------------------
+
+A third review swept the reference over the crossings of the range and probed the current budget and refine's steps. Its findings keep the numbers of that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 26 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 13
+     - The bandwidth knob traded phase margin for little bandwidth. Widening the pair from 117.6 um to 188 um gained 11.76 to 12.34 MHz for 67.8 to 62.9 deg at the greatest-current corner, where a fifth unit of M5 gained 10.11 to 11.76 MHz for 70.4 to 67.8 deg.
+     - medium
+     - A short bandwidth takes the knob that loses the least phase margin per MHz gained, one more unit of M5 or a tenth more gm/ID of the pair, from refine's estimates at the corner where the simulated phase margin binds (doc/refine.rst, Steps).
+     - tests/refine.test: refine-bandwidth-knob picks the cheaper knob with the costs in both orders, and refine-bandwidth-finding-13 finds a unit of M5 cheaper than a wider pair on the committed sizes at ff_hot. The score over other specifications comes with the next refine issue.
+     - closed for the step, open for the score

@@ -135,7 +135,7 @@ test bad-fingers-bounded {a width that no finger count divides within the kit's 
 
 # A look-up that fails for a reason other than the table's edge stops the search for the peak.
 test bad-peak-error {an error inside the search for the pair's peak gm/ID is not stepped over} -body {
-    set context [dict create limits [file join $scratch absent.toml] cache $cache corners {tt {vdd 3.3}}]
+    set context [dict create config [file join $scratch absent.toml] cache $cache corners {tt {vdd 3.3}}]
     list [catch {::todamp::refine::peak $context pmos tt 0.5 1.5} message] $message
 } -result [list 1 "corners: cannot read [file join $scratch absent.toml]"]
 

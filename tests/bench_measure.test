@@ -333,17 +333,25 @@ test pd_fed_back {a supply that takes in more current than it delivers prints a 
 } -result {}
 
 # REFERENCE CURRENT
-test bias_sunk {a reference that sinks 2.88 uA from ibias reads 2.88 uA} -body {
-    set values [run_block bias_sunk bias bench_bias_sink.sp {level 3.3 sink 2.88u}]
+test bias_sunk {a reference that sinks 2.88 uA from ibias and draws 7.5 uA of its own reads both apart} -body {
+    set values [run_block bias_sunk bias bench_bias_sink.sp {level 3.3 sink 2.88u own 7.5u}]
     problems \
-        [within $values idel_ua 2.88 0.0288]
+        [within $values idel_ua 2.88 0.0288] \
+        [within $values iref_ua 7.5 0.075]
 } -result {}
 
 test bias_sourced {a reference that drives 1 uA into ibias prints a failing value and says why} -body {
-    set values [run_block bias_sourced bias bench_bias_sink.sp {level 3.3 sink -1u}]
+    set values [run_block bias_sourced bias bench_bias_sink.sp {level 3.3 sink -1u own 7.5u}]
     problems \
         [within $values idel_ua -1 0] \
         [says $values {^bias: the reference sinks -1(\.0\d*)? uA from ibias}]
+} -result {}
+
+test bias_own_fed_back {a reference that feeds 2 uA back into the supply prints a failing value and says why} -body {
+    set values [run_block bias_own_fed_back bias bench_bias_sink.sp {level 3.3 sink 2.88u own -2u}]
+    problems \
+        [within $values iref_ua 1e6 0] \
+        [says $values {^bias: the supply carries -2(\.0\d*)? uA}]
 } -result {}
 
 # START-UP

@@ -3,7 +3,7 @@ package require todamp
 
 set scratch [scratch_folder refine]
 set cache [file join $scratch tables]
-set limits [file join $root signoff opamp.limits.toml]
+set config [file join $root signoff opamp.toml]
 set design [file join $root design opamp.spec]
 set designText [slurp $design]
 
@@ -14,10 +14,10 @@ file link -symbolic [file join $standIn signoff] [file join $root tests cases re
 
 # PLANTED FIGURES
 # figures: row -> value at every corner, with places -> value pairs to override
-proc planted {name figures {overrides {}}} {
+proc planted {name figures {overrides {}} {corners {tt ss_cold ff_hot}}} {
     set lines [list "row,where,value,unit,netlist"]
     foreach {row value} $figures {
-        foreach corner {tt ss_cold ff_hot} {
+        foreach corner $corners {
             set shown $value
             if {[dict exists $overrides "$row $corner"]} {
                 set shown [dict get $overrides "$row $corner"]
@@ -43,22 +43,42 @@ proc planted_mismatch {name figures {overrides {}}} {
             lappend lines "${row}_mc,tt sample $sample,$shown,unit,schematic"
         }
     }
-    lappend lines {offset_sigma,"tt, sigma of 30 samples",2.1,mV,schematic}
     set path [file join $::scratch $name.csv]
     write $path [join $lines \n]\n
     return $path
 }
 
-set passing {gain 81 gbw 12 pm 70 sr_rise 5.8 sr_fall 7}
+set passing {gain 81 gbw 12 pm 70 sr_rise 5.8 sr_fall 7 idd 110}
+set delivered {bias_least 2.73 bias_supply 9.5}
 
 proc refine_planted {corners mismatch args} {
     set saved $::env(PATH)
     set ::env(PATH) "$::standIn:$saved"
     set ::env(REFINE_PLANTED) $corners
     set ::env(REFINE_PLANTED_MISMATCH) $mismatch
+    if {![info exists ::env(REFINE_PLANTED_BIAS)]} {
+        set ::env(REFINE_PLANTED_BIAS) [planted bias $::delivered]
+    }
     set run [run_tool refine $::design --cache $::cache --work [file join $::scratch work] -j 1 {*}$args]
     set ::env(PATH) $saved
+    unset ::env(REFINE_PLANTED_BIAS)
     return $run
+}
+
+# The context of the committed run: the currents of the reference as doc/refine.out prints them
+proc committed_context {} {
+    set context [::todamp::refine::context [::todamp::spec::read $::design] $::config $::cache]
+    set found 0
+    foreach {- name delivered own} [regexp -all -inline -line \
+            {^reference at (\S+) +delivers (\S+) uA to M8 and draws (\S+) uA} [slurp [file join $::root doc refine.out]]] {
+        dict set context corners $name bias [expr {$delivered * 1e-6}]
+        dict set context corners $name own [expr {$own * 1e-6}]
+        incr found
+    }
+    if {$found != [dict size [dict get $context corners]]} {
+        return -code error "doc/refine.out gives the reference's currents at $found corners"
+    }
+    return $context
 }
 
 # WORST CORNER
@@ -78,6 +98,35 @@ test refine-worst-none {no figures at all is an error} -body {
     catch {::todamp::refine::worst {} min}
 } -result 1
 
+# KNOB CHOICE
+test refine-rise-knob {a short rising edge takes M5 while I5/Cc is the lower limit and M7 otherwise, in both orders} -body {
+    list [::todamp::refine::rise_knob 4.8 5.6] [::todamp::refine::rise_knob 5.6 4.8]
+} -result {n5 n7}
+
+test refine-bandwidth-knob {a short bandwidth takes the knob with the least phase margin lost per MHz, in both orders} -body {
+    list [::todamp::refine::bandwidth_knob {n5 {1.6 1.65} gm_id_pair {4.9 0.58}}] \
+        [::todamp::refine::bandwidth_knob {n5 {4.9 0.58} gm_id_pair {1.6 1.65}}]
+} -result {n5 gm_id_pair}
+
+test refine-bandwidth-knob-none {a knob that gains no bandwidth is never taken, and none may be left} -body {
+    list [::todamp::refine::bandwidth_knob {n5 {0.1 -0.2} gm_id_pair {3 0.5}}] \
+        [::todamp::refine::bandwidth_knob {n5 {0.1 0} gm_id_pair {0.1 -1}}]
+} -result {gm_id_pair {}}
+
+test refine-bandwidth-knob-garbled {a cost that is not a pair of numbers is an error} -body {
+    list [catch {::todamp::refine::bandwidth_knob {n5 {1.6 nan}}} message] $message
+} -result {1 {refine: the cost of n5 is not a pair of numbers: '1.6 nan'}}
+
+# Finding 13 of the design review: at the corner where the phase margin binds (ff_hot), one more
+# unit of M5 costs less phase margin per MHz than a higher gm/ID of the wide pair.
+test refine-bandwidth-finding-13 {on the committed sizes at ff_hot a unit of M5 is cheaper than a wider pair} -body {
+    set context [committed_context]
+    lassign [::todamp::refine::knobs_from $context [::todamp::sizes::read [file join $root design opamp_sizes.json]]] \
+        context knobs
+    set costs [::todamp::refine::bandwidth_costs $context $knobs ff_hot]
+    list [::todamp::refine::bandwidth_knob $costs] [expr {[lindex [dict get $costs n5] 1] > 0}]
+} -result {n5 1}
+
 # PLANTED FIGURES
 test refine-planted-pass {figures that hold with margin end the run after one iteration and write the sizes} -body {
     set json [file join $scratch pass.json]
@@ -86,20 +135,75 @@ test refine-planted-pass {figures that hold with margin end the run after one it
         [string match "*\"written_by\": \"todampsizer refine $design\"*" [slurp $json]]
 } -result {0 1 1}
 
-test refine-out-of-reach {a bandwidth that never holds stops at the iteration limit and names the row} -body {
+test refine-out-of-reach {a bandwidth that never holds stops at the iteration limit, names the row and writes the best sizing with it} -body {
     set json [file join $scratch reach.json]
     set figures [dict replace $passing gbw 9]
     set run [refine_planted [planted reach $figures] [planted_mismatch reach_mc $figures] \
         --iterations 3 --json $json]
-    list [dict get $run code] [regexp {out of reach after 3 iterations} [dict get $run stdout]] \
-        [regexp -line {^missed gbw +9 at tt, wanted 11$} [dict get $run stdout]] [file exists $json]
-} -result {1 1 1 0}
+    set sizes [::todamp::sizes::read $json]
+    list [dict get $run code] \
+        [regexp {stopped after 3 iterations .* because the count of 3 iterations is spent} [dict get $run stdout]] \
+        [regexp -line {^missed gbw +9 at tt, wanted 11$} [dict get $run stdout]] \
+        [dict get $sizes met gbw] [dict get $sizes met pm] [dict get $sizes figures gbw_mhz] \
+        [dict exists $sizes reference]
+} -result {1 1 1 false true 9 1}
 
-test refine-mismatch-miss {a sample below the limit sends refine on} -body {
+test refine-no-knob {a supply current that no source can give up stops refine before the count and says why} -body {
+    set json [file join $scratch stuck.json]
+    set figures [dict replace $passing idd 200 sr_rise 5.5 sr_fall 5.5 gbw 11]
+    set run [refine_planted [planted stuck $figures] [planted_mismatch stuck_mc $figures] --json $json]
+    list [dict get $run code] [regexp {stopped after 1 iterations .* because no knob moves against idd} \
+        [dict get $run stdout]] [dict get [::todamp::sizes::read $json] met idd]
+} -result {1 1 false}
+
+test refine-idd-output {a supply current over its target takes units from M7 where the rising edge leaves them spare} -body {
+    set figures [dict replace $passing idd 140 sr_rise 7 sr_fall 5.5 gbw 11]
+    set run [refine_planted [planted spare $figures] [planted_mismatch spare_mc $figures] --iterations 2]
+    regexp -line {^2 +M7 [0-9]+ units } [dict get $run stdout]
+} -result 1
+
+test refine-spare {units spare above a row's target, none at or below it} -body {
+    set context [dict create spec [::todamp::spec::read $design]]
+    list [::todamp::refine::spare $context {sr_rise {tt 5.5 ss_cold 7}} 20 sr_rise] \
+        [::todamp::refine::spare $context {sr_rise {tt 11 ss_cold 6.9}} 20 sr_rise] \
+        [::todamp::refine::spare $context {sr_rise {tt 6.9 ss_cold 5.49}} 20 sr_rise] \
+        [::todamp::refine::spare $context {sr_rise {tt 5.6}} 20 sr_rise]
+} -result {0 4 0 0}
+
+test refine-mismatch-miss {a sample below the limit sends refine on, and the sizes file says which} -body {
+    set json [file join $scratch sample.json]
     set run [refine_planted [planted sample $passing] \
-        [planted_mismatch sample_mc $passing {{sr_rise 7} 4.9}] --iterations 1]
-    list [dict get $run code] [regexp -line {tt sample 7 misses sr_rise: 4.9, limit 5} [dict get $run stdout]]
+        [planted_mismatch sample_mc $passing {{sr_rise 7} 4.9}] --iterations 1 --json $json]
+    set sizes [::todamp::sizes::read $json]
+    list [dict get $run code] [regexp -line {tt sample 7 misses sr_rise: 4.9, limit 5} [dict get $run stdout]] \
+        [dict get $sizes met sr_rise_mc] [dict get $sizes figures sr_rise_vus_mc]
+} -result {1 1 false 4.9}
+
+test refine-missing-op {a supply current missing from the op bench's figures is an error} -body {
+    set run [refine_planted [planted no_op $passing {{idd ff_hot} absent}] [planted_mismatch no_op_mc $passing]]
+    list [dict get $run code] [string match "*holds no figure of idd at ff_hot*" [dict get $run stderr]]
 } -result {1 1}
+
+test refine-missing-bias {a bias bench that prints no current is an error} -body {
+    set env(REFINE_PLANTED_BIAS) [planted no_bias $delivered {{bias_least ss_cold} absent}]
+    set run [refine_planted [planted bias_pass $passing] [planted_mismatch bias_pass_mc $passing]]
+    list [dict get $run code] [string match "*holds no figure of bias_least at ss_cold*" [dict get $run stderr]]
+} -result {1 1}
+
+test refine-failing-bias {a bias bench that reads the current as failed (-1 uA) is an error} -body {
+    set env(REFINE_PLANTED_BIAS) [planted sourced $delivered {{bias_least tt} -1}]
+    set run [refine_planted [planted sourced_pass $passing] [planted_mismatch sourced_pass_mc $passing]]
+    list [dict get $run code] [string match "*delivers no current to M8 at tt (-1 uA)*" [dict get $run stderr]]
+} -result {1 1}
+
+test refine-reference-printed {the currents of the bias bench are printed per corner and size the mirror unit on the least} -body {
+    set env(REFINE_PLANTED_BIAS) [planted unequal $delivered {{bias_least ff_hot} 2.6 {bias_least ss_cold} 2.9}]
+    set json [file join $scratch unequal.json]
+    set run [refine_planted [planted unequal_pass $passing] [planted_mismatch unequal_pass_mc $passing] --json $json]
+    list [dict get $run code] \
+        [regexp -line {^reference at ff_hot +delivers 2.6 uA to M8 and draws 9.5 uA itself} [dict get $run stdout]] \
+        [dict get [::todamp::sizes::read $json] ibias_ua]
+} -result {0 1 2.6}
 
 test refine-missing-figure {a figure missing from signoff's report is an error} -body {
     set run [refine_planted [planted missing $passing {{pm ss_cold} absent}] [planted_mismatch missing_mc $passing]]
@@ -122,6 +226,84 @@ test refine-failed-run {a run that signoff reports as failed is an error} -body 
     set run [refine_planted $path $path]
     list [dict get $run code] [string match "*SIGNOFF ERROR: planted failure*" [dict get $run stderr]]
 } -result {1 1}
+
+# CORNERS FROM THE CONFIGURATION
+# A scratch configuration under build/ that includes the sign-off's and adds a corner
+set configs [file join $root build test-refine-[pid]]
+file mkdir $configs
+proc scratch_config {name corner} {
+    set path [file join $::configs $name.toml]
+    write $path "include = \"signoff/opamp.toml\"\n\n$corner\n"
+    return $path
+}
+set hot {[[corner]]
+name = "ss_hot"
+process = "ss"
+vdd = 3.0
+temp = 85
+res = "wcs"
+cap = "wcs"}
+
+test refine-config-corner {a corner that a scratch configuration adds is simulated, measured and sized for} -body {
+    set path [scratch_config hot $hot]
+    set corners {tt ss_cold ff_hot ss_hot}
+    set env(REFINE_PLANTED_BIAS) [planted hot_bias $delivered {{bias_least ss_hot} 2.55} $corners]
+    set env(REFINE_PLANTED_LOG) [file join $scratch hot.log]
+    set run [refine_planted [planted hot $passing {{sr_rise ss_hot} 5.6} $corners] \
+        [planted_mismatch hot_mc $passing] --config $path --json [file join $scratch hot.json]]
+    unset env(REFINE_PLANTED_LOG)
+    set calls [split [string trim [slurp [file join $scratch hot.log]]] \n]
+    list [dict get $run code] [llength $calls] \
+        [llength [lsearch -all $calls "sim [file normalize $path] *"]] \
+        [regexp -line {^reference at ss_hot +delivers 2.55 uA} [dict get $run stdout]] \
+        [regexp -line {^1 .* 5.6 ss_hot } [dict get $run stdout]] \
+        [dict get [::todamp::sizes::read [file join $scratch hot.json]] ibias_ua]
+} -result {0 3 3 1 1 2.55}
+
+foreach {name text message} {
+    garbled {[[corner]]
+name = "ss_hot"
+process = "ss"
+vdd = "high"
+temp = 85} "vdd must be a number, not \"high\""
+    missing-key {[[corner]]
+name = "ss_hot"
+process = "ss"
+temp = 85} "has no vdd"
+    twice {[[corner]]
+name = "tt"
+process = "tt"
+vdd = 3.3
+temp = 27} "corner tt is given twice"
+} {
+    test refine-config-$name "a configuration with a corner that cannot be used stops refine ($name)" -body {
+        set run [refine_planted [planted config_$name $passing] [planted_mismatch config_${name}_mc $passing] \
+            --config [scratch_config $name $text]]
+        list [dict get $run code] [string match "*$message*" [dict get $run stderr]]
+    } -result {1 1}
+}
+
+test refine-config-include-missing {a configuration whose include is missing stops refine} -body {
+    set path [file join $configs lost.toml]
+    write $path "include = \"signoff/lost.toml\"\n"
+    set run [run_tool refine $design --cache $cache --work [file join $scratch work] --config $path]
+    list [dict get $run code] [string match "*cannot read [file join $root signoff lost.toml]*" [dict get $run stderr]]
+} -result {1 1}
+
+test refine-config-include-loop {a configuration that includes itself stops refine} -body {
+    set path [file join $configs loop.toml]
+    write $path "include = \"[file join build test-refine-[pid] loop.toml]\"\n"
+    set run [run_tool refine $design --cache $cache --work [file join $scratch work] --config $path]
+    list [dict get $run code] [string match "*includes itself*" [dict get $run stderr]]
+} -result {1 1}
+
+test refine-config-list {an include may be a list, and the corners of every file add up in order} -body {
+    set path [file join $configs list.toml]
+    write [file join $configs alone.toml] "$hot\n"
+    write $path "include = \[\"signoff/opamp.limits.toml\", \"[file join build test-refine-[pid] alone.toml]\"\]\n"
+    set read [::todamp::corners::read $path $root]
+    lmap corner [dict get $read corners] {dict get $corner name}
+} -result {tt ss_cold ff_hot ss_hot}
 
 # REPORT READER
 test refine-values-header {a report without signoff's header is refused} -body {
@@ -148,10 +330,10 @@ proc spec_variant {name from to} {
 }
 
 foreach {name from to message} {
-    bias-missing  "ibias_ss_cold 2.77u" ""                  "names no bias current for corner ss_cold"
-    bias-corner   "ibias_ff_hot  2.71u" "ibias_ff_hot  2.71u\nibias_hot 2.5u" "ibias_hot names no corner"
+    bias-given    "pm            60"    "pm            60\nibias_tt 2.73u" "ibias_tt is not taken, because refine simulates the currents"
     gain-missing  "gain          70"    ""                  "has no gain, which refine chases"
     gain-zero     "gain          70"    "gain          0"   "gain must be positive"
+    floor-missing "bias_floor    2.5u"  ""                  "has no bias_floor, which refine chases"
 } {
     test refine-spec-$name "a specification that refine cannot use is refused ($name)" -body {
         set run [run_tool refine [spec_variant $name $from $to] --cache $cache --work [file join $scratch work]]
@@ -167,10 +349,10 @@ test refine-estimates {estimates of the committed sizes agree with the committed
     set lines [split [slurp [file join $root doc refine.out]] \n]
     set last [lindex [lsearch -all -inline -regexp $lines {^[0-9]+ }] end]
     set cells [regexp -all -inline {(\S+) +(\S+) +(tt|ss_cold|ff_hot)} $last]
-    set context [::todamp::refine::context [::todamp::spec::read $design] $limits $cache]
+    set context [committed_context]
     set sizes [::todamp::sizes::read [file join $root design opamp_sizes.json]]
     set problems {}
-    foreach {- estimate simulated where} $cells figure {gain_db gbw_mhz pm_deg sr_rise_vus sr_fall_vus} {
+    foreach {- estimate simulated where} $cells figure {gain_db gbw_mhz pm_deg sr_rise_vus sr_fall_vus idd_ua} {
         set again [dict get [::todamp::refine::estimate $context $sizes $where] $figure]
         if {abs($again / $estimate - 1) > 0.01} {
             lappend problems "$figure at $where: printed $estimate, made again $again"
@@ -180,11 +362,54 @@ test refine-estimates {estimates of the committed sizes agree with the committed
         }
     }
     list [llength $cells] $problems
-} -result {20 {}}
+} -result {24 {}}
+
+# RISING EDGE AGAINST A SECOND SIMULATION
+# The committed cells at tt: the current of M7 from an operating point of the follower at the
+# middle of the slew bench's step (1.0 V), and the rising edge from the slew bench under signoff
+# sim. k = 1.25 must give the edge within 5 %. On the cells of this test, leaving Cc out (k = 0)
+# or counting it twice (k = 2.5) puts the prediction more than 15 % off.
+test refine-rise-share {I7/(CL + k Cc + Cpar) with k = 1.25 gives the slew bench's rising edge at tt within 5 %} -body {
+    set cells [file join $root cells]
+    set folder [file join $scratch rise]
+    file mkdir $folder
+    file copy -force [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
+    write [file join $folder m7.sp] [join [list "current of M7 in the follower at tt" \
+        ".lib cornerMOShv.lib mos_tt" ".lib cornerRES.lib res_typ" ".lib cornerCAP.lib cap_typ" ".temp 27" \
+        ".include [file join $cells opamp_core.spice]" ".include [file join $cells opamp_bias.spice]" \
+        ".include [file join $cells opamp.spice]" \
+        "vdd vdd 0 3.3" "ven en 0 3.3" "vclamp clamp 0 0" "vin inp 0 1.0" \
+        "xdut vdd 0 inp out out en clamp ok opamp" "cload out 0 10p" \
+        ".control" "set num_threads=1" "op" \
+        "let i7 = abs(@n.xdut.xcore.xm7.nsg13_hv_pmos\[ids\])" "print i7" ".endc" ".end"] \n]\n
+    set here [pwd]
+    cd $folder
+    set status [catch {exec env PDK=ihp-sg13g2 ngspice -b m7.sp 2>@1} log]
+    cd $here
+    if {$status || ![regexp -line {^i7 = (\S+)} $log -> i7]} {
+        return -code error "the operating point of the follower failed: $log"
+    }
+
+    cd $root
+    set status [catch {exec signoff sim $config slew --corner tt --schematic -D cells=$cells \
+        --out [file join $folder signoff] 2>@1} log]
+    cd $here
+    lassign [::todamp::refine::read_values [file join $folder signoff spec values.csv] {sr_rise tt}] found
+    set measured [dict get $found sr_rise tt]
+
+    set context [committed_context]
+    set sizes [::todamp::sizes::read [file join $root design opamp_sizes.json]]
+    set cc [expr {[dict get $sizes cc w_um] * [dict get $sizes cc l_um] * [dict get $context corners tt density]}]
+    set load [expr {[dict get $context spec cl] + $::todamp::refine::rise_share * $cc + $::todamp::refine::cpar}]
+    set predicted [expr {$i7 / $load / 1e6}]
+    puts [format "refine-rise-share: I7 %.4g uA, Cc %.4g pF, predicted %.4g V/us, slew bench %.4g V/us" \
+        [expr {$i7 * 1e6}] [expr {$cc * 1e12}] $predicted $measured]
+    expr {abs($predicted / $measured - 1) <= 0.05}
+} -result 1
 
 # STARTING FROM A SIZES FILE
 test refine-from-sizes {the knobs read back from the committed sizes give the committed sizes again} -body {
-    set context [::todamp::refine::context [::todamp::spec::read $design] $limits $cache]
+    set context [committed_context]
     set sizes [::todamp::sizes::read [file join $root design opamp_sizes.json]]
     lassign [::todamp::refine::knobs_from $context $sizes] context knobs
     set again [::todamp::refine::design $context $knobs]
@@ -204,7 +429,7 @@ test refine-from-sizes {the knobs read back from the committed sizes give the co
 
 # size and refine draw Cc and Rz by one procedure (tests/layout_chain.test holds size to it).
 test refine-passives {refine draws its Cc and Rz by the procedure that size uses} -body {
-    set context [::todamp::refine::context [::todamp::spec::read $design] $limits $cache]
+    set context [committed_context]
     set sizes [::todamp::sizes::read [file join $root design opamp_sizes.json]]
     lassign [::todamp::refine::knobs_from $context $sizes] context knobs
     set again [::todamp::refine::design $context $knobs]
@@ -212,11 +437,18 @@ test refine-passives {refine draws its Cc and Rz by the procedure that size uses
     list [expr {[dict get $drawn cc] eq [dict get $again cc]}] [expr {[dict get $drawn rz] eq [dict get $again rz]}]
 } -result {1 1}
 
-test refine-from-planted {refine --from starts from the given sizes} -body {
+test refine-from-planted {refine --from starts from the given sizes and keeps their reference} -body {
+    set committed [::todamp::sizes::read [file join $root design opamp_sizes.json]]
+    set json [file join $scratch from.json]
     set run [refine_planted [planted from $passing] [planted_mismatch from_mc $passing] \
-        --from [file join $root design opamp_sizes.json]]
-    list [dict get $run code] [regexp -line {^M7 +pmos +99.12/1.0 +28 } [dict get $run stdout]]
-} -result {0 1}
+        --from [file join $root design opamp_sizes.json] --json $json]
+    set m7 [dict get $committed devices M7]
+    set again [::todamp::sizes::read $json]
+    list [dict get $run code] \
+        [regexp -line "^M7 +pmos +\\S+/[dict get $m7 l_um] +[dict get $m7 fingers] " [dict get $run stdout]] \
+        [expr {[dict get $again reference rv] eq [dict get $committed reference rv]}] \
+        [expr {[dict get $again reference devices MD1 w_um] == [dict get $again devices M8 w_um]}]
+} -result {0 1 1 1}
 
 # OWN SPECIFICATIONS
 # Real runs under signoff sim on the schematic, two workers
@@ -228,5 +460,5 @@ foreach {name spec} {own-20p refine_20p.spec own-5p refine_5p.spec} {
     } -result {0 1}
 }
 
-file delete -force $scratch
+file delete -force $scratch $configs
 cleanupTests

@@ -11,16 +11,47 @@ namespace eval ::todamp::corners {
     }
     variable processes {tt ss ff sf fs}
     variable passives {typ wcs bcs}
+    variable root ""                 ;# the project's root, else the working folder
 }
 
 proc ::todamp::corners::fail {message} {
     return -code error -errorcode {TODAMP CORNERS} "corners: $message"
 }
 
-# The kit and the [[corner]] tables of a limits file. Only those lines are read, and every
-# line of a corner must be one of its keys with a plain string or number.
-proc ::todamp::corners::read {path} {
+# The kit and the [[corner]] tables of a limits file or a sign-off configuration, with the
+# files that it includes. Only those lines are read, and every line of a corner must be one of
+# its keys with a plain string or number. Included paths are taken from the project's root,
+# as signoff takes them.
+proc ::todamp::corners::read {path {root ""}} {
+    if {$root eq ""} {
+        set root [expr {$::todamp::corners::root eq "" ? [pwd] : $::todamp::corners::root}]
+    }
+    set read [gather $path $root {}]
+    set corners [dict get $read corners]
+    if {![llength $corners]} {
+        fail "$path holds no \[\[corner\]\], nor does any file that it includes"
+    }
+    set names {}
+    foreach corner $corners {
+        set name [dict get $corner name]
+        if {$name in $names} {
+            fail "$path: corner $name is given twice among the files that it includes"
+        }
+        lappend names $name
+    }
+    if {[dict get $read kit] eq ""} {
+        fail "$path names no kit, nor does any file that it includes"
+    }
+    return $read
+}
+
+proc ::todamp::corners::gather {path root chain} {
     variable keys
+    set normalized [file normalize $path]
+    if {$normalized in $chain} {
+        fail "$path includes itself through [join [lmap item $chain {file tail $item}] { and }]"
+    }
+    lappend chain $normalized
     if {![file isfile $path] || ![file readable $path]} {
         fail "cannot read $path"
     }
@@ -31,6 +62,7 @@ proc ::todamp::corners::read {path} {
     set corners {}
     set current {}
     set kit ""
+    set includes {}
     set inside 0
     set top 1
     set number 0
@@ -44,6 +76,10 @@ proc ::todamp::corners::read {path} {
             if {![regexp {^"([A-Za-z0-9_.-]+)"$} $value -> kit]} {
                 fail "$path line $number: kit must be a quoted name, not $value"
             }
+            continue
+        }
+        if {$top && [regexp {^include\s*=\s*(.*)$} $line -> value]} {
+            set includes [included $value "$path line $number"]
             continue
         }
         if {[string match {\[*} $line]} {
@@ -80,13 +116,46 @@ proc ::todamp::corners::read {path} {
     if {$inside} {
         lappend corners [finish $current $path]
     }
-    if {![llength $corners]} {
-        fail "$path holds no \[\[corner\]\]"
+
+    # INCLUDED FILES
+    # Their corners come first, as the included file's rows do.
+    set own $corners
+    set corners {}
+    foreach include $includes {
+        set read [gather [file join $root $include] $root $chain]
+        lappend corners {*}[dict get $read corners]
+        set other [dict get $read kit]
+        if {$other ne "" && $kit ne "" && $other ne $kit} {
+            fail "$path names kit $kit and its include $include names $other"
+        }
+        if {$kit eq ""} {
+            set kit $other
+        }
     }
-    if {$kit eq ""} {
-        fail "$path names no kit"
+    return [dict create kit $kit corners [concat $corners $own]]
+}
+
+# A top-level include: one quoted path or a list of them on one line
+proc ::todamp::corners::included {value where} {
+    set path {"([^"$\\]+)"}
+    if {[regexp "^$path\$" $value -> one]} {
+        return [list $one]
     }
-    return [dict create kit $kit corners $corners]
+    if {![regexp {^\[(.*)\]$} $value -> inner]} {
+        fail "$where: include must be a quoted path or a list of them, not $value"
+    }
+    set paths {}
+    foreach item [split $inner ,] {
+        set item [string trim $item]
+        if {$item eq ""} {
+            continue
+        }
+        if {![regexp "^$path\$" $item -> one]} {
+            fail "$where: include must be a quoted path or a list of them, not $value"
+        }
+        lappend paths $one
+    }
+    return $paths
 }
 
 proc ::todamp::corners::finish {corner path} {

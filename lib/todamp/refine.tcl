@@ -5,15 +5,18 @@ namespace eval ::todamp::refine {
     variable cpar 0.5e-12            ;# output node's own capacitance beside CL
     variable c1_wiring 0.1e-12       ;# first-stage node beyond the gate of M6
     variable slew_measure 1.05       ;# the 20 % to 80 % measure reads below the current ratio
+    variable rise_share 1.25         ;# k, the share of Cc in the load of a rising edge
 
-    # Rows that the amplifier alone can show: name, spec name, sense, figure of signoff
+    # Rows that refine chases: name, spec name, sense, figure of signoff
     variable rows {
-        gain    gain  min gain_db
-        gbw     gbw   min gbw_mhz
-        pm      pm    min pm_deg
-        sr_rise slew  min sr_rise_vus
-        sr_fall slew  min sr_fall_vus
+        gain    gain    min gain_db
+        gbw     gbw     min gbw_mhz
+        pm      pm      min pm_deg
+        sr_rise slew    min sr_rise_vus
+        sr_fall slew    min sr_fall_vus
+        idd     idd_max max idd_ua
     }
+    variable benches {ac slew op}    ;# at every corner and over the samples
 
     # Role of each device: type, length knob, VDS of its table look-up (vdd2 is VDD/2)
     variable roles {
@@ -35,49 +38,48 @@ proc ::todamp::refine::number {text} {
 }
 
 # CONTEXT
-# The specification, the corners of the limits file with their bias and passives, and
-# where the tables lie.
-proc ::todamp::refine::context {spec limits cache} {
-    foreach name {gain pm gbw slew cl idd_max vdd} {
+# The specification, the corners of the sign-off configuration with their passives, and where
+# the tables lie. The currents of the reference come from its bench (measure_reference).
+proc ::todamp::refine::context {spec config cache} {
+    foreach name {gain pm gbw slew cl idd_max vdd bias_floor bias_spread} {
         if {![dict exists $spec $name]} {
             fail "the specification has no $name, which refine chases"
         }
     }
-    set read [::todamp::corners::read $limits]
+    set read [::todamp::corners::read $config]
     set corners {}
     foreach corner [dict get $read corners] {
         set name [dict get $corner name]
-        if {![dict exists $spec ibias_$name]} {
-            fail "the specification names no bias current for corner $name (ibias_$name)"
-        }
         lassign [::todamp::corners::sections $corner] - - - res - cap
         dict set corners $name [dict create corner $corner vdd [dict get $corner vdd] \
-            bias [dict get $spec ibias_$name] \
             density [::todamp::kit::parameter cornerCAP.lib $cap cap_carea] \
             sheet [::todamp::kit::parameter cornerRES.lib $res rsh_rppd]]
     }
-    set least ""
-    dict for {name corner} $corners {
-        if {$least eq "" || [dict get $corner bias] < [dict get $corners $least bias]} {
-            set least $name
-        }
-    }
-    foreach key [dict keys $spec ibias_*] {
-        if {![dict exists $corners [string range $key 6 end]]} {
-            fail "the specification's $key names no corner of [file tail $limits]"
-        }
-    }
     if {![dict exists $corners tt]} {
-        fail "the limits file has no corner tt, at which the devices are sized"
+        fail "[file tail $config] has no corner tt, at which the devices are sized"
     }
-    return [dict create spec $spec limits $limits cache $cache corners $corners least $least]
+    return [dict create spec $spec config $config cache $cache corners $corners runs 0]
+}
+
+# The corner of the least delivered current, on which the mirror units are sized
+proc ::todamp::refine::least {context} {
+    set found ""
+    dict for {name corner} [dict get $context corners] {
+        if {![dict exists $corner bias]} {
+            fail "no delivered current of the reference at $name yet"
+        }
+        if {$found eq "" || [dict get $corner bias] < [dict get $context corners $found bias]} {
+            set found $name
+        }
+    }
+    return $found
 }
 
 proc ::todamp::refine::point {context device corner length vds by value} {
     if {$vds eq "vdd2"} {
         set vds [expr {[dict get $context corners $corner vdd] / 2.0}]
     }
-    return [::todamp::tables::point [dict get $context limits] [dict get $context cache] $device \
+    return [::todamp::tables::point [dict get $context config] [dict get $context cache] $device \
         $corner $length $vds $by $value {puts stderr}]
 }
 
@@ -88,8 +90,7 @@ proc ::todamp::refine::design {context knobs} {
     variable pair_width_max_um
     dict with knobs {}
     set spec [dict get $context spec]
-    set least [dict get $context least]
-    set i8 [dict get $context corners $least bias]
+    set i8 [dict get $context corners [least $context] bias]
     set i8_ua [expr {$i8 * 1e6}]
 
     # MIRROR UNIT
@@ -154,6 +155,7 @@ proc ::todamp::refine::estimate {context sizes corner} {
     variable cpar
     variable c1_wiring
     variable roles
+    variable rise_share
     set spec [dict get $context spec]
     set cl [dict get $spec cl]
     set bias [dict get $context corners $corner bias]
@@ -199,9 +201,17 @@ proc ::todamp::refine::estimate {context sizes corner} {
     set pm [expr {90 - atan($gbw / $p2) * $degrees + atan($gbw * $zero_time) * $degrees \
         - atan($gbw / $p3) * $degrees - (atan($gbw / $mirror) - atan($gbw / (2 * $mirror))) * $degrees}]
     set gain [expr {20 * log10($gm(M1) / ($gds(M1) + $gds(M4)) * $gm(M6) / ($gds(M6) + $gds(M7)))}]
+
+    # SLEW AND SUPPLY
+    # A rising edge is held by M7 into CL, k Cc and the output's own capacitance, or by the
+    # tail that sinks the current of Cc, whichever is less. The supply feeds M5, M7, M8 and
+    # the reference's own branches.
+    set rise_output [expr {$i7 / ($cl + $rise_share * $cc + $cpar) / 1e6}]
+    set rise_internal [expr {$i5 / $cc / 1e6}]
     return [dict create gain_db $gain gbw_mhz [expr {$gbw / 1e6}] pm_deg $pm \
-        sr_rise_vus [expr {$i7 / ($cl + $cc + $cpar) / 1e6}] sr_fall_vus [expr {$i5 / $cc / 1e6}] \
-        idd_ua [expr {($bias + $i5 + $i7) * 1e6}]]
+        sr_rise_vus [expr {min($rise_output, $rise_internal)}] sr_fall_vus $rise_internal \
+        rise_output_vus $rise_output rise_internal_vus $rise_internal \
+        idd_ua [expr {($bias + $i5 + $i7 + [dict get $context corners $corner own]) * 1e6}]]
 }
 
 # WORST CORNER
@@ -261,7 +271,8 @@ proc ::todamp::refine::read_values {path wanted} {
 }
 
 # SIZES FILE
-proc ::todamp::refine::json {sizes written_by {reference ""}} {
+# figures and met: the worst simulated figure of each row and its verdict, where known
+proc ::todamp::refine::json {sizes written_by {reference ""} {figures {}} {met {}}} {
     set lines [list "\{" "  \"written_by\": \"$written_by\"," "  \"ibias_ua\": [dict get $sizes ibias_ua],"]
     lappend lines "  \"devices\": \{"
     set entries {}
@@ -272,8 +283,15 @@ proc ::todamp::refine::json {sizes written_by {reference ""}} {
     }
     lappend lines [join $entries ",\n"] "  \},"
     lappend lines [format {  "cc": {"w_um": %s, "l_um": %s},} [dict get $sizes cc w_um] [dict get $sizes cc l_um]]
+    set more [expr {[dict size $figures] || $reference ne ""}]
     lappend lines [format {  "rz": {"w_um": %s, "l_um": %s, "segments": %d}%s} [dict get $sizes rz w_um] \
-        [dict get $sizes rz l_um] [dict get $sizes rz segments] [expr {$reference eq "" ? "" : ","}]]
+        [dict get $sizes rz l_um] [dict get $sizes rz segments] [expr {$more ? "," : ""}]]
+    if {[dict size $figures]} {
+        set shown [lmap {key value} $figures {format {"%s": %s} $key [format %.6g $value]}]
+        set verdicts [lmap {key value} $met {format {"%s": %s} $key [expr {$value ? "true" : "false"}]}]
+        lappend lines "  \"figures\": \{[join $shown {, }]\}," \
+            "  \"met\": \{[join $verdicts {, }]\}[expr {$reference eq "" ? "" : ","}]"
+    }
     if {$reference ne ""} {
         lappend lines [::todamp::reference::json $reference]
     }
@@ -281,24 +299,68 @@ proc ::todamp::refine::json {sizes written_by {reference ""}} {
     return [join $lines \n]\n
 }
 
-# The reference of a sizing: its copy of M8 follows the sizing, so it is sized again for
-# each M8 and kept.
-proc ::todamp::refine::reference {context sizes} {
-    variable references
-    set m8 [dict get $sizes devices M8]
-    set key [list [dict get $m8 w_um] [dict get $m8 l_um]]
-    if {![info exists references($key)]} {
-        set references($key) [::todamp::reference::size [dict get $context spec] \
-            [dict get $context limits] [dict get $context cache] $m8]
+# REFERENCE
+# opamp_bias from a sizes file, or sized from bias_floor and bias_spread. Its copy MD1 of M8
+# follows each sizing.
+proc ::todamp::refine::take_reference {context {sizes ""}} {
+    if {$sizes ne "" && [dict exists $sizes reference]} {
+        set reference [dict get $sizes reference]
+        dict set reference clamp [dict get $sizes clamp]
+    } else {
+        set reference [::todamp::reference::size [dict get $context spec] [dict get $context config] \
+            [dict get $context cache] {w_um 1 l_um 1}]
     }
-    return $references($key)
+    dict set context reference $reference
+    return $context
+}
+
+proc ::todamp::refine::reference {context sizes} {
+    set reference [dict get $context reference]
+    set m8 [dict get $sizes devices M8]
+    foreach key {w_um l_um fingers} {
+        dict set reference devices MD1 $key [dict get $m8 $key]
+    }
+    return $reference
+}
+
+# The bias bench at every corner gives the current delivered to M8 and the reference's own
+# supply current. Neither depends on the amplifier, because the bench holds ibias with a source,
+# so one run a corner serves every iteration. A first sizing at the current that the reference
+# is sized to deliver carries the netlists.
+proc ::todamp::refine::measure_reference {context folder workers report} {
+    set provisional [dict create n5 5 n7 27 cc 1.5e-12 l_pair 0.5 l_load 1.0 l_source 1.0 \
+        gm_id_pair 15.0 gm_id_load 12.0 gm_id_source 8.0 rz_scale 1.0]
+    set planned [expr {[dict get $context spec bias_floor] * (1 + $::todamp::reference::floor_margin)}]
+    dict for {name -} [dict get $context corners] {
+        dict set context corners $name bias $planned
+    }
+    set sizes [design $context $provisional]
+    set corners [dict keys [dict get $context corners]]
+    lassign [simulate $context $sizes $folder $workers {bias} 0 [list bias_least $corners bias_supply $corners]] \
+        found - runs
+    dict incr context runs $runs
+    foreach name $corners {
+        set delivered [dict get $found bias_least $name]
+        set own [dict get $found bias_supply $name]
+        if {$delivered <= 0} {
+            fail "the reference delivers no current to M8 at $name ($delivered uA)"
+        }
+        if {$own <= 0 || $own >= 1e6} {
+            fail "the reference's own supply current at $name reads $own uA"
+        }
+        dict set context corners $name bias [expr {$delivered * 1e-6}]
+        dict set context corners $name own [expr {$own * 1e-6}]
+        {*}$report [format "reference at %-8s delivers %.4g uA to M8 and draws %.4g uA itself (bias bench)" \
+            $name $delivered $own]
+    }
+    return $context
 }
 
 # SIMULATION
 # The benches run on the schematic under signoff sim, with the netlists of this sizing in a
-# folder of its own. Returns the figures per row and place, and the count of ngspice runs.
-proc ::todamp::refine::simulate {context sizes folder workers samples} {
-    variable rows
+# folder of its own. wanted: row -> places. Returns the figures of those rows, every figure
+# of the report, and the count of ngspice runs.
+proc ::todamp::refine::simulate {context sizes folder workers benches samples wanted} {
     set root [dict get $context root]
     file delete -force $folder
     file mkdir $folder
@@ -311,8 +373,7 @@ proc ::todamp::refine::simulate {context sizes folder workers samples} {
 
     set cells [file normalize [file join $folder cells]]
     set out [file join $folder signoff]
-    set benches [dict get $context [expr {$samples > 0 ? "benches_mismatch" : "benches"}]]
-    set command [list signoff sim signoff/opamp.toml {*}$benches --schematic -j $workers \
+    set command [list signoff sim [dict get $context config] {*}$benches --schematic -j $workers \
         -D cells=$cells --out $out --samples $samples]
     if {$samples > 0} {
         lappend command --corner tt
@@ -329,7 +390,17 @@ proc ::todamp::refine::simulate {context sizes folder workers samples} {
     if {[regexp -line {^SIGNOFF (ERROR|FAIL).*$} $log problem]} {
         fail "signoff sim: $problem; see [file join $folder signoff.log]"
     }
+    lassign [read_values [file join $out spec values.csv] $wanted] found all
+    set runs [llength [glob -nocomplain -types d -directory [file join $out spec] */*]]
+    if {$runs == 0} {
+        fail "signoff sim left no run folders in [file join $out spec]"
+    }
+    return [list $found $all $runs]
+}
 
+# The rows of the benches at every corner, or over the samples at tt
+proc ::todamp::refine::wanted {context samples} {
+    variable rows
     set wanted {}
     foreach {row - - -} $rows {
         if {$samples > 0} {
@@ -342,12 +413,7 @@ proc ::todamp::refine::simulate {context sizes folder workers samples} {
             lappend wanted $row [dict keys [dict get $context corners]]
         }
     }
-    lassign [read_values [file join $out spec values.csv] $wanted] found all
-    set runs [llength [glob -nocomplain -types d -directory [file join $out spec] */*]]
-    if {$runs == 0} {
-        fail "signoff sim left no run folders in [file join $out spec]"
-    }
-    return [list $found $all $runs]
+    return $wanted
 }
 
 # TARGETS
@@ -359,8 +425,9 @@ proc ::todamp::refine::target {context row} {
     foreach {name key sense -} $rows {
         if {$name eq $row} {
             set limit [dict get $spec $key]
-            if {$key eq "slew" || $key eq "gbw"} {
-                set limit [expr {$limit / 1e6}]
+            switch -- $key {
+                slew - gbw {set limit [expr {$limit / 1e6}]}
+                idd_max {set limit [expr {$limit * 1e6}]}
             }
             return [list $sense $limit [expr {$sense eq "min" ? $limit * (1 + $margin) : $limit * (1 - $margin)}]]
         }
@@ -383,34 +450,112 @@ proc ::todamp::refine::short {context found suffix use_margin} {
     return $missed
 }
 
+# KNOB CHOICE
+# A short rising edge takes units in M5 while I5/Cc is the lower of its two limits, else in M7.
+proc ::todamp::refine::rise_knob {internal output} {
+    return [expr {$internal < $output ? "n5" : "n7"}]
+}
+
+# costs: knob -> {phase margin lost, bandwidth gained}. The knob that loses the least phase
+# margin per MHz gained; none where no knob gains.
+proc ::todamp::refine::bandwidth_knob {costs} {
+    set chosen ""
+    dict for {knob cost} $costs {
+        lassign $cost lost gained
+        if {![number $lost] || ![number $gained]} {
+            fail "the cost of $knob is not a pair of numbers: '$cost'"
+        }
+        if {$gained <= 0} {
+            continue
+        }
+        set per_mhz [expr {$lost / $gained}]
+        if {$chosen eq "" || $per_mhz < $least} {
+            set chosen $knob
+            set least $per_mhz
+        }
+    }
+    return $chosen
+}
+
+# What one more unit of M5 and a tenth more gm/ID of the pair each cost at the corner where
+# the phase margin binds, from the estimates
+proc ::todamp::refine::bandwidth_costs {context knobs corner} {
+    set base [estimate $context [design $context $knobs] $corner]
+    set trials [dict create n5 [dict replace $knobs n5 [expr {[dict get $knobs n5] + 1}]]]
+    set raised [expr {min([dict get $knobs gm_id_pair] * 1.1, [dict get $context pair_peak])}]
+    if {$raised > [dict get $knobs gm_id_pair] * 1.001} {
+        dict set trials gm_id_pair [dict replace $knobs gm_id_pair $raised]
+    }
+    set costs {}
+    dict for {knob trial} $trials {
+        set figures [estimate $context [design $context $trial] $corner]
+        dict set costs $knob [list [expr {[dict get $base pm_deg] - [dict get $figures pm_deg]}] \
+            [expr {[dict get $figures gbw_mhz] - [dict get $base gbw_mhz]}]]
+    }
+    return $costs
+}
+
+# Units of a source that a row leaves spare: those above what its worst simulated figure
+# needs to reach its target with margin, taking the figure in proportion to the units
+proc ::todamp::refine::spare {context found units row} {
+    lassign [target $context $row] - - wanted
+    lassign [worst [dict get $found $row] min] - value
+    if {$value <= $wanted} {
+        return 0
+    }
+    return [expr {int(floor($units * (1 - double($wanted) / $value)))}]
+}
+
+# The knobs that a step moved, in words
+proc ::todamp::refine::changes {before after} {
+    set words {}
+    foreach {knob text} {
+        n5 {M5 %d units} n7 {M7 %d units} gm_id_pair {pair gm/ID %.1f} cc {Cc %.2f pF}
+        gm_id_load {M3, M4, M6 at gm/ID %.1f} l_load {L of M3, M4, M6 %.2f um} l_source {L of M5, M7, M8 %.2f um}
+    } {
+        set value [dict get $after $knob]
+        if {$value != [dict get $before $knob]} {
+            lappend words [format $text [expr {$knob eq "cc" ? $value * 1e12 : $value}]]
+        }
+    }
+    return [join $words ", "]
+}
+
 # STEP
-# Moves the knobs against each missed row, in proportion to its shortfall.
-proc ::todamp::refine::step {context knobs missed} {
-    set changed {}
+# Moves the knobs against each missed row, in proportion to its shortfall. found holds the
+# simulated figures, to find where the phase margin binds.
+proc ::todamp::refine::step {context knobs missed found} {
     set peak [dict get $context pair_peak]
     set bandwidth_short [dict exists $missed gbw]
+    set sizes [design $context $knobs]
+
+    # Rows that raise the same source take the greatest of their demands, each from the
+    # sizing simulated, so that they do not compound.
+    set base $knobs
+    set raise {{knobs base knob units} {
+        dict set knobs $knob [expr {max([dict get $knobs $knob], [dict get $base $knob] + 1, $units)}]
+        return $knobs
+    }}
     dict for {row miss} $missed {
         lassign $miss where value wanted
         set ratio [expr {$value > 0 ? double($wanted) / $value : 2.0}]
         switch -- $row {
             sr_fall {
-                dict set knobs n5 [expr {int(ceil([dict get $knobs n5] * $ratio * 1.02))}]
-                lappend changed "M5 [dict get $knobs n5] units"
+                set knobs [apply $raise $knobs $base n5 [expr {int(ceil([dict get $base n5] * $ratio * 1.02))}]]
             }
             sr_rise {
-                dict set knobs n7 [expr {int(ceil([dict get $knobs n7] * $ratio * 1.02))}]
-                lappend changed "M7 [dict get $knobs n7] units"
+                set figures [estimate $context $sizes $where]
+                set knob [rise_knob [dict get $figures rise_internal_vus] [dict get $figures rise_output_vus]]
+                set knobs [apply $raise $knobs $base $knob [expr {int(ceil([dict get $base $knob] * $ratio * 1.02))}]]
             }
             gbw {
-                set raised [expr {[dict get $knobs gm_id_pair] * $ratio * 1.03}]
-                if {$raised <= $peak} {
+                lassign [worst [dict get $found pm] min] binding
+                set knob [bandwidth_knob [bandwidth_costs $context $base $binding]]
+                if {$knob eq "gm_id_pair"} {
+                    set raised [expr {min($peak, [dict get $base gm_id_pair] * $ratio * 1.03)}]
                     dict set knobs gm_id_pair $raised
-                    lappend changed [format "pair gm/ID %.1f" $raised]
-                } else {
-                    set rest [expr {$raised / $peak}]
-                    dict set knobs gm_id_pair $peak
-                    dict set knobs n5 [expr {int(ceil([dict get $knobs n5] * $rest))}]
-                    lappend changed [format "pair gm/ID %.1f, M5 %d units" $peak [dict get $knobs n5]]
+                } elseif {$knob eq "n5"} {
+                    set knobs [apply $raise $knobs $base n5 [expr {int(ceil([dict get $base n5] * $ratio * 1.02))}]]
                 }
             }
             pm {
@@ -418,38 +563,43 @@ proc ::todamp::refine::step {context knobs missed} {
                 # moves out with the current of M6 and M7 instead.
                 set factor [expr {1 + 0.03 * ($wanted - $value) + 0.05}]
                 if {$bandwidth_short} {
-                    dict set knobs n7 [expr {int(ceil([dict get $knobs n7] * $factor))}]
-                    lappend changed "M7 [dict get $knobs n7] units"
+                    set knobs [apply $raise $knobs $base n7 [expr {int(ceil([dict get $base n7] * $factor))}]]
                 } else {
                     dict set knobs cc [expr {[dict get $knobs cc] * $factor}]
-                    lappend changed [format "Cc %.2f pF" [expr {[dict get $knobs cc] * 1e12}]]
                 }
             }
             idd {
-                # The tail gives up current first, since the slew floors set the output stage.
-                set unit [expr {[dict get $context corners [dict get $context least] bias] * 1e6}]
-                set units [expr {max(1, int(ceil(($value - $wanted) / $unit)))}]
-                if {[dict get $knobs n5] - $units >= 2 && ![dict exists $missed sr_fall]
-                        && ![dict exists $missed gbw]} {
-                    dict set knobs n5 [expr {[dict get $knobs n5] - $units}]
-                    lappend changed "M5 [dict get $knobs n5] units"
+                # M7 gives up the units that its rising edge leaves spare, then M5 those that both
+                # edges and the bandwidth leave spare, since the tail also sinks the current of Cc.
+                set unit [expr {[dict get $context corners $where bias] * 1e6}]
+                set needed [expr {max(1, int(ceil(($value - $wanted) / $unit)))}]
+                set output [spare $context $found [dict get $base n7] sr_rise]
+                set tail [dict get $base n5]
+                set tail [expr {min([spare $context $found $tail sr_fall], [spare $context $found $tail sr_rise],
+                    [spare $context $found $tail gbw], $tail - 2)}]
+                set from_output [expr {min($needed, $output)}]
+                set from_tail [expr {max(0, min($needed - $from_output, $tail))}]
+                if {$from_output > 0} {
+                    dict set knobs n7 [expr {[dict get $base n7] - $from_output}]
+                }
+                if {$from_tail > 0} {
+                    dict set knobs n5 [expr {[dict get $base n5] - $from_tail}]
                 }
             }
             gain {
                 if {[dict get $knobs gm_id_load] < 15} {
                     dict set knobs gm_id_load [expr {min(15.0, [dict get $knobs gm_id_load] * 1.25)}]
-                    lappend changed [format "M3, M4, M6 at gm/ID %.1f" [dict get $knobs gm_id_load]]
                     continue
                 }
-                foreach knob {l_load l_source} {
-                    dict set knobs $knob [::todamp::sizes::grid [expr {min(4.0, [dict get $knobs $knob] * 1.5)}]]
+                if {[dict get $knobs l_load] < 4.0 || [dict get $knobs l_source] < 4.0} {
+                    foreach knob {l_load l_source} {
+                        dict set knobs $knob [::todamp::sizes::grid [expr {min(4.0, [dict get $knobs $knob] * 1.5)}]]
+                    }
                 }
-                lappend changed [format "L of M3, M4, M6 %.2f um, of M5, M7, M8 %.2f um" \
-                    [dict get $knobs l_load] [dict get $knobs l_source]]
             }
         }
     }
-    return [list $knobs [join $changed ", "]]
+    return [list $knobs [changes $base $knobs]]
 }
 
 # START
@@ -473,8 +623,9 @@ proc ::todamp::refine::start {context} {
     variable margin
     variable cpar
     variable slew_measure
+    variable rise_share
     set spec [dict get $context spec]
-    set least [dict get $context least]
+    set least [least $context]
     set i8 [dict get $context corners $least bias]
     set floor [expr {[dict get $spec slew] * (1 + $margin) * $slew_measure}]
     set stretch [expr {[dict get $context corners $least density] / [dict get $context corners tt density]}]
@@ -488,7 +639,7 @@ proc ::todamp::refine::start {context} {
     set closest ""
     for {set cc 0.6e-12} {$cc < 0.25 * [dict get $spec cl]} {set cc [expr {$cc * 1.05}]} {
         dict set knobs cc $cc
-        dict set knobs n7 [expr {int(ceil($floor * ([dict get $spec cl] + $cc * $stretch + $cpar) / $i8))}]
+        dict set knobs n7 [expr {int(ceil($floor * ([dict get $spec cl] + $rise_share * $cc * $stretch + $cpar) / $i8))}]
         set slew_units [expr {int(ceil($floor * $cc * $stretch / $i8))}]
         lassign [dict get [::todamp::kit::limits sg13_hv_pmos] fingers_max] key most
         if {[dict get $knobs n7] > $most || 2 * $slew_units > $most} {
@@ -533,28 +684,7 @@ proc ::todamp::refine::start {context} {
     return [list $context $chosen]
 }
 
-proc ::todamp::refine::idd {context sizes} {
-    variable margin
-    set greatest ""
-    dict for {corner -} [dict get $context corners] {
-        set value [dict get [estimate $context $sizes $corner] idd_ua]
-        if {$greatest eq "" || $value > [lindex $greatest 1]} {
-            set greatest [list $corner $value]
-        }
-    }
-    return [list {*}$greatest [expr {[dict get $context spec idd_max] * 1e6 * (1 - $margin)}]]
-}
-
 # LOOP
-# Stretch rows are printed and not chased.
-proc ::todamp::refine::stretch {values row sense about unit report} {
-    if {![dict exists $values $row]} {
-        return
-    }
-    lassign [worst [dict get $values $row] $sense] where value
-    {*}$report [format "     %s %.4g %s at %s (stretch, not chased)" $about $value $unit $where]
-}
-
 proc ::todamp::refine::cell {estimate simulated where} {
     if {$estimate eq "-"} {
         return [format "%7s %7.4g %-7s" - $simulated $where]
@@ -562,9 +692,38 @@ proc ::todamp::refine::cell {estimate simulated where} {
     return [format "%7.4g %7.4g %-7s" $estimate $simulated $where]
 }
 
+# Fewer rows missed is better, then the smaller sum of shortfalls
+proc ::todamp::refine::better {missed best} {
+    set shortfall 0.0
+    dict for {row miss} $missed {
+        lassign $miss where value wanted
+        set shortfall [expr {$shortfall + abs($wanted - $value) / abs($wanted)}]
+    }
+    set better [expr {$best eq "" || [dict size $missed] < [dict get $best count]
+        || ([dict size $missed] == [dict get $best count] && $shortfall < [dict get $best shortfall])}]
+    return [list $better $shortfall]
+}
+
+# The worst simulated figure of each row and whether it holds its limit, for the sizes file
+proc ::todamp::refine::verdicts {context found suffix} {
+    variable rows
+    set figures {}
+    set met {}
+    foreach {row - sense figure} $rows {
+        lassign [target $context $row] - limit
+        lassign [worst [dict get $found $row$suffix] $sense] - value
+        dict set figures $figure$suffix $value
+        dict set met $row$suffix [::todamp::spec::meets $value $sense $limit]
+    }
+    return [list $figures $met]
+}
+
+# Iterates until every row holds with margin at every corner and its limit over the samples,
+# or stops: after the count of iterations, when no knob moves, or when a step returns to a
+# sizing already simulated. Returns the result with the best sizing and why it stopped.
 proc ::todamp::refine::run {context knobs iterations workers report} {
     variable rows
-    set runs 0
+    variable benches
     set best ""
     set changed "start"
     set header [format "%-4s %-40s" it changed]
@@ -572,21 +731,14 @@ proc ::todamp::refine::run {context knobs iterations workers report} {
         append header [format " %23s" "$row est/sim where"]
     }
     {*}$report "$header   runs"
+    set visited [list $knobs]
+    set reason ""
     for {set iteration 1} {$iteration <= $iterations} {incr iteration} {
         set sizes [design $context $knobs]
         set folder [file join [dict get $context work] iteration_$iteration]
-        lassign [simulate $context $sizes $folder $workers 0] found all count
-        incr runs $count
+        lassign [simulate $context $sizes $folder $workers $benches 0 [wanted $context 0]] found all count
+        dict incr context runs $count
         set missed [short $context $found "" 1]
-
-        # SUPPLY CURRENT
-        # No bench measures it before the reference lands, so the estimate at the corner of
-        # the greatest bias stands in, and a sizing over the limit less the margin misses.
-        set idd [idd $context $sizes]
-        lassign $idd where value wanted
-        if {![::todamp::spec::meets $value max $wanted]} {
-            dict set missed idd $idd
-        }
 
         # ROW OF THE TABLE
         set line [format "%-4d %-40s" $iteration [string range $changed 0 39]]
@@ -595,45 +747,57 @@ proc ::todamp::refine::run {context knobs iterations workers report} {
             set estimate [dict get [estimate $context $sizes $where] $figure]
             append line [format " %23s" [cell $estimate $value $where]]
         }
-        {*}$report "$line   $runs"
-        {*}$report [format "     supply current %.4g uA at %s (estimate)" [lindex $idd 1] [lindex $idd 0]]
-        stretch $all psrr min "PSRR" dB $report
+        {*}$report "$line   [dict get $context runs]"
 
-        set shortfall 0.0
-        dict for {row miss} $missed {
-            lassign $miss where value wanted
-            set shortfall [expr {$shortfall + abs($wanted - $value) / abs($wanted)}]
-        }
-        if {$best eq "" || [dict size $missed] < [dict get $best count]
-                || ([dict size $missed] == [dict get $best count] && $shortfall < [dict get $best shortfall])} {
-            set best [dict create sizes $sizes found $found missed $missed count [dict size $missed] \
+        lassign [better $missed $best] improved shortfall
+        if {$improved} {
+            set best [dict create sizes $sizes found $found suffix "" missed $missed count [dict size $missed] \
                 shortfall $shortfall iteration $iteration]
         }
 
         if {![dict size $missed]} {
             set folder [file join [dict get $context work] iteration_${iteration}_mismatch]
-            lassign [simulate $context $sizes $folder $workers 30] found_mc all_mc count
-            incr runs $count
+            lassign [simulate $context $sizes $folder $workers $benches 30 [wanted $context 30]] found_mc - count
+            dict incr context runs $count
             set missed [short $context $found_mc _mc 0]
             set line [format "%-4s %-40s" "" "30 mismatch samples at tt"]
             foreach {row - sense -} $rows {
                 lassign [worst [dict get $found_mc ${row}_mc] $sense] where value
                 append line [format " %23s" [cell - $value "#[lindex $where end]"]]
             }
-            {*}$report "$line   $runs"
-            stretch $all_mc offset_sigma max "offset, one sigma" mV $report
+            {*}$report "$line   [dict get $context runs]"
             if {![dict size $missed]} {
-                return [dict create sizes $sizes reached 1 runs $runs iterations $iteration \
-                    found $found found_mc $found_mc all $all all_mc $all_mc]
+                return [dict create sizes $sizes reached 1 runs [dict get $context runs] iterations $iteration \
+                    found $found found_mc $found_mc all $all reason ""]
             }
             dict for {row miss} $missed {
                 {*}$report "     [lindex $miss 0] misses $row: [lindex $miss 1], limit [lindex $miss 2]"
             }
+            dict set best found $found_mc
+            dict set best suffix _mc
+            dict set best missed $missed
+            dict set best iteration $iteration
+            dict set best sizes $sizes
         }
-        lassign [step $context $knobs $missed] knobs changed
+        if {$iteration == $iterations} {
+            set reason "the count of $iterations iterations is spent"
+            break
+        }
+        lassign [step $context $knobs $missed $found] stepped changed
+        if {$stepped eq $knobs} {
+            set reason "no knob moves against [join [dict keys $missed] {, }]"
+            break
+        }
+        if {[lsearch -exact $visited $stepped] >= 0} {
+            set reason "the step returns to a sizing already simulated ($changed)"
+            break
+        }
+        set knobs $stepped
+        lappend visited $knobs
     }
-    return [dict create sizes [dict get $best sizes] reached 0 runs $runs iterations $iterations \
-        found [dict get $best found] missed [dict get $best missed] best [dict get $best iteration]]
+    return [dict create sizes [dict get $best sizes] reached 0 runs [dict get $context runs] \
+        iterations $iteration found [dict get $best found] suffix [dict get $best suffix] \
+        missed [dict get $best missed] best [dict get $best iteration] reason $reason]
 }
 
 # The knobs of a given sizing, read back through the tables at tt

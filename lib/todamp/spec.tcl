@@ -21,7 +21,6 @@ namespace eval ::todamp::spec {
         gain    {0 dB     "least open-loop gain, for refine"    1 200}
         pm      {0 deg    "least phase margin, for refine"      1 90}
     }
-    variable bias_range {1e-9 10e-3}         ;# ibias_CORNER
     variable suffixes {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
 
     # The phase-margin rule of the square-law method
@@ -68,7 +67,6 @@ proc ::todamp::spec::value {text} {
 proc ::todamp::spec::parse {text source {warningsVar ""}} {
     variable names
     variable cc_over_cl
-    variable bias_range
     if {$warningsVar ne ""} {
         upvar 1 $warningsVar warnings
     }
@@ -89,7 +87,11 @@ proc ::todamp::spec::parse {text source {warningsVar ""}} {
         }
         lassign $words name text
         set name [string tolower $name]
-        if {![dict exists $names $name] && ![regexp {^ibias_[a-z][a-z0-9_]*$} $name]} {
+        if {[string match ibias_* $name]} {
+            fail "$at: $name is not taken, because refine simulates the currents that opamp_bias\
+                delivers at every corner"
+        }
+        if {![dict exists $names $name]} {
             fail "$at: unknown name '$name'"
         }
         if {[dict exists $spec $name]} {
@@ -101,9 +103,8 @@ proc ::todamp::spec::parse {text source {warningsVar ""}} {
         if {$given <= 0} {
             fail "$at: $name must be positive: '$text'"
         }
-        lassign [expr {[dict exists $names $name] ? [lrange [dict get $names $name] 3 4] : $bias_range}] \
-            least greatest
-        set unit [expr {[dict exists $names $name] ? [lindex [dict get $names $name] 1] : "A"}]
+        lassign [lrange [dict get $names $name] 3 4] least greatest
+        set unit [lindex [dict get $names $name] 1]
         if {$given < $least || $given > $greatest} {
             fail [format "%s: %s of %s lies outside %s to %s, where the method holds" $at $name \
                 [engineering $given $unit] [engineering $least $unit] [engineering $greatest $unit]]

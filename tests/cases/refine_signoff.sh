@@ -1,17 +1,23 @@
 #!/bin/sh
 # Stands in for signoff sim in tests/refine.test: it writes the planted figures of
-# REFINE_PLANTED (corners) or REFINE_PLANTED_MISMATCH (samples) as values.csv.
+# REFINE_PLANTED_BIAS (the bias bench), REFINE_PLANTED (the other benches at the corners) or
+# REFINE_PLANTED_MISMATCH (samples) as values.csv, and appends its arguments to
+# REFINE_PLANTED_LOG where that is set.
+[ -n "$REFINE_PLANTED_LOG" ] && echo "$*" >> "$REFINE_PLANTED_LOG"
 out=""
 samples=0
+bias=0
 while [ $# -gt 0 ]; do
     case $1 in
         --out) out=$2; shift ;;
         --samples) samples=$2; shift ;;
+        bias) bias=1 ;;
     esac
     shift
 done
 [ -n "$out" ] || { echo "SIGNOFF ERROR: no --out"; exit 2; }
 planted=$REFINE_PLANTED
+[ "$bias" -eq 1 ] && planted=$REFINE_PLANTED_BIAS
 [ "$samples" -gt 0 ] && planted=$REFINE_PLANTED_MISMATCH
 if [ "$(head -n 1 "$planted")" = "ERROR" ]; then
     echo "SIGNOFF ERROR: planted failure"

@@ -63,7 +63,7 @@ w = 10.13 um for id = 5 uA
 
 ## Refinement on simulation
 
-`todampsizer refine SPEC [--from SIZES] [--iterations N] [-j N] [--json FILE]` sizes opamp_core on the tables, runs the benches on the schematic at tt, ss_cold and ff_hot under `signoff sim`, and moves currents, Cc and lengths until the gain, bandwidth, phase margin and both slew rates hold with 10 % margin at their worst corner and in 30 mismatch samples at tt (`doc/refine.rst`). The committed sizes in `design/opamp_sizes.json` are its output for `design/opamp.spec`, and `doc/refine.out` holds the run that wrote them.
+`todampsizer refine SPEC [--from SIZES] [--config TOML] [--iterations N] [-j N] [--json FILE]` sizes opamp_core on the tables for the corners of the sign-off configuration (`signoff/opamp.toml` with its includes, or a scratch one that adds corners). It runs the bias bench of opamp_bias once at every corner for the current delivered to M8, then the ac, slew and op benches on the schematic under `signoff sim`, and moves currents, Cc and lengths until the gain, bandwidth, phase margin, both slew rates and the supply current hold with 10 % margin at their worst corner and their limits over 30 mismatch samples at tt (`doc/refine.rst`). It prints the ngspice runs that it made. When it stops short, it says why, writes the best sizing with its missed rows to `--json` and exits 1. The committed sizes in `design/opamp_sizes.json` are its output for `design/opamp.spec`, and `doc/refine.out` holds the run that wrote them.
 
 ## Tools
 
