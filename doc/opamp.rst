@@ -20,34 +20,34 @@ The sizes in ``design/opamp_sizes.json`` are written by ``todampsizer refine`` f
      - Current at the least bias
    * - M1, M2
      - sg13_hv_pmos
-     - 188/0.5
+     - 187.8/0.5
      - 20
-     - 10.84 uA
+     - 10.83 uA
    * - M3, M4
      - sg13_hv_nmos
      - 11.78/1
      - 2
-     - 10.84 uA
+     - 10.83 uA
    * - M5
      - sg13_hv_pmos
      - 28.32/1
      - 8
-     - 21.68 uA
+     - 21.66 uA
    * - M6
      - sg13_hv_nmos
-     - 82.46/1
-     - 14
-     - 75.88 uA
+     - 85.35/1
+     - 15
+     - 78.52 uA
    * - M7
      - sg13_hv_pmos
-     - 99.12/1
-     - 28
-     - 75.88 uA
+     - 102.66/1
+     - 29
+     - 78.52 uA
    * - M8
      - sg13_hv_pmos
      - 3.54/1
      - 1
-     - 2.71 uA
+     - 2.708 uA
    * - Cc
      - cap_cmim
      - 40.58 x 40.58
@@ -55,11 +55,11 @@ The sizes in ``design/opamp_sizes.json`` are written by ``todampsizer refine`` f
      - 2.47 pF typical, 2.72 pF at wcs
    * - Rz
      - rppd
-     - 2 x (1 x 10.57)
+     - 2 x (1 x 10.21)
      -
-     - 5.5 kOhm typical
+     - 5.31 kOhm typical
 
-The currents are those at the least current that opamp_bias delivers over the corners, 2.71 uA at ff_hot, which ``design/opamp.spec`` gives refine. The whole amplifier then takes 100.3 uA.
+The currents are those at the least current that opamp_bias delivers over the corners, 2.708 uA at ff_hot, which refine measures with the bias bench. The whole amplifier then takes 102.9 uA, and the reference its own 6.4 uA to 13.8 uA on top (``doc/refine.out``).
 
 Hand sizing
 -----------

@@ -8,16 +8,33 @@ Method
 
 Every device is sized by its role, at tt, from the tables:
 
-- The mirror unit M8 takes the bias of the least-bias corner (2.5 uA at ss_cold) at gm/ID = 8 and L = 1 um, which leaves headroom for the sources. M5 and M7 are whole numbers of that unit, so the mirror ratios are exact.
+- The mirror unit M8 takes the least current that opamp_bias delivers over the corners at gm/ID = 8 and L = 1 um, which leaves headroom for the sources. M5 and M7 are whole numbers of that unit, so the mirror ratios are exact.
 - The input pair sits near the weak-inversion limit, at 0.95 of 0.9 times the peak gm/ID of the PMOS at L = 0.5 um, because the bandwidth per current grows with gm/ID. Its width comes from ID/W at that gm/ID and is split into an even count of fingers no wider than the kit allows (``pmosHV_maxW``, 10 um).
 - The mirror load M3, M4 works at gm/ID = 12 and L = 1 um, for gain, in an even count of fingers. M6 has the same length and current density as M4, so the systematic offset stays at zero.
 - Cc is a square of cap_cmim, and Rz = (1 + CL/Cc)/gm6 places the zero on the second pole, in an even count of rppd segments of at most 13 um. ``size`` draws Cc and Rz by the same procedure.
 
-The first sizing takes both slew floors at the least-bias corner, with Cc at its wcs value, 10 % margin and 5 % for the 20 % to 80 % measure. I7 is SR (CL + Cc + 0.5 pF) and I5 is SR Cc, raised to at most twice that for bandwidth. Cc is the smallest, from 0.6 pF in steps of 5 %, whose estimates hold the phase margin and the bandwidth with 10 % margin at every corner.
+Corners and the reference
+~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The estimates per corner read gm/ID, gm/gds and Cgg/W of each device from the tables at its ID/W and a VDS set by its role. The loop gain is the integrator gm1/(2 pi f Cc) with the second pole gm6 Cc/(C1 Cc + C2 Cc + C1 C2), the zero of Rz, the pole of Rz on the first-stage node and the pole-zero pair of the mirror. C1 holds the gate of M6, a third of the gate capacitance of M2 and of M4, and 0.1 pF of wiring, and C2 is CL and 0.5 pF. The crossing is found by bisection, and the phase margin is read there. The gain is gm1/(gds2 + gds4) times gm6/(gds6 + gds7). The slew rates are I5/Cc and I7/(CL + Cc + 0.5 pF), and the supply current is I5 + I7 + I8.
+refine sizes for the corners of a sign-off configuration (``--config``, by default ``signoff/opamp.toml``). It reads the ``[[corner]]`` tables of that file and of every file it includes, so a scratch configuration that includes ``signoff/opamp.toml`` and adds a corner is sized for that corner too. A corner given twice, a key that is not a corner's, a value of the wrong kind and an include that cannot be read all stop refine.
 
-Each iteration writes the netlists of its sizing to a folder of its own and runs the ac, slew and psrr benches on the schematic at tt, ss_cold and ff_hot with ``signoff sim`` (``-D cells=FOLDER``). The figures are read from signoff's ``values.csv``. A row missing there, a value that is not a number, or a run that signoff reports as an error stops refine with an error. A row that misses its limit with 10 % margin at its worst corner moves one knob in proportion to its shortfall:
+The reference is simulated, not typed into the specification. refine takes opamp_bias from the ``--from`` sizes, or sizes it from ``bias_floor`` and ``bias_spread`` as ``size`` does, and runs the bias bench on the schematic at every corner. The bench gives the current delivered to M8 (row bias_least) and the reference's own supply current (stretch row bias_supply). The delivered current does not depend on the amplifier, because the bench holds ibias with a source, so this runs once. The own current includes the detector's copy MD1 of M8, which is drawn at a first sizing's M8, and the estimates take it as measured. A specification that still gives ``ibias_tt`` or any other ``ibias_`` key is refused.
+
+Estimates
+~~~~~~~~~
+
+The first sizing takes both slew floors at the corner of the least delivered current, with Cc at that corner's value, 10 % margin and 5 % for the 20 % to 80 % measure. I7 is SR (CL + k Cc + 0.5 pF) with k = 1.25 and I5 is SR Cc, raised to at most twice that for bandwidth. Cc is the smallest, from 0.6 pF in steps of 5 %, whose estimates hold the phase margin and the bandwidth with 10 % margin at every corner.
+
+The estimates per corner read gm/ID, gm/gds and Cgg/W of each device from the tables at its ID/W and a VDS set by its role, with every branch scaled to the delivered current of that corner. The loop gain is the integrator gm1/(2 pi f Cc) with the second pole gm6 Cc/(C1 Cc + C2 Cc + C1 C2), the zero of Rz, the pole of Rz on the first-stage node and the pole-zero pair of the mirror. C1 holds the gate of M6, a third of the gate capacitance of M2 and of M4, and 0.1 pF of wiring, and C2 is CL and 0.5 pF. The crossing is found by bisection, and the phase margin is read there. The gain is gm1/(gds2 + gds4) times gm6/(gds6 + gds7).
+
+The falling edge is I5/Cc. The rising edge is the lesser of I7/(CL + k Cc + Cpar) and I5/Cc, because M7 charges CL and Cc while the tail must sink the current of Cc. The node between Cc and Rz falls while the output rises, so k is 1.25 and not 1. The supply current is I5 + I7 + I8 and the reference's own current from the bias bench.
+
+``tests/refine.test`` (case refine-rise-share) compares k with a second simulation. It takes the current of M7 from an operating point of the committed cells as a follower at 1.0 V and tt, and the rising edge from the slew bench at tt under ``signoff sim``. I7/(CL + 1.25 Cc + 0.5 pF) must lie within 5 % of the bench's edge.
+
+Steps
+~~~~~
+
+Each iteration writes the netlists of its sizing to a folder of its own and runs the ac, slew and op benches on the schematic at every corner with ``signoff sim`` (``-D cells=FOLDER``). The op bench runs on the top cell, so the supply current includes the reference. The figures are read from signoff's ``values.csv``. A row missing there, a value that is not a number, or a run that signoff reports as an error stops refine with an error. A row that misses its limit with 10 % margin at its worst corner moves one knob in proportion to its shortfall:
 
 .. list-table::
    :header-rows: 1
@@ -27,27 +44,31 @@ Each iteration writes the netlists of its sizing to a folder of its own and runs
    * - sr_fall
      - more units in M5
    * - sr_rise
-     - more units in M7
+     - more units in M5 while I5/Cc is the lower limit at the corner of the miss, else more units in M7
    * - gbw
-     - a higher gm/ID of the pair up to its cap, then more units in M5
+     - the knob that loses the least phase margin per MHz gained at the corner where the simulated phase margin binds, either more units in M5 or a higher gm/ID of the pair up to its cap
    * - pm
      - a larger Cc, or more units in M7 while the bandwidth is short as well
    * - gain
-     - a higher gm/ID of the load up to 15, then longer M3, M4, M6 and sources
-   * - supply current (estimate)
-     - fewer units in M5, while the falling slew and the bandwidth hold
+     - a higher gm/ID of the load up to 15, then longer M3, M4, M6 and sources up to 4 um
+   * - idd
+     - fewer units in M7, as many as its rising edge leaves spare over the row's target, then fewer in M5, as many as both edges and the bandwidth leave spare
 
-When every row holds, the 30 mismatch samples run once at tt, and a sample below a row's limit sends refine on. It stops after a fixed count of iterations (8 by default). Out of reach, it prints the sizing with the fewest rows missed and those rows, and exits non-zero. The stretch rows psrr and offset_sigma are printed and not chased. The supply current has no bench until the reference lands, so refine's estimate at the corner of the greatest bias stands in for it.
+Rows that raise the same source take the greatest of their demands, each from the sizing simulated, so that they do not compound. The cost of each bandwidth knob is read from the estimates, one more unit of M5 against a tenth more gm/ID of the pair. The estimates of the phase margin read a few degrees off the simulation, but both knobs are judged by the same estimate at the same corner.
+
+When every row holds, the ac, slew and op benches run over 30 mismatch samples at tt, and a sample past a row's limit sends refine on. refine stops after a fixed count of iterations (8 by default), when no knob moves against the rows still short, or when a step returns to a sizing already simulated, and it names the reason. It then prints the sizing with the fewest rows missed and those rows with their figures, writes that sizing to ``--json`` with the worst figure of every row and whether it holds, and exits 1. A sizing that holds exits 0 and writes the same. refine counts the ngspice runs that signoff made (one run folder each) and prints the count after each iteration. The stretch rows psrr and offset_sigma are left to the sign-off.
 
 Committed run
 -------------
 
-``doc/refine.out`` holds the run that wrote ``design/opamp_sizes.json``, ``bin/todampsizer refine design/opamp.spec -j 2 --json design/opamp_sizes.json`` on the tree of commit ea4ddc2. The specification gives refine the currents that opamp_bias delivers at each corner (2.73, 2.77 and 2.71 uA, from its bias bench), and the units are sized on the least of them. The run took 1 iteration, 101 ngspice runs and 121 s of wall time on two workers, with the tables already in the cache. Each row gives the estimate and the simulated figure at the row's worst corner. It gives the sizes of the earlier run on commit 42bd1f6 but for the input pair, which the kit's widest finger of 10 um now splits into 20 fingers of 9.4 um (188 um) where that run drew 6 of 31.35 um, and for MS2, MD3 and RD of the reference, which now lie within the kit's length (``doc/opamp_bias.rst``).
+``doc/refine.out`` holds the run that wrote ``design/opamp_sizes.json``, ``bin/todampsizer refine design/opamp.spec -j 2 --json design/opamp_sizes.json`` on the tree of commit e086a54, with the tables already in the cache. The bias bench gave 2.732 uA at tt, 2.769 uA at ss_cold and 2.708 uA at ff_hot, and the units are sized on the least of them. Each row of the table gives the estimate and the simulated figure at the row's worst corner.
 
 .. literalinclude:: refine.out
    :language: text
 
-The estimates of that iteration lie within 9 % of the simulation for the bandwidth and both slew rates. The phase margin is estimated 6 deg low, so the first Cc comes out larger than the simulation would need. ``tests/refine.test`` (case refine-estimates) makes these estimates again from the committed sizes and holds them within 20 % of the simulated figures.
+The run took 1 iteration and 105 ngspice runs: 3 of the bias bench, 9 of the ac, slew and op benches at the three corners, and 93 over the mismatch samples (31 run folders a bench, the nominal run at tt among them). The aim of a pass in at most 60 runs is met at the corners, with 12 runs, but not with the mismatch check, which alone takes 93. Against the run on commit ea4ddc2, whose sizes were signed off before, M7 and M6 each gained one unit (29 units, 78.5 uA) because the first sizing now counts 1.25 Cc in the load of the rising edge, and the pair and Rz moved by a grid step with the delivered current (2.708 uA where the specification had given 2.71 uA).
+
+The estimates lie within 6 % of the simulation for the bandwidth, the rising edge and the supply current, and within 7 % for the falling edge. The phase margin is estimated 6 deg low, so the first Cc comes out larger than the simulation would need. ``tests/refine.test`` (case refine-estimates) makes these estimates again from the committed sizes, with the currents of the reference as the run printed them, and holds them within 20 % of the simulated figures.
 
 An earlier run of the same command, on commit 8a85b71 with an ideal bias of 2.5 uA at every corner, took 2 iterations and 110 runs in 21.4 s. Its sizing was the one signed off before the reference was placed.
 
@@ -100,4 +121,8 @@ Refine buys its phase margin with a larger Cc and pays for the bandwidth with ab
 Other specifications
 --------------------
 
-``tests/refine.test`` runs refine on two specifications of our own beside ``design/opamp.spec``. With 20 pF, 4 V/us and 8 MHz (``tests/cases/refine_20p.spec``) it reaches a schematic pass in 2 iterations. With 5 pF at most 80 uA (``tests/cases/refine_5p.spec``) it does not within 8 iterations. Its estimate of the phase margin at ff_hot reads 6 to 8 deg above the simulation for this lighter load, and the steps on Cc and on M7 trade the phase margin against the bandwidth without settling. The case stays in the test as a listed miss in ``signoff/pending``.
+``tests/refine.test`` runs refine on two specifications of our own beside ``design/opamp.spec``, on the schematic with two workers. The figures below are from runs of the same commands on the tree of commit e086a54 (work folders outside the repository).
+
+With 20 pF, 4 V/us and 8 MHz (``tests/cases/refine_20p.spec``) it reaches a pass in 2 iterations and 114 ngspice runs, 21 of them at the corners. The first sizing drew 149.4 uA at ss_cold, past the 135.9 uA that the supply row allows with its margin, while the rising edge held 5.65 V/us against 4.4 V/us. M7 then gave up the 8 units that the rising edge left spare, and the block drew 135.5 uA.
+
+With 5 pF at most 80 uA (``tests/cases/refine_5p.spec``) it does not reach a pass in 8 iterations (75 runs). Its estimate of the phase margin at ff_hot reads 6 to 9 deg above the simulation for this lighter load, and its estimate of the rising edge reads high as well (9.98 V/us against 5.65 V/us at ss_cold in iteration 2). The steps on M5, M7 and Cc then trade the phase margin against the bandwidth and the supply current without settling. The case stays in the test as a listed miss in ``signoff/pending``, with its best figures.
