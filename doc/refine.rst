@@ -10,7 +10,7 @@ Every device is sized by its role, at tt, from the tables:
 
 - The mirror unit M8 takes the least current that opamp_bias delivers over the corners at gm/ID = 8 and L = 1 um, which leaves headroom for the sources. M5 and M7 are whole numbers of that unit, so the mirror ratios are exact.
 - The input pair sits near the weak-inversion limit, at 0.95 of 0.9 times the peak gm/ID of the PMOS at L = 0.5 um, because the bandwidth per current grows with gm/ID. Its width comes from ID/W at that gm/ID and is split into an even count of fingers no wider than the kit allows (``pmosHV_maxW``, 10 um).
-- The mirror load M3, M4 works at gm/ID = 12 and L = 1 um, for gain, in an even count of fingers. M6 has the same length and current density as M4, so the systematic offset stays at zero.
+- The mirror load M3, M4 works at gm/ID = 10 or 12 and L = 1 um, in an even count of fingers. M6 has the same length and current density as M4, so the systematic offset stays at zero. The lower gm/ID draws M3, M4 and M6 smaller, which moves the mirror's pole and the first-stage node out, so Cc can shrink. The first sizing tries both.
 - Cc is a square of cap_cmim, and Rz = (1 + CL/Cc)/gm6 places the zero on the second pole, in an even count of rppd segments of at most 13 um. ``size`` draws Cc and Rz by the same procedure.
 
 Corners and the reference
@@ -23,11 +23,11 @@ The reference is simulated, not typed into the specification. refine takes opamp
 Estimates
 ~~~~~~~~~
 
-The first sizing takes both slew floors at the corner of the least delivered current, with Cc at that corner's value, 10 % margin and 5 % for the 20 % to 80 % measure. I7 is SR (CL + k Cc + 0.5 pF) with k = 1.25 and I5 is SR Cc, raised to at most twice that for bandwidth. Cc is the smallest, from 0.6 pF in steps of 5 %, whose estimates hold the phase margin and the bandwidth with 10 % margin at every corner.
+The first sizing takes both slew floors at the corner of the least delivered current, with Cc at that corner's value, 10 % margin and 5 % for the 20 % to 80 % measure. I7 is SR (CL + k Cc + 0.5 pF) with k = 1.25 and I5 is SR Cc, raised to at most twice that for bandwidth. For each gm/ID of the load, Cc is the smallest, from 0.6 pF or a tenth of CL, whichever is less, up to half of CL in steps of 5 %, whose estimates hold the gain, the phase margin and the bandwidth with 10 % margin at every corner, the phase margin with 3 deg more for the layout (below). Of the two, the sizing of the lower estimated supply current is taken.
 
-The estimates per corner read gm/ID, gm/gds and Cgg/W of each device from the tables at its ID/W and a VDS set by its role, with every branch scaled to the delivered current of that corner. The loop gain is the integrator gm1/(2 pi f Cc) with the second pole gm6 Cc/(C1 Cc + C2 Cc + C1 C2), the zero of Rz, the pole of Rz on the first-stage node and the pole-zero pair of the mirror. C1 holds the gate of M6, a third of the gate capacitance of M2 and of M4, and 0.1 pF of wiring, and C2 is CL and 0.5 pF. The crossing is found by bisection, and the phase margin is read there. The gain is gm1/(gds2 + gds4) times gm6/(gds6 + gds7).
+The estimates per corner read gm/ID, gm/gds, Cgg/W and the drain junction's capacitance per width of each device from the tables at its ID/W and a VDS set by its role, with every branch scaled to the delivered current of that corner. The tables sweep one finger, so the junction is scaled by the drain area of the device's finger count as the kit's subcircuits compute it. The loop is solved on three nodes, st1 with C1 and gds2 + gds4, out with C2 and gds6 + gds7, and the node between Rz and Cc, exactly at each frequency. It is multiplied by the pole-zero pair of the mirror and by a pole at the fT of the pair (below). C1 holds the gate of M6 and the drain junctions of M2 and M4. C2 holds CL and the drain junctions of M6, M7 and the clamp switch, and the mirror's node the gates of M3 and M4 and the drain junctions of M1 and M3. The crossing is found by bisection, and the phase is followed from 1 Hz to it in 100 steps, so that it cannot wrap. The gain is gm1/(gds2 + gds4) times gm6/(gds6 + gds7).
 
-The falling edge is I5/Cc. The rising edge is the lesser of I7/(CL + k Cc + Cpar) and I5/Cc, because M7 charges CL and Cc while the tail must sink the current of Cc. The node between Cc and Rz falls while the output rises, so k is 1.25 and not 1. The supply current is I5 + I7 + I8 and the reference's own current from the bias bench.
+The falling edge is I5/Cc. The rising edge is the lesser of I7/(CL + k Cc + Cpar) and I5/Cc, because M7 charges CL and Cc while the tail must sink the current of Cc. The node between Cc and Rz falls while the output rises, so k is 1.25 and not 1. Cpar is 0.5 pF, the output's own capacitance after extraction with some to spare, which the slew floors keep although the loop is estimated on the schematic's capacitances. The supply current is I5 + I7 + I8 and the reference's own current from the bias bench.
 
 ``tests/refine.test`` (case refine-rise-share) compares k with a second simulation. It takes the current of M7 from an operating point of the committed cells as a follower at 1.0 V and tt, and the rising edge from the slew bench at tt under ``signoff sim``. I7/(CL + 1.25 Cc + 0.5 pF) must lie within 5 % of the bench's edge.
 
@@ -54,9 +54,11 @@ Each iteration writes the netlists of its sizing to a folder of its own and runs
    * - idd
      - fewer units in M7, as many as its rising edge leaves spare over the row's target, then fewer in M5, as many as both edges and the bandwidth leave spare
 
-Rows that raise the same source take the greatest of their demands, each from the sizing simulated, so that they do not compound. The cost of each bandwidth knob is read from the estimates, one more unit of M5 against a tenth more gm/ID of the pair. The estimates of the phase margin read a few degrees off the simulation, but both knobs are judged by the same estimate at the same corner.
+Rows that raise the same source take the greatest of their demands, each from the sizing simulated, so that they do not compound. The cost of each bandwidth knob is read from the estimates, one more unit of M5 against a tenth more gm/ID of the pair, both judged by the same estimate at the same corner.
 
-When every row holds, the ac, slew and op benches run over 30 mismatch samples at tt, and a sample past a row's limit sends refine on. refine stops after a fixed count of iterations (8 by default), when no knob moves against the rows still short, or when a step returns to a sizing already simulated, and it names the reason. It then prints the sizing with the fewest rows missed and those rows with their figures, writes that sizing to ``--json`` with the worst figure of every row and whether it holds, and exits 1. A sizing that holds exits 0 and writes the same. refine counts the ngspice runs that signoff made (one run folder each) and prints the count after each iteration. The stretch rows psrr and offset_sigma are left to the sign-off.
+A sizing that holds every row gives back what it does not need (economy). Each figure at each corner is taken from its simulation and scaled: both slew rates and the bandwidth with the units of M5 and M7 over Cc, and the supply current by the units given up. The phase margin is taken from the estimate, moved by its distance from the simulation at that corner. Cc steps down by 2 % while the phase margin holds 66 deg and the 3 deg guard, and at each Cc, M5 and M7 keep the fewest units that hold both edges and the bandwidth. The sizing of the least supply current is simulated next, and of equal currents the one of the smaller Cc, so refine ends on the smallest Cc whose simulated phase margin holds the target. Rz follows Cc. An economy step that misses a row ends the search, and the sizing of least supply current that held is kept.
+
+When every row holds and economy has nothing more to give, the ac, slew and op benches run over 30 mismatch samples at tt on the sizing of least supply current, and a sample short of a row's target with 10 % margin sends refine on from that sizing. refine stops after a fixed count of iterations (8 by default), when no knob moves against the rows still short, or when a step returns to a sizing already simulated, and it names the reason. It then prints the sizing with the fewest rows missed and those rows with their figures, writes that sizing to ``--json`` with the worst figure of every row and whether it holds, and exits 1. A sizing that holds exits 0 and writes the same. refine counts the ngspice runs that signoff made (one run folder each) and prints the count after each iteration. The stretch rows psrr and offset_sigma are left to the sign-off.
 
 Committed run
 -------------

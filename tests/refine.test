@@ -48,7 +48,8 @@ proc planted_mismatch {name figures {overrides {}}} {
     return $path
 }
 
-set passing {gain 81 gbw 12 pm 70 sr_rise 5.8 sr_fall 7 idd 110}
+# Every row on its target with margin, so that no economy step follows a pass
+set passing {gain 81 gbw 11 pm 66.5 sr_rise 5.5 sr_fall 5.5 idd 110}
 set delivered {bias_least 2.73 bias_supply 9.5}
 
 proc refine_planted {corners mismatch args} {
@@ -78,7 +79,7 @@ proc committed_context {} {
     if {$found != [dict size [dict get $context corners]]} {
         return -code error "doc/refine.out gives the reference's currents at $found corners"
     }
-    return $context
+    return [::todamp::refine::take_reference $context [::todamp::sizes::read [file join $::root design opamp_sizes.json]]]
 }
 
 # WORST CORNER
@@ -148,6 +149,13 @@ test refine-out-of-reach {a bandwidth that never holds stops at the iteration li
         [dict exists $sizes reference]
 } -result {1 1 1 false true 9 1}
 
+test refine-economy {a sizing with figures to spare is followed by a step of economy, and the sizing of least supply current is kept} -body {
+    set figures [dict replace $passing gbw 12.5 pm 72 sr_rise 6.2 sr_fall 7]
+    set run [refine_planted [planted spare_pass $figures] [planted_mismatch spare_pass_mc $figures] --iterations 3]
+    list [dict get $run code] [regexp -line {^2 +economy: } [dict get $run stdout]] \
+        [regexp {every row holds .* after 3 iterations .* of iteration 1:} [dict get $run stdout]]
+} -result {0 1 1}
+
 test refine-no-knob {a supply current that no source can give up stops refine before the count and says why} -body {
     set json [file join $scratch stuck.json]
     set figures [dict replace $passing idd 200 sr_rise 5.5 sr_fall 5.5 gbw 11]
@@ -170,14 +178,21 @@ test refine-spare {units spare above a row's target, none at or below it} -body 
         [::todamp::refine::spare $context {sr_rise {tt 5.6}} 20 sr_rise]
 } -result {0 4 0 0}
 
-test refine-mismatch-miss {a sample below the limit sends refine on, and the sizes file says which} -body {
+test refine-mismatch-miss {a sample short of the target sends refine on from that sizing at tt, and the sizes file says which} -body {
     set json [file join $scratch sample.json]
     set run [refine_planted [planted sample $passing] \
-        [planted_mismatch sample_mc $passing {{sr_rise 7} 4.9}] --iterations 1 --json $json]
+        [planted_mismatch sample_mc $passing {{sr_rise 7} 4.9}] --iterations 2 --json $json]
     set sizes [::todamp::sizes::read $json]
-    list [dict get $run code] [regexp -line {tt sample 7 misses sr_rise: 4.9, limit 5} [dict get $run stdout]] \
+    list [dict get $run code] [regexp -line {tt sample 7 misses sr_rise: 4.9, wanted 5.5} [dict get $run stdout]] \
+        [regexp -line {^2 +M[57] [0-9]+ units } [dict get $run stdout]] \
         [dict get $sizes met sr_rise_mc] [dict get $sizes figures sr_rise_vus_mc]
-} -result {1 1 false 4.9}
+} -result {1 1 1 false 4.9}
+
+test refine-mismatch-margin {a sample that holds the limit but not its 10 % margin sends refine on} -body {
+    set run [refine_planted [planted margin $passing] \
+        [planted_mismatch margin_mc $passing {{gbw 3} 10.5}] --iterations 1]
+    list [dict get $run code] [regexp -line {tt sample 3 misses gbw: 10.5, wanted 11} [dict get $run stdout]]
+} -result {1 1}
 
 test refine-missing-op {a supply current missing from the op bench's figures is an error} -body {
     set run [refine_planted [planted no_op $passing {{idd ff_hot} absent}] [planted_mismatch no_op_mc $passing]]
@@ -249,14 +264,14 @@ test refine-config-corner {a corner that a scratch configuration adds is simulat
     set corners {tt ss_cold ff_hot ss_hot}
     set env(REFINE_PLANTED_BIAS) [planted hot_bias $delivered {{bias_least ss_hot} 2.55} $corners]
     set env(REFINE_PLANTED_LOG) [file join $scratch hot.log]
-    set run [refine_planted [planted hot $passing {{sr_rise ss_hot} 5.6} $corners] \
+    set run [refine_planted [planted hot $passing {{pm ss_hot} 66.2} $corners] \
         [planted_mismatch hot_mc $passing] --config $path --json [file join $scratch hot.json]]
     unset env(REFINE_PLANTED_LOG)
     set calls [split [string trim [slurp [file join $scratch hot.log]]] \n]
     list [dict get $run code] [llength $calls] \
         [llength [lsearch -all $calls "sim [file normalize $path] *"]] \
         [regexp -line {^reference at ss_hot +delivers 2.55 uA} [dict get $run stdout]] \
-        [regexp -line {^1 .* 5.6 ss_hot } [dict get $run stdout]] \
+        [regexp -line {^1 .* 66.2 ss_hot } [dict get $run stdout]] \
         [dict get [::todamp::sizes::read [file join $scratch hot.json]] ibias_ua]
 } -result {0 3 3 1 1 2.55}
 
@@ -400,12 +415,38 @@ test refine-rise-share {I7/(CL + k Cc + Cpar) with k = 1.25 gives the slew bench
     set context [committed_context]
     set sizes [::todamp::sizes::read [file join $root design opamp_sizes.json]]
     set cc [expr {[dict get $sizes cc w_um] * [dict get $sizes cc l_um] * [dict get $context corners tt density]}]
-    set load [expr {[dict get $context spec cl] + $::todamp::refine::rise_share * $cc + $::todamp::refine::cpar}]
+    set load [expr {[dict get $context spec cl] + $::todamp::refine::rise_share * $cc + $::todamp::refine::slew_cpar}]
     set predicted [expr {$i7 / $load / 1e6}]
     puts [format "refine-rise-share: I7 %.4g uA, Cc %.4g pF, predicted %.4g V/us, slew bench %.4g V/us" \
         [expr {$i7 * 1e6}] [expr {$cc * 1e12}] $predicted $measured]
     expr {abs($predicted / $measured - 1) <= 0.05}
 } -result 1
+
+# PHASE MARGIN AGAINST THE SCHEMATIC
+# The ac bench on the committed cells at every corner under signoff sim; the estimate of the
+# committed sizes must lie within 2 deg of each.
+test refine-pm-estimate {the phase margin estimate lies within 2 deg of the schematic's at every corner} -body {
+    set folder [file join $scratch pm]
+    set here [pwd]
+    cd $root
+    catch {exec signoff sim $config ac --schematic --samples 0 -D cells=[file join $root cells] \
+        --out $folder 2>@1} log
+    cd $here
+    set context [committed_context]
+    set corners [dict keys [dict get $context corners]]
+    lassign [::todamp::refine::read_values [file join $folder spec values.csv] [list pm $corners]] found
+    set sizes [::todamp::sizes::read [file join $root design opamp_sizes.json]]
+    set problems {}
+    foreach corner $corners {
+        set simulated [dict get $found pm $corner]
+        set estimated [dict get [::todamp::refine::estimate $context $sizes $corner] pm_deg]
+        puts [format "refine-pm-estimate: %s estimated %.2f deg, simulated %.2f deg" $corner $estimated $simulated]
+        if {abs($estimated - $simulated) > 2.0} {
+            lappend problems "$corner: estimated $estimated, simulated $simulated"
+        }
+    }
+    list [llength $corners] $problems
+} -result {3 {}}
 
 # STARTING FROM A SIZES FILE
 test refine-from-sizes {the knobs read back from the committed sizes give the committed sizes again} -body {

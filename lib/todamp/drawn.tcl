@@ -1,6 +1,10 @@
 namespace eval ::todamp::drawn {
     variable rz_width_um 1.0
     variable rz_segment_max_um 13.0
+    # Diffusion lengths z1 (an end) and z2 (between two gates) of the kit's sg13_hv_nmos and
+    # sg13_hv_pmos subcircuits, from which they compute the drain area.
+    variable end_um 0.34
+    variable shared_um 0.38
 }
 
 proc ::todamp::drawn::fail {message} {
@@ -54,4 +58,22 @@ proc ::todamp::drawn::count {model width_um {even 0}} {
         incr count
     }
     return $count
+}
+
+# DRAIN JUNCTION
+# The drain area of a device in fingers over that of one finger of the same width, as the
+# kit's subcircuits draw it: with an even count every drain lies between two gates.
+proc ::todamp::drawn::drain_share {fingers} {
+    variable end_um
+    variable shared_um
+    if {![string is integer -strict $fingers] || $fingers < 1} {
+        fail "a finger count must be a whole number of at least 1, not '$fingers'"
+    }
+    if {$fingers == 1} {
+        return 1.0
+    }
+    if {$fingers % 2 == 0} {
+        return [expr {$shared_um / 2.0 / $end_um}]
+    }
+    return [expr {($end_um + ($fingers - 1) / 2 * $shared_um) / ($fingers * $end_um)}]
 }

@@ -2,10 +2,13 @@ package require csv
 
 namespace eval ::todamp::refine {
     variable margin 0.10
-    variable cpar 0.5e-12            ;# output node's own capacitance beside CL
-    variable c1_wiring 0.1e-12       ;# first-stage node beyond the gate of M6
+    variable slew_cpar 0.5e-12       ;# output node's own capacitance in the slew budget, extracted
     variable slew_measure 1.05       ;# the 20 % to 80 % measure reads below the current ratio
     variable rise_share 1.25         ;# k, the share of Cc in the load of a rising edge
+    # The layout's parasitics took 1.8 to 2.8 deg of phase margin from the schematic's with
+    # Cc = 0.84 pF, so the phase margin is sized 3 deg over its target.
+    variable pm_guard 3.0
+    variable load_gm_id {10.0 12.0}
 
     # Rows that refine chases: name, spec name, sense, figure of signoff
     variable rows {
@@ -148,21 +151,104 @@ proc ::todamp::refine::design {context knobs} {
         cc_f $cc_nominal rz_ohm $rz]
 }
 
+# LOOP
+# The small-signal loop of the two stages on the nodes st1 (C1, g1), out (C2, g2) and the node
+# between Rz and Cc, solved exactly at each frequency, times the pole-zero pair of the mirror
+# (a pole at gm4/Cmirror and a zero at twice that on half the signal) and a pole at the fT of
+# the pair. g1 = gds2 + gds4 and g2 = gds6 + gds7. The pole at fT stands for the charge
+# currents of the pair's drains, which lag its gm by about 0.4 deg per MHz in the operating
+# points of the schematic (doc/refine.rst, Phase margin). The crossing is found by bisection
+# on log f, and the phase is followed from 1 Hz to the crossing in small steps so that it does
+# not wrap. Returns the crossing in Hz and the phase margin in degrees.
+proc ::todamp::refine::loop {node where} {
+    set values [lmap key {gm1 ft1 gm4 gm6 g1 g2 cc rz c1 c2 cmirror} {dict get $node $key}]
+    if {[lindex [response {*}$values 1.0] 0] <= 0} {
+        fail "the loop $where has no positive gain at 1 Hz"
+    }
+    set crossing [::todamp::numeric::bisect [list ::todamp::refine::magnitude $values] 1.0 1e10 \
+        "the loop's unity-gain crossing $where"]
+    set phase 0.0
+    set previous [response {*}$values 1.0]
+    set steps 100
+    for {set step 1} {$step <= $steps} {incr step} {
+        set here [response {*}$values [expr {$crossing ** ($step / double($steps))}]]
+        lassign [divide $here $previous] re im
+        set phase [expr {$phase + atan2($im, $re)}]
+        set previous $here
+    }
+    return [list $crossing [expr {180 + $phase * 180 / acos(-1)}]]
+}
+
+proc ::todamp::refine::magnitude {values f} {
+    lassign [response {*}$values $f] re im
+    return [expr {hypot($re, $im)}]
+}
+
+# The loop gain at f, as {re im}
+proc ::todamp::refine::response {gm1 ft1 gm4 gm6 g1 g2 cc rz c1 c2 cmirror f} {
+    set w [expr {2 * acos(-1) * $f}]
+
+    # Rz and Cc in series
+    set b [expr {-1 / ($w * $cc)}]
+    set norm [expr {$rz * $rz + $b * $b}]
+    set zr [expr {$rz / $norm}]
+    set zi [expr {-$b / $norm}]
+
+    set first [list [expr {$g1 + $zr}] [expr {$w * $c1 + $zi}]]
+    set second [list [expr {$g2 + $zr}] [expr {$w * $c2 + $zi}]]
+    set across [list [expr {$gm6 - $zr}] [expr {-$zi}]]
+    set denominator [add [divide [multiply $first $second] $across] [list $zr $zi]]
+    set gain [divide [list $gm1 0] $denominator]
+    set gain [divide $gain [list 1 [expr {$w / (2 * acos(-1) * $ft1)}]]]
+    set mirror [expr {$gm4 / $cmirror}]
+    return [multiply $gain [divide [list 1 [expr {$w / (2 * $mirror)}]] [list 1 [expr {$w / $mirror}]]]]
+}
+
+# COMPLEX NUMBERS, as {re im}
+proc ::todamp::refine::add {a b} {
+    return [list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]]
+}
+
+proc ::todamp::refine::multiply {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
+}
+
+proc ::todamp::refine::divide {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set norm [expr {$br * $br + $bi * $bi}]
+    return [list [expr {($ar * $br + $ai * $bi) / $norm}] [expr {($ai * $br - $ar * $bi) / $norm}]]
+}
+
+# The drain junction of the clamp switch on out, which is off while the amplifier runs
+proc ::todamp::refine::clamp_drain {context sizes corner} {
+    if {[dict exists $sizes clamp]} {
+        set clamp [dict get $sizes clamp]
+    } elseif {[dict exists $context reference clamp]} {
+        set clamp [dict get $context reference clamp]
+    } else {
+        fail "no clamp switch in the sizes or the reference, whose drain loads out"
+    }
+    set row [point $context nmos $corner 1.0 vdd2 vgs 0.0]
+    return [expr {[lindex $row 9] * [dict get $clamp w_um] * 1e-6 \
+        * [::todamp::drawn::drain_share [dict get $clamp fingers]]}]
+}
+
 # ESTIMATES
 # First-order figures of a sizing at one corner from the tables. They guide the next step;
 # the verdict is the simulation's.
 proc ::todamp::refine::estimate {context sizes corner} {
-    variable cpar
-    variable c1_wiring
+    variable slew_cpar
     variable roles
     variable rise_share
     set spec [dict get $context spec]
     set cl [dict get $spec cl]
     set bias [dict get $context corners $corner bias]
     set scale [expr {$bias / ([dict get $sizes ibias_ua] * 1e-6)}]
-    set pi [expr {acos(-1)}]
 
-    foreach name {M1 M4 M6 M7} {
+    foreach name {M1 M3 M4 M6 M7} {
         set device [dict get $sizes devices $name]
         lassign [dict get $roles $name] type - vds
         set current($name) [expr {[dict get $device id_ua] * 1e-6 * $scale}]
@@ -171,6 +257,8 @@ proc ::todamp::refine::estimate {context sizes corner} {
         set gm($name) [expr {[lindex $row 4] * $current($name)}]
         set gds($name) [expr {$gm($name) / [lindex $row 5]}]
         set cgg($name) [expr {[lindex $row 7] * [dict get $device w_um] * 1e-6}]
+        set drain($name) [expr {[lindex $row 9] * [dict get $device w_um] * 1e-6 \
+            * [::todamp::drawn::drain_share [dict get $device fingers]]}]
     }
     set i5 [expr {[dict get $sizes devices M5 id_ua] * 1e-6 * $scale}]
     set i7 $current(M7)
@@ -181,34 +269,26 @@ proc ::todamp::refine::estimate {context sizes corner} {
     set rz [expr {[dict get $sizes rz segments] * [dict get $sizes rz l_um] / [dict get $sizes rz w_um] \
         * [dict get $context corners $corner sheet]}]
 
-    # LOOP
-    # Integrator gm1/(2 pi f Cc) with the second pole, the zero of Rz, the pole of Rz on the
-    # first-stage node and the mirror's pole-zero pair. The crossing is found by bisection.
-    # The first-stage node holds the gate of M6 and the drains of M2 and M4, each taken as
-    # a third of that device's gate capacitance.
-    set c1 [expr {$cgg(M6) + ($cgg(M1) + $cgg(M4)) / 3.0 + $c1_wiring}]
-    set c2 [expr {$cl + $cpar}]
-    set p2 [expr {$gm(M6) * $cc / (2 * $pi * ($c1 * $cc + $c2 * $cc + $c1 * $c2))}]
-    set zero_time [expr {2 * $pi * $cc * ($rz - 1 / $gm(M6))}]
-    set p3 [expr {1 / (2 * $pi * $rz * $c1)}]
-    set mirror [expr {$gm(M4) / (2 * $pi * (2 * $cgg(M4) + 0.3 * $cgg(M1)))}]
-    set magnitude {{gm1 cc zero_time p2 p3 f} {
-        expr {$gm1 / (2 * acos(-1) * $f * $cc) * hypot(1, $f * $zero_time) / hypot(1, $f / $p2) / hypot(1, $f / $p3)}
-    }}
-    set gbw [::todamp::numeric::bisect [list apply $magnitude $gm(M1) $cc $zero_time $p2 $p3] 1e3 1e10 \
-        "the loop's unity-gain crossing at $corner"]
-    set degrees [expr {180 / $pi}]
-    set pm [expr {90 - atan($gbw / $p2) * $degrees + atan($gbw * $zero_time) * $degrees \
-        - atan($gbw / $p3) * $degrees - (atan($gbw / $mirror) - atan($gbw / (2 * $mirror))) * $degrees}]
+    # NODES
+    # st1 holds the gate of M6 and the drain junctions of M2 and M4, out the load and the drain
+    # junctions of M6, M7 and the clamp switch, and mir the gates of M3, M4 and the drain
+    # junctions of M1 and M3, as on the schematic.
+    set c1 [expr {$cgg(M6) + $drain(M1) + $drain(M4)}]
+    set c2 [expr {$cl + $drain(M6) + $drain(M7) + [clamp_drain $context $sizes $corner]}]
+    set cmirror [expr {$cgg(M3) + $cgg(M4) + $drain(M1) + $drain(M3)}]
+    set node [dict create gm1 $gm(M1) ft1 [expr {$gm(M1) / (2 * acos(-1) * $cgg(M1))}] gm4 $gm(M4) gm6 $gm(M6) \
+        g1 [expr {$gds(M1) + $gds(M4)}] \
+        g2 [expr {$gds(M6) + $gds(M7)}] cc $cc rz $rz c1 $c1 c2 $c2 cmirror $cmirror]
+    lassign [loop $node "at $corner"] gbw pm
     set gain [expr {20 * log10($gm(M1) / ($gds(M1) + $gds(M4)) * $gm(M6) / ($gds(M6) + $gds(M7)))}]
 
     # SLEW AND SUPPLY
     # A rising edge is held by M7 into CL, k Cc and the output's own capacitance, or by the
     # tail that sinks the current of Cc, whichever is less. The supply feeds M5, M7, M8 and
     # the reference's own branches.
-    set rise_output [expr {$i7 / ($cl + $rise_share * $cc + $cpar) / 1e6}]
+    set rise_output [expr {$i7 / ($cl + $rise_share * $cc + $slew_cpar) / 1e6}]
     set rise_internal [expr {$i5 / $cc / 1e6}]
-    return [dict create gain_db $gain gbw_mhz [expr {$gbw / 1e6}] pm_deg $pm \
+    return [dict create gain_db $gain gbw_mhz [expr {$gbw / 1e6}] pm_deg $pm node $node \
         sr_rise_vus [expr {min($rise_output, $rise_internal)}] sr_fall_vus $rise_internal \
         rise_output_vus $rise_output rise_internal_vus $rise_internal \
         idd_ua [expr {($bias + $i5 + $i7 + [dict get $context corners $corner own]) * 1e6}]]
@@ -531,22 +611,30 @@ proc ::todamp::refine::step {context knobs missed found} {
 
     # Rows that raise the same source take the greatest of their demands, each from the
     # sizing simulated, so that they do not compound.
+    # No source takes more units than the kit's finger count allows.
     set base $knobs
-    set raise {{knobs base knob units} {
-        dict set knobs $knob [expr {max([dict get $knobs $knob], [dict get $base $knob] + 1, $units)}]
+    lassign [dict get [::todamp::kit::limits sg13_hv_pmos] fingers_max] - most
+    set most [expr {$most / [dict get $sizes devices M8 fingers]}]
+    set raise {{knobs base knob units most} {
+        dict set knobs $knob [expr {min($most, max([dict get $knobs $knob], [dict get $base $knob] + 1, $units))}]
         return $knobs
     }}
     dict for {row miss} $missed {
         lassign $miss where value wanted
         set ratio [expr {$value > 0 ? double($wanted) / $value : 2.0}]
+
+        # A miss over the samples is taken at tt, where they run.
+        if {![dict exists $context corners $where]} {
+            set where tt
+        }
         switch -- $row {
             sr_fall {
-                set knobs [apply $raise $knobs $base n5 [expr {int(ceil([dict get $base n5] * $ratio * 1.02))}]]
+                set knobs [apply $raise $knobs $base n5 [expr {int(ceil([dict get $base n5] * $ratio * 1.02))}] $most]
             }
             sr_rise {
                 set figures [estimate $context $sizes $where]
                 set knob [rise_knob [dict get $figures rise_internal_vus] [dict get $figures rise_output_vus]]
-                set knobs [apply $raise $knobs $base $knob [expr {int(ceil([dict get $base $knob] * $ratio * 1.02))}]]
+                set knobs [apply $raise $knobs $base $knob [expr {int(ceil([dict get $base $knob] * $ratio * 1.02))}] $most]
             }
             gbw {
                 lassign [worst [dict get $found pm] min] binding
@@ -555,7 +643,7 @@ proc ::todamp::refine::step {context knobs missed found} {
                     set raised [expr {min($peak, [dict get $base gm_id_pair] * $ratio * 1.03)}]
                     dict set knobs gm_id_pair $raised
                 } elseif {$knob eq "n5"} {
-                    set knobs [apply $raise $knobs $base n5 [expr {int(ceil([dict get $base n5] * $ratio * 1.02))}]]
+                    set knobs [apply $raise $knobs $base n5 [expr {int(ceil([dict get $base n5] * $ratio * 1.02))}] $most]
                 }
             }
             pm {
@@ -563,7 +651,7 @@ proc ::todamp::refine::step {context knobs missed found} {
                 # moves out with the current of M6 and M7 instead.
                 set factor [expr {1 + 0.03 * ($wanted - $value) + 0.05}]
                 if {$bandwidth_short} {
-                    set knobs [apply $raise $knobs $base n7 [expr {int(ceil([dict get $base n7] * $factor))}]]
+                    set knobs [apply $raise $knobs $base n7 [expr {int(ceil([dict get $base n7] * $factor))}] $most]
                 } else {
                     dict set knobs cc [expr {[dict get $knobs cc] * $factor}]
                 }
@@ -621,67 +709,85 @@ proc ::todamp::refine::peak {context device corner length vds} {
 # bandwidth with margin at every corner.
 proc ::todamp::refine::start {context} {
     variable margin
-    variable cpar
+    variable slew_cpar
     variable slew_measure
     variable rise_share
+    variable pm_guard
+    variable load_gm_id
     set spec [dict get $context spec]
     set least [least $context]
     set i8 [dict get $context corners $least bias]
     set floor [expr {[dict get $spec slew] * (1 + $margin) * $slew_measure}]
     set stretch [expr {[dict get $context corners $least density] / [dict get $context corners tt density]}]
-    set knobs [dict create l_pair 0.5 l_load 1.0 l_source 1.0 gm_id_load 12.0 gm_id_source 8.0 \
-        rz_scale 1.0]
     dict set context pair_peak [expr {0.9 * [peak $context pmos tt 0.5 1.5]}]
-    dict set knobs gm_id_pair [expr {0.95 * [dict get $context pair_peak]}]
+    set wanted [dict create pm_deg [expr {[dict get $spec pm] * (1 + $margin) + $pm_guard}] \
+        gbw_mhz [expr {[dict get $spec gbw] * (1 + $margin) / 1e6}] gain_db [expr {[dict get $spec gain] * (1 + $margin)}]]
+    lassign [dict get [::todamp::kit::limits sg13_hv_pmos] fingers_max] key most
+    set least_cc [expr {min(0.6e-12, 0.1 * [dict get $spec cl])}]
 
-    # The tail current is the slew floor's, rounded up for bandwidth to at most twice that.
+    # Each gm/ID of the load gives its smallest Cc, and the one of least supply current is taken.
+    # A lower gm/ID draws M3, M4 and M6 smaller, which moves the mirror's pole and the
+    # first-stage node out and lets Cc shrink, at some cost in gain.
     set chosen ""
     set closest ""
-    for {set cc 0.6e-12} {$cc < 0.25 * [dict get $spec cl]} {set cc [expr {$cc * 1.05}]} {
-        dict set knobs cc $cc
-        dict set knobs n7 [expr {int(ceil($floor * ([dict get $spec cl] + $rise_share * $cc * $stretch + $cpar) / $i8))}]
-        set slew_units [expr {int(ceil($floor * $cc * $stretch / $i8))}]
-        lassign [dict get [::todamp::kit::limits sg13_hv_pmos] fingers_max] key most
-        if {[dict get $knobs n7] > $most || 2 * $slew_units > $most} {
-            if {$closest ne ""} {
-                break
+    foreach load $load_gm_id {
+        set knobs [dict create l_pair 0.5 l_load 1.0 l_source 1.0 gm_id_load $load gm_id_source 8.0 \
+            rz_scale 1.0 gm_id_pair [expr {0.95 * [dict get $context pair_peak]}]]
+
+        # The tail current is the slew floor's, rounded up for bandwidth to at most twice that.
+        for {set cc $least_cc} {$cc < 0.5 * [dict get $spec cl]} {set cc [expr {$cc * 1.05}]} {
+            dict set knobs cc $cc
+            dict set knobs n7 [expr {int(ceil($floor * ([dict get $spec cl] + $rise_share * $cc * $stretch \
+                + $slew_cpar) / $i8))}]
+            set slew_units [expr {max(1, int(ceil($floor * $cc * $stretch / $i8)))}]
+            if {[dict get $knobs n7] > $most || 2 * $slew_units > $most} {
+                if {$closest ne ""} {
+                    break
+                }
+                fail [format "the slew rate of %.3g V/us needs %d units of M8 in M7 and up to %d in M5 at\
+                    the least bias, more than the kit's %s of %d" [expr {[dict get $spec slew] / 1e6}] \
+                    [dict get $knobs n7] [expr {2 * $slew_units}] $key $most]
             }
-            fail [format "the slew rate of %.3g V/us needs %d units of M8 in M7 and up to %d in M5 at\
-                the least bias, more than the kit's %s of %d" [expr {[dict get $spec slew] / 1e6}] \
-                [dict get $knobs n7] [expr {2 * $slew_units}] $key $most]
-        }
-        for {set n5 $slew_units} {$n5 <= 2 * $slew_units} {incr n5} {
-            dict set knobs n5 $n5
-            set sizes [design $context $knobs]
-            set holds 1
-            set shortfall 0.0
-            dict for {corner -} [dict get $context corners] {
-                set figures [estimate $context $sizes $corner]
-                foreach {row key} {pm_deg pm gbw_mhz gbw} {
-                    set wanted [expr {[dict get $spec $key] * (1 + $margin) / ($key eq "gbw" ? 1e6 : 1)}]
-                    if {[dict get $figures $row] < $wanted} {
-                        set holds 0
-                        set shortfall [expr {$shortfall + ($wanted - [dict get $figures $row]) / $wanted}]
+            set holds 0
+            for {set n5 $slew_units} {$n5 <= 2 * $slew_units} {incr n5} {
+                dict set knobs n5 $n5
+                set sizes [design $context $knobs]
+                set holds 1
+                set shortfall 0.0
+                set supply 0.0
+                dict for {corner -} [dict get $context corners] {
+                    set figures [estimate $context $sizes $corner]
+                    dict for {row target} $wanted {
+                        if {[dict get $figures $row] < $target} {
+                            set holds 0
+                            set shortfall [expr {$shortfall + ($target - [dict get $figures $row]) / $target}]
+                        }
                     }
+                    set supply [expr {max($supply, [dict get $figures idd_ua])}]
+                }
+                if {$holds} {
+                    break
+                }
+                if {$closest eq "" || $shortfall < [lindex $closest 1]} {
+                    set closest [list $knobs $shortfall]
                 }
             }
             if {$holds} {
+                if {$chosen eq "" || $supply < [lindex $chosen 1] - 1e-9} {
+                    set chosen [list $knobs $supply]
+                }
                 break
             }
-            if {$closest eq "" || $shortfall < [lindex $closest 1]} {
-                set closest [list $knobs $shortfall]
-            }
-        }
-        if {$holds} {
-            set chosen $knobs
-            break
         }
     }
     # Out of reach in the estimates: the simulation starts from the closest and says what misses.
-    if {$chosen eq ""} {
-        set chosen [lindex $closest 0]
+    if {$chosen eq "" && $closest eq ""} {
+        fail [format "no Cc from %.3g pF to half the load gives a first sizing" [expr {$least_cc * 1e12}]]
     }
-    return [list $context $chosen]
+    if {$chosen eq ""} {
+        return [list $context [lindex $closest 0]]
+    }
+    return [list $context [lindex $chosen 0]]
 }
 
 # LOOP
@@ -718,13 +824,125 @@ proc ::todamp::refine::verdicts {context found suffix} {
     return [list $figures $met]
 }
 
-# Iterates until every row holds with margin at every corner and its limit over the samples,
-# or stops: after the count of iterations, when no knob moves, or when a step returns to a
-# sizing already simulated. Returns the result with the best sizing and why it stopped.
+# ECONOMY
+# A sizing that holds every row gives back what it does not need. Each figure at each corner is
+# taken from its simulation and scaled: both slew rates and the bandwidth with the units of M5
+# and M7 over Cc, the supply current by the units given up, and the phase margin by the
+# estimate, moved by its distance from the simulation at that corner. Cc steps down by 2 %
+# while the phase margin holds its target with the guard to spare, and at each Cc M5 and
+# M7 keep the fewest units that hold both edges and the bandwidth. The sizing of the least
+# supply current, and of those the one of the smallest Cc, is returned, or the knobs as they were.
+proc ::todamp::refine::economize {context knobs found} {
+    variable pm_guard
+    variable rise_share
+    variable slew_cpar
+    set spec [dict get $context spec]
+    set cl [dict get $spec cl]
+    set sizes [design $context $knobs]
+    set corners [dict keys [dict get $context corners]]
+    foreach corner $corners {
+        set offset($corner) [expr {[dict get $found pm $corner] \
+            - [dict get [estimate $context $sizes $corner] pm_deg]}]
+    }
+    foreach row {sr_rise sr_fall gbw pm idd} {
+        set wanted($row) [lindex [target $context $row] 2]
+    }
+    set n5 [dict get $knobs n5]
+    set n7 [dict get $knobs n7]
+    set cc [dict get $knobs cc]
+    set rise {{cl share cpar n5 n7 cc} {expr {min($n7 / ($cl + $share * $cc + $cpar), double($n5) / $cc)}}}
+
+    set chosen $knobs
+    set least ""
+    for {set factor 1.0} {$factor >= 0.5} {set factor [expr {$factor - 0.02}]} {
+        set trial_cc [expr {$cc * $factor}]
+        set trial_n5 ""
+        for {set units 2} {$units <= $n5} {incr units} {
+            set holds 1
+            foreach corner $corners {
+                set scale [expr {double($units) / $n5 / $factor}]
+                if {[dict get $found sr_fall $corner] * $scale < $wanted(sr_fall)
+                        || [dict get $found gbw $corner] * $scale < $wanted(gbw)} {
+                    set holds 0
+                }
+            }
+            if {$holds} {
+                set trial_n5 $units
+                break
+            }
+        }
+        set trial_n7 ""
+        for {set units 1} {$trial_n5 ne "" && $units <= $n7} {incr units} {
+            set holds 1
+            foreach corner $corners {
+                set density [expr {[dict get $context corners $corner density] / [dict get $context corners tt density]}]
+                set before [apply $rise $cl $rise_share $slew_cpar $n5 $n7 [expr {$cc * $density}]]
+                set after [apply $rise $cl $rise_share $slew_cpar $trial_n5 $units [expr {$trial_cc * $density}]]
+                if {[dict get $found sr_rise $corner] * $after / $before < $wanted(sr_rise)} {
+                    set holds 0
+                }
+            }
+            if {$holds} {
+                set trial_n7 $units
+                break
+            }
+        }
+        if {$trial_n7 eq ""} {
+            continue
+        }
+        set trial [dict replace $knobs n5 $trial_n5 n7 $trial_n7 cc $trial_cc]
+        set trial_sizes [design $context $trial]
+        set holds 1
+        set supply 0.0
+        foreach corner $corners {
+            if {[dict get [estimate $context $trial_sizes $corner] pm_deg] + $offset($corner) < $wanted(pm) + $pm_guard} {
+                set holds 0
+            }
+            set given [expr {($n5 - $trial_n5 + $n7 - $trial_n7) * [dict get $context corners $corner bias] * 1e6}]
+            set supply [expr {max($supply, [dict get $found idd $corner] - $given)}]
+        }
+        if {!$holds} {
+            break
+        }
+        # Cc falls along the search, so an equal current takes the smaller Cc.
+        if {$least eq "" || $supply <= $least + 1e-9} {
+            set least [expr {$least eq "" ? $supply : min($least, $supply)}]
+            set chosen $trial
+        }
+    }
+    return $chosen
+}
+
+# The simulated supply current of a sizing at its worst corner
+proc ::todamp::refine::supply {found} {
+    return [lindex [worst [dict get $found idd] max] 1]
+}
+
+# MISMATCH
+# The benches over 30 samples at tt, where every row must hold with its margin as at the
+# corners. Returns the rows missed and the figures.
+proc ::todamp::refine::samples {context sizes folder workers report} {
+    variable rows
+    variable benches
+    lassign [simulate $context $sizes $folder $workers $benches 30 [wanted $context 30]] found - count
+    set missed [short $context $found _mc 1]
+    set line [format "%-4s %-40s" "" "30 mismatch samples at tt"]
+    foreach {row - sense -} $rows {
+        lassign [worst [dict get $found ${row}_mc] $sense] where value
+        append line [format " %23s" [cell - $value "#[lindex $where end]"]]
+    }
+    return [list $missed $found $count $line]
+}
+
+# Iterates until every row holds with margin at every corner, gives back what the rows leave
+# spare, and checks the sizing of the least supply current over the samples with the same margin. It stops after the
+# count of iterations, when no knob moves, or when a step returns to a sizing already
+# simulated. Returns the result with the best sizing and why it stopped.
 proc ::todamp::refine::run {context knobs iterations workers report} {
     variable rows
     variable benches
     set best ""
+    set passed ""
     set changed "start"
     set header [format "%-4s %-40s" it changed]
     foreach {row - - -} $rows {
@@ -755,29 +973,39 @@ proc ::todamp::refine::run {context knobs iterations workers report} {
                 shortfall $shortfall iteration $iteration]
         }
 
+        # ECONOMY
+        # A sizing that holds is kept when it draws less than the one kept before, and the next
+        # gives back what it leaves spare. A step of economy that misses a row ends the search.
         if {![dict size $missed]} {
-            set folder [file join [dict get $context work] iteration_${iteration}_mismatch]
-            lassign [simulate $context $sizes $folder $workers $benches 30 [wanted $context 30]] found_mc - count
-            dict incr context runs $count
-            set missed [short $context $found_mc _mc 0]
-            set line [format "%-4s %-40s" "" "30 mismatch samples at tt"]
-            foreach {row - sense -} $rows {
-                lassign [worst [dict get $found_mc ${row}_mc] $sense] where value
-                append line [format " %23s" [cell - $value "#[lindex $where end]"]]
+            if {$passed eq "" || [supply $found] < [supply [dict get $passed found]]} {
+                set passed [dict create knobs $knobs sizes $sizes found $found all $all iteration $iteration]
             }
+            set proposal [economize $context $knobs $found]
+            if {$iteration < $iterations && $proposal ne $knobs && [lsearch -exact $visited $proposal] < 0} {
+                set changed "economy: [changes $knobs $proposal]"
+                set knobs $proposal
+                lappend visited $knobs
+                continue
+            }
+        }
+        if {$passed ne ""} {
+            set folder [file join [dict get $context work] iteration_[dict get $passed iteration]_mismatch]
+            lassign [samples $context [dict get $passed sizes] $folder $workers $report] missed found_mc count line
+            dict incr context runs $count
             {*}$report "$line   [dict get $context runs]"
             if {![dict size $missed]} {
-                return [dict create sizes $sizes reached 1 runs [dict get $context runs] iterations $iteration \
-                    found $found found_mc $found_mc all $all reason ""]
+                return [dict create sizes [dict get $passed sizes] reached 1 runs [dict get $context runs] \
+                    iterations $iteration best [dict get $passed iteration] found [dict get $passed found] \
+                    found_mc $found_mc all [dict get $passed all] reason ""]
             }
             dict for {row miss} $missed {
-                {*}$report "     [lindex $miss 0] misses $row: [lindex $miss 1], limit [lindex $miss 2]"
+                {*}$report "     [lindex $miss 0] misses $row: [lindex $miss 1], wanted [lindex $miss 2]"
             }
-            dict set best found $found_mc
-            dict set best suffix _mc
-            dict set best missed $missed
-            dict set best iteration $iteration
-            dict set best sizes $sizes
+            set best [dict create sizes [dict get $passed sizes] found $found_mc suffix _mc missed $missed \
+                count [dict size $missed] shortfall 0.0 iteration [dict get $passed iteration]]
+            set knobs [dict get $passed knobs]
+            set found [dict get $passed found]
+            set passed ""
         }
         if {$iteration == $iterations} {
             set reason "the count of $iterations iterations is spent"
@@ -796,7 +1024,7 @@ proc ::todamp::refine::run {context knobs iterations workers report} {
         lappend visited $knobs
     }
     return [dict create sizes [dict get $best sizes] reached 0 runs [dict get $context runs] \
-        iterations $iteration found [dict get $best found] suffix [dict get $best suffix] \
+        iterations [expr {min($iteration, $iterations)}] found [dict get $best found] suffix [dict get $best suffix] \
         missed [dict get $best missed] best [dict get $best iteration] reason $reason]
 }
 

@@ -6,7 +6,7 @@ namespace eval ::todamp::tables {
     variable vsb_list {0 1.0}
     variable step 0.01
     variable width_um 10
-    variable columns {vgs vds vsb id_w gm_id gm_gds gmb_gm cgg_w ft}
+    variable columns {vgs vds vsb id_w gm_id gm_gds gmb_gm cgg_w ft cjd_w}
     variable model_files {
         ngspice/models/cornerMOShv.lib ngspice/models/sg13g2_moshv_mod.lib
         ngspice/models/sg13g2_moshv_parm.lib ngspice/models/cornerRES.lib
@@ -127,7 +127,7 @@ proc ::todamp::tables::deck {device corner length_um step} {
     set sign [expr {$device eq "pmos" ? -1 : 1}]
     set vdd [dict get $corner vdd]
     set instance "@n.xm.n$name"
-    set vectors [lmap quantity {ids gm gds gmb cgg} {string cat $instance \[ $quantity \]}]
+    set vectors [lmap quantity {ids gm gds gmb cgg cjd} {string cat $instance \[ $quantity \]}]
     set lines [list "sweep of $name at [dict get $corner name], L = [length_text $length_um] um"]
     foreach {library section} [::todamp::corners::sections $corner] {
         lappend lines ".lib $library $section"
@@ -149,7 +149,8 @@ proc ::todamp::tables::deck {device corner length_um step} {
     return [join $lines \n]\n
 }
 
-# One data file of wrdata: the swept gate voltage and ids, gm, gds, gmb, cgg
+# One data file of wrdata: the swept gate voltage and ids, gm, gds, gmb, cgg and the drain
+# junction's capacitance cjd, of one finger
 proc ::todamp::tables::rows {path vds vsb points} {
     variable width_um
     if {[catch {open $path r} channel]} {
@@ -161,16 +162,16 @@ proc ::todamp::tables::rows {path vds vsb points} {
     set rows {}
     foreach line [lrange $lines 1 end] {
         set values [regexp -all -inline {\S+} $line]
-        if {[llength $values] != 6 || [lsearch -not -regexp $values {^[-+0-9.eE]+$}] >= 0} {
+        if {[llength $values] != 7 || [lsearch -not -regexp $values {^[-+0-9.eE]+$}] >= 0} {
             fail "$path: cannot read '$line'"
         }
-        lassign [lmap value $values {expr {abs(double($value))}}] vgs ids gm gds gmb cgg
-        if {$ids <= 0 || $gm <= 0 || $gds <= 0 || $cgg <= 0} {
-            fail "$path: a zero current, gm, gds or cgg at VGS = $vgs"
+        lassign [lmap value $values {expr {abs(double($value))}}] vgs ids gm gds gmb cgg cjd
+        if {$ids <= 0 || $gm <= 0 || $gds <= 0 || $cgg <= 0 || $cjd <= 0} {
+            fail "$path: a zero current, gm, gds, cgg or cjd at VGS = $vgs"
         }
-        lappend rows [format "%.4f %.4f %.4f %.7e %.7e %.7e %.7e %.7e %.7e" $vgs $vds $vsb \
+        lappend rows [format "%.4f %.4f %.4f %.7e %.7e %.7e %.7e %.7e %.7e %.7e" $vgs $vds $vsb \
             [expr {$ids / $width}] [expr {$gm / $ids}] [expr {$gm / $gds}] [expr {$gmb / $gm}] \
-            [expr {$cgg / $width}] [expr {$gm / (2 * acos(-1) * $cgg)}]]
+            [expr {$cgg / $width}] [expr {$gm / (2 * acos(-1) * $cgg)}] [expr {$cjd / $width}]]
     }
     if {[llength $rows] != $points} {
         fail "$path holds [llength $rows] points, not $points"
@@ -476,7 +477,8 @@ proc ::todamp::tables::at_vgs {curve vgs where} {
 
 # One table at the given VDS, linear between the two VDS values that bracket it.
 # by is gm_id or id_w.
-proc ::todamp::tables::at_vds {table vds by value where} {
+# curves: VDS -> the rows of that VDS at VSB = 0
+proc ::todamp::tables::at_vds {curves vds by value where} {
     variable vds_list
     set least [lindex $vds_list 0]
     set greatest [lindex $vds_list end]
@@ -490,8 +492,8 @@ proc ::todamp::tables::at_vds {table vds by value where} {
             break
         }
     }
-    set one [at_$by [curve $table $low 0] $value $where]
-    set other [at_$by [curve $table $high 0] $value $where]
+    set one [at_$by [dict get $curves $low] $value $where]
+    set other [at_$by [dict get $curves $high] $value $where]
     return [blend $one $other [expr {(double($vds) - $low) / ($high - $low)}]]
 }
 
@@ -543,7 +545,11 @@ proc ::todamp::tables::point {limits cache device corner_name length_um vds by v
         set path [path $cache $device $corner $length]
         if {![info exists loaded($path)]} {
             sweep $limits [list $device] [list $corner_name] [list $length] 1 $cache "" $report
-            set loaded($path) [load $path [header $device $corner $length $sums $step] [points $corner $step]]
+            set table [load $path [header $device $corner $length $sums $step] [points $corner $step]]
+            set loaded($path) {}
+            foreach low $::todamp::tables::vds_list {
+                dict set loaded($path) $low [curve $table $low 0]
+            }
         }
         lappend rows [at_vds $loaded($path) $vds $by $value "[model $device] at $corner_name, L = [length_text $length] um"]
     }
