@@ -12,7 +12,7 @@ KLAYOUT = mkdir -p build/tmp/$(@F) && TMPDIR=$(CURDIR)/build/tmp/$(@F) \
 
 .DELETE_ON_ERROR:
 
-.PHONY: all require require-tcl require-layout require-signoff require-test netlists layouts signoff test cells probe plots clean
+.PHONY: all require require-tcl require-layout require-signoff require-test netlists layouts signoff test cells probe plots score score-runs clean
 
 all: netlists layouts signoff
 
@@ -90,6 +90,37 @@ doc/tables.svg: doc/plot_tables.py lib/todamp/tables.tcl signoff/opamp.limits.to
 	@tools/require.sh tcl ngspice kit
 	bin/todampsizer tables
 	python3 doc/plot_tables.py build/tables --svg $@ > build/tables_peaks.txt
+
+# SCORE OF REFINE
+# Every tests/cases/refine_*.spec through refine, SCORE_JOBS at once, then the table in doc/refine.rst.
+# The tables are swept first, because refines that sweep a missing table at the same time
+# would share its run folder.
+SCORE_JOBS  := 2
+SCORE_NAMES := $(basename $(notdir $(wildcard tests/cases/refine_*.spec)))
+SCORE_EXITS := $(SCORE_NAMES:%=build/score/%/exit)
+
+score:
+	@tools/require.sh tcl ngspice signoff kit
+	rm -rf build/score
+	@mkdir -p build/score
+	git rev-parse --short HEAD > build/score/commit
+	git status --porcelain --untracked-files=no > build/score/changes
+	bin/todampsizer tables -j $(SCORE_JOBS) > build/score/tables.out 2>&1 || { cat build/score/tables.out; exit 1; }
+	@echo "score: $(words $(SCORE_EXITS)) refines planned, $(SCORE_JOBS) at once"
+	@$(MAKE) --no-print-directory -j $(SCORE_JOBS) score-runs
+	tclsh tools/score.tcl --command "make score SCORE_JOBS=$(SCORE_JOBS)"
+
+score-runs: $(SCORE_EXITS)
+
+# The recipe keeps refine's exit code for tools/score.tcl and does not pass it on, so a refine
+# that stops short or crashes does not stop the others. The lock keeps the count in order.
+build/score/%/exit: tests/cases/%.spec
+	@mkdir -p $(@D)
+	@bin/todampsizer refine $< -j 1 --work $(@D)/work --json $(@D)/sizes.json > $(@D)/refine.out 2>&1; \
+	status=$$?; \
+	{ flock 9; echo $$status > $@; \
+	  echo "score: $$(ls build/score/*/exit | wc -l) of $(words $(SCORE_EXITS)) refines done, $* exited $$status"; \
+	} 9> build/score/progress.lock
 
 clean:
 	rm -rf build

@@ -128,3 +128,18 @@ Other specifications
 With 20 pF, 4 V/us and 8 MHz (``tests/cases/refine_20p.spec``) it reaches a pass in 2 iterations and 114 ngspice runs, 21 of them at the corners. The first sizing drew 149.4 uA at ss_cold, past the 135.9 uA that the supply row allows with its margin, while the rising edge held 5.65 V/us against 4.4 V/us. M7 then gave up the 8 units that the rising edge left spare, and the block drew 135.5 uA.
 
 With 5 pF at most 80 uA (``tests/cases/refine_5p.spec``) it does not reach a pass in 8 iterations (75 runs). Its estimate of the phase margin at ff_hot reads 6 to 9 deg above the simulation for this lighter load, and its estimate of the rising edge reads high as well (9.98 V/us against 5.65 V/us at ss_cold in iteration 2). The steps on M5, M7 and Cc then trade the phase margin against the bandwidth and the supply current without settling. The case stays in the test as a listed miss in ``signoff/pending``, with its best figures.
+
+Score over our own specifications
+---------------------------------
+
+We score refine over every ``tests/cases/refine_*.spec``, the two above and seven more. Together they span loads of 2 pF to 50 pF, slew rates of 0.5 V/us to 20 V/us, bandwidths of 1 MHz to 20 MHz and supply limits of 30 uA to 300 uA, and the first line of each file says what kind of amplifier it stands for. The supply limit covers the whole block, so the reference's own 6 to 14 uA and the 2.7 uA of M8 count against it, and the 30 uA case is light and slow for that reason.
+
+``make score`` runs ``bin/todampsizer refine tests/cases/NAME.spec -j 1 --work build/score/NAME/work --json build/score/NAME/sizes.json`` for each file, ``SCORE_JOBS`` of them at once (2 unless given), and keeps refine's output, sizes and exit code in ``build/score/NAME``. It sweeps the tables before the refines start, so that no two refines sweep the same table. It then runs ``tools/score.tcl``, which reads those folders and writes the lines between the comments ``score table begins`` and ``score table ends`` below, so those lines are generated and are not edited by hand. The target is not part of ``make`` or ``make test``, and ``tests/score.test`` checks the generator on planted folders.
+
+- A pass is refine's exit 0 with its line ``refine: every row holds``, and a miss is exit 1 with its line ``refine: stopped after``, whose reason goes into the last column.
+- The figures are the worst of each row from ``sizes.json``. They come from the corners, or from the 30 mismatch samples at tt where refine stopped on those (rows with ``_mc``).
+- The margin of a row is its distance from the specification's limit as a share of the limit, and the table gives the row with the least margin. Refine asks 10 % at the corners, so a miss can still show a positive least margin.
+- Any other outcome, such as another exit code, an output without refine's final line or a sizes file without every figure as a number, is shown as an error that names the file, and ``tools/score.tcl`` then exits 1 after writing the table.
+
+.. score table begins
+.. score table ends
