@@ -142,4 +142,140 @@ We score refine over every ``tests/cases/refine_*.spec``, the two above and seve
 - Any other outcome, such as another exit code, an output without refine's final line or a sizes file without every figure as a number, is shown as an error that names the file, and ``tools/score.tcl`` then exits 1 after writing the table.
 
 .. score table begins
+
+The table below is written by ``tools/score.tcl`` from the runs of ``make score SCORE_JOBS=4`` on the tree of commit 871440b.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Specification
+     - Load
+     - Slew rate
+     - Bandwidth
+     - Supply limit
+     - Verdict
+     - Iterations
+     - ngspice runs
+     - Least margin
+     - Figure
+     - Margin
+     - Reason of the stop
+   * - ``refine_10p_fast.spec``
+     - 10 pF
+     - 10 V/us
+     - 12 MHz
+     - 300 uA
+     - miss
+     - 8
+     - 75
+     - sr_rise
+     - 10.96 V/us
+     - 9.6 %
+     - the count of 8 iterations is spent
+   * - ``refine_20p.spec``
+     - 20 pF
+     - 4 V/us
+     - 8 MHz
+     - 151 uA
+     - pass
+     - 2
+     - 114
+     - idd
+     - 135.5 uA
+     - 10.3 %
+     -
+   * - ``refine_2p.spec``
+     - 2 pF
+     - 5 V/us
+     - 10 MHz
+     - 100 uA
+     - error
+     -
+     -
+     -
+     -
+     -
+     - build/score/refine\_2p/refine.out holds no final line of refine (its last line is 'todampsizer: can't read "l\_source": no such variable')
+   * - ``refine_30p.spec``
+     - 30 pF
+     - 3 V/us
+     - 4 MHz
+     - 250 uA
+     - pass
+     - 2
+     - 114
+     - pm
+     - 66.8 deg
+     - 11.3 %
+     -
+   * - ``refine_3p_30u.spec``
+     - 3 pF
+     - 0.5 V/us
+     - 1 MHz
+     - 30 uA
+     - miss
+     - 8
+     - 75
+     - idd
+     - 36.59 uA
+     - -22.0 %
+     - the count of 8 iterations is spent
+   * - ``refine_3p_fast.spec``
+     - 3 pF
+     - 20 V/us
+     - 20 MHz
+     - 200 uA
+     - error
+     -
+     -
+     -
+     -
+     -
+     - build/score/refine\_3p\_fast/refine.out holds no final line of refine (its last line is 'todampsizer: sizes: build/score/refine\_3p\_fast/work/iteration\_3/sizes.json: XM7 (sg13\_hv\_pmos) has 109 fingers, more than the kit's pmosHV\_maxNG of 100')
+   * - ``refine_50p.spec``
+     - 50 pF
+     - 1 V/us
+     - 1 MHz
+     - 150 uA
+     - pass
+     - 2
+     - 114
+     - gain
+     - 78.08 dB
+     - 11.5 %
+     -
+   * - ``refine_5p.spec``
+     - 5 pF
+     - 5 V/us
+     - 10 MHz
+     - 80 uA
+     - miss
+     - 8
+     - 75
+     - idd
+     - 99.54 uA
+     - -24.4 %
+     - the count of 8 iterations is spent
+   * - ``refine_5p_60u.spec``
+     - 5 pF
+     - 2 V/us
+     - 3 MHz
+     - 60 uA
+     - miss
+     - 8
+     - 75
+     - pm
+     - 65.63 deg
+     - 9.4 %
+     - the count of 8 iterations is spent
+
+The score is 3 passes of 9 specifications.
+
 .. score table ends
+
+On the run of commit 871440b, the three heavy loads of 20, 30 and 50 pF pass in 2 iterations each. Four specifications spend the 8 iterations. Two of them hold every limit and miss only the margin that refine asks, ``refine_10p_fast`` with a rising edge of 10.96 V/us against the 11 V/us it wanted and ``refine_5p_60u`` with 65.6 deg against 66 deg. The other two stay above their supply limits, ``refine_5p`` as in the section above and ``refine_3p_30u`` at 36.6 uA, of which the reference and M8 alone draw some 16 uA at ff_hot.
+
+Two runs end on errors of refine itself, not on a stop with its best sizing:
+
+- At 2 pF the first sizing finds no Cc, because its search starts at 0.6 pF and runs only while Cc stays below 0.25 CL, which is 0.5 pF here. refine then stops on a knob that was never set (``can't read "l_source"``), and any load of 2.4 pF or less stops the same way.
+- At 3 pF, 20 V/us and 20 MHz the third iteration asks 109 fingers of M7, past the kit's ``pmosHV_maxNG`` of 100. The reader of the sizes file refuses that sizing, and refine exits with the reader's message and writes no sizes file, although iteration 2 had simulated a sizing.
