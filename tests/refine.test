@@ -422,6 +422,29 @@ test refine-rise-share {I7/(CL + k Cc + Cpar) with k = 1.25 gives the slew bench
     expr {abs($predicted / $measured - 1) <= 0.05}
 } -result 1
 
+# LIMITS OF THE SEARCH
+test refine-start-light-load {a 2 pF load gets a first sizing with Cc below half the load} -body {
+    set context [committed_context]
+    dict set context spec cl 2e-12
+    lassign [::todamp::refine::start $context] context knobs
+    list [expr {[dict get $knobs cc] < 1e-12}] [expr {[dict get $knobs n7] >= 1}]
+} -result {1 1}
+
+test refine-step-finger-limit {a step never asks for more units than the kit's finger count allows} -body {
+    set context [committed_context]
+    lassign [::todamp::refine::knobs_from $context [::todamp::sizes::read [file join $root design opamp_sizes.json]]] \
+        context knobs
+    set found {}
+    foreach row {gain gbw pm sr_rise sr_fall idd} value {80 12 70 1.0 8 90} {
+        foreach corner {tt ss_cold ff_hot} {
+            dict set found $row $corner $value
+        }
+    }
+    lassign [::todamp::refine::step $context $knobs {sr_rise {tt 1.0 5.5}} $found] stepped
+    set fingers [dict get [::todamp::refine::design $context $stepped] devices M7 fingers]
+    list [expr {$fingers <= 100}] [expr {[dict get $stepped n7] > [dict get $knobs n7]}]
+} -result {1 1}
+
 # PHASE MARGIN AGAINST THE SCHEMATIC
 # The ac bench on the committed cells at every corner under signoff sim; the estimate of the
 # committed sizes must lie within 2 deg of each.

@@ -105,6 +105,30 @@ test score-at-limit {a row exactly at its limit gives a margin of zero} -body {
     list [dict get $result least] [dict get $result margin]
 } -result {sr_rise 0.0}
 
+# PHASE MARGIN OF ESTIMATE AND SIMULATION
+proc with_margins {text line} {
+    return [regsub -line {^phase margin, estimate/simulation \(deg\): .*$} $text $line]
+}
+
+test score-deviation {the difference of the greatest size is taken, with its sign, in both orders} -body {
+    set text [slurp [file join $cases pass.out]]
+    set one [planted dev-one 0 [with_margins $text "phase margin, estimate/simulation (deg): tt 70.00/71.50, ff_hot 66.00/65.20"] $holding]
+    set other [planted dev-other 0 [with_margins $text "phase margin, estimate/simulation (deg): tt 70.00/69.20, ff_hot 66.00/67.50"] $holding]
+    list [format %.2f [dict get $one deviation]] [format %.2f [dict get $other deviation]] \
+        [format %.2f [dict get [planted dev-pass 0 pass $holding] deviation]]
+} -result {-1.50 -1.50 -1.00}
+
+test score-deviation-missing {a pass without the phase margin of estimate and simulation fails} -body {
+    set text [slurp [file join $cases pass.out]]
+    ::score::result [plant dev-missing 0 [with_margins $text ""] [sizes_text $holding]] $spec
+} -returnCodes error -match glob -result {score: */runs/dev-missing/refine.out ends with the pass line but gives no phase margin*}
+
+test score-deviation-garbled {a garbled corner of the phase margin line fails with the file named} -body {
+    set text [slurp [file join $cases pass.out]]
+    ::score::result [plant dev-garbled 0 [with_margins $text "phase margin, estimate/simulation (deg): tt 70.00/nan"] \
+        [sizes_text $holding]] $spec
+} -returnCodes error -match glob -result {score: */runs/dev-garbled/refine.out: cannot read 'tt 70.00/nan'*}
+
 # MISSING OR GARBLED
 test score-no-out {a run without refine.out fails with the file named} -body {
     ::score::result [plant no-out 1 absent [sizes_text $holding]] $spec

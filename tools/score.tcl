@@ -71,15 +71,48 @@ proc ::score::read_out {path} {
         fail "$path holds [llength $finals] final lines of refine, not one"
     }
     set line [lindex $finals 0]
-    if {[regexp {^refine: every row holds .*, after ([0-9]+) iterations and ([0-9]+) ngspice runs$} \
+    if {[regexp {^refine: every row holds .*, after ([0-9]+) iterations and ([0-9]+) ngspice runs; the sizing of least supply current, of iteration [0-9]+:$} \
             $line -> iterations runs]} {
-        return [dict create verdict pass iterations $iterations runs $runs reason ""]
+        set deviation [deviation $path $lines]
+        if {$deviation eq ""} {
+            fail "$path ends with the pass line but gives no phase margin of estimate and simulation"
+        }
+        return [dict create verdict pass iterations $iterations runs $runs reason "" deviation $deviation]
     }
     if {[regexp {^refine: stopped after ([0-9]+) iterations and ([0-9]+) ngspice runs, because (.+); the best sizing, of iteration [0-9]+:$} \
             $line -> iterations runs reason]} {
-        return [dict create verdict miss iterations $iterations runs $runs reason $reason]
+        return [dict create verdict miss iterations $iterations runs $runs reason $reason \
+            deviation [deviation $path $lines]]
     }
     fail "$path: cannot read the final line '$line'"
+}
+
+# PHASE MARGIN, ESTIMATE AGAINST SIMULATION
+# The line "phase margin, estimate/simulation (deg): tt 78.25/78.60, ..." gives the signed
+# difference of the greatest size over the corners, or nothing where refine printed no line.
+proc ::score::deviation {path lines} {
+    set found [lsearch -all -inline $lines {phase margin, estimate/simulation (deg): *}]
+    if {![llength $found]} {
+        return ""
+    }
+    if {[llength $found] > 1} {
+        fail "$path gives the phase margin of estimate and simulation [llength $found] times"
+    }
+    set number {[-+]?[0-9]+(\.[0-9]+)?}
+    set greatest ""
+    foreach item [split [string range [lindex $found 0] [string length "phase margin, estimate/simulation (deg): "] end] ,] {
+        if {![regexp "^(\\S+) ($number)/($number)\$" [string trim $item] -> corner estimate - simulated]} {
+            fail "$path: cannot read '[string trim $item]' in the phase margin of estimate and simulation"
+        }
+        set difference [expr {$estimate - $simulated}]
+        if {$greatest eq "" || abs($difference) > abs($greatest)} {
+            set greatest $difference
+        }
+    }
+    if {$greatest eq ""} {
+        fail "$path gives no corner in the phase margin of estimate and simulation"
+    }
+    return $greatest
 }
 
 # FIGURES
@@ -224,12 +257,14 @@ proc ::score::cells {result} {
         [format "%g MHz" [expr {[dict get $result gbw] / 1e6}]] \
         [format "%g uA" [expr {[dict get $result idd_max] * 1e6}]]]
     if {[dict exists $result error]} {
-        return [concat $spec [list error "" "" "" "" "" [text [dict get $result error]]]]
+        return [concat $spec [list error "" "" "" "" "" "" [text [dict get $result error]]]]
     }
     return [concat $spec [list [dict get $result verdict] [dict get $result iterations] \
         [dict get $result runs] [dict get $result least] \
         [format "%.4g %s" [dict get $result figure] [dict get $result unit]] \
-        [format "%.1f %%" [expr {[dict get $result margin] * 100}]] [text [dict get $result reason]]]]
+        [format "%.1f %%" [expr {[dict get $result margin] * 100}]] \
+        [expr {[dict get $result deviation] eq "" ? "" : [format "%+.2f deg" [dict get $result deviation]]}] \
+        [text [dict get $result reason]]]]
 }
 
 proc ::score::passes {results} {
@@ -244,7 +279,8 @@ proc ::score::passes {results} {
 
 proc ::score::table {results command commit} {
     set header {Specification Load "Slew rate" Bandwidth "Supply limit" Verdict Iterations \
-        "ngspice runs" "Least margin" Figure Margin "Reason of the stop"}
+        "ngspice runs" "Least margin" Figure Margin "Phase margin, estimate less simulation" \
+        "Reason of the stop"}
     set lines [list "The table below is written by ``tools/score.tcl`` from the runs of ``$command``\
         on the tree of commit $commit." "" ".. list-table::" "   :header-rows: 1" ""]
     foreach row [concat [list $header] [lmap result $results {cells $result}]] {

@@ -844,8 +844,12 @@ proc ::todamp::refine::economize {context knobs found} {
         set offset($corner) [expr {[dict get $found pm $corner] \
             - [dict get [estimate $context $sizes $corner] pm_deg]}]
     }
+    # The scaled figures carry 3 % for the error of scaling them.
     foreach row {sr_rise sr_fall gbw pm idd} {
         set wanted($row) [lindex [target $context $row] 2]
+    }
+    foreach row {sr_rise sr_fall gbw} {
+        set wanted($row) [expr {$wanted($row) * 1.03}]
     }
     set n5 [dict get $knobs n5]
     set n7 [dict get $knobs n7]
