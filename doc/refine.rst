@@ -60,19 +60,34 @@ A sizing that holds every row gives back what it does not need (economy). Each f
 
 When every row holds and economy has nothing more to give, the ac, slew and op benches run over 30 mismatch samples at tt on the sizing of least supply current, and a sample short of a row's target with 10 % margin sends refine on from that sizing. refine stops after a fixed count of iterations (8 by default), when no knob moves against the rows still short, or when a step returns to a sizing already simulated, and it names the reason. It then prints the sizing with the fewest rows missed and those rows with their figures, writes that sizing to ``--json`` with the worst figure of every row and whether it holds, and exits 1. A sizing that holds exits 0 and writes the same. refine counts the ngspice runs that signoff made (one run folder each) and prints the count after each iteration. The stretch rows psrr and offset_sigma are left to the sign-off.
 
+Phase margin
+------------
+
+The estimate that refine used until commit c6f34ef read 6 to 8 deg below the schematic's ac bench, and its first Cc came out near 2.5 pF. We compared it with the ac bench at each corner and with operating points of the committed cells (``@n...[cjd]``, ``[cgd]``, ``[cdg]`` of each device), and changed it term by term. ``doc/probe/pm_terms.tcl`` makes the estimate of the committed sizes again with the terms added one at a time and runs the ac bench beside it. Its output on the sizes of this run is ``doc/probe/pm_terms.out``:
+
+.. literalinclude:: probe/pm_terms.out
+   :language: text
+
+- **Node capacitances** (column "junctions"). C1 held a third of the gate capacitance of M2 and of M4 and 0.1 pF of wiring, and C2 held 0.5 pF beside CL. On the schematic the drain of M2 and of M4 carries its junction only (22 fF for M2 of the sizes of c6f34ef at ff_hot, against the 58 fF of a third of its gate), and out carries about 30 fF of drain junctions. The wiring belongs to the layout. Taking the junctions from the tables raised the estimate by 8 to 11 deg.
+- **Exact loop** (column "exact"). The poles and the zero were taken apart, with the second pole at gm6 Cc/(C1 Cc + C2 Cc + C1 C2). At the corners where the crossing comes near the second pole that reads the crossing low and the phase low. Solving the three nodes exactly raised it by 1.6 to 3 deg. A linear model of the same nodes in ngspice gave the same crossing and phase.
+- **The pair's drain current** (column "pair fT"). The operating points show the drain current of M2 lagging its gate by 5.7 deg at 14 MHz at tt, about 0.4 deg per MHz, which no node capacitance of the model holds. It comes from the pair's charge (cdg of M2 is 24 fF against a gm of 234 uS). A pole at the pair's fT, gm1/(2 pi Cgg1), stands for it and took 3.5 to 5 deg off.
+- **Left out, measured small.** Cgd of M6 is 1.1 fF at ff_hot, so its right-half-plane zero lies above 100 GHz. The rppd model puts 90 aF/um2 and 25 aF/um on each segment, a few fF over all of Rz, and the cap_cmim model is a capacitor with 55 mOhm in series and no bottom-plate capacitance, so neither moves the schematic's loop. The mirror's pole-zero pair was in the estimate before and stays, on the mirror node's gates and junctions.
+
+The estimate now lies within 1.3 deg of the schematic at every corner of the committed sizes (``tests/refine.test``, case refine-pm-estimate, which runs the ac bench and holds each corner within 2 deg). refine prints the estimate and the simulation at every corner for the sizing it ends on, and the score below shows the greatest difference for every specification.
+
+After extraction the loop loses more than the schematic shows. On two trial sizings with Cc = 0.84 pF (below), the phase margin fell by 1.8 to 2.8 deg from the schematic to the extracted netlist, so refine sizes the phase margin 3 deg over its target of 66 deg.
+
 Committed run
 -------------
 
-``doc/refine.out`` holds the run that wrote ``design/opamp_sizes.json``, ``bin/todampsizer refine design/opamp.spec -j 2 --json design/opamp_sizes.json`` on the tree of commit e086a54, with the tables already in the cache. The bias bench gave 2.732 uA at tt, 2.769 uA at ss_cold and 2.708 uA at ff_hot, and the units are sized on the least of them. Each row of the table gives the estimate and the simulated figure at the row's worst corner.
+``doc/refine.out`` holds the run that wrote ``design/opamp_sizes.json``, ``bin/todampsizer refine design/opamp.spec -j 4 --json design/opamp_sizes.json`` on the tree of commit 0a2a42e, with the tables already in the cache. The bias bench gave 2.732 uA at tt, 2.769 uA at ss_cold and 2.708 uA at ff_hot, and the units are sized on the least of them. Each row of the table gives the estimate and the simulated figure at the row's worst corner.
 
 .. literalinclude:: refine.out
    :language: text
 
-The run took 1 iteration and 105 ngspice runs: 3 of the bias bench, 9 of the ac, slew and op benches at the three corners, and 93 over the mismatch samples (31 run folders a bench, the nominal run at tt among them). The aim of a pass in at most 60 runs is met at the corners, with 12 runs, but not with the mismatch check, which alone takes 93. Against the run on commit ea4ddc2, whose sizes were signed off before, M7 and M6 each gained one unit (29 units, 78.5 uA) because the first sizing now counts 1.25 Cc in the load of the rising edge, and the pair and Rz moved by a grid step with the delivered current (2.708 uA where the specification had given 2.71 uA).
+The first sizing takes the load at gm/ID = 10 and Cc = 1.25 pF, with 4 units in M5 and 25 in M7. Economy then gives back one unit of M7 and takes Cc down to 1.15 pF, where the phase margin at ff_hot is 69.1 deg. The rising edge over the samples fell to 5.45 V/us, 1 % short of its target, so M7 took its unit back. The run took 3 iterations and 216 ngspice runs: 3 of the bias bench, 27 at the corners and 186 over the samples. The aim of a pass in at most 60 runs is met at the corners but not with the two checks over the samples, each of which takes 93 runs.
 
-The estimates lie within 6 % of the simulation for the bandwidth, the rising edge and the supply current, and within 7 % for the falling edge. The phase margin is estimated 6 deg low, so the first Cc comes out larger than the simulation would need. ``tests/refine.test`` (case refine-estimates) makes these estimates again from the committed sizes, with the currents of the reference as the run printed them, and holds them within 20 % of the simulated figures.
-
-An earlier run of the same command, on commit 8a85b71 with an ideal bias of 2.5 uA at every corner, took 2 iterations and 110 runs in 21.4 s. Its sizing was the one signed off before the reference was placed.
+The estimates lie within 1 % of the simulation for the bandwidth and the rising edge, 9 % for the falling edge and 4 % for the supply current, and the phase margin within 1.3 deg. ``tests/refine.test`` (case refine-estimates) makes these estimates again from the committed sizes, with the currents of the reference as the run printed them, and holds them within 20 % of the simulated figures.
 
 Against the hand sizing
 -----------------------

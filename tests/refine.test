@@ -445,6 +445,17 @@ test refine-step-finger-limit {a step never asks for more units than the kit's f
     list [expr {$fingers <= 100}] [expr {[dict get $stepped n7] > [dict get $knobs n7]}]
 } -result {1 1}
 
+test refine-design-m6-fingers {M6 keeps within the kit's finger count and at the current density of M4} -body {
+    set context [committed_context]
+    lassign [::todamp::refine::knobs_from $context [::todamp::sizes::read [file join $root design opamp_sizes.json]]] \
+        context knobs
+    set sizes [::todamp::refine::design $context [dict replace $knobs n5 2 n7 60]]
+    set m4 [dict get $sizes devices M4]
+    set m6 [dict get $sizes devices M6]
+    set ratio [expr {([dict get $m6 id_ua] / [dict get $m6 w_um]) / ([dict get $m4 id_ua] / [dict get $m4 w_um])}]
+    list [expr {[dict get $m6 fingers] <= 100}] [expr {abs($ratio - 1) < 0.01}]
+} -result {1 1}
+
 # PHASE MARGIN AGAINST THE SCHEMATIC
 # The ac bench on the committed cells at every corner under signoff sim; the estimate of the
 # committed sizes must lie within 2 deg of each.

@@ -119,7 +119,12 @@ proc ::todamp::refine::design {context knobs} {
     # SECOND STAGE
     # Equal length and current density in M6 and M4 keep the systematic offset at zero.
     set second_um [expr {$load_fingers * $load_finger * 2.0 * $n7 / $n5}]
+    # M6 takes the fingers of M4 where the kit's finger count allows, else the fewest wider ones.
     set second_fingers [expr {max(1, round($second_um / $load_finger))}]
+    lassign [dict get [::todamp::kit::limits sg13_hv_nmos] fingers_max] - most
+    if {$second_fingers > $most} {
+        set second_fingers [::todamp::drawn::count sg13_hv_nmos $second_um]
+    }
     set second_finger [::todamp::sizes::grid [expr {$second_um / $second_fingers}]]
 
     set devices [dict create \
