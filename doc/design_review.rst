@@ -122,5 +122,5 @@ A third review swept the reference over the crossings of the range and probed th
      - The bandwidth knob traded phase margin for little bandwidth. Widening the pair from 117.6 um to 188 um gained 11.76 to 12.34 MHz for 67.8 to 62.9 deg at the greatest-current corner, where a fifth unit of M5 gained 10.11 to 11.76 MHz for 70.4 to 67.8 deg.
      - medium
      - A short bandwidth takes the knob that loses the least phase margin per MHz gained, one more unit of M5 or a tenth more gm/ID of the pair, from refine's estimates at the corner where the simulated phase margin binds (doc/refine.rst, Steps).
-     - tests/refine.test: refine-bandwidth-knob picks the cheaper knob with the costs in both orders, and refine-bandwidth-finding-13 finds a unit of M5 cheaper than a wider pair on the committed sizes at ff_hot. The score over other specifications comes with the next refine issue.
-     - closed for the step, open for the score
+     - tests/refine.test: refine-bandwidth-knob picks the cheaper knob with the costs in both orders, and refine-bandwidth-finding-13 finds a unit of M5 cheaper than a wider pair on the committed sizes at ff_hot. The score of refine over nine specifications of our own (doc/refine.rst, Score over our own specifications).
+     - closed

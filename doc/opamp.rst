@@ -20,29 +20,29 @@ The sizes in ``design/opamp_sizes.json`` are written by ``todampsizer refine`` f
      - Current at the least bias
    * - M1, M2
      - sg13_hv_pmos
-     - 187.8/0.5
-     - 20
-     - 10.83 uA
+     - 93.9/0.5
+     - 10
+     - 5.415 uA
    * - M3, M4
      - sg13_hv_nmos
-     - 11.78/1
+     - 3.58/1
      - 2
-     - 10.83 uA
+     - 5.415 uA
    * - M5
      - sg13_hv_pmos
-     - 28.32/1
-     - 8
-     - 21.66 uA
+     - 14.16/1
+     - 4
+     - 10.83 uA
    * - M6
      - sg13_hv_nmos
-     - 85.35/1
-     - 15
-     - 78.52 uA
+     - 46.54/1
+     - 26
+     - 70.40 uA
    * - M7
      - sg13_hv_pmos
-     - 102.66/1
-     - 29
-     - 78.52 uA
+     - 92.04/1
+     - 26
+     - 70.40 uA
    * - M8
      - sg13_hv_pmos
      - 3.54/1
@@ -50,16 +50,16 @@ The sizes in ``design/opamp_sizes.json`` are written by ``todampsizer refine`` f
      - 2.708 uA
    * - Cc
      - cap_cmim
-     - 40.58 x 40.58
+     - 27.66 x 27.66
      -
-     - 2.47 pF typical, 2.72 pF at wcs
+     - 1.15 pF typical, 1.26 pF at wcs
    * - Rz
      - rppd
-     - 2 x (1 x 10.21)
+     - 6 x (1 x 8.77)
      -
-     - 5.31 kOhm typical
+     - 13.7 kOhm typical
 
-The currents are those at the least current that opamp_bias delivers over the corners, 2.708 uA at ff_hot, which refine measures with the bias bench. The whole amplifier then takes 102.9 uA, and the reference its own 6.4 uA to 13.8 uA on top (``doc/refine.out``).
+The currents are those at the least current that opamp_bias delivers over the corners, 2.708 uA at ff_hot, which refine measures with the bias bench. The whole amplifier then takes 83.9 uA, and the reference its own 6.4 uA to 13.8 uA on top (``doc/refine.out``). M3, M4 and M6 work at gm/ID = 10, which refine chose over 12 because the smaller devices let Cc shrink (``doc/refine.rst``).
 
 Hand sizing
 -----------
@@ -241,6 +241,6 @@ Where the hand calculation and the simulation part:
 Layout
 ------
 
-``layout/opamp_core.py`` draws opamp_core with KLayout from its device record (``build/cells/opamp_core.devices.json``, written by ``todampsizer netlist`` with the netlist), and ``layout/opamp.py`` places that cell's GDS and that of opamp_bias in the top cell and labels the ports from the top's record. The PMOS current sources run along the top beside the vdd rail in two diffusion islands side by side: M7, M5 and M8 in the first and M5 and M7 in the second, so that M8 lies in the middle with M5 on either side of it. Each island has a dummy at both ends. The input pair is one row of A B B A groups (A for M1, B for M2) in its own n-well, inside an n+ ring on tail and a p+ ring on vss, with a dummy at each end. M3 and M4 (D A B B A D) and M6 sit along the vss rail at the bottom, and Rz and Cc fill the right side. Every end dummy has its gate, drain and source on one net. Ports are labelled on metal in both cells. With the sizes of ``design/opamp_sizes.json`` opamp_core measures 92.98 um x 51.17 um (4758 um2, signoff runs on commit 3842eee). The pair of 20 fingers of 9.4 um makes it wider than the 68.34 um x 53.48 um (3655 um2) of the earlier pair of 6 fingers of 31.35 um, and the hand sizing's measured 58.08 um x 55.2 um (3206 um2).
+``layout/opamp_core.py`` draws opamp_core with KLayout from its device record (``build/cells/opamp_core.devices.json``, written by ``todampsizer netlist`` with the netlist), and ``layout/opamp.py`` places that cell's GDS and that of opamp_bias in the top cell and labels the ports from the top's record. The PMOS current sources run along the top beside the vdd rail in two diffusion islands side by side: M7, M5 and M8 in the first and M5 and M7 in the second, so that M8 lies in the middle with M5 on either side of it. Each island has a dummy at both ends. The input pair is one row of A B B A groups (A for M1, B for M2) in its own n-well, inside an n+ ring on tail and a p+ ring on vss, with a dummy at each end. M3 and M4 (D A B B A D) and M6 sit along the vss rail at the bottom, and Rz and Cc fill the right side. Every end dummy has its gate, drain and source on one net. Ports are labelled on metal in both cells. With the sizes of ``design/opamp_sizes.json`` opamp_core measures 2406 um2 (signoff run of ``make`` on the tree of commit bb7ce9a). The sizes of commit 3842eee, with a pair of 20 fingers of 9.4 um and Cc = 2.47 pF, measured 92.98 um x 51.17 um (4758 um2), the earlier pair of 6 fingers of 31.35 um 68.34 um x 53.48 um (3655 um2), and the hand sizing 58.08 um x 55.2 um (3206 um2).
 
 Extraction of opamp_core adds 182.0 fF of wiring capacitance, of which about 36.2 fF is on st1 and 3.6 fF couples out to st1 (the extracted netlist of ``.ci/run`` on commit 42bd1f6, summed over its capacitors). For the hand sizing the same sums gave 155.5 fF, 33.9 fF and 3.4 fF on commit 64561da. Two faults of the extraction are listed in ``signoff/pending`` (rows ``tool:pex:diffusion_area`` and ``tool:pex:rppd_body``) with the schematic run that stands in for them.

@@ -72,7 +72,7 @@ Hand calculation
 1. **RB.** The branch current I solves I RB = VGS(MB1) - VGS(MB2), with MB2 of K units. The weak-inversion relation gives n UT ln K = 48.7 mV (n UT from the NMOS tables' peak gm/ID of 28.5 /V at L = 2 um). At 0.5 uA/um the pair works in moderate inversion, and the tables give 104.5 mV at 1 uA, so RB = 104.5 kOhm for 1 uA at tt, twelve segments of 1 um x 33.89 um.
 2. **RV.** The delivered current is VGS(MV1)/RV at every corner. RV is set so that the least of the three corners lies 15 % above the floor, 2.875 uA, and comes to 248.8 kOhm (24 segments of 1 um x 40.35 um). The tool predicts 2.886 uA at tt, 2.875 uA at ss_cold and 2.928 uA at ff_hot, a spread of 1.02.
 3. **Detector.** The threshold is half the predicted tt current, 1.443 uA. MD3 gives about 2.4 uA at tt (the PMOS table at 4 um and a full VSG, scaled to 10 um), at which MD2 needs 0.749 V, so RD = 0.749 V/1.443 uA = 519 kOhm of rhigh. The kit draws rhigh 0.08 um narrower than its drawn width (weff and xw of its model), which the tool reads from the kit, so the six segments are 0.5 um x 26.73 um.
-4. **Clamp.** The top cell's switch XMC (10 um/0.5 um) must hold out below 100 mV against the whole of M7's current. At ff_hot M7 carries 29 units of 2.708 uA, 78.5 uA, and the switch's on-resistance at VGS = 3.6 V is about 1/(106 uA/V2 x 20 x 3.1 V) = 152 Ohm, which leaves about 12 mV on out. The enable bench of the sequencer is to measure it.
+4. **Clamp.** The top cell's switch XMC (10 um/0.5 um) must hold out below 100 mV against the whole of M7's current. At ff_hot M7 carries 26 units of 2.708 uA, 70.4 uA, and the switch's on-resistance at VGS = 3.6 V is about 1/(106 uA/V2 x 20 x 3.1 V) = 152 Ohm, which leaves about 12 mV on out. The enable bench of the sequencer is to measure it.
 
 The tables leave out the body effect of the MB2 units, whose sources sit on RB, so the branch runs below the 1 uA planned. The delivered current depends on it only through the logarithm in VGS(MV1), and ``tests/reference.test`` holds the predicted tt current within 15 % of an operating point of the committed cell.
 
@@ -137,4 +137,4 @@ The kit's PCell library allows at most 10 um of length (``pmosHV_maxL`` of its `
 Layout
 ------
 
-``layout/opamp_bias.py`` draws the cell from its device record. RB, RV and RD lie side by side along the bottom, each with a dummy segment at both ends on vss. Above them a row of NMOS devices on the left and the PMOS devices in their own n-well on the right run up into a channel of Metal2 tracks, and the long devices MS2 and MD3 sit above the channel, MS2 as a row of ten series gates, whose first gate is barred to enb beside a bar that holds the other nine on vss, and MD3 as one gate on vss. The multiplier's units lie in one row in the order D B2 B2 B1 B2 B2 D, with diffusion breaks around MB1. A p+ ring on vss surrounds the cell. It measures 109.1 um x 64.7 um (7058 um2, signoff runs on commit 3842eee). The top cell places it above opamp_core and joins ibias and vdd on Metal3, and the clamp switch sits beside the core's second stage. The block measures 112.6 um x 117.3 um (13207 um2).
+``layout/opamp_bias.py`` draws the cell from its device record. RB, RV and RD lie side by side along the bottom, each with a dummy segment at both ends on vss. Above them a row of NMOS devices on the left and the PMOS devices in their own n-well on the right run up into a channel of Metal2 tracks, and the long devices MS2 and MD3 sit above the channel, MS2 as a row of ten series gates, whose first gate is barred to enb beside a bar that holds the other nine on vss, and MD3 as one gate on vss. The multiplier's units lie in one row in the order D B2 B2 B1 B2 B2 D, with diffusion breaks around MB1. A p+ ring on vss surrounds the cell. It measures 109.1 um x 64.7 um (7058 um2, signoff runs on commit 3842eee). The top cell places it above opamp_core and joins ibias and vdd on Metal3, and the clamp switch sits beside the core's second stage. The block measured 112.6 um x 117.3 um (13207 um2) with the core of commit 3842eee, and 11291 um2 with the core of commit bb7ce9a.

@@ -89,6 +89,79 @@ The first sizing takes the load at gm/ID = 10 and Cc = 1.25 pF, with 4 units in 
 
 The estimates lie within 1 % of the simulation for the bandwidth and the rising edge, 9 % for the falling edge and 4 % for the supply current, and the phase margin within 1.3 deg. ``tests/refine.test`` (case refine-estimates) makes these estimates again from the committed sizes, with the currents of the reference as the run printed them, and holds them within 20 % of the simulated figures.
 
+The design after extraction
+---------------------------
+
+``make`` with ``signoff run signoff/opamp.toml`` on the tree of commit bb7ce9a gave SIGNOFF PASS on the committed sizes. Every binding row holds with at least 10 % margin at every corner and over the 30 mismatch samples:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Worst, corners
+     - Margin
+     - Worst, samples at tt
+     - Margin
+   * - gain
+     - 80.65 dB at ff_hot
+     - 15.2 %
+     - 80.94 dB
+     - 15.6 %
+   * - gbw
+     - 12.25 MHz at ff_hot
+     - 22.5 %
+     - 14.82 MHz
+     - 48.2 %
+   * - pm
+     - 67.94 deg at ff_hot
+     - 13.2 %
+     - 72.99 deg
+     - 21.6 %
+   * - sr_rise
+     - 6.02 V/us at ff_hot
+     - 20.5 %
+     - 5.78 V/us
+     - 15.5 %
+   * - sr_fall
+     - 8.02 V/us at ss_cold
+     - 60.4 %
+     - 8.46 V/us
+     - 69.3 %
+   * - idd
+     - 94.07 uA at ff_hot
+     - 37.7 %
+     - 97.75 uA
+     - 35.3 %
+   * - settle
+     - 1.23 us at ss_cold
+     - 75.5 %
+     - 1.14 us
+     - 77.2 %
+
+The figure of merit GBW x CL / Itot at tt is 15.81 MHz x 10 pF / 93.62 uA = 1689 MHz pF/mA, with Cc = 1.15 pF. That is short of the 1800 MHz pF/mA we aimed at. Three sizings were taken through layout and extraction, each with ``make`` and ``signoff run`` (the first two in a scratch clone of commit c6f34ef with their sizes in place, so that only the rebuilt check failed on the committed cells):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sizing
+     - Cc
+     - Figure of merit at tt
+     - What missed
+   * - ``doc/attempts/cc084_m7_24.json``, refine with a 1 deg guard on the phase margin and the samples held to the limits only
+     - 0.84 pF
+     - about 1900 (16.24 MHz, 85.4 uA to 85.9 uA over the corners)
+     - phase margin 64.55 deg at ss_cold (7.6 %), rising edge 5.44 V/us over the samples (8.9 %)
+   * - ``doc/attempts/cc084_m7_25.json``, the same with one more unit of M7 after the samples were held to the margin
+     - 0.84 pF
+     - 1839 (16.20 MHz, 88.13 uA)
+     - phase margin 65.09 deg at ff_hot (8.5 %), and the start-up bench stopped at ss_cold with "Timestep too small" in the reference's MS2 stack
+   * - ``design/opamp_sizes.json``, refine with the 3 deg guard
+     - 1.15 pF
+     - 1689 (15.81 MHz, 93.62 uA)
+     - nothing
+
+What bounds the figure of merit is the phase margin after extraction. A figure of merit above 1800 needs Cc near 0.85 pF, where the layout takes 1.8 to 2.8 deg of phase margin from the schematic and the worst corner falls below 66 deg. The supply current, for its part, is mostly fixed by other rows. M7 carries 70.4 uA for the rising edge of 5 V/us with its 10 % margin and the 5 % of the measure, and the reference draws 9.7 uA of its own at tt, so the tail's 10.8 uA is the only current that buys bandwidth. The smallest sizing that held every margin is the one we keep.
+
 Against the hand sizing
 -----------------------
 
@@ -133,16 +206,16 @@ Both sizings after extraction, from ``signoff run signoff/opamp.toml`` in ``.ci/
 
 Over the 30 mismatch samples at tt, refine's sizing gave at least 81.99 dB, 13.68 MHz, 77.4 deg, 5.36 V/us rising and 8.04 V/us falling (the least of each over the samples, from samples 29, 21, 10, 17 and 20).
 
-Refine buys its phase margin with a larger Cc and pays for the bandwidth with about twice the tail current, where the hand sizing took a Cc below the 0.22 CL rule and the widest pair that the PMOS allows. The hand sizing is the leaner of the two. Refine's first Cc follows from its estimate of the phase margin, which reads low for this load, so a sharper estimate is where its current can be won back. Refine sizes at the three corners only, and at two crossings of the range the rising slew rate and the bandwidth fall below their limits (``doc/opamp_bias.rst``, Results).
+That sizing of refine bought its phase margin with a larger Cc and paid for the bandwidth with about twice the tail current, where the hand sizing took a Cc below the 0.22 CL rule and the widest pair that the PMOS allows. Its first Cc followed from an estimate of the phase margin that read 6 deg low. With the estimate of the section Phase margin, refine's present sizing takes Cc = 1.15 pF and 10.8 uA of tail, and the whole block draws 94.1 uA at its worst corner after extraction, against the 108.4 uA of that sizing (section The design after extraction). Refine sizes at the three corners only, and at two crossings of the range the rising slew rate and the bandwidth fell below their limits on the sizing of 42bd1f6 (``doc/opamp_bias.rst``, Results).
 
 Other specifications
 --------------------
 
-``tests/refine.test`` runs refine on two specifications of our own beside ``design/opamp.spec``, on the schematic with two workers. The figures below are from runs of the same commands on the tree of commit e086a54 (work folders outside the repository).
+``tests/refine.test`` runs refine on two specifications of our own beside ``design/opamp.spec``, on the schematic with two workers. The figures below are from the runs of the score below, on the tree of commit af9fa8c.
 
-With 20 pF, 4 V/us and 8 MHz (``tests/cases/refine_20p.spec``) it reaches a pass in 2 iterations and 114 ngspice runs, 21 of them at the corners. The first sizing drew 149.4 uA at ss_cold, past the 135.9 uA that the supply row allows with its margin, while the rising edge held 5.65 V/us against 4.4 V/us. M7 then gave up the 8 units that the rising edge left spare, and the block drew 135.5 uA.
+With 20 pF, 4 V/us and 8 MHz (``tests/cases/refine_20p.spec``) it reaches a pass in 2 iterations and 207 ngspice runs. The first sizing held every row at the corners and drew 136.2 uA over the samples, just past the 135.9 uA that the supply row allows with its margin. One unit of M7 was given up, and the block drew 133.6 uA over the samples.
 
-With 5 pF at most 80 uA (``tests/cases/refine_5p.spec``) it does not reach a pass in 8 iterations (75 runs). Its estimate of the phase margin at ff_hot reads 6 to 9 deg above the simulation for this lighter load, and its estimate of the rising edge reads high as well (9.98 V/us against 5.65 V/us at ss_cold in iteration 2). The steps on M5, M7 and Cc then trade the phase margin against the bandwidth and the supply current without settling. The case stays in the test as a listed miss in ``signoff/pending``, with its best figures.
+With 5 pF at most 80 uA (``tests/cases/refine_5p.spec``) it does not reach a pass in 8 iterations (75 runs). Its estimate of the phase margin reads 13 deg above the simulation for the sizing it ends on, and the steps on M5, M7 and Cc trade the phase margin against the bandwidth and the supply current without settling. Its best sizing, of iteration 2, has 50.73 deg at ff_hot and draws 83.14 uA. The case stays in the test as a listed miss in ``signoff/pending``, with its best figures.
 
 Score over our own specifications
 ---------------------------------
@@ -154,11 +227,12 @@ We score refine over every ``tests/cases/refine_*.spec``, the two above and seve
 - A pass is refine's exit 0 with its line ``refine: every row holds``, and a miss is exit 1 with its line ``refine: stopped after``, whose reason goes into the last column.
 - The figures are the worst of each row from ``sizes.json``. They come from the corners, or from the 30 mismatch samples at tt where refine stopped on those (rows with ``_mc``).
 - The margin of a row is its distance from the specification's limit as a share of the limit, and the table gives the row with the least margin. Refine asks 10 % at the corners, so a miss can still show a positive least margin.
+- The phase margin column gives the greatest difference over the corners between refine's estimate and the simulation for the sizing it ended on, from the line that refine prints after the sizing. A pass without that line is an error.
 - Any other outcome, such as another exit code, an output without refine's final line or a sizes file without every figure as a number, is shown as an error that names the file, and ``tools/score.tcl`` then exits 1 after writing the table.
 
 .. score table begins
 
-The table below is written by ``tools/score.tcl`` from the runs of ``make score SCORE_JOBS=4`` on the tree of commit 871440b.
+The table below is written by ``tools/score.tcl`` from the runs of ``make score SCORE_JOBS=4`` on the tree of commit af9fa8c.
 
 .. list-table::
    :header-rows: 1
@@ -174,19 +248,21 @@ The table below is written by ``tools/score.tcl`` from the runs of ``make score 
      - Least margin
      - Figure
      - Margin
+     - Phase margin, estimate less simulation
      - Reason of the stop
    * - ``refine_10p_fast.spec``
      - 10 pF
      - 10 V/us
      - 12 MHz
      - 300 uA
-     - miss
-     - 8
-     - 75
+     - pass
+     - 4
+     - 225
      - sr_rise
-     - 10.96 V/us
-     - 9.6 %
-     - the count of 8 iterations is spent
+     - 11.13 V/us
+     - 11.3 %
+     - -2.03 deg
+     -
    * - ``refine_20p.spec``
      - 20 pF
      - 4 V/us
@@ -194,35 +270,38 @@ The table below is written by ``tools/score.tcl`` from the runs of ``make score 
      - 151 uA
      - pass
      - 2
-     - 114
-     - idd
-     - 135.5 uA
-     - 10.3 %
+     - 207
+     - pm
+     - 69.06 deg
+     - 15.1 %
+     - -17.36 deg
      -
    * - ``refine_2p.spec``
      - 2 pF
      - 5 V/us
      - 10 MHz
      - 100 uA
-     - error
-     -
-     -
-     -
-     -
-     -
-     - build/score/refine\_2p/refine.out holds no final line of refine (its last line is 'todampsizer: can't read "l\_source": no such variable')
+     - miss
+     - 8
+     - 75
+     - pm
+     - 30.15 deg
+     - -49.8 %
+     - +27.93 deg
+     - the count of 8 iterations is spent
    * - ``refine_30p.spec``
      - 30 pF
      - 3 V/us
      - 4 MHz
      - 250 uA
-     - pass
-     - 2
-     - 114
-     - pm
-     - 66.8 deg
-     - 11.3 %
-     -
+     - miss
+     - 8
+     - 75
+     - sr_rise
+     - 3.298 V/us
+     - 9.9 %
+     - -30.80 deg
+     - the count of 8 iterations is spent
    * - ``refine_3p_30u.spec``
      - 3 pF
      - 0.5 V/us
@@ -231,22 +310,24 @@ The table below is written by ``tools/score.tcl`` from the runs of ``make score 
      - miss
      - 8
      - 75
-     - idd
-     - 36.59 uA
-     - -22.0 %
+     - pm
+     - 48.85 deg
+     - -18.6 %
+     - +28.87 deg
      - the count of 8 iterations is spent
    * - ``refine_3p_fast.spec``
      - 3 pF
      - 20 V/us
      - 20 MHz
      - 200 uA
-     - error
-     -
-     -
-     -
-     -
-     -
-     - build/score/refine\_3p\_fast/refine.out holds no final line of refine (its last line is 'todampsizer: sizes: build/score/refine\_3p\_fast/work/iteration\_3/sizes.json: XM7 (sg13\_hv\_pmos) has 109 fingers, more than the kit's pmosHV\_maxNG of 100')
+     - miss
+     - 8
+     - 75
+     - idd
+     - 366.2 uA
+     - -83.1 %
+     - +19.36 deg
+     - the count of 8 iterations is spent
    * - ``refine_50p.spec``
      - 50 pF
      - 1 V/us
@@ -256,8 +337,9 @@ The table below is written by ``tools/score.tcl`` from the runs of ``make score 
      - 2
      - 114
      - gain
-     - 78.08 dB
-     - 11.5 %
+     - 78.5 dB
+     - 12.1 %
+     - -41.68 deg
      -
    * - ``refine_5p.spec``
      - 5 pF
@@ -267,9 +349,10 @@ The table below is written by ``tools/score.tcl`` from the runs of ``make score 
      - miss
      - 8
      - 75
-     - idd
-     - 99.54 uA
-     - -24.4 %
+     - pm
+     - 50.73 deg
+     - -15.4 %
+     - +13.00 deg
      - the count of 8 iterations is spent
    * - ``refine_5p_60u.spec``
      - 5 pF
@@ -280,17 +363,15 @@ The table below is written by ``tools/score.tcl`` from the runs of ``make score 
      - 8
      - 75
      - pm
-     - 65.63 deg
-     - 9.4 %
+     - 65.03 deg
+     - 8.4 %
+     - +14.07 deg
      - the count of 8 iterations is spent
 
 The score is 3 passes of 9 specifications.
 
 .. score table ends
 
-On the run of commit 871440b, the three heavy loads of 20, 30 and 50 pF pass in 2 iterations each. Four specifications spend the 8 iterations. Two of them hold every limit and miss only the margin that refine asks, ``refine_10p_fast`` with a rising edge of 10.96 V/us against the 11 V/us it wanted and ``refine_5p_60u`` with 65.6 deg against 66 deg. The other two stay above their supply limits, ``refine_5p`` as in the section above and ``refine_3p_30u`` at 36.6 uA, of which the reference and M8 alone draw some 16 uA at ff_hot.
+On the run of commit af9fa8c, three specifications pass: 10 pF at 10 V/us in 4 iterations, and 20 pF and 50 pF in 2 each. The other six spend the 8 iterations. Before, on commit 871440b, 2 pF and 3 pF at 20 V/us ended on errors of refine (a first sizing that found no Cc below a quarter of the load, and a step that asked 109 fingers of M7). Those runs now stop with their best sizing, because the first search of Cc starts at a tenth of a light load and no step passes the kit's finger count. 30 pF misses the target of its rising edge by 0.06 % after three steps on M7 that did not move it (3.29, 3.29 and 3.28 V/us), so its edge is held by something that the estimate leaves out.
 
-Two runs end on errors of refine itself, not on a stop with its best sizing:
-
-- At 2 pF the first sizing finds no Cc, because its search starts at 0.6 pF and runs only while Cc stays below 0.25 CL, which is 0.5 pF here. refine then stops on a knob that was never set (``can't read "l_source"``), and any load of 2.4 pF or less stops the same way.
-- At 3 pF, 20 V/us and 20 MHz the third iteration asks 109 fingers of M7, past the kit's ``pmosHV_maxNG`` of 100. The reader of the sizes file refuses that sizing, and refine exits with the reader's message and writes no sizes file, although iteration 2 had simulated a sizing.
+The estimate of the phase margin lies within 2 deg of the schematic on ``design/opamp.spec`` and within 2.03 deg on 10 pF at 10 V/us, but not on the other two passes. On 20 pF it reads 8 deg high at ss_cold and 9 to 17 deg low at tt and ff_hot, and on 50 pF 42 deg low at ff_hot, where the simulated phase margin passes 90 deg (117 to 126 deg) because the zero of Rz lies below the crossing. These sizings draw M3, M4 and M6 in fingers of 0.8 um to 1.8 um, against the 10 um finger of the tables, and the gain of 50 pF also reads 3.6 dB above the simulation, so the tables' single wide finger is the first suspect. On the misses the estimate reads 13 to 29 deg high, and 31 deg low on 30 pF. ``tests/score.test`` (case score-pm-estimate-recorded) holds every pass of the recorded table to 2 deg and fails, a listed miss in ``signoff/pending``.

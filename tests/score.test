@@ -304,8 +304,10 @@ test score-escaped {the marks of reStructuredText in refine's text are escaped} 
 
 # MAKE SCORE
 # Only the plan of make, so no refine runs here.
+# Every target is planned as if out of date, since a score run of the tree may have left its
+# exit files in build/score.
 proc plan {target args} {
-    return [split [exec env -u MAKEFLAGS -u MAKELEVEL make --no-print-directory -n -C $::root $target {*}$args 2>@1] \n]
+    return [split [exec env -u MAKEFLAGS -u MAKELEVEL make --no-print-directory -n -B -C $::root $target {*}$args 2>@1] \n]
 }
 
 test score-make-plan {make score plans one refine a specification, SCORE_JOBS at once, then the generator} -body {
@@ -328,6 +330,38 @@ test score-make-default {two refines at once unless SCORE_JOBS is given} -body {
 test score-make-apart {neither make nor make test runs the score} -body {
     list [lsearch -glob [plan all] "*score*"] [lsearch -glob [plan test] "*score*"]
 } -result {-1 -1}
+
+# RECORDED SCORE
+# The table of the last committed run: every pass must have its phase margin estimated within
+# 2 deg of the simulation at every corner.
+test score-pm-estimate-recorded {every pass of the recorded score has its phase margin estimated within 2 deg} -body {
+    set text [slurp [file join $root doc refine.rst]]
+    if {![regexp {\.\. score table begins\n(.*)\n\.\. score table ends} $text -> table]} {
+        error "doc/refine.rst holds no score table"
+    }
+    set rows [lrange [regexp -all -inline {\* - ``[^`]+``(?:\n +-[^\n]*)+} $table] 0 end]
+    if {![llength $rows]} {
+        error "the score table of doc/refine.rst holds no row"
+    }
+    set problems {}
+    foreach row $rows {
+        set cells [lmap line [lrange [split $row \n] 1 end] {string trim [string range [string trim $line] 1 end]}]
+        regexp {``([^`]+)``} $row -> name
+        if {[llength $cells] != 12} {
+            error "the score row of $name has [llength $cells] cells after its name, not 12"
+        }
+        if {[lindex $cells 4] ne "pass"} {
+            continue
+        }
+        if {![regexp {^([-+][0-9.]+) deg$} [lindex $cells 10] -> deviation]} {
+            error "the score row of $name gives no phase margin difference: '[lindex $cells 10]'"
+        }
+        if {abs($deviation) > 2.0} {
+            lappend problems "$name $deviation deg"
+        }
+    }
+    set problems
+} -result {}
 
 file delete -force $scratch
 cleanupTests
