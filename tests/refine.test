@@ -382,8 +382,8 @@ test refine-estimates {estimates of the committed sizes agree with the committed
 # RISING EDGE AGAINST A SECOND SIMULATION
 # The committed cells at tt: the current of M7 from an operating point of the follower at the
 # middle of the slew bench's step (1.0 V), and the rising edge from the slew bench under signoff
-# sim. k = 1.25 must give the edge within 5 %. On the cells of this test, leaving Cc out (k = 0)
-# or counting it twice (k = 2.5) puts the prediction more than 15 % off.
+# sim. k = 1.25 must give the edge within 5 %. On the committed cells of ffb9c20, leaving Cc
+# out (k = 0) put the prediction 15 % high and counting it twice (k = 2.5) 10 % low.
 test refine-rise-share {I7/(CL + k Cc + Cpar) with k = 1.25 gives the slew bench's rising edge at tt within 5 %} -body {
     set cells [file join $root cells]
     set folder [file join $scratch rise]
