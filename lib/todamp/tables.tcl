@@ -547,8 +547,8 @@ proc ::todamp::tables::point {limits cache device corner_name length_um vds by v
             sweep $limits [list $device] [list $corner_name] [list $length] 1 $cache "" $report
             set table [load $path [header $device $corner $length $sums $step] [points $corner $step]]
             set loaded($path) {}
-            foreach low $::todamp::tables::vds_list {
-                dict set loaded($path) $low [curve $table $low 0]
+            foreach vds_row $::todamp::tables::vds_list {
+                dict set loaded($path) $vds_row [curve $table $vds_row 0]
             }
         }
         lappend rows [at_vds $loaded($path) $vds $by $value "[model $device] at $corner_name, L = [length_text $length] um"]
