@@ -12,7 +12,7 @@ KLAYOUT = mkdir -p build/tmp/$(@F) && TMPDIR=$(CURDIR)/build/tmp/$(@F) \
 
 .DELETE_ON_ERROR:
 
-.PHONY: all require require-tcl require-layout require-signoff require-test netlists layouts signoff test cells probe plots score score-runs clean
+.PHONY: all require require-tcl require-layout require-signoff require-test netlists layouts signoff test cells probe plots score score-runs bias-sweep clean
 
 all: netlists layouts signoff
 
@@ -121,6 +121,18 @@ build/score/%/exit: tests/cases/%.spec
 	{ flock 9; echo $$status > $@; \
 	  echo "score: $$(ls build/score/*/exit | wc -l) of $(words $(SCORE_EXITS)) refines done, $* exited $$status"; \
 	} 9> build/score/progress.lock
+
+# SWEEP OF THE REFERENCE
+# The delivered current of opamp_bias at the crossings of the range under signoff sim, on the
+# schematic, or with BIAS_SWEEP_NETLIST=layout on the layout of the last signoff run. NETLIST
+# is taken by the netlists above, hence the longer name.
+BIAS_SWEEP_JOBS    := 2
+BIAS_SWEEP_NETLIST := schematic
+BIAS_SWEEP_COMMAND := make bias-sweep BIAS_SWEEP_JOBS=$(BIAS_SWEEP_JOBS)$(if $(filter-out schematic,$(BIAS_SWEEP_NETLIST)), BIAS_SWEEP_NETLIST=$(BIAS_SWEEP_NETLIST))
+
+bias-sweep: netlists
+	@tools/require.sh tcl ngspice signoff kit
+	tclsh tools/bias_sweep.tcl -j $(BIAS_SWEEP_JOBS) --netlist $(BIAS_SWEEP_NETLIST) --command "$(BIAS_SWEEP_COMMAND)"
 
 clean:
 	rm -rf build

@@ -100,3 +100,5 @@ w = 10.13 um for id = 5 uA
 Every device of a sizes file is held to the kit's own ranges of finger width, length and finger count, read by name from the PCell library's `sg13g2_tech.json` (for example `pmosHV_maxL` of 10 um, so the reference's weak start-up device MS2 is a stack of ten 10 um devices in series). `todampsizer netlist` writes, beside each cell's netlist in `build/cells`, a device record (`opamp_core.devices.json`, `opamp_bias.devices.json`, `opamp.devices.json`) with every device's model, terminal nets and sizes in whole nm and the cell's ports. The layout scripts read only these records, so a sizes file that the reader refuses stops `make` before any layout is drawn, and the netlist and the layout take each size from the same number.
 
 After a change of sizes, `make cells` copies the new netlists into `cells/`, because signoff's rebuilt check holds the committed copies equal to the built ones. `make probe` reruns the device probe and the Rz sweep that `doc/opamp.rst` quotes. Their committed outputs were written on the hand sizing (commit 02de12a for the device probe, e92ffd9 for the sweep), so a rerun on today's sizes gives other numbers. `doc/probe/crossing.sh` runs the benches at two crossings of the range on the extracted netlists of the last `signoff run`.
+
+`make bias-sweep` runs the bias bench of `opamp_bias` under `signoff sim` at the 20 crossings of the range and at the three corners of the specification, on the schematic netlists of `build/cells` (`BIAS_SWEEP_JOBS` runs at once, 2 unless given). It prints the delivered and the own current of every corner with the least, the greatest and their spread, and writes the table to `build/bias_sweep/sweep.out` (`tools/bias_sweep.tcl`, `doc/opamp_bias.rst`, Sweep over the range). With `BIAS_SWEEP_NETLIST=layout` signoff sim extracts the layout of the last `signoff run` again and runs on that.
