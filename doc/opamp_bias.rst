@@ -125,6 +125,266 @@ Over the three corners the delivered current spreads by 1.023, against the 1.02 
 
 Where the passives go against the transistors, the current leaves the budget. At ff, -40 C and 3.0 V with wcs passives, VGS(MV1) is low while RV is high, and the reference delivers 2.42 uA, below the floor. The rising slew rate falls to 4.92 V/us there. At ss, 85 C and 3.0 V with wcs passives it delivers 2.46 uA, the rising slew rate is 4.96 V/us and the bandwidth 9.94 MHz. These misses are listed in ``signoff/pending`` with the row of the crossings study, ``todo:study:crossings``. The floor margin of 15 % covers the tool's prediction at the three corners but not these crossings, and refine sizes the amplifier at the corners only.
 
+Sweep over the range
+--------------------
+
+The three corners of the specification pair the ss transistors with wcs passives and the ff transistors with bcs passives. There the VGS of MV1 and RV move the same way and the delivered current barely moves. ``make bias-sweep`` runs the bias bench of ``signoff/opamp.toml`` under ``signoff sim`` at those three corners and at 20 crossings of the range, which are
+
+- ss and ff, each at -40 C and 85 C, at 3.0 V and 3.6 V, with wcs and with bcs passives (16 crossings, named like ``ss_m40_3v0_wcs``),
+- sf and fs at 27 C and 3.3 V with typical passives (``sf_tt``, ``fs_tt``),
+- tt at 27 C and 3.3 V with wcs and with bcs passives (``tt_wcs``, ``tt_bcs``).
+
+``ss_m40_3v0_wcs`` has the conditions of ss_cold and ``ff_85_3v6_bcs`` those of ff_hot. We kept both so that the 16 crossings are complete, and they give the same figures as the corners.
+
+The schematic figures come from ``make netlists`` and ``make bias-sweep BIAS_SWEEP_JOBS=3`` on commit 5a385b9 (printout in ``doc/bias_sweep.out``). The extracted figures come from ``make bias-sweep BIAS_SWEEP_JOBS=3 BIAS_SWEEP_NETLIST=layout`` on the same commit (``doc/bias_sweep_layout.out``), after a ``make`` that ended with SIGNOFF PASS. That ``make`` started on commit 2db0632, whose sizes, netlist writer and layout scripts are those of 5a385b9. Without ``--schematic``, ``signoff sim`` does not read the netlists of ``build/signoff/opamp``. It extracts ``build/gds/opamp_bias.gds`` again with Magic (parasitics rc) and Netgen in its own folder, and marks each figure ``layout`` in ``values.csv``. ``tools/bias_sweep.tcl`` therefore refuses a layout drawn after the last signoff run extracted it. Its netlist and the one of the signoff run differ only in how the pieces of vdd are numbered.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Temperature (C)
+     - VDD (V)
+     - Passives
+     - Delivered, schematic (uA)
+     - Own, schematic (uA)
+     - Delivered, extracted (uA)
+     - Own, extracted (uA)
+   * - tt
+     - tt
+     - 27
+     - 3.3
+     - typ
+     - 2.732
+     - 9.450
+     - 2.732
+     - 9.448
+   * - ss_cold
+     - ss
+     - -40
+     - 3.0
+     - wcs
+     - 2.769
+     - 6.331
+     - 2.769
+     - 6.331
+   * - ff_hot
+     - ff
+     - 85
+     - 3.6
+     - bcs
+     - 2.708
+     - 13.362
+     - 2.707
+     - 13.356
+   * - ss_m40_3v0_wcs
+     - ss
+     - -40
+     - 3.0
+     - wcs
+     - 2.769
+     - 6.331
+     - 2.769
+     - 6.331
+   * - ss_m40_3v0_bcs
+     - ss
+     - -40
+     - 3.0
+     - bcs
+     - 3.463
+     - 4.634
+     - 3.463
+     - 4.631
+   * - ss_m40_3v6_wcs
+     - ss
+     - -40
+     - 3.6
+     - wcs
+     - 2.779
+     - 8.061
+     - 2.779
+     - 8.061
+   * - ss_m40_3v6_bcs
+     - ss
+     - -40
+     - 3.6
+     - bcs
+     - 3.477
+     - 5.079
+     - 3.476
+     - 5.075
+   * - ss_85_3v0_wcs
+     - ss
+     - 85
+     - 3.0
+     - wcs
+     - 2.460
+     - 7.753
+     - 2.459
+     - 7.751
+   * - ss_85_3v0_bcs
+     - ss
+     - 85
+     - 3.0
+     - bcs
+     - 3.118
+     - 8.446
+     - 3.117
+     - 8.443
+   * - ss_85_3v6_wcs
+     - ss
+     - 85
+     - 3.6
+     - wcs
+     - 2.470
+     - 8.941
+     - 2.470
+     - 8.939
+   * - ss_85_3v6_bcs
+     - ss
+     - 85
+     - 3.6
+     - bcs
+     - 3.131
+     - 9.646
+     - 3.131
+     - 9.644
+   * - ff_m40_3v0_wcs
+     - ff
+     - -40
+     - 3.0
+     - wcs
+     - 2.420
+     - 9.108
+     - 2.420
+     - 9.108
+   * - ff_m40_3v0_bcs
+     - ff
+     - -40
+     - 3.0
+     - bcs
+     - 3.033
+     - 10.378
+     - 3.032
+     - 10.374
+   * - ff_m40_3v6_wcs
+     - ff
+     - -40
+     - 3.6
+     - wcs
+     - 2.430
+     - 11.658
+     - 2.431
+     - 11.657
+   * - ff_m40_3v6_bcs
+     - ff
+     - -40
+     - 3.6
+     - bcs
+     - 3.046
+     - 12.330
+     - 3.046
+     - 12.327
+   * - ff_85_3v0_wcs
+     - ff
+     - 85
+     - 3.0
+     - wcs
+     - 2.118
+     - 9.575
+     - 2.118
+     - 9.573
+   * - ff_85_3v0_bcs
+     - ff
+     - 85
+     - 3.0
+     - bcs
+     - 2.694
+     - 11.992
+     - 2.693
+     - 11.986
+   * - ff_85_3v6_wcs
+     - ff
+     - 85
+     - 3.6
+     - wcs
+     - 2.129
+     - 11.826
+     - 2.129
+     - 11.824
+   * - ff_85_3v6_bcs
+     - ff
+     - 85
+     - 3.6
+     - bcs
+     - 2.708
+     - 13.362
+     - 2.707
+     - 13.356
+   * - sf_tt
+     - sf
+     - 27
+     - 3.3
+     - typ
+     - 2.826
+     - 10.421
+     - 2.826
+     - 10.417
+   * - fs_tt
+     - fs
+     - 27
+     - 3.3
+     - typ
+     - 2.633
+     - 8.570
+     - 2.633
+     - 8.568
+   * - tt_wcs
+     - tt
+     - 27
+     - 3.3
+     - wcs
+     - 2.449
+     - 9.173
+     - 2.449
+     - 9.171
+   * - tt_bcs
+     - tt
+     - 27
+     - 3.3
+     - bcs
+     - 3.085
+     - 9.795
+     - 3.085
+     - 9.793
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Schematic
+     - Extracted
+   * - Least delivered current
+     - 2.118 uA at ff_85_3v0_wcs
+     - 2.118 uA at ff_85_3v0_wcs
+   * - Greatest delivered current
+     - 3.477 uA at ss_m40_3v6_bcs
+     - 3.476 uA at ss_m40_3v6_bcs
+   * - Spread, greatest over least
+     - 1.642
+     - 1.641
+
+The extracted currents lie within 1 nA of the schematic ones, so the layout adds nothing to the spread. What we learn from the sweep:
+
+- The passives set the current. With the transistors, temperature and supply held, bcs gives 1.25 to 1.27 times the current of wcs.
+- From -40 C to 85 C the current falls by 10 % to 13 %, and ff lies 12 % to 14 % under ss. The corners of the specification count on rppd falling at bcs to offset the fall of VGS(MV1) at ff and at 85 C, and over the range the two are independent.
+- From 3.0 V to 3.6 V the current rises by 0.4 % to 0.5 %. sf and fs lie 3.4 % above and 3.6 % under tt.
+- Seven crossings, all with wcs passives, deliver less than the 2.5 uA floor of ``bias_least``: ff at 85 C (2.118 and 2.129 uA), ff at -40 C (2.420 and 2.430 uA), tt_wcs (2.449 uA) and ss at 85 C (2.460 and 2.470 uA). None exceeds the 3.75 uA of ``bias_greatest``.
+- The spread over the range is 1.642, against the ``bias_spread`` of 1.5 in ``design/opamp.spec`` and the 1.023 of the three corners. The tool sizes RV at the three corners only, so its margin of 15 % over the floor cannot cover the crossings.
+- The reference's own current passes the 12 uA of the stretch row ``bias_supply`` at ff with bcs passives and 3.6 V, 13.36 uA at 85 C (ff_hot) and 12.33 uA at -40 C.
+
+These are the bias bench alone. The crossings of ac, slew, op and enable remain open under ``todo:study:crossings`` of ``signoff/pending``.
+
 Start-up and bias_ok
 --------------------
 
