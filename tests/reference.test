@@ -34,16 +34,10 @@ proc simulated_delivered {} {
 
 # The tool's prediction comes from the tables and the weak-inversion relation; a lost ln(K)
 # or a factor of 2 in RV moves it far outside 15 %.
-# The committed reference is sized over the crossings that tools/bias_sweep.tcl writes.
-source [file join $root tools bias_sweep.tcl]
-set ::todamp::corners::root $root
-set crossings [file join $root build test-reference-[pid] crossings.toml]
-::bias_sweep::write_configuration $crossings [::bias_sweep::crossings] $root
-
 test reference-delivered-tt {the predicted current delivered to M8 at tt lies within 15 % of the simulated one} -body {
     set spec [::todamp::spec::read [file join $root design opamp.spec]]
     set m8 [dict get [::todamp::sizes::read [file join $root design opamp_sizes.json]] devices M8]
-    set predicted [lindex [dict get [::todamp::reference::size $spec $crossings $cache $m8] predicted tt] 0]
+    set predicted [lindex [dict get [::todamp::reference::size $spec $limits $cache $m8] predicted tt] 0]
     set simulated [simulated_delivered]
     puts [format "reference-delivered-tt: predicted %.4g uA, simulated %.4g uA" \
         [expr {$predicted * 1e6}] [expr {$simulated * 1e6}]]
@@ -91,9 +85,15 @@ test reference-hand-crossing {VGS/RV plus the weighted PTAT copy gives the deliv
 # PREDICTION OVER THE RANGE
 # size over the crossings of tools/bias_sweep.tcl against the committed sweep of the schematic
 test reference-range-prediction {the least and greatest predicted over the crossings lie within 10 % of the committed sweep} -body {
+    source [file join $root tools bias_sweep.tcl]
+    set folder [file join $root build test-reference-[pid]]
+    set config [file join $folder crossings.toml]
+    ::bias_sweep::write_configuration $config [::bias_sweep::crossings] $root
+    set ::todamp::corners::root $root
     set m8 [dict get [::todamp::sizes::read [file join $root design opamp_sizes.json]] devices M8]
-    set reference [::todamp::reference::size [::todamp::spec::read [file join $root design opamp.spec]] $crossings \
+    set reference [::todamp::reference::size [::todamp::spec::read [file join $root design opamp.spec]] $config \
         $cache $m8]
+    file delete -force $folder
     set currents [lmap {name entry} [dict get $reference predicted] {lindex $entry 0}]
     set sweep [slurp [file join $root doc bias_sweep.out]]
     if {![regexp -line {^least delivered current +(\S+) uA} $sweep -> least]
@@ -108,5 +108,5 @@ test reference-range-prediction {the least and greatest predicted over the cross
         [expr {abs($predicted_greatest / $greatest - 1) <= 0.1}]
 } -result {23 1 1}
 
-file delete -force $scratch [file dirname $crossings]
+file delete -force $scratch
 cleanupTests

@@ -26,7 +26,7 @@ namespace eval ::todamp::netlist {
         MI1 {enb en vdd vdd pmos}   MI2 {enb en vss vss nmos}
         MG1 {pb en vdd vdd pmos}    MG2 {nb enb vss vss nmos}   MG3 {y enb vss vss nmos}
         MG4 {s enb vss vss nmos}    MG5 {d enb vss vss nmos}    MG6 {e en vdd vdd pmos}
-        MG7 {ibias en vdd vdd pmos} MG8 {pc enb vss vss nmos}
+        MG7 {ibias en vdd vdd pmos}
     }
     # resistor: from, model
     variable reference_resistors {rb {nr rppd} rv {x rppd} rd {d rhigh}}

@@ -18,7 +18,7 @@ namespace eval ::todamp::reference {
         MD2 {nmos 2 1 1}    MD3 {pmos 0.3 10 1}
         MO1 {pmos 1 0.5 1}  MO2 {nmos 1 0.5 1}  MI1 {pmos 1 0.5 1}  MI2 {nmos 1 0.5 1}
         MG1 {pmos 1 0.5 1}  MG2 {nmos 1 0.5 1}  MG3 {nmos 1 0.5 1}  MG4 {nmos 1 0.5 1}
-        MG5 {nmos 1 0.5 1}  MG6 {pmos 1 0.5 1}  MG7 {pmos 1 0.5 1}  MG8 {nmos 1 0.5 1}
+        MG5 {nmos 1 0.5 1}  MG6 {pmos 1 0.5 1}  MG7 {pmos 1 0.5 1}
     }
     variable cy_um 10.0                    ;# CY, on the loop's high-impedance node
     variable ce_um 6.0                     ;# CE, holds the detector's node at vdd during ramps
