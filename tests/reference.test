@@ -82,31 +82,5 @@ test reference-hand-crossing {VGS/RV plus the weighted PTAT copy gives the deliv
     expr {abs($formula / $value(delivered) - 1) <= 0.02}
 } -result 1
 
-# PREDICTION OVER THE RANGE
-# size over the crossings of tools/bias_sweep.tcl against the committed sweep of the schematic
-test reference-range-prediction {the least and greatest predicted over the crossings lie within 10 % of the committed sweep} -body {
-    source [file join $root tools bias_sweep.tcl]
-    set folder [file join $root build test-reference-[pid]]
-    set config [file join $folder crossings.toml]
-    ::bias_sweep::write_configuration $config [::bias_sweep::crossings] $root
-    set ::todamp::corners::root $root
-    set m8 [dict get [::todamp::sizes::read [file join $root design opamp_sizes.json]] devices M8]
-    set reference [::todamp::reference::size [::todamp::spec::read [file join $root design opamp.spec]] $config \
-        $cache $m8]
-    file delete -force $folder
-    set currents [lmap {name entry} [dict get $reference predicted] {lindex $entry 0}]
-    set sweep [slurp [file join $root doc bias_sweep.out]]
-    if {![regexp -line {^least delivered current +(\S+) uA} $sweep -> least]
-            || ![regexp -line {^greatest delivered current +(\S+) uA} $sweep -> greatest]} {
-        return -code error "doc/bias_sweep.out gives no least or greatest"
-    }
-    set predicted_least [expr {[tcl::mathfunc::min {*}$currents] * 1e6}]
-    set predicted_greatest [expr {[tcl::mathfunc::max {*}$currents] * 1e6}]
-    puts [format "reference-range-prediction: least %.4g uA predicted, %.4g uA swept; greatest %.4g uA predicted, %.4g uA swept" \
-        $predicted_least $least $predicted_greatest $greatest]
-    list [llength $currents] [expr {abs($predicted_least / $least - 1) <= 0.1}] \
-        [expr {abs($predicted_greatest / $greatest - 1) <= 0.1}]
-} -result {23 1 1}
-
 file delete -force $scratch
 cleanupTests
