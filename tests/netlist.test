@@ -258,7 +258,7 @@ test netlist-record-bias {the record and the netlist of opamp_bias agree device 
         }
     }
     list [llength $netlisted] $differing
-} -result {92 {}}
+} -result {90 {}}
 
 test netlist-record-precision {a size reaches the record in whole nm and the netlist with every digit} -body {
     set run [netlist [variant wide_record [list [device M8] {"M8": {"type": "pmos", "w_um": 99.99, "l_um": 1.5, "fingers": 11}}]]]

@@ -44,43 +44,5 @@ test reference-delivered-tt {the predicted current delivered to M8 at tt lies wi
     expr {abs($predicted / $simulated - 1) <= 0.15}
 } -result 1
 
-# HAND CHECK AT A CROSSING
-# The delivered current is VGS(MV1)/RV + w I(MB1), with w the width of the PTAT copy MP1 over that
-# of MB1. An operating point of the committed cell at ff, 85 C, 3.0 V with wcs passives gives
-# VGS, I(MB1) and the delivered current; RV is the committed segments at the corner's sheet
-# resistance and the kit's width change, without the heads.
-test reference-hand-crossing {VGS/RV plus the weighted PTAT copy gives the delivered current at ff, 85 C, 3.0 V, wcs within 2 %} -body {
-    set sizes [::todamp::sizes::read [file join $root design opamp_sizes.json]]
-    set folder [file join $scratch hand]
-    file mkdir $folder
-    file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
-    write [file join $folder hand.sp] [join [list "delivered current at ff, 85 C, 3.0 V, wcs" \
-        ".lib cornerMOShv.lib mos_ff" ".lib cornerRES.lib res_wcs" ".lib cornerCAP.lib cap_wcs" ".temp 85" \
-        ".include [file join $root cells opamp_bias.spice]" \
-        "vdd vdd 0 3.0" "ven en 0 3.0" "xbias vdd 0 en ibias ok opamp_bias" "vdiode vdd ibias 0.9" \
-        ".control" "set num_threads=1" "op" \
-        "let gate = v(xbias.x)" "let branch = @n.xbias.xmb1.nsg13_hv_nmos\[ids\]" "let delivered = i(vdiode)" \
-        "print gate branch delivered" ".endc" ".end"] \n]\n
-    set here [pwd]
-    cd $folder
-    set status [catch {exec env PDK=ihp-sg13g2 ngspice -b hand.sp 2>@1} log]
-    cd $here
-    foreach name {gate branch delivered} {
-        if {$status || ![regexp -line "^$name = (\\S+)" $log -> value($name)]} {
-            return -code error "the operating point at the crossing failed: $log"
-        }
-    }
-    set corner {name hand process ff vdd 3.0 temp 85 res wcs cap wcs}
-    set rv [dict get $sizes reference rv]
-    set ohms [expr {[dict get $rv segments] * [dict get $rv l_um] \
-        / ([dict get $rv w_um] + [::todamp::kit::width_change rppd] * 1e6) * [::todamp::reference::sheet rppd $corner]}]
-    set weight [expr {[dict get $sizes reference devices MP1 w_um] / [dict get $sizes reference devices MB1 w_um]}]
-    set formula [expr {$value(gate) / $ohms + $weight * $value(branch)}]
-    puts [format "reference-hand-crossing: VGS %.4g V, RV %.4g kohm, branch %.4g uA, weight %.3g, formula %.4g uA, simulated %.4g uA" \
-        $value(gate) [expr {$ohms / 1e3}] [expr {$value(branch) * 1e6}] $weight [expr {$formula * 1e6}] \
-        [expr {$value(delivered) * 1e6}]]
-    expr {abs($formula / $value(delivered) - 1) <= 0.02}
-} -result 1
-
 file delete -force $scratch
 cleanupTests

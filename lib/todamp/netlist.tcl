@@ -19,7 +19,6 @@ namespace eval ::todamp::netlist {
         MB3 {pb pb vdd vdd pmos}    MB4 {nb pb vdd vdd pmos}
         MB6 {y pb vdd vdd pmos}     MV1 {y x vss vss nmos}
         MV3 {ibias y x vss nmos}
-        MP1 {pc nb vss vss nmos}    MP2 {ibias y pc vss nmos}
         MS1 {pb s vss vss nmos}     MS2 {s enb vdd vdd pmos}    MS3 {s nb vss vss nmos}
         MD1 {d ibias vdd vdd pmos}  MD2 {e d vss vss nmos}      MD3 {e vss vdd vdd pmos}
         MO1 {bias_ok e vdd vdd pmos} MO2 {bias_ok e vss vss nmos}
