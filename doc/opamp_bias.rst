@@ -385,6 +385,24 @@ The extracted currents lie within 1 nA of the schematic ones, so the layout adds
 
 These are the bias bench alone. The crossings of ac, slew, op and enable remain open under ``todo:study:crossings`` of ``signoff/pending``.
 
+Redesign over the range
+-----------------------
+
+The sweep above leaves seven crossings with wcs passives below the floor of 2.5 uA. The window of the rows ``bias_least`` and ``bias_greatest`` is 2.5 uA to 3.75 uA, and we aim at 2.6 uA to 3.75 uA, a spread of at most 1.45, to leave room for mismatch. The VGS/R loop alone cannot reach it, because the branch current that feeds MV1 falls with the rppd of RB as well, so we tried the weighted sum of the PTAT current and the VGS/R current. VGS(MV1) falls with temperature while the PTAT current rises, and the weight sets how much of one cancels the other.
+
+``doc/probe/bias_variants.sh``, run on commit f8476a9, makes each attempt as a scratch netlist of opamp_bias edited from the committed cells of ffb9c20 (``doc/probe/bias_variant.py``) and runs the bias bench at the 23 corners of ``build/bias_sweep/crossings.toml``. Its output is ``doc/probe/bias_variants.out``:
+
+.. literalinclude:: probe/bias_variants.out
+   :language: text
+
+- **plain.** The PTAT copy MP1 went straight to ibias, with K = 16 units of 10 um/2 um and the mirror MB3, MB4 at 2 um/2 um. The start-up branch never turned off (MS1 still carried 1.0 uA to 1.5 uA at ss, -40 C), because the wider MB1 held nb too low for MS3 of 2 um/1 um, so the multiplier ran on the start-up current and VDD moved the delivered current by 25 %.
+- **cascode.** MS3 at 20 um/1 um turns the start-up off, the mirror at 4 um/8 um and a cascode MP2 on the copy (gate on y) take VDD out (3.0 V to 3.6 V moves the current by 0.6 % at ss, -40 C), and the spread came to 1.410 with the least at 2.403 uA.
+- **w30, w22, w20_rv39.** A weight of 3.0 turns the temperature over (the least moves to -40 C and the greatest to 85 C) and the spread rises to 1.451. Between 1.8 and 2.2 the spread stays near 1.40, and what is left is mostly the rppd's own 1.22 between wcs and bcs, which both shares carry.
+
+We then made the tool size this topology (weight 2.2, RB from the branch with the body effect of MB2, RV by bisection so that the least over the 23 corners lies 5 % above the floor), on commit 404fcd7. Its sizes swept 2.639 uA at ff, 85 C, 3.0 V, wcs to 3.674 uA at ss, -40 C, 3.6 V, bcs, a spread of 1.392, and the tool predicted both within 0.6 %. On the schematic of those sizes, with refine's amplifier on them, bias_ok rose from both supply ramps and every enable pulse settled at all 23 corners, the loop of MV1 and MV3 had 84 deg of phase margin at the least and greatest crossings, and 30 mismatch samples at the least crossing all settled. A start-up pull-down MS1 of 0.5 um/1 um let the multiplier overshoot when en rose, so that the PTAT copy pulled ibias low and M7 lifted out to 160 mV against the clamp, and one of 0.5 um/10 um mended it. After extraction every row held with at least 11 % margin at the three corners (signoff run on commit 52e76f5).
+
+That design is not on this branch yet, because its no_startup fault is not caught. In the copy without start-up, settle fails at tt and at ss_cold as it must (9.999 us), but at ff_hot the enable run on the extracted netlists stops at 9.051 us, just after en falls, with "Timestep too small". There ibias stands at 3.74 V, above the supply of 3.6 V, with the reference dead. Other solver options (rshunt 1e10, chgtol at its default, gear, reltol 1e-4) stop at the same instant, and a switch that holds the node between MP1 and MP2 at vss while en is low did not mend it either. Signoff then has no figure at ff_hot and reports the fault as not caught. The sized design, its layout and its notes are kept on the branch reference-sum of this repository.
+
 Start-up and bias_ok
 --------------------
 
