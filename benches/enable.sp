@@ -19,7 +19,10 @@ Venable enable 0 pwl(0 0 1u 0 1.001u {vdd} 9u {vdd} 9.001u 0
 * SEQUENCER
 * make builds the library from rtl/sequencer.v, and signoff replaces $ROOT with the project's root.
 .model sampler adc_bridge(in_low={vdd/2} in_high={vdd/2})
-.model driver dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
+* en and clamp move in 10 ns. With 1 ns edges the copy without start-up stopped with
+* "Timestep too small" when en fell at ff_hot, with ibias left above the supply by the dead
+* reference (doc/opamp_bias.rst, Redesign over the range).
+.model driver dac_bridge(out_low=0 out_high={vdd} t_rise=10n t_fall=10n)
 .model sequencer d_cosim simulation="$ROOT/build/sequencer/sequencer.so"
 Asample [enable bias_ok] [enable_d bias_ok_d] sampler
 Asequencer [clk enable_d bias_ok_d] [en_d clamp_d] sequencer

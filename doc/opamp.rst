@@ -20,46 +20,46 @@ The sizes in ``design/opamp_sizes.json`` are written by ``todampsizer refine`` f
      - Current at the least bias
    * - M1, M2
      - sg13_hv_pmos
-     - 93.9/0.5
-     - 10
-     - 5.415 uA
+     - 51.06/0.5
+     - 6
+     - 2.943 uA
    * - M3, M4
      - sg13_hv_nmos
-     - 3.58/1
+     - 1.94/1
      - 2
-     - 5.415 uA
+     - 2.943 uA
    * - M5
      - sg13_hv_pmos
-     - 14.16/1
-     - 4
-     - 10.83 uA
+     - 7.7/1
+     - 2
+     - 5.886 uA
    * - M6
      - sg13_hv_nmos
-     - 46.54/1
-     - 26
-     - 70.40 uA
+     - 42.68/1
+     - 44
+     - 64.74 uA
    * - M7
      - sg13_hv_pmos
-     - 92.04/1
-     - 26
-     - 70.40 uA
+     - 84.7/1
+     - 22
+     - 64.74 uA
    * - M8
      - sg13_hv_pmos
-     - 3.54/1
+     - 3.85/1
      - 1
-     - 2.708 uA
+     - 2.943 uA
    * - Cc
      - cap_cmim
-     - 27.66 x 27.66
+     - 22.21 x 22.21
      -
-     - 1.15 pF typical, 1.26 pF at wcs
+     - 0.74 pF typical, 0.81 pF at wcs
    * - Rz
      - rppd
-     - 6 x (1 x 8.77)
+     - 8 x (1 x 10.7)
      -
-     - 13.7 kOhm typical
+     - 22.3 kOhm typical
 
-The currents are those at the least current that opamp_bias delivers over the corners, 2.708 uA at ff_hot, which refine measures with the bias bench. The whole amplifier then takes 83.9 uA, and the reference its own 6.4 uA to 13.8 uA on top (``doc/refine.out``). M3, M4 and M6 work at gm/ID = 10, which refine chose over 12 because the smaller devices let Cc shrink (``doc/refine.rst``).
+The currents are those at the least current that opamp_bias delivers over the three corners, 2.943 uA at ss_cold, which refine measures with the bias bench. The whole amplifier then takes 73.6 uA, and the reference its own 5.9 uA to 12.4 uA on top (``doc/refine.out``). M3, M4 and M6 work at gm/ID = 10, which refine chose over 12 because the smaller devices let Cc shrink (``doc/refine.rst``). Over the range the reference delivers as little as 2.639 uA (``doc/opamp_bias.rst``), 10 % below the current on which the amplifier is sized, and the amplifier has not yet been simulated at those crossings.
 
 Hand sizing
 -----------

@@ -1,7 +1,7 @@
 opamp_bias
 ==========
 
-opamp_bias is the reference of the block. A beta multiplier sets a current close to PTAT, that current sets the VGS of an NMOS, and a local loop holds that VGS across an rppd resistor. The resulting current flows straight through M8 of the amplifier, so the amplifier's bias is the VGS/R current with no mirror between. VGS falls with temperature and at the ff process while rppd falls at bcs, so the current barely moves over the corners. A detector drives bias_ok, a start-up branch pulls the multiplier out of its zero-current state, and en gates the whole cell.
+opamp_bias is the reference of the block. It sinks from M8 of the amplifier the sum of two currents. A beta multiplier sets a current close to PTAT, and a cascoded copy of it, 2.2 times the branch, is one share. The branch also sets the VGS of an NMOS, which a local loop holds across an rppd resistor, and that VGS/R current is the other. VGS falls with temperature while the PTAT current rises, so the sum moves less over the range than either share, and what is left is mostly the spread of rppd. A detector drives bias_ok, a start-up branch pulls the multiplier out of its zero-current state, and en gates the whole cell.
 
 .. list-table::
    :header-rows: 1
@@ -32,23 +32,26 @@ Circuit
      - Role
      - Size (um)
    * - MB1, MB2
-     - beta-multiplier pair, MB2 as K = 4 units of MB1, with RB from its source to vss
-     - 2/2 a unit
+     - beta-multiplier pair, MB2 as K = 16 units of MB1, with RB (16 segments of 1 x 40.32 of rppd) from its source to vss
+     - 10/2 a unit
    * - MB3, MB4
-     - PMOS mirror of the multiplier
-     - 2/2
+     - PMOS mirror of the multiplier, long so that VDD moves the branch little
+     - 4/8
    * - MB6, MV1
      - a copy of the multiplier's current sets the VGS of MV1
-     - 2/2
+     - 4/8, 10/2
    * - MV3
-     - follower that holds VGS of MV1 across RV, its drain on ibias
+     - follower that holds VGS of MV1 across RV (28 segments of 1 x 39.46 of rppd), its drain on ibias
      - 4/1
+   * - MP1, MP2
+     - the PTAT copy, 2.2 times MB1 with the gate on nb, and its cascode with the gate on y, the drain on ibias
+     - 22/2 in 4 fingers, 20/1 in 2
    * - CY
      - cap_cmim on the loop's high-impedance node y, for its stability
      - 10 x 10
    * - MS1, MS2, MS3
      - start-up: MS2 pulls s high while the multiplier is off, MS1 then pulls pb down, and MS3 turns it off once nb rises
-     - 0.5/1, ten of 0.5/10 in series, 2/1
+     - 0.5/10, ten of 0.5/10 in series, 20/1 in 2
    * - MD1, RD, MD2, MD3
      - detector: MD1 copies the current of M8 into RD (rhigh), and MD2 pulls e down once d reaches its VGS at the current of the weak pull-up MD3
      - M8's size, 6 segments, 2/1, 0.3/10
@@ -58,28 +61,28 @@ Circuit
    * - MO1, MO2
      - inverter from e to bias_ok
      - 1/0.5
-   * - MI1, MI2, MG1 to MG7
-     - inverter to enb and the gating switches: pb and ibias to vdd, nb, y, s and d to vss, and e to vdd, so that bias_ok reads low while en is low
+   * - MI1, MI2, MG1 to MG8
+     - inverter to enb and the gating switches: pb and ibias to vdd, nb, y, s, d and the node pc between MP1 and MP2 to vss, and e to vdd, so that bias_ok reads low while en is low
      - 1/0.5
 
-The architecture planned a sum of the PTAT current and the VGS/R share. In our first probe the PTAT branch spread by 1.82 between ss_cold and ff_hot while the VGS/R loop stayed within 1.1, so the PTAT share only widens the spread and its weight is zero. The multiplier now only biases MV1.
+The first reference, up to commit eb64cc1, delivered the VGS/R current alone (MB1, MB2 of 2/2 with K = 4, RV of 24 segments). Its spread over the range and the redesign are in the section Redesign over the range. The sections Results and Sweep over the range give the figures of that first reference.
 
 Hand calculation
 ----------------
 
-``todampsizer size design/opamp.spec`` sizes the reference from ``bias_floor`` (2.5 uA) and ``bias_spread`` (1.5). Its printout is in ``doc/sizing.rst`` (Starting point on SG13G2).
+``todampsizer size design/opamp.spec --limits build/bias_sweep/crossings.toml`` sizes the reference from ``bias_floor`` (2.5 uA) and ``bias_spread`` (1.5) over the three corners and the 20 crossings. ``build/bias_sweep/crossings.toml`` is the configuration that ``make bias-sweep`` writes.
 
-1. **RB.** The branch current I solves I RB = VGS(MB1) - VGS(MB2), with MB2 of K units. The weak-inversion relation gives n UT ln K = 48.7 mV (n UT from the NMOS tables' peak gm/ID of 28.5 /V at L = 2 um). At 0.5 uA/um the pair works in moderate inversion, and the tables give 104.5 mV at 1 uA, so RB = 104.5 kOhm for 1 uA at tt, twelve segments of 1 um x 33.89 um.
-2. **RV.** The delivered current is VGS(MV1)/RV at every corner. RV is set so that the least of the three corners lies 15 % above the floor, 2.875 uA, and comes to 248.8 kOhm (24 segments of 1 um x 40.35 um). The tool predicts 2.886 uA at tt, 2.875 uA at ss_cold and 2.928 uA at ff_hot, a spread of 1.02.
-3. **Detector.** The threshold is half the predicted tt current, 1.443 uA. MD3 gives about 2.4 uA at tt (the PMOS table at 4 um and a full VSG, scaled to 10 um), at which MD2 needs 0.749 V, so RD = 0.749 V/1.443 uA = 519 kOhm of rhigh. The kit draws rhigh 0.08 um narrower than its drawn width (weff and xw of its model), which the tool reads from the kit, so the six segments are 0.5 um x 26.73 um.
-4. **Clamp.** The top cell's switch XMC (10 um/0.5 um) must hold out below 100 mV against the whole of M7's current. At ff_hot M7 carries 26 units of 2.708 uA, 70.4 uA, and the switch's on-resistance at VGS = 3.6 V is about 1/(106 uA/V2 x 20 x 3.1 V) = 152 Ohm, which leaves about 12 mV on out. The enable bench of the sequencer is to measure it.
+1. **RB.** The branch current I solves I RB (1 + gmb/gm) = VGS(MB1) - VGS(MB2), with MB2 of K units whose sources sit on RB. The tables give the difference in moderate inversion, 111.1 mV at 0.5 uA and tt, and gmb/gm of MB2 raises its VGS by 34 % of its source voltage, so RB = 165.8 kOhm for 0.5 uA at tt, sixteen segments of 1 um x 40.32 um.
+2. **RV.** The delivered current is VGS(MV1)/RV + w I, with w = 2.2 the width of MP1 over that of MB1. RV is found by bisection so that the least over the 23 corners lies 5 % above the floor, 2.625 uA, and comes to 283.9 kOhm (28 segments of 1 um x 39.46 um). The tool predicts the least, 2.625 uA, at ff, -40 C, 3.0 V, wcs and the greatest, 3.693 uA, at ss, 85 C, 3.0 V, bcs, a spread of 1.41. The sweep of the schematic gives 2.639 uA and 3.674 uA at the same passives and process, at the other temperature of each, so the prediction lies within 0.6 % of both.
+3. **Detector.** The threshold is half the predicted tt current, 1.559 uA. MD3 gives about 2.4 uA at tt, at which MD2 needs 0.749 V, so RD = 480.8 kOhm of rhigh, six segments of 0.5 um x 24.75 um.
+4. **Clamp.** The top cell's switch XMC (10 um/0.5 um) must hold out below 100 mV against the whole of M7's current. At ff_hot M7 carries 22 units of 3.32 uA, 73 uA, and the switch's on-resistance at VGS = 3.6 V is about 1/(106 uA/V2 x 20 x 3.1 V) = 152 Ohm, which leaves about 11 mV on out.
 
-The tables leave out the body effect of the MB2 units, whose sources sit on RB, so the branch runs below the 1 uA planned. The delivered current depends on it only through the logarithm in VGS(MV1), and ``tests/reference.test`` holds the predicted tt current within 15 % of an operating point of the committed cell.
+Over the corners alone, as ``size design/opamp.spec`` sizes it (``doc/sizing.rst``), RV comes out 17 % higher, and the least current of the range would fall to about 2.43 uA. ``tests/reference.test`` holds the predicted tt current within 15 % of an operating point of the committed cell (case reference-delivered-tt), and checks the formula at ff, 85 C, 3.0 V with wcs passives against an operating point within 2 % (case reference-hand-crossing). There VGS(MV1) is 0.468 V across 312.2 kOhm and the branch carries 0.529 uA, which gives 2.663 uA against the 2.639 uA simulated (0.9 %). The VGS/R share reads 1.7 % high because the tool leaves the heads of the rppd segments out of RV.
 
 Results
 -------
 
-The extracted figures come from ``signoff run signoff/opamp.toml`` in ``.ci/run`` on a clean clone of commit 42bd1f6, and the crossings from ``doc/probe/crossing.sh`` on the extracted netlists of that run (``doc/probe/crossing.out``). The delivered current is read by the bias bench, which holds ibias at VDD - 0.9 V in place of M8.
+These are the figures of the first reference. The extracted figures come from ``signoff run signoff/opamp.toml`` in ``.ci/run`` on a clean clone of commit 42bd1f6, and the crossings from ``doc/probe/crossing.sh`` on the extracted netlists of that run (``doc/probe/crossing.out``). The delivered current is read by the bias bench, which holds ibias at VDD - 0.9 V in place of M8.
 
 .. list-table::
    :header-rows: 1
@@ -125,10 +128,58 @@ Over the three corners the delivered current spreads by 1.023, against the 1.02 
 
 Where the passives go against the transistors, the current leaves the budget. At ff, -40 C and 3.0 V with wcs passives, VGS(MV1) is low while RV is high, and the reference delivers 2.42 uA, below the floor. The rising slew rate falls to 4.92 V/us there. At ss, 85 C and 3.0 V with wcs passives it delivers 2.46 uA, the rising slew rate is 4.96 V/us and the bandwidth 9.94 MHz. These misses are listed in ``signoff/pending`` with the row of the crossings study, ``todo:study:crossings``. The floor margin of 15 % covers the tool's prediction at the three corners but not these crossings, and refine sizes the amplifier at the corners only.
 
+Redesign over the range
+-----------------------
+
+The first reference delivered 2.118 uA to 3.477 uA over the range, a spread of 1.642, and seven crossings with wcs passives fell below the floor of 2.5 uA (section Sweep over the range). The window of the rows ``bias_least`` and ``bias_greatest`` is 2.5 uA to 3.75 uA, and we aimed at 2.6 uA to 3.75 uA, a spread of at most 1.45, to leave room for mismatch. No size of the VGS/R loop alone reaches it, because the branch current that feeds MV1 falls with the rppd of RB as well, so we took the weighted sum of the PTAT current and the VGS/R current. VGS(MV1) falls with temperature while the PTAT current rises, and the weight sets how much of one cancels the other.
+
+``doc/probe/bias_variants.sh``, run on commit f8476a9, makes each attempt as a scratch netlist of opamp_bias edited from the cells of commit ffb9c20 (``doc/probe/bias_variant.py``) and runs the bias bench at the 23 corners of ``build/bias_sweep/crossings.toml``. Its output is ``doc/probe/bias_variants.out``:
+
+.. literalinclude:: probe/bias_variants.out
+   :language: text
+
+- **plain.** The PTAT copy MP1 went straight to ibias, with K = 16 units of 10 um/2 um and the mirror MB3, MB4 at 2 um/2 um. The start-up branch never turned off (MS1 still carried 1.0 uA to 1.5 uA at ss, -40 C), because the wider MB1 held nb too low for MS3 of 2 um/1 um, so the multiplier ran on the start-up current and VDD moved the delivered current by 25 %.
+- **cascode.** MS3 at 20 um/1 um turns the start-up off, the mirror at 4 um/8 um and the cascode MP2 on the copy take VDD out (3.0 V to 3.6 V moves the current by 0.6 % at ss, -40 C), and the spread came to 1.410 with the least at 2.403 uA.
+- **w30, w22, w20_rv39.** A weight of 3.0 turns the temperature over (the least moves to -40 C and the greatest to 85 C) and the spread rises to 1.451. Between 1.8 and 2.2 the spread stays near 1.40, and what is left is mostly the rppd's own 1.22 between wcs and bcs, which both shares carry.
+
+The tool now sizes this topology (section Hand calculation), with a weight of 2.2 and RV found so that the least over the 23 corners lies 5 % above the floor. The sweep of the schematic on commit f8476a9 (``make bias-sweep BIAS_SWEEP_JOBS=3``, printout in ``doc/bias_sweep.out``) gives
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Where
+   * - Least delivered current
+     - 2.639 uA
+     - ff, 85 C, 3.0 V, wcs
+   * - Greatest delivered current
+     - 3.674 uA
+     - ss, -40 C, 3.6 V, bcs
+   * - Spread
+     - 1.392
+     -
+   * - Own current of the reference, greatest
+     - 13.21 uA
+     - ff_hot
+   * - Delivered at tt, ss_cold, ff_hot
+     - 3.123, 2.943, 3.321 uA
+     -
+
+Every crossing lies inside the rows, 1.5 % above 2.6 uA at the least and 2.0 % below 3.75 uA at the greatest.
+
+The checks of the new reference, all on the schematic of the sizes of commit f8476a9. Commit 52e76f5 then added MG8, which holds the node pc between MP1 and MP2 at vss while en is low, and which is off while the reference runs:
+
+- **Start-up.** ``signoff sim build/bias_sweep/crossings.toml startup enable --schematic`` at the 23 corners: bias_ok rose 1.00 us to 1.40 us after the start of the 1 us ramp and 500.1 us to 600.4 us after the start of the 1 ms ramp, and every enable pulse settled in 1.06 us to 1.28 us. The first start-up pull-down of 0.5 um/1 um let the multiplier overshoot when en rose, and the PTAT copy then pulled ibias low enough for M7 to lift out to 160 mV against the clamp at every corner. At 0.5 um/10 um it holds out within the enable bench's 100 mV.
+- **Loop.** ``doc/probe/bias_loop.sh`` opens the loop of MV1 and MV3 at the gate of MV1 and runs its loop gain (``doc/probe/bias_loop.out``). At the least and greatest crossings and at tt it has 48 dB at DC, a crossing of 5.5 MHz to 8.5 MHz and 84 deg to 85 deg of phase margin.
+- **Detector.** The threshold of 1.559 uA lies 41 % below the least delivered current over the range. The enable bench over 30 mismatch samples at the least crossing, ff, 85 C, 3.0 V, wcs (``signoff sim build/bias_sweep/crossings.toml enable --samples 30 --corner ff_85_3v0_wcs --schematic``), settled every pulse of every sample in 1.237 us to 1.288 us, so bias_ok rose in each before the clamp was released.
+- **Prediction.** ``tests/reference.test`` (case reference-range-prediction) sizes the reference over the crossings and holds the predicted least and greatest within 10 % of ``doc/bias_sweep.out``.
+- **The fault without start-up.** In the no_startup copy the reference stays dead, and settle fails at tt and at ss_cold (9.999 us, out never rises). At ff_hot the enable run on the extracted netlists stopped at 9.051 us, just as the sequencer took en low in 1 ns, with "Timestep too small". The dead reference leaves ibias at 3.74 V there, above the supply of 3.6 V. Solver options (rshunt 1e10, chgtol at its default, gear, reltol 1e-4), MG8, and the nets of MP1 and MP2 taken out of the extracted netlist did not move that stop, and neither did the floating rppd bodies tied to vss. The enable bench now drives en and clamp with 10 ns edges, with which the same deck runs to its end and settle fails at ff_hot as well. The start-up and enable runs at the 23 corners above were made with the 1 ns edges.
+
 Sweep over the range
 --------------------
 
-The three corners of the specification pair the ss transistors with wcs passives and the ff transistors with bcs passives. There the VGS of MV1 and RV move the same way and the delivered current barely moves. ``make bias-sweep`` runs the bias bench of ``signoff/opamp.toml`` under ``signoff sim`` at those three corners and at 20 crossings of the range, which are
+This sweep is of the first reference. The three corners of the specification pair the ss transistors with wcs passives and the ff transistors with bcs passives. There the VGS of MV1 and RV move the same way and the delivered current barely moves. ``make bias-sweep`` runs the bias bench of ``signoff/opamp.toml`` under ``signoff sim`` at those three corners and at 20 crossings of the range, which are
 
 - ss and ff, each at -40 C and 85 C, at 3.0 V and 3.6 V, with wcs and with bcs passives (16 crossings, named like ``ss_m40_3v0_wcs``),
 - sf and fs at 27 C and 3.3 V with typical passives (``sf_tt``, ``fs_tt``),
@@ -384,24 +435,6 @@ The extracted currents lie within 1 nA of the schematic ones, so the layout adds
 - The reference's own current passes the 12 uA of the stretch row ``bias_supply`` at ff with bcs passives and 3.6 V, 13.36 uA at 85 C (ff_hot) and 12.33 uA at -40 C.
 
 These are the bias bench alone. The crossings of ac, slew, op and enable remain open under ``todo:study:crossings`` of ``signoff/pending``.
-
-Redesign over the range
------------------------
-
-The sweep above leaves seven crossings with wcs passives below the floor of 2.5 uA. The window of the rows ``bias_least`` and ``bias_greatest`` is 2.5 uA to 3.75 uA, and we aim at 2.6 uA to 3.75 uA, a spread of at most 1.45, to leave room for mismatch. The VGS/R loop alone cannot reach it, because the branch current that feeds MV1 falls with the rppd of RB as well, so we tried the weighted sum of the PTAT current and the VGS/R current. VGS(MV1) falls with temperature while the PTAT current rises, and the weight sets how much of one cancels the other.
-
-``doc/probe/bias_variants.sh``, run on commit f8476a9, makes each attempt as a scratch netlist of opamp_bias edited from the committed cells of ffb9c20 (``doc/probe/bias_variant.py``) and runs the bias bench at the 23 corners of ``build/bias_sweep/crossings.toml``. Its output is ``doc/probe/bias_variants.out``:
-
-.. literalinclude:: probe/bias_variants.out
-   :language: text
-
-- **plain.** The PTAT copy MP1 went straight to ibias, with K = 16 units of 10 um/2 um and the mirror MB3, MB4 at 2 um/2 um. The start-up branch never turned off (MS1 still carried 1.0 uA to 1.5 uA at ss, -40 C), because the wider MB1 held nb too low for MS3 of 2 um/1 um, so the multiplier ran on the start-up current and VDD moved the delivered current by 25 %.
-- **cascode.** MS3 at 20 um/1 um turns the start-up off, the mirror at 4 um/8 um and a cascode MP2 on the copy (gate on y) take VDD out (3.0 V to 3.6 V moves the current by 0.6 % at ss, -40 C), and the spread came to 1.410 with the least at 2.403 uA.
-- **w30, w22, w20_rv39.** A weight of 3.0 turns the temperature over (the least moves to -40 C and the greatest to 85 C) and the spread rises to 1.451. Between 1.8 and 2.2 the spread stays near 1.40, and what is left is mostly the rppd's own 1.22 between wcs and bcs, which both shares carry.
-
-We then made the tool size this topology (weight 2.2, RB from the branch with the body effect of MB2, RV by bisection so that the least over the 23 corners lies 5 % above the floor), on commit 404fcd7. Its sizes swept 2.639 uA at ff, 85 C, 3.0 V, wcs to 3.674 uA at ss, -40 C, 3.6 V, bcs, a spread of 1.392, and the tool predicted both within 0.6 %. On the schematic of those sizes, with refine's amplifier on them, bias_ok rose from both supply ramps and every enable pulse settled at all 23 corners, the loop of MV1 and MV3 had 84 deg of phase margin at the least and greatest crossings, and 30 mismatch samples at the least crossing all settled. A start-up pull-down MS1 of 0.5 um/1 um let the multiplier overshoot when en rose, so that the PTAT copy pulled ibias low and M7 lifted out to 160 mV against the clamp, and one of 0.5 um/10 um mended it. After extraction every row held with at least 11 % margin at the three corners (signoff run on commit 52e76f5).
-
-That design is not on this branch yet, because its no_startup fault is not caught. In the copy without start-up, settle fails at tt and at ss_cold as it must (9.999 us), but at ff_hot the enable run on the extracted netlists stops at 9.051 us, just after en falls, with "Timestep too small". There ibias stands at 3.74 V, above the supply of 3.6 V, with the reference dead. Other solver options (rshunt 1e10, chgtol at its default, gear, reltol 1e-4) stop at the same instant, and a switch that holds the node between MP1 and MP2 at vss while en is low did not mend it either. Signoff then has no figure at ff_hot and reports the fault as not caught. The sized design, its layout and its notes are kept on the branch reference-sum of this repository.
 
 Start-up and bias_ok
 --------------------

@@ -63,7 +63,7 @@ When every row holds and economy has nothing more to give, the ac, slew and op b
 Phase margin
 ------------
 
-The estimate that refine used until commit c6f34ef read 6 to 8 deg below the schematic's ac bench, and its first Cc came out near 2.5 pF. We compared it with the ac bench at each corner and with operating points of the committed cells (``@n...[cjd]``, ``[cgd]``, ``[cdg]`` of each device), and changed it term by term. ``doc/probe/pm_terms.tcl`` makes the estimate of the committed sizes again with the terms added one at a time and runs the ac bench beside it. Its output on the sizes of this run is ``doc/probe/pm_terms.out``:
+The estimate that refine used until commit c6f34ef read 6 to 8 deg below the schematic's ac bench, and its first Cc came out near 2.5 pF. We compared it with the ac bench at each corner and with operating points of the committed cells (``@n...[cjd]``, ``[cgd]``, ``[cdg]`` of each device), and changed it term by term. ``doc/probe/pm_terms.tcl`` makes the estimate of the committed sizes again with the terms added one at a time and runs the ac bench beside it. Its output on the sizes of commit ffb9c20, before the redesign of the reference, is ``doc/probe/pm_terms.out``:
 
 .. literalinclude:: probe/pm_terms.out
    :language: text
@@ -73,26 +73,76 @@ The estimate that refine used until commit c6f34ef read 6 to 8 deg below the sch
 - **The pair's drain current** (column "pair fT"). The operating points show the drain current of M2 lagging its gate by 5.7 deg at 14 MHz at tt, about 0.4 deg per MHz, which no node capacitance of the model holds. It comes from the pair's charge (cdg of M2 is 24 fF against a gm of 234 uS). A pole at the pair's fT, gm1/(2 pi Cgg1), stands for it and took 3.5 to 5 deg off.
 - **Left out, measured small.** Cgd of M6 is 1.1 fF at ff_hot, so its right-half-plane zero lies above 100 GHz. The rppd model puts 90 aF/um2 and 25 aF/um on each segment, a few fF over all of Rz, and the cap_cmim model is a capacitor with 55 mOhm in series and no bottom-plate capacitance, so neither moves the schematic's loop. The mirror's pole-zero pair was in the estimate before and stays, on the mirror node's gates and junctions.
 
-The estimate now lies within 1.3 deg of the schematic at every corner of the committed sizes (``tests/refine.test``, case refine-pm-estimate, which runs the ac bench and holds each corner within 2 deg). refine prints the estimate and the simulation at every corner for the sizing it ends on, and the score below shows the greatest difference for every specification.
+The estimate lay within 1.3 deg of the schematic at every corner of those sizes, and lies within 1.4 deg on the sizes committed now (``tests/refine.test``, case refine-pm-estimate, which runs the ac bench and holds each corner within 2 deg). refine prints the estimate and the simulation at every corner for the sizing it ends on, and the score below shows the greatest difference for every specification.
 
 After extraction the loop loses more than the schematic shows. On two trial sizings with Cc = 0.84 pF (below), the phase margin fell by 1.8 to 2.8 deg from the schematic to the extracted netlist, so refine sizes the phase margin 3 deg over its target of 66 deg.
 
 Committed run
 -------------
 
-``doc/refine.out`` holds the run that wrote ``design/opamp_sizes.json``, ``bin/todampsizer refine design/opamp.spec -j 4 --json design/opamp_sizes.json`` on the tree of commit 0a2a42e, with the tables already in the cache. The bias bench gave 2.732 uA at tt, 2.769 uA at ss_cold and 2.708 uA at ff_hot, and the units are sized on the least of them. Each row of the table gives the estimate and the simulated figure at the row's worst corner.
+``doc/refine.out`` holds the run that wrote ``design/opamp_sizes.json``, ``bin/todampsizer refine design/opamp.spec --reference build/reference.json -j 4 --json design/opamp_sizes.json`` on the tree of commit 52e76f5, with the tables already in the cache. ``build/reference.json`` was written by ``bin/todampsizer size design/opamp.spec --limits build/bias_sweep/crossings.toml --json build/reference.json``, which sizes opamp_bias over the crossings of the range (``doc/opamp_bias.rst``, Redesign over the range), and refine takes opamp_bias from it. The bias bench gave 3.123 uA at tt, 2.943 uA at ss_cold and 3.321 uA at ff_hot, and the units are sized on the least of them. Each row of the table gives the estimate and the simulated figure at the row's worst corner.
 
 .. literalinclude:: refine.out
    :language: text
 
-The first sizing takes the load at gm/ID = 10 and Cc = 1.25 pF, with 4 units in M5 and 25 in M7. Economy then gives back one unit of M7 and takes Cc down to 1.15 pF, where the phase margin at ff_hot is 69.1 deg. The rising edge over the samples fell to 5.45 V/us, 1 % short of its target, so M7 took its unit back. The run took 3 iterations and 216 ngspice runs: 3 of the bias bench, 27 at the corners and 186 over the samples. The aim of a pass in at most 60 runs is met at the corners but not with the two checks over the samples, each of which takes 93 runs.
+The first sizing takes the load at gm/ID = 10 and Cc = 0.80 pF, with 2 units in M5 and 23 in M7. Economy takes Cc down to 0.74 pF and then gives back one unit of M7. The run took 3 iterations and 123 ngspice runs: 3 of the bias bench, 27 at the corners and 93 over the samples. The aim of a pass in at most 60 runs is met at the corners but not with the check over the samples.
 
-The estimates lie within 1 % of the simulation for the bandwidth and the rising edge, 9 % for the falling edge and 4 % for the supply current, and the phase margin within 1.3 deg. ``tests/refine.test`` (case refine-estimates) makes these estimates again from the committed sizes, with the currents of the reference as the run printed them, and holds them within 20 % of the simulated figures.
+The estimates lie within 1 % of the simulation for the bandwidth, 3 % for the rising edge, 8 % for the falling edge and 3 % for the supply current, and the phase margin within 1.4 deg. The gain reads 3 dB high. ``tests/refine.test`` (case refine-estimates) makes these estimates again from the committed sizes, with the currents of the reference as the run printed them, and holds them within 20 % of the simulated figures.
+
+The sizing before, on commit ffb9c20, was refine's on the first reference, which delivered 2.708 uA at ff_hot. It took Cc = 1.15 pF, 4 units in M5 and 26 in M7. Its figures after extraction and its figure of merit are in the next section.
 
 The design after extraction
 ---------------------------
 
-``make`` with ``signoff run signoff/opamp.toml`` on the tree of commit bb7ce9a gave SIGNOFF PASS on the committed sizes. Every binding row holds with at least 10 % margin at every corner and over the 30 mismatch samples:
+``make`` with ``signoff run signoff/opamp.toml`` on the tree of the commit that brought these sizes in (the redesign of the reference, its sizes and the enable bench's 10 ns edges) gave SIGNOFF PASS, with every binding row at least 10 % from its limit at every corner and over the 30 mismatch samples:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Worst, corners
+     - Margin
+     - Worst, samples at tt
+     - Margin
+   * - gain
+     - 79.12 dB at ff_hot
+     - 13.0 %
+     - 79.25 dB
+     - 13.2 %
+   * - gbw
+     - 11.78 MHz at ff_hot
+     - 17.8 %
+     - 13.04 MHz
+     - 30.4 %
+   * - pm
+     - 66.71 deg at ff_hot
+     - 11.2 %
+     - 69.96 deg
+     - 16.6 %
+   * - sr_rise
+     - 5.75 V/us at ss_cold
+     - 15.1 %
+     - 5.67 V/us
+     - 13.4 %
+   * - sr_fall
+     - 6.53 V/us at ss_cold
+     - 30.6 %
+     - 7.12 V/us
+     - 42.4 %
+   * - idd
+     - 93.01 uA at ff_hot
+     - 38.4 %
+     - 90.63 uA
+     - 40.0 %
+   * - settle
+     - 1.35 us at ss_cold
+     - 73.0 %
+     - 1.36 us
+     - 72.8 %
+
+The figure of merit at tt is 14.35 MHz x 10 pF / 86.82 uA = 1652 MHz pF/mA, with Cc = 0.74 pF. The reference delivers more at tt than before (3.12 uA against 2.73 uA), so the block draws more at the same bandwidth, and the figure of merit stays below the 1800 MHz pF/mA we aimed at, as with the sizing before.
+
+The sizing before the redesign of the reference, on commit ffb9c20, gave these figures after extraction (``make`` with ``signoff run`` on the tree of commit bb7ce9a):
 
 .. list-table::
    :header-rows: 1

@@ -136,12 +136,15 @@ Starting point on SG13G2
    slew rate at the output, I7/(CL + Cc)      5.533 V/us
    slew rate, the lower of the two            5.533 V/us       >= 5 V/us  met
 
-   reference: RB 104.5 kohm, RV 248.8 kohm, RD 519.3 kohm (rhigh)
+   reference: RB 165.8 kohm, RV 331.3 kohm, RD 529.9 kohm (rhigh)
    corner   delivered (uA)    branch (uA)
-   tt                2.886              1
-   ss_cold           2.875         0.7563
-   ff_hot            2.928          1.332
-   spread 1.02, detector threshold 1.443 uA
+   tt                2.829            0.5
+   ss_cold           2.625         0.3618
+   ff_hot            3.054         0.6579
+   over the 3 corners of opamp.limits.toml: least 2.625 uA at ss_cold, greatest 3.054 uA at ff_hot
+   spread 1.16, detector threshold 1.414 uA
+
+The reference that we build is sized over the 20 crossings of the range and the three corners, not over the corners alone, by the same command with ``--limits build/bias_sweep/crossings.toml``, the configuration that ``make bias-sweep`` writes (``doc/opamp_bias.rst``, Redesign over the range). Over the corners alone RV comes out 17 % higher, and the least current of the range would fall below the floor.
 
 Beside the hand sizing of opamp_core (``doc/opamp.rst``, Hand calculation):
 

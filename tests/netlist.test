@@ -258,7 +258,7 @@ test netlist-record-bias {the record and the netlist of opamp_bias agree device 
         }
     }
     list [llength $netlisted] $differing
-} -result {90 {}}
+} -result {93 {}}
 
 test netlist-record-precision {a size reaches the record in whole nm and the netlist with every digit} -body {
     set run [netlist [variant wide_record [list [device M8] {"M8": {"type": "pmos", "w_um": 99.99, "l_um": 1.5, "fingers": 11}}]]]
@@ -437,8 +437,8 @@ test netlist-refuse-bias-units {a fractional count of multiplier units is refuse
 
 test netlist-refuse-bias-device {a device that opamp_bias does not have is refused} -body {
     refusal [variant bias_device [list "\"MG7\": " \
-        "\"MG8\": \{\"type\": \"pmos\", \"w_um\": 1, \"l_um\": 0.5, \"fingers\": 1\},\n      \"MG7\": "]] \
-        "reference.devices.MG8 is not a device of opamp_bias"
+        "\"MG9\": \{\"type\": \"pmos\", \"w_um\": 1, \"l_um\": 0.5, \"fingers\": 1\},\n      \"MG7\": "]] \
+        "reference.devices.MG9 is not a device of opamp_bias"
 } -result {}
 
 test netlist-refuse-bias-segments {a resistor without its segment count is refused} -body {

@@ -428,9 +428,9 @@ test size-reference-sizes {the reference's resistors follow from the floor, and 
         {w_um 3.27 l_um 1}]
     set tt [lindex [dict get $reference predicted tt] 0]
     set least [tcl::mathfunc::min {*}[lmap {name entry} [dict get $reference predicted] {lindex $entry 0}]]
-    list [expr {abs($least / 2.875e-6 - 1) < 0.001}] [expr {[dict get $reference threshold] < 0.6 * $tt}] \
+    list [expr {abs($least / 2.625e-6 - 1) < 0.001}] [expr {[dict get $reference threshold] < 0.6 * $tt}] \
         [dict get $reference rb segments] [dict get $reference rv segments] [dict get $reference devices MD1 w_um]
-} -result {1 1 12 24 3.27}
+} -result {1 1 16 28 3.27}
 
 # JSON
 test size-json-netlist {the JSON is a sizes file that the netlist step and check-ratios read} -body {

@@ -19,13 +19,14 @@ namespace eval ::todamp::netlist {
         MB3 {pb pb vdd vdd pmos}    MB4 {nb pb vdd vdd pmos}
         MB6 {y pb vdd vdd pmos}     MV1 {y x vss vss nmos}
         MV3 {ibias y x vss nmos}
+        MP1 {pc nb vss vss nmos}    MP2 {ibias y pc vss nmos}
         MS1 {pb s vss vss nmos}     MS2 {s enb vdd vdd pmos}    MS3 {s nb vss vss nmos}
         MD1 {d ibias vdd vdd pmos}  MD2 {e d vss vss nmos}      MD3 {e vss vdd vdd pmos}
         MO1 {bias_ok e vdd vdd pmos} MO2 {bias_ok e vss vss nmos}
         MI1 {enb en vdd vdd pmos}   MI2 {enb en vss vss nmos}
         MG1 {pb en vdd vdd pmos}    MG2 {nb enb vss vss nmos}   MG3 {y enb vss vss nmos}
         MG4 {s enb vss vss nmos}    MG5 {d enb vss vss nmos}    MG6 {e en vdd vdd pmos}
-        MG7 {ibias en vdd vdd pmos}
+        MG7 {ibias en vdd vdd pmos} MG8 {pc enb vss vss nmos}
     }
     # resistor: from, model
     variable reference_resistors {rb {nr rppd} rv {x rppd} rd {d rhigh}}

@@ -1,23 +1,24 @@
 namespace eval ::todamp::reference {
     # DESIGN CHOICES
-    variable unit {w_um 2 l_um 2}          ;# MB1, each MB2 unit and MV1
-    variable multiplier 4                  ;# K, the units of MB2
-    variable pair_current 1e-6             ;# beta-multiplier branch at tt
-    variable floor_margin 0.15             ;# least delivered current over the floor
+    variable unit {w_um 10 l_um 2}         ;# MB1, each MB2 unit and MV1
+    variable multiplier 16                 ;# K, the units of MB2
+    variable pair_current 0.5e-6           ;# beta-multiplier branch at tt
+    variable weight 2.2                    ;# the PTAT copy MP1 over MB1
+    variable floor_margin 0.05             ;# least delivered current over the floor
     variable threshold_share 0.5           ;# detector threshold as a share of the tt current
-    variable segments {rb 12 rv 24 rd 6}
+    variable segments {rb 16 rv 28 rd 6}
     variable widths {rb 1.0 rv 1.0 rd 0.5}
     variable kinds {rb rppd rv rppd rd rhigh}
     variable sheets {rppd rsh_rppd rhigh rsh_rhigh}
     # type, W and L in um, fingers, and the devices in series where L passes the kit's greatest
     variable devices {
-        MB3 {pmos 2 2 1}    MB4 {pmos 2 2 1}    MB6 {pmos 2 2 1}
-        MV3 {nmos 4 1 1}
-        MS1 {nmos 0.5 1 1}  MS2 {pmos 0.5 10 1 10} MS3 {nmos 2 1 1}
+        MB3 {pmos 4 8 1}    MB4 {pmos 4 8 1}    MB6 {pmos 4 8 1}
+        MV3 {nmos 4 1 1}    MP2 {nmos 20 1 2}
+        MS1 {nmos 0.5 10 1} MS2 {pmos 0.5 10 1 10} MS3 {nmos 20 1 2}
         MD2 {nmos 2 1 1}    MD3 {pmos 0.3 10 1}
         MO1 {pmos 1 0.5 1}  MO2 {nmos 1 0.5 1}  MI1 {pmos 1 0.5 1}  MI2 {nmos 1 0.5 1}
         MG1 {pmos 1 0.5 1}  MG2 {nmos 1 0.5 1}  MG3 {nmos 1 0.5 1}  MG4 {nmos 1 0.5 1}
-        MG5 {nmos 1 0.5 1}  MG6 {pmos 1 0.5 1}  MG7 {pmos 1 0.5 1}
+        MG5 {nmos 1 0.5 1}  MG6 {pmos 1 0.5 1}  MG7 {pmos 1 0.5 1}  MG8 {nmos 1 0.5 1}
     }
     variable cy_um 10.0                    ;# CY, on the loop's high-impedance node
     variable ce_um 6.0                     ;# CE, holds the detector's node at vdd during ramps
@@ -41,27 +42,39 @@ proc ::todamp::reference::vgs {limits cache corner current width_um length_um vd
 }
 
 # BETA MULTIPLIER
-# The branch current I solves I RB = VGS1(I) - VGS2(I), with MB2 made of K units. The
-# difference is read from the tables, which hold the moderate inversion that the weak-inversion
-# relation n UT ln K leaves out. Solved by bisection on log I.
+# The branch current I solves I RB (1 + gmb/gm) = VGS1(I) - VGS2(I), with MB2 made of K units
+# whose sources sit on RB. The difference is read from the tables, which hold the moderate
+# inversion that the weak-inversion relation n UT ln K leaves out, and the body effect of
+# MB2 raises its VGS by gmb/gm times its source voltage. Solved by bisection on log I.
+proc ::todamp::reference::difference {limits cache corner current} {
+    variable unit
+    variable multiplier
+    set width [dict get $unit w_um]
+    set length [dict get $unit l_um]
+    set one [::todamp::tables::point $limits $cache nmos [dict get $corner name] $length 0.75 \
+        id_w [expr {$current * 1e6 / $width}] {puts stderr}]
+    set others [::todamp::tables::point $limits $cache nmos [dict get $corner name] $length 2.2 \
+        id_w [expr {$current * 1e6 / ($width * $multiplier)}] {puts stderr}]
+    return [list [expr {[lindex $one 0] - [lindex $others 0]}] [lindex $others 6]]
+}
+
 proc ::todamp::reference::branch {limits cache corner rb} {
     set drop {{limits cache corner rb current} {
-        set width [dict get $::todamp::reference::unit w_um]
-        set length [dict get $::todamp::reference::unit l_um]
-        set others [expr {$width * $::todamp::reference::multiplier}]
-        expr {([::todamp::reference::vgs $limits $cache $corner $current $width $length 0.75]
-            - [::todamp::reference::vgs $limits $cache $corner $current $others $length 2.2]) / ($current * $rb)}
+        lassign [::todamp::reference::difference $limits $cache $corner $current] difference body
+        expr {$difference / ($current * $rb * (1 + $body))}
     }}
     return [::todamp::numeric::bisect [list apply $drop $limits $cache $corner $rb] 1e-8 2e-5 \
         "the branch current of the multiplier at [dict get $corner name]"]
 }
 
-# The current of the VGS/R loop: the VGS of MV1 at the branch current across RV
+# The delivered current: the VGS of MV1 at the branch current across RV, and the PTAT copy MP1
+# of weight w beside it
 proc ::todamp::reference::delivered {limits cache corner rb rv} {
     variable unit
+    variable weight
     set branch [branch $limits $cache $corner $rb]
     set gate [vgs $limits $cache $corner $branch [dict get $unit w_um] [dict get $unit l_um] 1.5]
-    return [list [expr {$gate / $rv}] $branch $gate]
+    return [list [expr {$gate / $rv + $weight * $branch}] $branch $gate]
 }
 
 # SIZING
@@ -77,6 +90,7 @@ proc ::todamp::reference::size {spec limits cache m8} {
     variable unit
     variable devices
     variable multiplier
+    variable weight
     variable cy_um
     variable ce_um
     variable clamp
@@ -91,23 +105,30 @@ proc ::todamp::reference::size {spec limits cache m8} {
     # RB FOR THE BRANCH CURRENT AT TT
     set width [dict get $unit w_um]
     set length [dict get $unit l_um]
-    set difference [expr {[vgs $limits $cache $tt $pair_current $width $length 0.75]
-        - [vgs $limits $cache $tt $pair_current [expr {$width * $multiplier}] $length 2.2]}]
-    set rb [expr {$difference / $pair_current}]
+    lassign [difference $limits $cache $tt $pair_current] difference body
+    set rb [expr {$difference / ($pair_current * (1 + $body))}]
 
     # RV FOR THE FLOOR AT THE LEAST CORNER
-    # The loop current goes as 1/RV at every corner, so one trial sets RV.
-    set trial 1e5
-    set least ""
-    foreach corner $corners {
-        set scale [expr {[sheet rppd $corner] / [sheet rppd $tt]}]
-        lassign [delivered $limits $cache $corner [expr {$rb * $scale}] [expr {$trial * $scale}]] current
-        if {$least eq "" || $current < $least} {
-            set least $current
-        }
-    }
+    # The least over the corners falls as RV grows, and is found by bisection on RV.
     set wanted [expr {[dict get $spec bias_floor] * (1 + $floor_margin)}]
-    set rv [expr {$trial * $least / $wanted}]
+    set scales {}
+    foreach corner $corners {
+        dict set scales [dict get $corner name] [expr {[sheet rppd $corner] / [sheet rppd $tt]}]
+    }
+    set least {{limits cache corners scales rb wanted rv} {
+        set found ""
+        foreach corner $corners {
+            set scale [dict get $scales [dict get $corner name]]
+            lassign [::todamp::reference::delivered $limits $cache $corner [expr {$rb * $scale}] \
+                [expr {$rv * $scale}]] current
+            if {$found eq "" || $current < $found} {
+                set found $current
+            }
+        }
+        expr {$found / $wanted}
+    }}
+    set rv [::todamp::numeric::bisect [list apply $least $limits $cache $corners $scales $rb $wanted] 1e4 1e8 \
+        "RV for a least delivered current of [format %.4g [expr {$wanted * 1e6}]] uA"]
 
     # PREDICTED CURRENTS
     set predicted {}
@@ -148,6 +169,8 @@ proc ::todamp::reference::size {spec limits cache m8} {
         MB1 [dict create type nmos w_um $width l_um $length fingers 1] \
         MB2 [dict create type nmos w_um $width l_um $length fingers 1 units $multiplier] \
         MV1 [dict create type nmos w_um $width l_um $length fingers 1] \
+        MP1 [dict create type nmos w_um [::todamp::sizes::grid [expr {$weight * $width}]] l_um $length \
+            fingers [::todamp::drawn::fingers sg13_hv_nmos [::todamp::sizes::grid [expr {$weight * $width}]]]] \
         MD1 [dict create type pmos w_um [dict get $m8 w_um] l_um [dict get $m8 l_um] fingers 1]]
     dict for {name entry} $devices {
         lassign $entry type w l fingers series
@@ -162,7 +185,7 @@ proc ::todamp::reference::size {spec limits cache m8} {
     }
     return [dict create devices $ordered {*}$resistors cy [dict create w_um $cy_um l_um $cy_um] \
         ce [dict create w_um $ce_um l_um $ce_um] \
-        clamp $clamp predicted $predicted spread $spread threshold $threshold \
+        clamp $clamp predicted $predicted spread $spread threshold $threshold source $limits \
         rb_ohm $rb rv_ohm $rv rd_ohm $rd]
 }
 
@@ -216,6 +239,20 @@ proc ::todamp::reference::table {reference} {
         lassign $entry current branch
         lappend lines [format "%-8s %14.4g %14.4g" $name [expr {$current * 1e6}] [expr {$branch * 1e6}]]
     }
+    set least ""
+    set greatest ""
+    dict for {name entry} [dict get $reference predicted] {
+        set current [lindex $entry 0]
+        if {$least eq "" || $current < [lindex $least 1]} {
+            set least [list $name $current]
+        }
+        if {$greatest eq "" || $current > [lindex $greatest 1]} {
+            set greatest [list $name $current]
+        }
+    }
+    lappend lines [format "over the %d corners of %s: least %.4g uA at %s, greatest %.4g uA at %s" \
+        [dict size [dict get $reference predicted]] [file tail [dict get $reference source]] \
+        [expr {[lindex $least 1] * 1e6}] [lindex $least 0] [expr {[lindex $greatest 1] * 1e6}] [lindex $greatest 0]]
     lappend lines [format "spread %.3g, detector threshold %.4g uA" [dict get $reference spread] \
         [expr {[dict get $reference threshold] * 1e6}]]
     return [join $lines \n]

@@ -63,7 +63,7 @@ w = 10.13 um for id = 5 uA
 
 ## Refinement on simulation
 
-`todampsizer refine SPEC [--from SIZES] [--config TOML] [--iterations N] [-j N] [--json FILE]` sizes opamp_core on the tables for the corners of the sign-off configuration (`signoff/opamp.toml` with its includes, or a scratch one that adds corners). It runs the bias bench of opamp_bias once at every corner for the current delivered to M8, then the ac, slew and op benches on the schematic under `signoff sim`, and moves currents, Cc and lengths until the gain, bandwidth, phase margin, both slew rates and the supply current hold with 10 % margin at their worst corner and over 30 mismatch samples at tt. A sizing that holds then gives back the units and the Cc that its rows leave spare, down to the smallest Cc whose phase margin holds (`doc/refine.rst`). It prints the ngspice runs that it made. When it stops short, it says why, writes the best sizing with its missed rows to `--json` and exits 1. The committed sizes in `design/opamp_sizes.json` are its output for `design/opamp.spec`, and `doc/refine.out` holds the run that wrote them.
+`todampsizer refine SPEC [--from SIZES] [--config TOML] [--iterations N] [-j N] [--json FILE]` sizes opamp_core on the tables for the corners of the sign-off configuration (`signoff/opamp.toml` with its includes, or a scratch one that adds corners). It runs the bias bench of opamp_bias once at every corner for the current delivered to M8, then the ac, slew and op benches on the schematic under `signoff sim`, and moves currents, Cc and lengths until the gain, bandwidth, phase margin, both slew rates and the supply current hold with 10 % margin at their worst corner and over 30 mismatch samples at tt. A sizing that holds then gives back the units and the Cc that its rows leave spare, down to the smallest Cc whose phase margin holds (`doc/refine.rst`). It prints the ngspice runs that it made. When it stops short, it says why, writes the best sizing with its missed rows to `--json` and exits 1. With `--reference SIZES` it takes opamp_bias from a sizes file, such as the one that `todampsizer size design/opamp.spec --limits build/bias_sweep/crossings.toml` writes with the reference sized over the crossings of the range. The committed sizes in `design/opamp_sizes.json` are its output for `design/opamp.spec`, and `doc/refine.out` holds the run that wrote them.
 
 `make score` runs refine on every `tests/cases/refine_*.spec` (`SCORE_JOBS` of them at once, 2 unless given) and rewrites the score table in `doc/refine.rst` with `tools/score.tcl`. It takes minutes per specification, so it is part of neither `make` nor `make test`.
 
