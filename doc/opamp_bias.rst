@@ -448,4 +448,4 @@ The kit's PCell library allows at most 10 um of length (``pmosHV_maxL`` of its `
 Layout
 ------
 
-``layout/opamp_bias.py`` draws the cell from its device record. RB, RV and RD lie side by side along the bottom, each with a dummy segment at both ends on vss. Above them a row of NMOS devices on the left and the PMOS devices in their own n-well on the right run up into a channel of Metal2 tracks, and the long devices MS2 and MD3 sit above the channel, MS2 as a row of ten series gates, whose first gate is barred to enb beside a bar that holds the other nine on vss, and MD3 as one gate on vss. The multiplier's units lie in one row in the order D B2 B2 B1 B2 B2 D, with diffusion breaks around MB1. A p+ ring on vss surrounds the cell. It measures 109.1 um x 64.7 um (7058 um2, signoff runs on commit 3842eee). The top cell places it above opamp_core and joins ibias and vdd on Metal3, and the clamp switch sits beside the core's second stage. The block measured 112.6 um x 117.3 um (13207 um2) with the core of commit 3842eee, and 11291 um2 with the core of commit bb7ce9a.
+``layout/opamp_bias.py`` draws the cell from its device record. RB, RV and RD lie side by side along the bottom, each with a dummy segment at both ends on vss. Above them a row of NMOS devices on the left and the PMOS devices in their own n-well on the right run up into a channel of Metal2 tracks, and the long devices MS2 and MD3 sit above the channel, MS2 as a row of ten series gates, whose first gate is barred to enb beside a bar that holds the other nine on vss, and MD3 as one gate on vss. The multiplier's units lie in one row in the order D B2 B2 B1 B2 B2 D, with diffusion breaks around MB1. A p+ ring on vss surrounds the cell. With the weighted sum it measures 11658 um2 (signoff run of ``make`` on the tree of commit 066d655), against 109.1 um x 64.7 um (7058 um2) for the first reference on commit 3842eee. The top cell places it above opamp_core and joins ibias and vdd on Metal3, and the clamp switch sits beside the core's second stage. The block measures 16886 um2 on commit 066d655. It measured 112.6 um x 117.3 um (13207 um2) with the core and reference of commit 3842eee, and 11291 um2 with the core of commit bb7ce9a and the first reference.
