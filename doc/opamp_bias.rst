@@ -187,7 +187,7 @@ This sweep is of the first reference. The three corners of the specification pai
 
 ``ss_m40_3v0_wcs`` has the conditions of ss_cold and ``ff_85_3v6_bcs`` those of ff_hot. We kept both so that the 16 crossings are complete, and they give the same figures as the corners.
 
-The schematic figures come from ``make netlists`` and ``make bias-sweep BIAS_SWEEP_JOBS=3`` on commit 5a385b9 (printout in ``doc/bias_sweep.out``). The extracted figures come from ``make bias-sweep BIAS_SWEEP_JOBS=3 BIAS_SWEEP_NETLIST=layout`` on the same commit (``doc/bias_sweep_layout.out``), after a ``make`` that ended with SIGNOFF PASS. That ``make`` started on commit 2db0632, whose sizes, netlist writer and layout scripts are those of 5a385b9. Without ``--schematic``, ``signoff sim`` does not read the netlists of ``build/signoff/opamp``. It extracts ``build/gds/opamp_bias.gds`` again with Magic (parasitics rc) and Netgen in its own folder, and marks each figure ``layout`` in ``values.csv``. ``tools/bias_sweep.tcl`` therefore refuses a layout drawn after the last signoff run extracted it. Its netlist and the one of the signoff run differ only in how the pieces of vdd are numbered.
+The schematic figures come from ``make netlists`` and ``make bias-sweep BIAS_SWEEP_JOBS=3`` on commit 5a385b9, whose printout ``doc/bias_sweep.out`` held until the redesign replaced it with the sweep of the new reference. The extracted figures come from ``make bias-sweep BIAS_SWEEP_JOBS=3 BIAS_SWEEP_NETLIST=layout`` on the same commit (``doc/bias_sweep_layout.out``), after a ``make`` that ended with SIGNOFF PASS. That ``make`` started on commit 2db0632, whose sizes, netlist writer and layout scripts are those of 5a385b9. Without ``--schematic``, ``signoff sim`` does not read the netlists of ``build/signoff/opamp``. It extracts ``build/gds/opamp_bias.gds`` again with Magic (parasitics rc) and Netgen in its own folder, and marks each figure ``layout`` in ``values.csv``. ``tools/bias_sweep.tcl`` therefore refuses a layout drawn after the last signoff run extracted it. Its netlist and the one of the signoff run differ only in how the pieces of vdd are numbered.
 
 .. list-table::
    :header-rows: 1
