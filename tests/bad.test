@@ -139,5 +139,21 @@ test bad-peak-error {an error inside the search for the pair's peak gm/ID is not
     list [catch {::todamp::refine::peak $context pmos tt 0.5 1.5} message] $message
 } -result [list 1 "corners: cannot read [file join $scratch absent.toml]"]
 
+# OPTION PAIRS OF THE TOOLS
+test bad-options-pairs {given options replace their defaults, the others keep theirs} -body {
+    ::todamp::options::pairs {--b 3} {--a 1 --b 2}
+} -result {--a 1 --b 3}
+
+foreach {name arguments} {
+    odd       {--a}
+    unknown   {--c 1}
+    empty     {--a {}}
+} {
+    test bad-options-$name "a misused option is refused ($name)" -body {
+        list [catch {::todamp::options::pairs $arguments {--a 1 --b 2}} message options] \
+            [dict get $options -errorcode]
+    } -result {1 {TODAMP OPTIONS}}
+}
+
 file delete -force $scratch
 cleanupTests

@@ -93,17 +93,15 @@ proc ::bias_sweep::read_figures {path names netlist} {
     if {[catch {::todamp::refine::read_values $path $wanted} read]} {
         fail [regsub {^refine: } $read ""]
     }
-    set found [lindex $read 0]
+    lassign $read found - used
 
     # NETLIST OF EVERY FIGURE
     set expected [dict get $netlists $netlist]
-    set channel [open $path r]
-    set lines [lrange [split [string trim [read $channel]] \n] 1 end]
-    close $channel
-    foreach line $lines {
-        lassign [::csv::split $line] row where - - used
-        if {$row in {bias_least bias_supply} && $where in $names && $used ne $expected} {
-            fail "$path: $row at $where was simulated on the $used netlist, not the $expected one"
+    foreach row {bias_least bias_supply} {
+        foreach name $names {
+            if {[dict get $used $row $name] ne $expected} {
+                fail "$path: $row at $name was simulated on the [dict get $used $row $name] netlist, not the $expected one"
+            }
         }
     }
 
@@ -254,15 +252,8 @@ proc ::bias_sweep::main {arguments} {
     variable signed
     variable netlists
     variable usage
-    set options [dict create -j 2 --netlist schematic --command ""]
-    if {[llength $arguments] % 2} {
+    if {[catch {::todamp::options::pairs $arguments [dict create -j 2 --netlist schematic --command ""]} options]} {
         fail $usage
-    }
-    foreach {option value} $arguments {
-        if {![dict exists $options $option] || $value eq ""} {
-            fail $usage
-        }
-        dict set options $option $value
     }
     set jobs [dict get $options -j]
     if {![string is digit -strict $jobs] || $jobs < 1} {

@@ -331,16 +331,10 @@ proc ::score::commit {runs} {
 # A run that cannot be read is shown as an error in the table, and the generator exits 1.
 proc ::score::main {arguments} {
     variable usage
-    set options [dict create --runs [file join build score] --cases [file join tests cases] \
+    set defaults [dict create --runs [file join build score] --cases [file join tests cases] \
         --doc [file join doc refine.rst] --command "make score"]
-    if {[llength $arguments] % 2} {
+    if {[catch {::todamp::options::pairs $arguments $defaults} options]} {
         fail $usage
-    }
-    foreach {option value} $arguments {
-        if {![dict exists $options $option] || $value eq ""} {
-            fail $usage
-        }
-        dict set options $option $value
     }
     set runs [dict get $options --runs]
     set commit [commit $runs]

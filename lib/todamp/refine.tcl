@@ -241,13 +241,21 @@ proc ::todamp::refine::clamp_drain {context sizes corner} {
         * [::todamp::drawn::drain_share [dict get $clamp fingers]]}]
 }
 
+# RISING EDGE
+# The two limits of a rising edge, in V/s: M7 into CL, k Cc and the output's own capacitance,
+# and the tail that sinks the current of Cc. The currents may be in any unit that both share,
+# for a ratio of two edges.
+proc ::todamp::refine::rising {i5 i7 cc cl} {
+    variable rise_share
+    variable slew_cpar
+    return [list [expr {double($i7) / ($cl + $rise_share * $cc + $slew_cpar)}] [expr {double($i5) / $cc}]]
+}
+
 # ESTIMATES
 # First-order figures of a sizing at one corner from the tables. They guide the next step;
 # the verdict is the simulation's.
 proc ::todamp::refine::estimate {context sizes corner} {
-    variable slew_cpar
     variable roles
-    variable rise_share
     set spec [dict get $context spec]
     set cl [dict get $spec cl]
     set bias [dict get $context corners $corner bias]
@@ -291,8 +299,9 @@ proc ::todamp::refine::estimate {context sizes corner} {
     # A rising edge is held by M7 into CL, k Cc and the output's own capacitance, or by the
     # tail that sinks the current of Cc, whichever is less. The supply feeds M5, M7, M8 and
     # the reference's own branches.
-    set rise_output [expr {$i7 / ($cl + $rise_share * $cc + $slew_cpar) / 1e6}]
-    set rise_internal [expr {$i5 / $cc / 1e6}]
+    lassign [rising $i5 $i7 $cc $cl] rise_output rise_internal
+    set rise_output [expr {$rise_output / 1e6}]
+    set rise_internal [expr {$rise_internal / 1e6}]
     return [dict create gain_db $gain gbw_mhz [expr {$gbw / 1e6}] pm_deg $pm node $node \
         sr_rise_vus [expr {min($rise_output, $rise_internal)}] sr_fall_vus $rise_internal \
         rise_output_vus $rise_output rise_internal_vus $rise_internal \
@@ -320,7 +329,8 @@ proc ::todamp::refine::worst {figures sense} {
 
 # SIGNOFF'S FIGURES
 # values.csv of signoff sim: row,where,value,unit,netlist. Every row and place asked
-# for must be there with a number.
+# for must be there with a number. Returns those figures, every value, and the netlist
+# of every value, each as row -> place -> entry.
 proc ::todamp::refine::read_values {path wanted} {
     if {![file isfile $path]} {
         fail "signoff wrote no $path"
@@ -332,12 +342,14 @@ proc ::todamp::refine::read_values {path wanted} {
         fail "$path does not start with signoff's header: '[lindex $lines 0]'"
     }
     set values {}
+    set netlists {}
     foreach line [lrange $lines 1 end] {
         if {[catch {::csv::split $line} fields] || [llength $fields] != 5} {
             fail "$path: cannot read '$line'"
         }
-        lassign $fields row where value
+        lassign $fields row where value - netlist
         dict set values $row $where $value
+        dict set netlists $row $where $netlist
     }
     set found {}
     foreach {row places} $wanted {
@@ -352,7 +364,7 @@ proc ::todamp::refine::read_values {path wanted} {
             dict set found $row $where $value
         }
     }
-    return [list $found $values]
+    return [list $found $values $netlists]
 }
 
 # SIZES FILE
@@ -839,8 +851,6 @@ proc ::todamp::refine::verdicts {context found suffix} {
 # supply current, and of those the one of the smallest Cc, is returned, or the knobs as they were.
 proc ::todamp::refine::economize {context knobs found} {
     variable pm_guard
-    variable rise_share
-    variable slew_cpar
     set spec [dict get $context spec]
     set cl [dict get $spec cl]
     set sizes [design $context $knobs]
@@ -859,7 +869,6 @@ proc ::todamp::refine::economize {context knobs found} {
     set n5 [dict get $knobs n5]
     set n7 [dict get $knobs n7]
     set cc [dict get $knobs cc]
-    set rise {{cl share cpar n5 n7 cc} {expr {min($n7 / ($cl + $share * $cc + $cpar), double($n5) / $cc)}}}
 
     set chosen $knobs
     set least ""
@@ -885,8 +894,8 @@ proc ::todamp::refine::economize {context knobs found} {
             set holds 1
             foreach corner $corners {
                 set density [expr {[dict get $context corners $corner density] / [dict get $context corners tt density]}]
-                set before [apply $rise $cl $rise_share $slew_cpar $n5 $n7 [expr {$cc * $density}]]
-                set after [apply $rise $cl $rise_share $slew_cpar $trial_n5 $units [expr {$trial_cc * $density}]]
+                set before [tcl::mathfunc::min {*}[rising $n5 $n7 [expr {$cc * $density}] $cl]]
+                set after [tcl::mathfunc::min {*}[rising $trial_n5 $units [expr {$trial_cc * $density}] $cl]]
                 if {[dict get $found sr_rise $corner] * $after / $before < $wanted(sr_rise)} {
                     set holds 0
                 }
