@@ -63,14 +63,30 @@ The specification file holds one ``name value`` pair a line, in SI units with SP
      - S
      - transconductance of each input device
      - 1 nS to 100 mS
+   * - bias_floor (optional)
+     - A
+     - least current that opamp_bias delivers to M8
+     - 1 uA to 10 uA
+   * - bias_spread (optional)
+     - 
+     - greatest over least delivered current
+     - 1 to 10
+   * - gain, pm (for refine)
+     - dB, deg
+     - least open-loop gain and phase margin, which refine holds with 10 % margin
+     - 1 to 200, 1 to 90
+   * - gain_stretch (optional, for refine)
+     - dB
+     - least gain of a stretch row, which refine holds with 0.5 dB to spare for the layout
+     - 1 to 200
 
-A value outside its range is refused with the range named, because the method means nothing there (a k' of 1e-15 A/V2 asks for a width of kilometres). A number needs its SPICE suffix, so ``cl 10`` is 10 F and is refused, and ``10pF`` is refused as text.
+A value outside its range is refused with the range named, because the method means nothing there (a k' of 1e-15 A/V2 asks for a width of kilometres). The range of bias_floor is what the reference can deliver (section Reference below). A number needs its SPICE suffix, so ``cl 10`` is 10 F and is refused, and ``10pF`` is refused as text.
 
 The steps follow the course report.
 
 1. Cc is 0.22 CL unless the file gives it. A given Cc below 0.22 CL is sized with one warning line on stderr, because the method's phase-margin estimate rests on that rule and is then optimistic.
 2. The tail current is I5 = SR Cc and the output current I7 = SR (CL + Cc) unless the file gives them. M8 takes ibias, or by default the current that the square law gives for (W/L)8 at the overdrive.
-3. M5 and M7 are whole units of M8, the current ratios I5/I8 and I7/I8 rounded down, so (W/L)5 and (W/L)7 are (W/L)8 times those counts. The mirrors then deliver the count times I8, and every later step uses these currents.
+3. M5 and M7 are whole units of M8, so (W/L)5 and (W/L)7 are (W/L)8 times those counts. Each count is its current ratio (I5/I8 or I7/I8) rounded to the nearest whole number. Where that count would miss a target that the unrounded ratio meets, the ratio is rounded up instead. The targets of M5 are SR Cc and, when gm1 is not given, the tail current 2 pi Cc GBW Vov of the bandwidth row, and the target of M7 is SR (CL + Cc). A need of 13.01 units therefore gets 14 and one of 12.99 gets 13, while a given current of 13.49 units above its targets gets 13. A ratio below one is refused with the inputs that would raise it (a lower ibias or wl8, with bias_floor where the reference is sized, or a higher slew, itail or iout). The mirrors then deliver the count times I8, and every later step uses these currents.
 4. M1 to M4 carry I5/2 each. (W/L)1 = 2 I1/(k'p Vov^2), or gm1^2/(2 k'p I1) when gm1 is given, and (W/L)3 = 2 I3/(k'n Vov^2).
 5. (W/L)6 follows from the systematic-offset condition (W/L)6/(W/L)4 = 2 (W/L)7/(W/L)5.
 6. Every other computed W/L is rounded down to an even integer. (W/L)8 is a design input and is taken as given.
@@ -110,7 +126,7 @@ The raw square-law values are 16.67 for M1 and M2 and 8.33 for M8. The report us
 Starting point on SG13G2
 ------------------------
 
-``design/opamp.spec`` holds the inputs of our block: 3.3 V, a load of 10 pF, the specification's slew rate (5 V/us), bandwidth (10 MHz) and supply current (151 uA), the bias of 2.5 uA that the benches give at every corner (the ss_cold floor), an overdrive of 0.2 V, and k'n = 106 uA/V2 and k'p = 28.2 uA/V2 from the probe of the kit's models at tt (``doc/probe/devices.sp``, printed values in ``doc/probe/devices.out``). The file gives the tail and output currents as five and 27 units of M8 (12.5 uA and 67.5 uA). Taken from the slew rate instead, they would be 4.4 and 24.4 units, which round down to 4 and 24 and miss the slew rate.
+``design/opamp.spec`` holds the inputs of our block: 3.3 V, a load of 10 pF, the specification's slew rate (5 V/us), bandwidth (10 MHz) and supply current (151 uA), the bias of 2.5 uA that the benches give at every corner (the ss_cold floor), an overdrive of 0.2 V, and k'n = 106 uA/V2 and k'p = 28.2 uA/V2 from the probe of the kit's models at tt (``doc/probe/devices.sp``, printed values in ``doc/probe/devices.out``). The file gives the tail and output currents as five and 27 units of M8 (12.5 uA and 67.5 uA). Taken from the slew rate instead, they would be 4.4 and 24.4 units, which step 3 rounds up to 5 and 25, because 4 and 24 would miss the slew rate.
 
 ``todampsizer size design/opamp.spec`` prints the table below and exits 1, because the square law's bandwidth misses its row (point 1 below). Because the file gives ``bias_floor`` and ``bias_spread``, the command also sizes the reference opamp_bias from the tables (``doc/opamp_bias.rst``, Hand calculation), and its resistors and predicted currents close the table. ``tests/size.test`` (case size-design-doc) runs the command and compares its output with this copy, line by line.
 
@@ -137,10 +153,10 @@ Starting point on SG13G2
    slew rate, the lower of the two            5.533 V/us       >= 5 V/us  met
 
    reference: RB 165.8 kohm, RV 331.3 kohm, RD 529.9 kohm (rhigh)
-   corner   delivered (uA)    branch (uA)
-   tt                2.829            0.5
-   ss_cold           2.625         0.3618
-   ff_hot            3.054         0.6579
+   corner   delivered (uA)    branch (uA)       own (uA)
+   tt                2.829            0.5          7.085
+   ss_cold           2.625         0.3618          6.172
+   ff_hot            3.054         0.6579          8.017
    over the 3 corners of opamp.limits.toml: least 2.625 uA at ss_cold, greatest 3.054 uA at ff_hot
    spread 1.16, detector threshold 1.414 uA
 
@@ -194,3 +210,41 @@ The square law is off for these thick-oxide devices in three places.
 3. **k' and overdrive.** k' comes from a two-point fit at VGS of 0.9 V and 1.1 V, an overdrive of about 0.3 V to 0.5 V. Below that, the devices leave the square law, and the fit does not say by how much. The overdrive column of the table is the square law's, not the kit's.
 
 The gm/ID tables of the next step, swept in ngspice from the kit's models at each corner, replace k', the overdrive and the missing output conductance.
+
+Reference
+---------
+
+When the file gives ``bias_floor`` and ``bias_spread``, ``size`` also sizes the reference opamp_bias (``doc/opamp_bias.rst``, Hand calculation). RV is found by bisection so that the least delivered current over the corners lies 5 % above the floor, and it is drawn as 28 segments of rppd, 1 um wide. The length of a segment bounds the floors that the reference can serve.
+
+- The longest segment is the kit's ``rppd_maxL`` of 1 mm. There the VGS/R share is small and the PTAT copy carries most of the current, so the least floor served is 0.838 uA over the three corners of ``signoff/opamp.limits.toml`` and 0.818 uA over the 20 crossings and the three corners.
+- The shortest segment is 6 um. The sizer leaves out the heads of each segment (35 ohm each at 1 um width), and below 6 um they take the whole 5 % margin at the least corner. The greatest floor served is 13.13 uA over the corners and 10.48 uA over the crossings.
+
+``bias_floor`` is therefore held to 1 uA to 10 uA, which both configurations serve. A floor outside what the corners of the ``--limits`` file serve is refused with that range named. The table below gives the least current predicted at the three corners and the one simulated in an operating point of the sized cell, with a diode M8 on ibias at each corner. At 15 uA, which ``size`` refuses, the heads bring the least current below the floor.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bias_floor
+     - RV segment
+     - least predicted
+     - least simulated
+   * - 1 uA
+     - 331.5 um
+     - 1.05 uA at ss_cold
+     - 1.052 uA at ss_cold
+   * - 10 uA
+     - 8.18 um
+     - 10.5 uA at ff_hot
+     - 10.16 uA at ff_hot
+   * - 13 uA
+     - 6.06 um
+     - 13.65 uA at ff_hot
+     - 13.06 uA at ff_hot
+   * - 15 uA
+     - 5.17 um
+     - 15.75 uA at ff_hot
+     - 14.95 uA at ff_hot
+
+The table of the reference also gives its own supply current at each corner, which is the three branches of the multiplier and MV1, the detector's copy MD1 of the delivered current and the weak pull-ups MD3 and MS2. It reads about 10 % below an operating point of the cell (7.085 uA against 7.863 uA at tt for ``design/opamp.spec``), mostly because MD3 is scaled from the 4 um table. M8 draws the delivered current. Where the reference and M8 together draw more than half of ``idd_max`` at the corner of their greatest sum, ``size`` prints one warning line on stderr that names ``bias_floor``, in the wording that refine uses for its simulated currents. On ``tests/cases/size_share.spec`` it reads::
+
+   the reference and M8 draw 8.3 uA, more than half of idd_max (15 uA); lower bias_floor to leave the amplifier more

@@ -88,10 +88,34 @@ set knownRun [netlist $known]
 set knownDirectory [dict get $knownRun directory]
 
 # KNOWN SIZES
+# The known sizes are no sizing that check-ratios accepts, so the netlist step writes them with
+# a warning for every condition that they miss.
 test netlist-known-run {the known sizes are accepted and the netlists and records of the three cells are written} -body {
-    list [dict get $knownRun code] [dict get $knownRun stderr] [dict get $knownRun files] \
-        [llength [split [dict get $knownRun stdout] \n]]
-} -result {0 {} {opamp.devices.json opamp.spice opamp_bias.devices.json opamp_bias.spice opamp_core.devices.json opamp_core.spice} 6}
+    list [dict get $knownRun code] [dict get $knownRun files] [llength [split [dict get $knownRun stdout] \n]]
+} -result {0 {opamp.devices.json opamp.spice opamp_bias.devices.json opamp_bias.spice opamp_core.devices.json opamp_core.spice} 6}
+
+test netlist-known-warnings {the known sizes give a warning for every condition of check-ratios that they miss} -body {
+    string map [list "todampsizer: warning: netlist: $known: " ""] [dict get $knownRun stderr]
+} -result {input pair (W/L)2 = 173.1, (W/L)1 = 200 (-13.43 %), more than 1 % apart
+mirror load (W/L)4 = 4.154, (W/L)3 = 4 (+3.85 %), more than 1 % apart
+the tail mirror is not checked, because devices.M5.id_ua is missing
+the output mirror is not checked, because devices.M7.id_ua is missing
+systematic offset (W/L)6/(W/L)4 = 18.81, 2 (W/L)7/(W/L)5 = 10.55 (+78.20 %), more than 1 % apart}
+
+test netlist-committed-quiet {the committed sizes give no warning} -body {
+    set run [netlist [file join $root design opamp_sizes.json]]
+    list [dict get $run code] [dict get $run stderr]
+} -result {0 {}}
+
+# A byte-order mark before the known sizes is skipped, and the netlists are those of the known sizes.
+test netlist-bom {a sizes file that begins with a byte-order mark is read} -body {
+    set run [netlist [file join $root tests cases bad bom.json]]
+    set same {}
+    foreach name {opamp_core.spice opamp_bias.spice opamp.spice} {
+        lappend same [expr {[deck [dict get $run directory] $name] eq [deck $knownDirectory $name]}]
+    }
+    list [dict get $run code] [dict get $run files] $same
+} -result {0 {opamp.devices.json opamp.spice opamp_bias.devices.json opamp_bias.spice opamp_core.devices.json opamp_core.spice} {1 1 1}}
 
 test netlist-core-transistors {every transistor line holds its nets, type and sizes} -body {
     lsearch -all -inline -glob [deck $knownDirectory opamp_core.spice] XM*

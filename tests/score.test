@@ -298,6 +298,35 @@ test score-generate-no-marks {a document without the marks fails with the file n
 ======
 }}
 
+# The .part file beside the document is a folder, so the document cannot be written even by root.
+test score-generate-unwritable {a document that cannot be written fails in one line that names it, not its .part file} -body {
+    set tree [tree unwritable]
+    foreach name {refine_a refine_b refine_c} {
+        plant_in $tree $name 0 pass [sizes_text $holding]
+    }
+    file mkdir [file join $tree refine.rst.part]
+    lassign [generate $tree] code errors text
+    list $code $errors [string match *.part* $errors] [lindex [split $text \n] 7] \
+        [file isdirectory [file join $tree refine.rst.part]]
+} -match glob -result {1 {score: cannot write */unwritable/refine.rst: *} 0 {old line} 1}
+
+# MISUSED OPTIONS
+# Each is refused before any run is read, with the option named above the usage.
+foreach {name arguments option} {
+    unknown     {--run build/score}             '--run'
+    no-value    {--doc}                         --doc
+    empty       {--doc {}}                      --doc
+    runs-twice  {--runs a --runs b}             --runs
+    doc-twice   {--doc a.rst --doc b.rst}       --doc
+} {
+    test score-misused-$name "a misused option ($arguments) is named above the usage" -body {
+        catch {::score::main $arguments} message
+        set lines [split $message \n]
+        list [llength $lines] [string match "score: *$option*" [lindex $lines 0]] \
+            [string match "usage: tclsh tools/score.tcl *" [lindex $lines 1]]
+    } -result {2 1 1}
+}
+
 test score-escaped {the marks of reStructuredText in refine's text are escaped} -body {
     ::score::text "no knob moves against sr_rise, *pm* and `gain` | idd\\"
 } -result {no knob moves against sr\_rise, \*pm\* and \`gain\` \| idd\\}

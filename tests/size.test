@@ -249,9 +249,9 @@ test size-slew-internal-lower {the internal limit is reported when it is the low
 
 # DEFAULTS
 # Cc = 2.2 pF, I5 = 20 V/us x 2.2 pF = 44 uA, I7 = 20 V/us x 12.2 pF = 244 uA and
-# I8 = 60u x 10 x 0.2^2 / 2 = 12 uA. M5 is 3.67 units of M8, rounded down to 3 (W/L 30,
-# 36 uA), and M7 20.3 units, rounded down to 20 (W/L 200, 240 uA). I1 = 18 uA gives 15 for M1
-# and 7.2 for M3, rounded down to 14 and 6, and (W/L)6 = 2 x 6 x 200/30 = 80.
+# I8 = 60u x 10 x 0.2^2 / 2 = 12 uA. M5 is 3.67 units of M8, rounded to 4 (W/L 40, 48 uA), and
+# M7 20.33 units, rounded up to 21 (W/L 210, 252 uA) because 20 would miss the slew rate.
+# I1 = 24 uA gives 20 for M1 and 9.6 for M3, rounded down to 8, and (W/L)6 = 2 x 8 x 210/40 = 84.
 test size-defaults {without currents, Cc and gm1 the method takes them from the slew rate, the rule and the overdrive} -body {
     set spec [::todamp::spec::read [variant defaults {ibias "" itail "" iout "" cc "" gm1 "" slew "slew 20meg"}]]
     set sizing [::todamp::square::size $spec]
@@ -260,13 +260,84 @@ test size-defaults {without currents, Cc and gm1 the method takes them from the 
         lappend currents [format %.4g [expr {[dict get $sizing devices $device id] * 1e6}]]
     }
     list [format %.4g [expr {[dict get $sizing cc] * 1e12}]] $currents [ratios $sizing]
-} -result {2.2 {12 36 240} {14 14 6 6 30 80 200 10}}
+} -result {2.2 {12 48 252} {20 20 8 8 40 84 210 10}}
 
-# 43 uA is 4.3 units of M8 at 10 uA, rounded down to 4.
+# 43 uA is 4.3 units of M8 at 10 uA, rounded to 4, which still carries the 11 uA of the slew rate.
 test size-rounded-mirror {a mirror count rounded down delivers the lower current} -body {
     set sizing [::todamp::square::size [::todamp::spec::read [variant rounded {itail "itail 43u"}]]]
     list [format %g [dict get $sizing devices M5 wl]] [format %.4g [expr {[dict get $sizing devices M5 id] * 1e6}]]
 } -result {40 40}
+
+# ROUNDING OF THE MIRRORS
+# A count is the nearest whole unit, or the one above where the nearest misses a target that
+# the ratio meets. The arguments are the ratio, the units that each target asks, and the inputs
+# named for a ratio below one.
+foreach {name ratio needed count} {
+    nearest-below    13.49 {5}        13
+    nearest-above    13.51 {5}        14
+    up-past-whole    13.01 {13.01}    14
+    up-below-whole   12.99 {12.99}    13
+    up-at-whole      13    {13}       13
+    target-missed    13.2  {13.5}     13
+    targets-slew     13.01 {13.01 5}  14
+    targets-gbw      13.01 {5 13.01}  14
+    one-at           1     {1}        1
+    one-past         1.01  {1.01}     2
+} {
+    test size-units-$name "a ratio of $ratio with targets of $needed units gives $count units" -body {
+        ::todamp::square::units M5 $ratio $needed {ibias slew}
+    } -result $count
+}
+
+test size-units-below-one {a ratio just below one unit is refused with the inputs that would lift it} -body {
+    list [catch {::todamp::square::units M5 0.99 {0.99} {ibias slew}} message] $message
+} -result {1 {size: M5 comes to 0.99 units of M8, below one; a lower ibias, or a higher slew, would lift it}}
+
+# The rule file without itail takes I5 from the slew rate into 2.2 pF, at 10 uA a unit. gm1 is
+# given, so only the internal slew limit asks for units of M5.
+proc slew_units {name units} {
+    set slew [format %.17g [expr {$units * 10e-6 / 2.2e-12}]]
+    set sizing [::todamp::square::size [::todamp::spec::read [variant $name [list itail "" slew "slew $slew"]]]]
+    set internal [dict get $sizing figures slew_internal]
+    list [format %g [dict get $sizing devices M5 wl]] [format %.4g [expr {$internal / 1e6}]] \
+        [::todamp::spec::meets $internal min $slew]
+}
+
+test size-slew-past-whole {a slew rate that asks 13.01 units of M8 gets 14} -body {
+    slew_units past_whole 13.01
+} -result {140 63.64 1}
+
+test size-slew-below-whole {a slew rate that asks 12.99 units of M8 gets 13} -body {
+    slew_units below_whole 12.99
+} -result {130 59.09 1}
+
+# 5 V/us into 6.6 pF and 36.6 pF asks 13.2 and 73.2 units of 2.5 uA, which 13 and 73 would miss.
+test size-slew-rounded-up {the slew rate of a 30 pF load is met with the tail and output counts rounded up} -body {
+    set run [run_tool size [file join $cases size_30p_slew.spec]]
+    set stdout [dict get $run stdout]
+    list [dict get $run code] [dict get [printed_ratios $stdout] M5] [dict get [printed_ratios $stdout] M7] \
+        [regexp -line {^slew rate, the lower of the two +5\.055 V/us +>= 5 V/us  met$} $stdout]
+} -result {0 70 370 1}
+
+test size-below-one-command {a tail below one unit of M8 is refused with the inputs that would lift it} -body {
+    refusal [file join $cases bad size_m5_below_one.spec] \
+        "size: M5 comes to 0.44 units of M8, below one; a lower ibias, or a higher slew, would lift it"
+} -result {}
+
+# Each names the input that sets the current of M8, bias_floor where the reference is sized, and
+# the input that sets the mirror's own current.
+foreach {name base edits named} {
+    floor   bias  {itail "" slew "slew 2meg"}    "M5 comes to 0.44 units of M8, below one; a lower ibias and bias_floor, or a higher slew,"
+    tail    rule  {itail "itail 4.4u"}           "M5 comes to 0.44 units of M8, below one; a lower ibias, or a higher itail,"
+    square  rule  {itail "" ibias "" slew "slew 2meg"} "M5 comes to 0.367 units of M8, below one; a lower wl8, or a higher slew,"
+    output  rule  {iout "iout 8u"}               "M7 comes to 0.8 units of M8, below one; a lower ibias, or a higher iout,"
+} {
+    test size-below-one-$name "a mirror below one unit names the inputs that would lift it ($name)" -body {
+        set text [expr {$base eq "bias" ? [slurp $biasRule] : $ruleText}]
+        set status [catch {::todamp::square::size [::todamp::spec::read [variant below_$name $edits $text]]} message]
+        list $status [string match "*$named would lift it" $message]
+    } -result {1 1}
+}
 
 # CC RULE
 test size-cc-at-rule {Cc at 0.22 CL is sized without a warning} -body {
@@ -334,6 +405,32 @@ test size-refuse-folder {a folder given as the specification is refused} -body {
 test size-refuse-writes-nothing {a refused input writes no JSON} -body {
     refusal [variant nothing {cc "cc 1"}] "cc of 1 F lies outside 10 fF to 100 pF" [file join $scratch nothing.json]
 } -result {}
+
+# Numbers without a unit are printed plain in a refusal.
+test size-refuse-wl8-above {a W/L of M8 just above its range is refused in plain numbers} -body {
+    refusal [file join $cases bad size_wl8_above.spec] "line 10: wl8 of 1001 lies outside 0.1 to 1000, where the method holds"
+} -result {}
+
+test size-refuse-spread-below {a spread just below its range is refused in plain numbers} -body {
+    refusal [file join $cases bad size_spread_below.spec] "line 18: bias_spread of 0.99 lies outside 1 to 10, where the method holds"
+} -result {}
+
+foreach {name edits outcome} {
+    wl8-least     {wl8 "wl8 0.1"}          ok
+    wl8-below     {wl8 "wl8 0.0999"}       "wl8 of 0.0999 lies outside 0.1 to 1000"
+    wl8-greatest  {wl8 "wl8 1000"}         ok
+    spread-least  {bias_spread "bias_spread 1"}    ok
+    spread-greatest {bias_spread "bias_spread 10"} ok
+    spread-above  {bias_spread "bias_spread 10.1"} "bias_spread of 10.1 lies outside 1 to 10"
+} {
+    test size-plain-range-$name "the ends of a range without a unit ($name)" -body {
+        if {[catch {::todamp::spec::read [variant plain_$name $edits [slurp $biasRule]]} message]} {
+            string match "*$outcome, where the method holds" $message
+        } else {
+            expr {$outcome eq "ok"}
+        }
+    } -result 1
+}
 
 test size-suffixes {SPICE suffixes and exponents are read} -body {
     set values {}
@@ -421,6 +518,38 @@ foreach {name edits named} {
         bias_refusal $name $edits $named
     } -result {1 1 {}}
 }
+
+# The range of bias_floor is what opamp_bias serves over the lengths of its RV segments.
+foreach {name file named} {
+    below  size_floor_below.spec "line 17: bias_floor of 990 nA lies outside 1 uA to 10 uA, where the method holds"
+    above  size_floor_above.spec "line 17: bias_floor of 10.1 uA lies outside 1 uA to 10 uA, where the method holds"
+    10n    size_floor_10n.spec   "line 17: bias_floor of 10 nA lies outside 1 uA to 10 uA, where the method holds"
+    1m     size_floor_1m.spec    "line 17: bias_floor of 1 mA lies outside 1 uA to 10 uA, where the method holds"
+} {
+    test size-floor-refused-$name "a floor outside the range of bias_floor is refused with the range and its unit ($name)" -body {
+        refusal [file join $cases bad $file] $named
+    } -result {}
+}
+
+# The least over the corners lies 5 % above the floor.
+foreach {name file least} {least size_floor_least.spec 1.05 greatest size_floor_greatest.spec 10.5} {
+    test size-floor-served-$name "a floor at the $name end of the range is sized" -body {
+        set run [run_tool size [file join $cases $file] --cache $cache]
+        list [dict get $run code] [regexp -line "^over the 3 corners of opamp.limits.toml: least $least uA at " \
+            [dict get $run stdout]]
+    } -result {0 1}
+}
+
+# The reference and M8 draw 8.3 uA at ff_hot, above half of 15 uA and below half of 17 uA.
+test size-share-warning {a reference and M8 over half of idd_max give one warning line that names bias_floor} -body {
+    set run [run_tool size [file join $cases size_share.spec] --cache $cache]
+    list [dict get $run code] [dict get $run stderr]
+} -result {0 {todampsizer: warning: the reference and M8 draw 8.3 uA, more than half of idd_max (15 uA); lower bias_floor to leave the amplifier more}}
+
+test size-share-under {a reference and M8 under half of idd_max give no warning} -body {
+    set run [run_tool size [file join $cases size_share_under.spec] --cache $cache]
+    list [dict get $run code] [dict get $run stderr]
+} -result {0 {}}
 
 test size-reference-sizes {the reference's resistors follow from the floor, and the detector threshold lies below 0.6 of the tt current} -body {
     set spec [::todamp::spec::read $biasRule]

@@ -306,10 +306,19 @@ proc ::score::rewrite {doc lines} {
         fail "$doc needs one line '$begins' and after it one line '$ends'"
     }
     set new [concat [lrange $old 0 $first] [list ""] $lines [list ""] [lrange $old $last end]]
-    set channel [open $doc.part w]
-    puts -nonewline $channel [join $new \n]
-    close $channel
-    file rename -force $doc.part $doc
+    set part $doc.part
+    if {[catch {
+        set channel [open $part w]
+        puts -nonewline $channel [join $new \n]
+        close $channel
+        file rename -force $part $doc
+    } message options]} {
+        if {[file isfile $part]} {
+            file delete $part
+        }
+        set code [dict get $options -errorcode]
+        fail "cannot write $doc: [expr {[lindex $code 0] eq "POSIX" ? [lindex $code 2] : $message}]"
+    }
 }
 
 # RUN OF MAKE SCORE
@@ -334,7 +343,7 @@ proc ::score::main {arguments} {
     set defaults [dict create --runs [file join build score] --cases [file join tests cases] \
         --doc [file join doc refine.rst] --command "make score"]
     if {[catch {::todamp::options::pairs $arguments $defaults} options]} {
-        fail $usage
+        fail "$options\n$usage"
     }
     set runs [dict get $options --runs]
     set commit [commit $runs]

@@ -11,10 +11,11 @@ proc ::todamp::json::fail {message} {
 # A strict reader of one JSON value. Objects become dicts and arrays lists, as tcllib's
 # json2dict gives them, and kinds maps the path of every value (its keys and indices as a
 # list) to string, number, true, false, null, object or array. A key given twice in one
-# object is refused, where json2dict would keep the last.
+# object is refused, where json2dict would keep the last. A leading byte-order mark is
+# skipped, as RFC 8259 allows.
 proc ::todamp::json::parse {text} {
     variable space
-    set index 0
+    set index [expr {[string index $text 0] eq "\uFEFF" ? 1 : 0}]
     set kinds {}
     set value [value $text index {} kinds 0]
     regexp -start $index -indices $space $text found
@@ -127,6 +128,9 @@ proc ::todamp::json::value {text indexName path kindsName depth} {
             if {![regexp -start $index -indices $number_pattern $text whole]} {
                 if {$index >= [string length $text]} {
                     fail "the JSON ends where a value was expected"
+                }
+                if {$first eq "\uFEFF"} {
+                    fail "a byte-order mark stands where a value was expected at [where $text $index]"
                 }
                 fail "expected a value at [where $text $index]"
             }

@@ -236,15 +236,19 @@ proc ::todamp::netlist::json {record source} {
     return [join $lines \n]\n
 }
 
+# OUTPUT FILES
 # Every text is made before any file is written, so a refused sizes file leaves nothing behind.
-proc ::todamp::netlist::write {sizes_path directory} {
-    set sizes [::todamp::sizes::read $sizes_path]
+proc ::todamp::netlist::texts {sizes source} {
     set texts {}
     foreach record [records $sizes] {
         set cell [dict get $record cell]
-        dict set texts $cell.spice [spice $record $sizes_path]
-        dict set texts $cell.devices.json [json $record $sizes_path]
+        dict set texts $cell.spice [spice $record $source]
+        dict set texts $cell.devices.json [json $record $source]
     }
+    return $texts
+}
+
+proc ::todamp::netlist::store {directory texts} {
     if {[file exists $directory] && ![file isdirectory $directory]} {
         return -code error "netlist: $directory is not a folder"
     }
@@ -257,4 +261,8 @@ proc ::todamp::netlist::write {sizes_path directory} {
         file rename -force $path.part $path
     }
     return [dict keys $texts]
+}
+
+proc ::todamp::netlist::write {sizes_path directory} {
+    return [store $directory [texts [::todamp::sizes::read $sizes_path] $sizes_path]]
 }

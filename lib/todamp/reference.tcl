@@ -5,6 +5,7 @@ namespace eval ::todamp::reference {
     variable pair_current 0.5e-6           ;# beta-multiplier branch at tt
     variable weight 2.2                    ;# the PTAT copy MP1 over MB1
     variable floor_margin 0.05             ;# least delivered current over the floor
+    variable shortest_um 6.0               ;# RV segment, below which its heads eat the floor margin
     variable threshold_share 0.5           ;# detector threshold as a share of the tt current
     variable segments {rb 16 rv 28 rd 6}
     variable widths {rb 1.0 rv 1.0 rd 0.5}
@@ -78,11 +79,12 @@ proc ::todamp::reference::delivered {limits cache corner rb rv} {
 }
 
 # SIZING
-# spec: bias_floor (least delivered current), bias_spread (greatest over least), and M8's
-# width and length, whose copy MD1 feeds the detector.
-proc ::todamp::reference::size {spec limits cache m8} {
+# spec: bias_floor (least delivered current), bias_spread (greatest over least) and idd_max, and
+# M8's size, whose copy MD1 feeds the detector. A warning goes into the list named by warningsVar.
+proc ::todamp::reference::size {spec limits cache m8 {warningsVar ""}} {
     variable pair_current
     variable floor_margin
+    variable shortest_um
     variable threshold_share
     variable segments
     variable widths
@@ -109,13 +111,16 @@ proc ::todamp::reference::size {spec limits cache m8} {
     set rb [expr {$difference / ($pair_current * (1 + $body))}]
 
     # RV FOR THE FLOOR AT THE LEAST CORNER
-    # The least over the corners falls as RV grows, and is found by bisection on RV.
-    set wanted [expr {[dict get $spec bias_floor] * (1 + $floor_margin)}]
+    # The least over the corners falls as RV grows, and is found by bisection on RV. RV is drawn
+    # in segments of rppd from the shortest whose heads, left out here, the margin still covers,
+    # to the kit's longest, and a floor outside what those deliver is refused.
+    set floor [dict get $spec bias_floor]
+    set wanted [expr {$floor * (1 + $floor_margin)}]
     set scales {}
     foreach corner $corners {
         dict set scales [dict get $corner name] [expr {[sheet rppd $corner] / [sheet rppd $tt]}]
     }
-    set least {{limits cache corners scales rb wanted rv} {
+    set least [list apply {{limits cache corners scales rb rv} {
         set found ""
         foreach corner $corners {
             set scale [dict get $scales [dict get $corner name]]
@@ -125,9 +130,24 @@ proc ::todamp::reference::size {spec limits cache m8} {
                 set found $current
             }
         }
-        expr {$found / $wanted}
-    }}
-    set rv [::todamp::numeric::bisect [list apply $least $limits $cache $corners $scales $rb $wanted] 1e4 1e8 \
+        return $found
+    }} $limits $cache $corners $scales $rb]
+    set ohms_per_um [expr {[dict get $segments rv] * [sheet rppd $tt] \
+        / ([dict get $widths rv] + [::todamp::kit::width_change rppd] * 1e6)}]
+    set longest_um [::todamp::kit::tech_length_um rppd_maxL]
+    set shortest [expr {$shortest_um * $ohms_per_um}]
+    set longest [expr {$longest_um * $ohms_per_um}]
+    set highest [expr {[{*}$least $shortest] / (1 + $floor_margin)}]
+    set lowest [expr {[{*}$least $longest] / (1 + $floor_margin)}]
+    if {$floor < $lowest || $floor >= $highest} {
+        fail [format "bias_floor of %s lies outside %s to %s, the floors that opamp_bias serves at the\
+            corners of %s with RV in %d segments of rppd %g um to %g um long" \
+            [::todamp::spec::engineering $floor A] [::todamp::spec::engineering $lowest A] \
+            [::todamp::spec::engineering $highest A] [file tail $limits] [dict get $segments rv] \
+            $shortest_um $longest_um]
+    }
+    set ratio [list apply {{least wanted rv} {expr {[{*}$least $rv] / $wanted}}} $least $wanted]
+    set rv [::todamp::numeric::bisect $ratio $shortest $longest \
         "RV for a least delivered current of [format %.4g [expr {$wanted * 1e6}]] uA"]
 
     # PREDICTED CURRENTS
@@ -135,13 +155,24 @@ proc ::todamp::reference::size {spec limits cache m8} {
     foreach corner $corners {
         set scale [expr {[sheet rppd $corner] / [sheet rppd $tt]}]
         lassign [delivered $limits $cache $corner [expr {$rb * $scale}] [expr {$rv * $scale}]] current branch
-        dict set predicted [dict get $corner name] [list $current $branch]
+        dict set predicted [dict get $corner name] [list $current $branch \
+            [own $limits $cache $corner $branch $current]]
     }
     set currents [lmap {name entry} $predicted {lindex $entry 0}]
     set spread [expr {[tcl::mathfunc::max {*}$currents] / [tcl::mathfunc::min {*}$currents]}]
     if {$spread > [dict get $spec bias_spread]} {
         fail [format "the delivered current spreads by %.3g over the corners, more than bias_spread %g" \
             $spread [dict get $spec bias_spread]]
+    }
+
+    # SHARE OF THE SUPPLY
+    if {$warningsVar ne ""} {
+        upvar 1 $warningsVar warnings
+        lassign [most_drawn $predicted] - own current
+        set line [share_warning $own $current [dict get $spec idd_max]]
+        if {$line ne ""} {
+            lappend warnings $line
+        }
     }
 
     # DETECTOR
@@ -171,7 +202,8 @@ proc ::todamp::reference::size {spec limits cache m8} {
         MV1 [dict create type nmos w_um $width l_um $length fingers 1] \
         MP1 [dict create type nmos w_um [::todamp::sizes::grid [expr {$weight * $width}]] l_um $length \
             fingers [::todamp::drawn::fingers sg13_hv_nmos [::todamp::sizes::grid [expr {$weight * $width}]]]] \
-        MD1 [dict create type pmos w_um [dict get $m8 w_um] l_um [dict get $m8 l_um] fingers 1]]
+        MD1 [dict create type pmos w_um [dict get $m8 w_um] l_um [dict get $m8 l_um] \
+            fingers [expr {[dict exists $m8 fingers] ? [dict get $m8 fingers] : 1}]]]
     dict for {name entry} $devices {
         lassign $entry type w l fingers series
         dict set sized $name [dict create type $type w_um $w l_um $l fingers $fingers]
@@ -189,16 +221,48 @@ proc ::todamp::reference::size {spec limits cache m8} {
         rb_ohm $rb rv_ohm $rv rd_ohm $rd]
 }
 
-# The saturation current of the weak pull-up MD3 at a full VSG: the PMOS table of the longest
-# length, 4 um, at VGS = VDD, scaled to the whole length of the stack of MD3 as a long channel
+# The saturation current of a weak pull-up (MD3, MS2) at a full VSG: the PMOS table of the
+# longest length, 4 um, at VGS = VDD, scaled to the whole length of its stack as a long channel
 # goes, 1/L.
-proc ::todamp::reference::weak_current {limits cache corner} {
+proc ::todamp::reference::weak_current {limits cache corner {device MD3}} {
     variable devices
-    lassign [dict get $devices MD3] - width unit - series
+    lassign [dict get $devices $device] - width unit - series
     set length [expr {$series eq "" ? $unit : $unit * $series}]
     set row [::todamp::tables::point $limits $cache pmos [dict get $corner name] 4 1.65 vgs \
         [dict get $corner vdd] {puts stderr}]
     return [expr {[lindex $row 3] * 1e-6 * $width * 4.0 / $length}]
+}
+
+# OWN SUPPLY CURRENT
+# The three branches of the multiplier and MV1, the copy MD1 of the delivered current and the
+# pull-ups MD3 and MS2. The cell draws about 10 % more in simulation, mostly in MD3.
+proc ::todamp::reference::own {limits cache corner branch delivered} {
+    return [expr {3 * $branch + $delivered + [weak_current $limits $cache $corner MD3] \
+        + [weak_current $limits $cache $corner MS2]}]
+}
+
+# The corner where the reference and M8 draw the most: its name, the own and the delivered current
+proc ::todamp::reference::most_drawn {predicted} {
+    set found ""
+    dict for {name entry} $predicted {
+        lassign $entry current - own
+        if {$found eq "" || $own + $current > $most} {
+            set found [list $name $own $current]
+            set most [expr {$own + $current}]
+        }
+    }
+    return $found
+}
+
+# The line that names bias_floor where the reference and M8 take more than half of idd_max.
+# Currents in A, and "" where they take half or less.
+proc ::todamp::reference::share_warning {own_a m8_a idd_max_a} {
+    set drawn [expr {$own_a + $m8_a}]
+    if {[::todamp::spec::meets $drawn max [expr {$idd_max_a / 2.0}]]} {
+        return ""
+    }
+    return [format "the reference and M8 draw %.3g uA, more than half of idd_max (%.3g uA); lower\
+        bias_floor to leave the amplifier more" [expr {$drawn * 1e6}] [expr {$idd_max_a * 1e6}]]
 }
 
 # SIZES FILE
@@ -234,10 +298,11 @@ proc ::todamp::reference::table {reference} {
     set lines [list "" "reference: RB [format %.4g [expr {[dict get $reference rb_ohm] / 1e3}]] kohm,\
         RV [format %.4g [expr {[dict get $reference rv_ohm] / 1e3}]] kohm,\
         RD [format %.4g [expr {[dict get $reference rd_ohm] / 1e3}]] kohm (rhigh)" \
-        [format "%-8s %14s %14s" corner "delivered (uA)" "branch (uA)"]]
+        [format "%-8s %14s %14s %14s" corner "delivered (uA)" "branch (uA)" "own (uA)"]]
     dict for {name entry} [dict get $reference predicted] {
-        lassign $entry current branch
-        lappend lines [format "%-8s %14.4g %14.4g" $name [expr {$current * 1e6}] [expr {$branch * 1e6}]]
+        lassign $entry current branch own
+        lappend lines [format "%-8s %14.4g %14.4g %14.4g" $name [expr {$current * 1e6}] [expr {$branch * 1e6}] \
+            [expr {$own * 1e6}]]
     }
     set least ""
     set greatest ""

@@ -5,7 +5,7 @@ namespace eval ::todamp::sizes {
         M5 pmos  M6 nmos  M7 pmos  M8 pmos
     }
     variable keys {
-        {} {written_by ibias_ua devices cc rz figures met reference clamp}
+        {} {written_by ibias_ua devices cc rz figures met held reference clamp}
         reference {devices rb rv rd cy ce}
         reference_device {type w_um l_um fingers units series}
         resistor {w_um l_um segments}
@@ -25,6 +25,17 @@ proc ::todamp::sizes::kind {kinds path} {
         return ""
     }
     return [dict get $kinds $path]
+}
+
+# A part given as anything but an object is named with its JSON kind, because a list in its
+# place would otherwise read as a missing key.
+proc ::todamp::sizes::object {kinds path} {
+    set kind [kind $kinds $path]
+    if {$kind ni {"" object}} {
+        set shown [dict get {string "a string" number "a number" array "an array"
+            true true false false null null} $kind]
+        fail "[join $path .] must be an object, not $shown"
+    }
 }
 
 proc ::todamp::sizes::number {sizes kinds path kind} {
@@ -82,6 +93,7 @@ proc ::todamp::sizes::read {path} {
         fail "cannot read $path"
     }
     set channel [open $path r]
+    fconfigure $channel -encoding utf-8
     set text [::read $channel]
     close $channel
     if {[catch {::todamp::json::parse $text} parsed]} {
@@ -117,10 +129,12 @@ proc ::todamp::sizes::validate {sizes kinds} {
     if {![dict exists $sizes devices]} {
         fail "devices is missing"
     }
+    object $kinds devices
     foreach {name type} $devices {
         if {![dict exists $sizes devices $name]} {
             fail "devices.$name is missing"
         }
+        object $kinds [list devices $name]
         known_keys [dict get $sizes devices $name] [dict get $keys device] devices.$name.
         if {![dict exists $sizes devices $name type]} {
             fail "devices.$name.type is missing"
@@ -146,6 +160,7 @@ proc ::todamp::sizes::validate {sizes kinds} {
         }
     }
     foreach part {cc rz} {
+        object $kinds $part
         foreach key {w_um l_um} {
             on_grid $part.$key [number $sizes $kinds [list $part $key] value]
         }
@@ -164,16 +179,20 @@ proc ::todamp::sizes::validate {sizes kinds} {
             fail "$part is missing"
         }
     }
+    object $kinds reference
+    object $kinds clamp
     set reference [dict get $sizes reference]
     known_keys $reference [dict get $keys reference] reference.
     if {![dict exists $reference devices]} {
         fail "reference.devices is missing"
     }
+    object $kinds {reference devices}
     dict for {name entry} $::todamp::netlist::reference_nets {
         set path [list reference devices $name]
         if {![dict exists $sizes {*}$path]} {
             fail "reference.devices.$name is missing"
         }
+        object $kinds $path
         known_keys [dict get $sizes {*}$path] [dict get $keys reference_device] reference.devices.$name.
         set type [lindex $entry 4]
         if {![dict exists $sizes {*}$path type] || [dict get $sizes {*}$path type] ne $type} {
@@ -202,6 +221,7 @@ proc ::todamp::sizes::validate {sizes kinds} {
         if {![dict exists $reference $part]} {
             fail "reference.$part is missing"
         }
+        object $kinds [list reference $part]
         known_keys [dict get $reference $part] [dict get $keys resistor] reference.$part.
         foreach key {w_um l_um} {
             on_grid reference.$part.$key [number $sizes $kinds [list reference $part $key] value]
@@ -209,6 +229,7 @@ proc ::todamp::sizes::validate {sizes kinds} {
         number $sizes $kinds [list reference $part segments] count
     }
     foreach part {cy ce} {
+        object $kinds [list reference $part]
         foreach key {w_um l_um} {
             on_grid reference.$part.$key [number $sizes $kinds [list reference $part $key] value]
         }
@@ -223,7 +244,7 @@ proc ::todamp::sizes::validate {sizes kinds} {
 
 # Figures and verdicts that the sizer writes beside the sizes
 proc ::todamp::sizes::validate_figures {sizes kinds} {
-    foreach part {figures met} {
+    foreach part {figures met held} {
         if {[dict exists $sizes $part] && [kind $kinds $part] ne "object"} {
             fail "$part must be an object"
         }
@@ -233,10 +254,12 @@ proc ::todamp::sizes::validate_figures {sizes kinds} {
             number $sizes $kinds [list figures $key] value
         }
     }
-    if {[dict exists $sizes met]} {
-        foreach key [dict keys [dict get $sizes met]] {
-            if {[kind $kinds [list met $key]] ni {true false}} {
-                fail "met.$key must be true or false"
+    foreach part {met held} {
+        if {[dict exists $sizes $part]} {
+            foreach key [dict keys [dict get $sizes $part]] {
+                if {[kind $kinds [list $part $key]] ni {true false}} {
+                    fail "$part.$key must be true or false"
+                }
             }
         }
     }

@@ -1,5 +1,6 @@
 namespace eval ::todamp::spec {
-    # name: required, unit, meaning, least and greatest value for which the method means anything
+    # name: required, unit, meaning, least and greatest value for which the method means anything.
+    # bias_floor spans what opamp_bias delivers over the lengths of its RV segments (reference.tcl).
     variable names {
         vdd     {1 V      "supply voltage"                      1.0 3.63}
         idd_max {1 A      "greatest supply current"             100e-9 100e-3}
@@ -16,9 +17,10 @@ namespace eval ::todamp::spec {
         iout    {0 A      "output stage current of M7"          1e-9 10e-3}
         cc      {0 F      "Miller capacitance"                  10e-15 100e-12}
         gm1     {0 S      "transconductance of M1 and M2"       1e-9 0.1}
-        bias_floor  {0 A  "least current delivered to M8 by the reference" 10e-9 1e-3}
+        bias_floor  {0 A  "least current delivered to M8 by the reference" 1e-6 10e-6}
         bias_spread {0 {} "greatest over least delivered current" 1.0 10}
         gain    {0 dB     "least open-loop gain, for refine"    1 200}
+        gain_stretch {0 dB "least open-loop gain of the stretch row, for refine" 1 200}
         pm      {0 deg    "least phase margin, for refine"      1 90}
     }
     variable suffixes {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
@@ -155,7 +157,11 @@ proc ::todamp::spec::read {path {warningsVar ""}} {
     return [parse $text $path warnings]
 }
 
+# A number with the SI prefix of its unit, or plain where it has no unit (wl8, bias_spread)
 proc ::todamp::spec::engineering {number unit} {
+    if {$unit eq ""} {
+        return [format %.4g $number]
+    }
     foreach {scale prefix} {1e12 T 1e9 G 1e6 M 1e3 k 1 "" 1e-3 m 1e-6 u 1e-9 n 1e-12 p 1e-15 f} {
         if {abs($number) >= $scale * 0.9995} {
             break

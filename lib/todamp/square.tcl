@@ -18,13 +18,31 @@ proc ::todamp::square::overdrive {current kprime ratio} {
     return [expr {sqrt(2.0 * $current / ($kprime * $ratio))}]
 }
 
-# M5 and M7 are whole units of M8, rounded down like every other computed size.
-proc ::todamp::square::units {device ratio} {
-    set count [expr {int(floor($ratio + 1e-9))}]
-    if {$count < 1} {
-        fail [format "%s comes to %.3g units of M8, below one" $device $ratio]
+# M5 and M7 are whole units of M8. A count is the current ratio rounded to the nearest, or
+# rounded up where the nearest would miss a target that the ratio meets. needed holds the units
+# that each target asks, and lift the input to lower and the one to raise for a ratio below one.
+proc ::todamp::square::units {device ratio needed lift} {
+    if {$ratio < 1 - 1e-9} {
+        lassign $lift lower higher
+        fail [format "%s comes to %.3g units of M8, below one; a lower %s, or a higher %s, would lift it" \
+            $device $ratio $lower $higher]
+    }
+    set count [expr {int(round($ratio))}]
+    foreach units $needed {
+        if {![::todamp::spec::meets $count min $units] && [::todamp::spec::meets $ratio min $units]} {
+            return [expr {int(ceil($ratio - 1e-9))}]
+        }
     }
     return $count
+}
+
+# The inputs that raise the units of a mirror: less current in M8, or more in the mirror
+proc ::todamp::square::lift {spec current} {
+    set lower [expr {[dict exists $spec ibias] ? "ibias" : "wl8"}]
+    if {[dict exists $spec bias_floor]} {
+        append lower " and bias_floor"
+    }
+    return [list $lower [expr {[dict exists $spec $current] ? $current : "slew"}]]
 }
 
 # The method of the course report, section 2 of its appendix, with every input in SI units
@@ -38,9 +56,16 @@ proc ::todamp::square::size {spec} {
     set i8 [expr {[dict exists $spec ibias] ? $ibias : 0.5 * $kp * $wl8 * $vov * $vov}]
 
     # MIRRORS FROM M8
+    # The tail current sets the slew rate into Cc and, with gm1 = I5/Vov, the bandwidth. The
+    # output current sets the slew rate into CL + Cc.
+    set needed(M5) [list [expr {$slew * $cc / $i8}]]
+    if {![dict exists $spec gm1]} {
+        lappend needed(M5) [expr {2 * acos(-1) * $cc * $gbw * $vov / $i8}]
+    }
+    set needed(M7) [list [expr {$slew * ($cl + $cc) / $i8}]]
     set count(M8) 1
-    set count(M5) [units M5 [expr {$i5 / $i8}]]
-    set count(M7) [units M7 [expr {$i7 / $i8}]]
+    set count(M5) [units M5 [expr {$i5 / $i8}] $needed(M5) [lift $spec itail]]
+    set count(M7) [units M7 [expr {$i7 / $i8}] $needed(M7) [lift $spec iout]]
 
     # The mirrors set the currents, so a rounded count changes the current it delivers.
     foreach device {M8 M5 M7} {
