@@ -20,12 +20,21 @@ refine sizes for the corners of a sign-off configuration (``--config``, by defau
 
 The reference is simulated, not typed into the specification. refine takes opamp_bias from the ``--from`` sizes, or sizes it from ``bias_floor`` and ``bias_spread`` as ``size`` does, and runs the bias bench on the schematic at every corner. The bench gives the current delivered to M8 (row bias_least) and the reference's own supply current (stretch row bias_supply). The delivered current does not depend on the amplifier, because the bench holds ibias with a source, so this runs once. The own current includes the detector's copy MD1 of M8, which is drawn at a first sizing's M8, and the estimates take it as measured. A specification that still gives ``ibias_tt`` or any other ``ibias_`` key is refused.
 
+Conditions of the specification
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every bench that refine runs, the bias bench and the mismatch samples included, runs at the specification's load, which refine hands to ``signoff sim`` as ``--at cload=``. The supply of each corner is scaled by the ratio of the specification's vdd to the supply of tt, so that a corner keeps its place in the range: a specification at 3.0 V runs tt at 3.0 V, ss_cold at 2.73 V and ff_hot at 3.27 V, in one call of ``signoff sim`` a corner. At 3.3 V the corners keep their own supplies and share one call. refine's first line names the load and the supply of every corner. signoff names each figure's place with the conditions that ``--at`` set (``tt cload=3e-11 sample 4``), and refine reads the place back without them.
+
+Up to and including commit 137b609 refine left the load out, so every bench ran at the 10 pF of ``benches/conditions.sp`` whatever the specification asked. ``tests/refine.test`` (case refine-conditions-simulated) catches that: refine's simulate on a 30 pF copy of ``design/opamp.spec`` gives the committed cells a rising edge of 2.218 V/us at tt, the same as ``signoff sim`` with ``--at cload=30p``, where the 10 pF default gives 6.11 V/us.
+
+Before the amplifier is simulated, refine checks a bound that no sizing can beat. M7 carries at least SR CL in whole units of M8 at the corner of the least delivered current, M5 at least one unit, and every unit carries the current of its corner beside M8 and the reference's own branches. Where that sum passes ``idd_max`` at some corner, refine stops with the figures that give it. Where the reference and M8 alone take more than half of ``idd_max``, refine and ``size`` say so in one line and name ``bias_floor`` as the input to lower.
+
 Estimates
 ~~~~~~~~~
 
 The first sizing takes both slew floors at the corner of the least delivered current, with Cc at that corner's value, 10 % margin and 5 % for the 20 % to 80 % measure. I7 is SR (CL + k Cc + 0.5 pF) with k = 1.25 and I5 is SR Cc, raised to at most twice that for bandwidth. For each gm/ID of the load, Cc is the smallest, from 0.6 pF or a tenth of CL, whichever is less, up to half of CL in steps of 5 %, whose estimates hold the gain, the phase margin and the bandwidth with 10 % margin at every corner, the phase margin with 3 deg more for the layout (below). Of the two, the sizing of the lower estimated supply current is taken.
 
-The estimates per corner read gm/ID, gm/gds, Cgg/W and the drain junction's capacitance per width of each device from the tables at its ID/W and a VDS set by its role, with every branch scaled to the delivered current of that corner. The tables sweep one finger, so the junction is scaled by the drain area of the device's finger count as the kit's subcircuits compute it. The loop is solved on three nodes, st1 with C1 and gds2 + gds4, out with C2 and gds6 + gds7, and the node between Rz and Cc, exactly at each frequency. It is multiplied by the pole-zero pair of the mirror and by a pole at the fT of the pair (below). C1 holds the gate of M6 and the drain junctions of M2 and M4. C2 holds CL and the drain junctions of M6, M7 and the clamp switch, and the mirror's node the gates of M3 and M4 and the drain junctions of M1 and M3. The crossing is found by bisection, and the phase is followed from 1 Hz to it in 100 steps, so that it cannot wrap. The gain is gm1/(gds2 + gds4) times gm6/(gds6 + gds7).
+The estimates live in ``lib/todamp/estimate.tcl``, apart from the search. The estimates per corner read gm/ID, gm/gds, Cgg/W and the drain junction's capacitance per width of each device from the tables at its ID/W and a VDS set by its role, with every branch scaled to the delivered current of that corner. The tables sweep one finger, so the junction is scaled by the drain area of the device's finger count as the kit's subcircuits compute it. The loop is solved on three nodes, st1 with C1 and gds2 + gds4, out with C2 and gds6 + gds7, and the node between Rz and Cc, exactly at each frequency. It is multiplied by the pole-zero pair of the mirror and by a pole at the fT of the pair (below). C1 holds the gate of M6 and the drain junctions of M2 and M4. C2 holds CL and the drain junctions of M6, M7 and the clamp switch, and the mirror's node the gates of M3 and M4 and the drain junctions of M1 and M3. The crossing is found by bisection, and the phase is followed from 1 Hz to it in 100 steps, so that it cannot wrap. The gain is gm1/(gds2 + gds4) times gm6/(gds6 + gds7).
 
 The falling edge is I5/Cc. The rising edge is the lesser of I7/(CL + k Cc + Cpar) and I5/Cc, because M7 charges CL and Cc while the tail must sink the current of Cc. The node between Cc and Rz falls while the output rises, so k is 1.25 and not 1. Cpar is 0.5 pF, the output's own capacitance after extraction with some to spare, which the slew floors keep although the loop is estimated on the schematic's capacitances. The supply current is I5 + I7 + I8 and the reference's own current from the bias bench.
 
@@ -58,7 +67,7 @@ Rows that raise the same source take the greatest of their demands, each from th
 
 A sizing that holds every row gives back what it does not need (economy). Each figure at each corner is taken from its simulation and scaled: both slew rates and the bandwidth with the units of M5 and M7 over Cc, and the supply current by the units given up. The phase margin is taken from the estimate, moved by its distance from the simulation at that corner. Cc steps down by 2 % while the phase margin holds 66 deg and the 3 deg guard, and at each Cc, M5 and M7 keep the fewest units that hold both edges and the bandwidth. The sizing of the least supply current is simulated next, and of equal currents the one of the smaller Cc, so refine ends on the smallest Cc whose simulated phase margin holds the target. Rz follows Cc. An economy step that misses a row ends the search, and the sizing of least supply current that held is kept.
 
-When every row holds and economy has nothing more to give, the ac, slew and op benches run over 30 mismatch samples at tt on the sizing of least supply current, and a sample short of a row's target with 10 % margin sends refine on from that sizing. refine stops after a fixed count of iterations (8 by default), when no knob moves against the rows still short, or when a step returns to a sizing already simulated, and it names the reason. It then prints the sizing with the fewest rows missed and those rows with their figures, writes that sizing to ``--json`` with the worst figure of every row and whether it holds, and exits 1. A sizing that holds exits 0 and writes the same. refine counts the ngspice runs that signoff made (one run folder each) and prints the count after each iteration. The stretch rows psrr and offset_sigma are left to the sign-off.
+When every row holds and economy has nothing more to give, the ac, slew and op benches run over 30 mismatch samples at tt on the sizing of least supply current, and a sample short of a row's target with 10 % margin sends refine on from that sizing. refine stops after a fixed count of iterations (8 by default), when no knob moves against the rows still short, or when a step returns to a sizing already simulated, and it names the reason. It then prints the sizing with the fewest rows missed, writes that sizing to ``--json`` and exits 1. A sizing that holds exits 0 and writes the same. For every row the console prints a line with the worst figure and its place, the specification's limit and whether it is met, and refine's target with margin and whether it is held. The sizes file keeps the same three things, ``figures``, ``met`` and ``held``, so a rising edge of 5.398 V/us is met and not held in both. Every run starts from an empty work folder (``--work``, ``build/refine`` unless given). refine deletes only the folders that it writes there, ``reference`` and ``iteration_N``, and refuses a folder that holds anything else. refine counts the ngspice runs that signoff made (one run folder each) and prints the count after each iteration. The stretch rows psrr and offset_sigma are left to the sign-off. A specification may ask for the stretch gain (``gain_stretch``, 80 dB in ``design/opamp.spec`` for the row gain_80). refine's target for the gain is then the greater of the binding row with its 10 % margin and the stretch gain with 0.5 dB to spare for the layout, whose gain lay within 0.1 dB of the schematic's in the committed run.
 
 Phase margin
 ------------

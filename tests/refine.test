@@ -12,6 +12,16 @@ set standIn [file join $scratch bin]
 file mkdir $standIn
 file link -symbolic [file join $standIn signoff] [file join $root tests cases refine_signoff.sh]
 
+# A copy of design/opamp.spec with one line changed
+proc spec_variant {name from to} {
+    if {[string first $from $::designText] < 0} {
+        return -code error "spec variant $name: '$from' not found"
+    }
+    set path [file join $::scratch $name.spec]
+    write $path [string map [list $from $to] $::designText]
+    return $path
+}
+
 # PLANTED FIGURES
 # figures: row -> value at every corner, with places -> value pairs to override
 proc planted {name figures {overrides {}} {corners {tt ss_cold ff_hot}}} {
@@ -60,7 +70,10 @@ proc refine_planted {corners mismatch args} {
     if {![info exists ::env(REFINE_PLANTED_BIAS)]} {
         set ::env(REFINE_PLANTED_BIAS) [planted bias $::delivered]
     }
-    set run [run_tool refine $::design --cache $::cache --work [file join $::scratch work] -j 1 {*}$args]
+    if {"--work" ni $args} {
+        lappend args --work [file join $::scratch work]
+    }
+    set run [run_tool refine $::design --cache $::cache -j 1 {*}$args]
     set ::env(PATH) $saved
     unset ::env(REFINE_PLANTED_BIAS)
     return $run
@@ -144,10 +157,22 @@ test refine-out-of-reach {a bandwidth that never holds stops at the iteration li
     set sizes [::todamp::sizes::read $json]
     list [dict get $run code] \
         [regexp {stopped after 3 iterations .* because the count of 3 iterations is spent} [dict get $run stdout]] \
-        [regexp -line {^missed gbw +9 at tt, wanted 11$} [dict get $run stdout]] \
-        [dict get $sizes met gbw] [dict get $sizes met pm] [dict get $sizes figures gbw_mhz] \
+        [regexp -line {^gbw +9 tt +10 no +11 no$} [dict get $run stdout]] \
+        [dict get $sizes met gbw] [dict get $sizes held gbw] [dict get $sizes met pm] [dict get $sizes figures gbw_mhz] \
         [dict exists $sizes reference]
-} -result {1 1 1 false true 9 1}
+} -result {1 1 1 false false true 9 1}
+
+# A row past its limit but short of the margin: the console and the sizes file both say met
+# and not held.
+test refine-verdicts-agree {a rising edge that meets its limit but not its margin is met and not held, on the console and in the sizes file} -body {
+    set json [file join $scratch margin_only.json]
+    set figures [dict replace $passing sr_rise 5.398]
+    set run [refine_planted [planted margin_only $figures] [planted_mismatch margin_only_mc $figures] \
+        --iterations 1 --json $json]
+    set sizes [::todamp::sizes::read $json]
+    list [dict get $run code] [regexp -line {^sr_rise +5.398 tt +5 yes +5.5 no$} [dict get $run stdout]] \
+        [dict get $sizes met sr_rise] [dict get $sizes held sr_rise] [dict get $sizes held gain]
+} -result {1 1 true false true}
 
 test refine-economy {a sizing with figures to spare is followed by a step of economy, and the sizing of least supply current is kept} -body {
     set figures [dict replace $passing gbw 12.5 pm 72 sr_rise 6.2 sr_fall 7]
@@ -177,6 +202,18 @@ test refine-spare {units spare above a row's target, none at or below it} -body 
         [::todamp::refine::spare $context {sr_rise {tt 6.9 ss_cold 5.49}} 20 sr_rise] \
         [::todamp::refine::spare $context {sr_rise {tt 5.6}} 20 sr_rise]
 } -result {0 4 0 0}
+
+test refine-target-stretch {the gain holds the stretch gain with its guard where that lies above the binding row's margin} -body {
+    set targets {}
+    foreach stretch {80 76 none} {
+        set spec [dict create gain 70]
+        if {$stretch ne "none"} {
+            dict set spec gain_stretch $stretch
+        }
+        lappend targets [format %.2f [lindex [::todamp::refine::target [dict create spec $spec] gain] 2]]
+    }
+    set targets
+} -result {80.50 77.00 77.00}
 
 test refine-mismatch-miss {a sample short of the target sends refine on from that sizing at tt, and the sizes file says which} -body {
     set json [file join $scratch sample.json]
@@ -241,6 +278,117 @@ test refine-failed-run {a run that signoff reports as failed is an error} -body 
     set run [refine_planted $path $path]
     list [dict get $run code] [string match "*SIGNOFF ERROR: planted failure*" [dict get $run stderr]]
 } -result {1 1}
+
+# CONDITIONS OF THE SPECIFICATION
+# Every call of signoff sim, the bias bench and the samples among them, carries the load of the
+# specification, and a supply other than that of tt moves every corner's.
+test refine-conditions-load {every bench runs at the specification's load, and the first line names it} -body {
+    set env(REFINE_PLANTED_LOG) [file join $scratch load.log]
+    file delete $env(REFINE_PLANTED_LOG)
+    set run [refine_planted [planted load $passing] [planted_mismatch load_mc $passing]]
+    unset env(REFINE_PLANTED_LOG)
+    set calls [split [string trim [slurp [file join $scratch load.log]]] \n]
+    list [dict get $run code] [llength $calls] [llength [lsearch -all $calls "* --at cload=1e-11*"]] \
+        [llength [lsearch -all $calls "* --at vdd=*"]] \
+        [regexp {^refine: load 10 pF; supply tt 3.3 V, ss_cold 3 V, ff_hot 3.6 V\n} [dict get $run stdout]]
+} -result {0 3 3 0 1}
+
+test refine-conditions-supply {a supply of 3.0 V moves every corner by 3.0/3.3, in a call a corner, and the figures are read back} -body {
+    set env(REFINE_PLANTED_LOG) [file join $scratch supply.log]
+    file delete $env(REFINE_PLANTED_LOG)
+    set saved $design
+    set design [spec_variant supply "vdd     3.3" "vdd     3.0"]
+    set run [refine_planted [planted supply $passing {{pm ff_hot} 66.3}] [planted_mismatch supply_mc $passing]]
+    set design $saved
+    unset env(REFINE_PLANTED_LOG)
+    set calls [split [string trim [slurp [file join $scratch supply.log]]] \n]
+    list [dict get $run code] [llength $calls] \
+        [llength [lsearch -all $calls "* --corner ss_cold --at cload=1e-11 --at vdd=2.72727"]] \
+        [llength [lsearch -all $calls "* --corner ff_hot --at cload=1e-11 --at vdd=3.27273"]] \
+        [llength [lsearch -all $calls "* --corner tt --at cload=1e-11 --at vdd=3"]] \
+        [regexp -line {^1 .* 66.3 ff_hot } [dict get $run stdout]]
+} -result {0 7 2 2 3 1}
+
+test refine-places {a place read back from signoff loses the conditions of --at, and keeps its sample} -body {
+    list [::todamp::refine::place "tt cload=3e-11 vdd=3.1"] [::todamp::refine::place "tt cload=3e-11 sample 4"] \
+        [::todamp::refine::place "ss_cold"]
+} -result {tt {tt sample 4} ss_cold}
+
+# The load passed or not: the committed cells in refine's simulate at tt with a copy of the
+# specification at 30 pF, against signoff sim run directly at 30 pF and at its 10 pF default.
+test refine-conditions-simulated {refine's simulate at 30 pF gives the rising edge of signoff sim at 30 pF, not that at 10 pF} -body {
+    set spec [::todamp::spec::read [spec_variant load30 "cl      10p" "cl      30p"]]
+    set context [::todamp::refine::context $spec $config $cache]
+    dict set context corners [dict create tt [dict get $context corners tt]]
+    dict set context root $root
+    set committed [::todamp::sizes::read [file join $root design opamp_sizes.json]]
+    set context [::todamp::refine::take_reference $context $committed]
+    set folder [file join $scratch load30]
+    lassign [::todamp::refine::simulate $context $committed $folder 2 slew 0 {sr_rise tt}] found
+    set refined [dict get $found sr_rise tt]
+
+    set direct {}
+    foreach load {30p 10p} {
+        set out [file join $scratch direct_$load]
+        set here [pwd]
+        cd $root
+        catch {exec signoff sim $config slew --corner tt --schematic --samples 0 -j 1 \
+            -D cells=[file join $folder cells] --at cload=$load --out $out 2>@1}
+        cd $here
+        lassign [::todamp::refine::read_values [file join $out spec values.csv] {sr_rise tt}] found
+        dict set direct $load [dict get $found sr_rise tt]
+    }
+    puts [format "refine-conditions-simulated: refine %.4g V/us, signoff sim at 30 pF %.4g V/us, at 10 pF %.4g V/us" \
+        $refined [dict get $direct 30p] [dict get $direct 10p]]
+    list [expr {abs($refined / [dict get $direct 30p] - 1) <= 0.05}] \
+        [expr {abs($refined / [dict get $direct 10p] - 1) > 0.2}]
+} -result {1 1}
+
+# BOUND AND SHARE OF THE REFERENCE
+test refine-bound {a supply limit below the least current of any sizing stops refine before the amplifier is simulated} -body {
+    set env(REFINE_PLANTED_LOG) [file join $scratch bound.log]
+    file delete $env(REFINE_PLANTED_LOG)
+    set env(REFINE_PLANTED_BIAS) [planted bound_bias $delivered {{bias_supply ff_hot} 140}]
+    set run [refine_planted [planted bound $passing] [planted_mismatch bound_mc $passing]]
+    unset env(REFINE_PLANTED_LOG)
+    set calls [split [string trim [slurp [file join $scratch bound.log]]] \n]
+    list [dict get $run code] [llength $calls] \
+        [string match "*cannot be met: M7 needs at least 19 units of M8 for SR CL = 50 uA at tt,*at ff_hot the reference's own 140 uA*more than idd_max of 151 uA*" \
+            [dict get $run stderr]]
+} -result {1 1 1}
+
+test refine-bound-edge {the bound holds a supply just inside the limit and refuses one just past it} -body {
+    set context [dict create spec [dict create slew 5e6 cl 10e-12 idd_max 151e-6] corners \
+        [dict create tt [dict create bias 2.5e-6 own 0]]]
+    # 5 V/us into 10 pF is 50 uA, 20 units of 2.5 uA; with M5 and M8, 22 units draw 55 uA
+    set inside [::todamp::refine::bound [dict set context corners tt own 95.9e-6]]
+    set past [::todamp::refine::bound [dict set context corners tt own 96.1e-6]]
+    list [expr {$inside eq ""}] [string match "*at least 20 units*151.1 uA*" $past]
+} -result {1 1}
+
+test refine-share {the reference and M8 over half of idd_max are named in one line with bias_floor} -body {
+    set env(REFINE_PLANTED_BIAS) [planted share_bias $delivered {{bias_supply ff_hot} 75}]
+    set run [refine_planted [planted share $passing] [planted_mismatch share_mc $passing] --iterations 1]
+    list [llength [regexp -all -line -inline {^refine: warning: .*bias_floor.*$} [dict get $run stdout]]] \
+        [string match "*the reference and M8 draw 77.7 uA, more than half of idd_max (151 uA)*" [dict get $run stdout]]
+} -result {1 1}
+
+# WORK FOLDER
+test refine-work-emptied {a run starts from an empty work folder, with no iteration of an earlier run beside its own} -body {
+    set work [file join $scratch work]
+    file mkdir [file join $work iteration_9] [file join $work iteration_2_mismatch]
+    set run [refine_planted [planted work $passing] [planted_mismatch work_mc $passing]]
+    list [dict get $run code] [lsort [glob -tails -directory $work *]]
+} -result {0 {iteration_1 iteration_1_mismatch reference}}
+
+test refine-work-foreign {a work folder that holds a file refine did not write is refused and left as it was} -body {
+    set work [file join $scratch foreign]
+    file mkdir [file join $work iteration_3]
+    write [file join $work notes.txt] "kept\n"
+    set run [refine_planted [planted foreign $passing] [planted_mismatch foreign_mc $passing] --work $work]
+    list [dict get $run code] [string match "*holds notes.txt, which refine did not write*" [dict get $run stderr]] \
+        [lsort [glob -tails -directory $work *]]
+} -result {1 1 {iteration_3 notes.txt}}
 
 # CORNERS FROM THE CONFIGURATION
 # A scratch configuration under build/ that includes the sign-off's and adds a corner
@@ -335,14 +483,6 @@ test refine-values-quoted {a quoted place with a comma is read} -body {
 } -result {offset_sigma {{tt, sigma of 30 samples} 2.5}}
 
 # SPECIFICATION
-proc spec_variant {name from to} {
-    if {[string first $from $::designText] < 0} {
-        return -code error "spec variant $name: '$from' not found"
-    }
-    set path [file join $::scratch $name.spec]
-    write $path [string map [list $from $to] $::designText]
-    return $path
-}
 
 foreach {name from to message} {
     bias-given    "pm            60"    "pm            60\nibias_tt 2.73u" "ibias_tt is not taken, because refine simulates the currents"

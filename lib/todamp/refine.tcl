@@ -2,13 +2,14 @@ package require csv
 
 namespace eval ::todamp::refine {
     variable margin 0.10
-    variable slew_cpar 0.5e-12       ;# output node's own capacitance in the slew budget, extracted
     variable slew_measure 1.05       ;# the 20 % to 80 % measure reads below the current ratio
-    variable rise_share 1.25         ;# k, the share of Cc in the load of a rising edge
     # The layout's parasitics took 1.8 to 2.8 deg of phase margin from the schematic's with
     # Cc = 0.84 pF, so the phase margin is sized 3 deg over its target.
     variable pm_guard 3.0
     variable load_gm_id {10.0 12.0}
+    # The stretch gain of the specification is held without the margin of the binding rows,
+    # with a little for the layout, whose gain lay within 0.1 dB of the schematic's.
+    variable stretch_guard_db 0.5
 
     # Rows that refine chases: name, spec name, sense, figure of signoff
     variable rows {
@@ -156,158 +157,6 @@ proc ::todamp::refine::design {context knobs} {
         cc_f $cc_nominal rz_ohm $rz]
 }
 
-# LOOP
-# The small-signal loop of the two stages on the nodes st1 (C1, g1), out (C2, g2) and the node
-# between Rz and Cc, solved exactly at each frequency, times the pole-zero pair of the mirror
-# (a pole at gm4/Cmirror and a zero at twice that on half the signal) and a pole at the fT of
-# the pair. g1 = gds2 + gds4 and g2 = gds6 + gds7. The pole at fT stands for the charge
-# currents of the pair's drains, which lag its gm by about 0.4 deg per MHz in the operating
-# points of the schematic (doc/refine.rst, Phase margin). The crossing is found by bisection
-# on log f, and the phase is followed from 1 Hz to the crossing in small steps so that it does
-# not wrap. Returns the crossing in Hz and the phase margin in degrees.
-proc ::todamp::refine::loop {node where} {
-    set values [lmap key {gm1 ft1 gm4 gm6 g1 g2 cc rz c1 c2 cmirror} {dict get $node $key}]
-    if {[lindex [response {*}$values 1.0] 0] <= 0} {
-        fail "the loop $where has no positive gain at 1 Hz"
-    }
-    set crossing [::todamp::numeric::bisect [list ::todamp::refine::magnitude $values] 1.0 1e10 \
-        "the loop's unity-gain crossing $where"]
-    set phase 0.0
-    set previous [response {*}$values 1.0]
-    set steps 100
-    for {set step 1} {$step <= $steps} {incr step} {
-        set here [response {*}$values [expr {$crossing ** ($step / double($steps))}]]
-        lassign [divide $here $previous] re im
-        set phase [expr {$phase + atan2($im, $re)}]
-        set previous $here
-    }
-    return [list $crossing [expr {180 + $phase * 180 / acos(-1)}]]
-}
-
-proc ::todamp::refine::magnitude {values f} {
-    lassign [response {*}$values $f] re im
-    return [expr {hypot($re, $im)}]
-}
-
-# The loop gain at f, as {re im}
-proc ::todamp::refine::response {gm1 ft1 gm4 gm6 g1 g2 cc rz c1 c2 cmirror f} {
-    set w [expr {2 * acos(-1) * $f}]
-
-    # Rz and Cc in series
-    set b [expr {-1 / ($w * $cc)}]
-    set norm [expr {$rz * $rz + $b * $b}]
-    set zr [expr {$rz / $norm}]
-    set zi [expr {-$b / $norm}]
-
-    set first [list [expr {$g1 + $zr}] [expr {$w * $c1 + $zi}]]
-    set second [list [expr {$g2 + $zr}] [expr {$w * $c2 + $zi}]]
-    set across [list [expr {$gm6 - $zr}] [expr {-$zi}]]
-    set denominator [add [divide [multiply $first $second] $across] [list $zr $zi]]
-    set gain [divide [list $gm1 0] $denominator]
-    set gain [divide $gain [list 1 [expr {$w / (2 * acos(-1) * $ft1)}]]]
-    set mirror [expr {$gm4 / $cmirror}]
-    return [multiply $gain [divide [list 1 [expr {$w / (2 * $mirror)}]] [list 1 [expr {$w / $mirror}]]]]
-}
-
-# COMPLEX NUMBERS, as {re im}
-proc ::todamp::refine::add {a b} {
-    return [list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]]
-}
-
-proc ::todamp::refine::multiply {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
-}
-
-proc ::todamp::refine::divide {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    set norm [expr {$br * $br + $bi * $bi}]
-    return [list [expr {($ar * $br + $ai * $bi) / $norm}] [expr {($ai * $br - $ar * $bi) / $norm}]]
-}
-
-# The drain junction of the clamp switch on out, which is off while the amplifier runs
-proc ::todamp::refine::clamp_drain {context sizes corner} {
-    if {[dict exists $sizes clamp]} {
-        set clamp [dict get $sizes clamp]
-    } elseif {[dict exists $context reference clamp]} {
-        set clamp [dict get $context reference clamp]
-    } else {
-        fail "no clamp switch in the sizes or the reference, whose drain loads out"
-    }
-    set row [point $context nmos $corner 1.0 vdd2 vgs 0.0]
-    return [expr {[lindex $row 9] * [dict get $clamp w_um] * 1e-6 \
-        * [::todamp::drawn::drain_share [dict get $clamp fingers]]}]
-}
-
-# RISING EDGE
-# The two limits of a rising edge, in V/s: M7 into CL, k Cc and the output's own capacitance,
-# and the tail that sinks the current of Cc. The currents may be in any unit that both share,
-# for a ratio of two edges.
-proc ::todamp::refine::rising {i5 i7 cc cl} {
-    variable rise_share
-    variable slew_cpar
-    return [list [expr {double($i7) / ($cl + $rise_share * $cc + $slew_cpar)}] [expr {double($i5) / $cc}]]
-}
-
-# ESTIMATES
-# First-order figures of a sizing at one corner from the tables. They guide the next step;
-# the verdict is the simulation's.
-proc ::todamp::refine::estimate {context sizes corner} {
-    variable roles
-    set spec [dict get $context spec]
-    set cl [dict get $spec cl]
-    set bias [dict get $context corners $corner bias]
-    set scale [expr {$bias / ([dict get $sizes ibias_ua] * 1e-6)}]
-
-    foreach name {M1 M3 M4 M6 M7} {
-        set device [dict get $sizes devices $name]
-        lassign [dict get $roles $name] type - vds
-        set current($name) [expr {[dict get $device id_ua] * 1e-6 * $scale}]
-        set row [point $context $type $corner [dict get $device l_um] $vds id_w \
-            [expr {$current($name) * 1e6 / [dict get $device w_um]}]]
-        set gm($name) [expr {[lindex $row 4] * $current($name)}]
-        set gds($name) [expr {$gm($name) / [lindex $row 5]}]
-        set cgg($name) [expr {[lindex $row 7] * [dict get $device w_um] * 1e-6}]
-        set drain($name) [expr {[lindex $row 9] * [dict get $device w_um] * 1e-6 \
-            * [::todamp::drawn::drain_share [dict get $device fingers]]}]
-    }
-    set i5 [expr {[dict get $sizes devices M5 id_ua] * 1e-6 * $scale}]
-    set i7 $current(M7)
-
-    # cap_carea is in F/um2
-    set cc [expr {[dict get $sizes cc w_um] * [dict get $sizes cc l_um] \
-        * [dict get $context corners $corner density]}]
-    set rz [expr {[dict get $sizes rz segments] * [dict get $sizes rz l_um] / [dict get $sizes rz w_um] \
-        * [dict get $context corners $corner sheet]}]
-
-    # NODES
-    # st1 holds the gate of M6 and the drain junctions of M2 and M4, out the load and the drain
-    # junctions of M6, M7 and the clamp switch, and mir the gates of M3, M4 and the drain
-    # junctions of M1 and M3, as on the schematic.
-    set c1 [expr {$cgg(M6) + $drain(M1) + $drain(M4)}]
-    set c2 [expr {$cl + $drain(M6) + $drain(M7) + [clamp_drain $context $sizes $corner]}]
-    set cmirror [expr {$cgg(M3) + $cgg(M4) + $drain(M1) + $drain(M3)}]
-    set node [dict create gm1 $gm(M1) ft1 [expr {$gm(M1) / (2 * acos(-1) * $cgg(M1))}] gm4 $gm(M4) gm6 $gm(M6) \
-        g1 [expr {$gds(M1) + $gds(M4)}] \
-        g2 [expr {$gds(M6) + $gds(M7)}] cc $cc rz $rz c1 $c1 c2 $c2 cmirror $cmirror]
-    lassign [loop $node "at $corner"] gbw pm
-    set gain [expr {20 * log10($gm(M1) / ($gds(M1) + $gds(M4)) * $gm(M6) / ($gds(M6) + $gds(M7)))}]
-
-    # SLEW AND SUPPLY
-    # A rising edge is held by M7 into CL, k Cc and the output's own capacitance, or by the
-    # tail that sinks the current of Cc, whichever is less. The supply feeds M5, M7, M8 and
-    # the reference's own branches.
-    lassign [rising $i5 $i7 $cc $cl] rise_output rise_internal
-    set rise_output [expr {$rise_output / 1e6}]
-    set rise_internal [expr {$rise_internal / 1e6}]
-    return [dict create gain_db $gain gbw_mhz [expr {$gbw / 1e6}] pm_deg $pm node $node \
-        sr_rise_vus [expr {min($rise_output, $rise_internal)}] sr_fall_vus $rise_internal \
-        rise_output_vus $rise_output rise_internal_vus $rise_internal \
-        idd_ua [expr {($bias + $i5 + $i7 + [dict get $context corners $corner own]) * 1e6}]]
-}
-
 # WORST CORNER
 # figures: corner -> value. The least for a row with a minimum, the greatest for one with a maximum.
 proc ::todamp::refine::worst {figures sense} {
@@ -332,6 +181,11 @@ proc ::todamp::refine::worst {figures sense} {
 # for must be there with a number. Returns those figures, every value, and the netlist
 # of every value, each as row -> place -> entry.
 proc ::todamp::refine::read_values {path wanted} {
+    lassign [read_report $path] values netlists
+    return [list [pick $path $values $wanted] $values $netlists]
+}
+
+proc ::todamp::refine::read_report {path} {
     if {![file isfile $path]} {
         fail "signoff wrote no $path"
     }
@@ -348,9 +202,21 @@ proc ::todamp::refine::read_values {path wanted} {
             fail "$path: cannot read '$line'"
         }
         lassign $fields row where value - netlist
+        set where [place $where]
         dict set values $row $where $value
         dict set netlists $row $where $netlist
     }
+    return [list $values $netlists]
+}
+
+# signoff names a place by its corner, the conditions that --at set and the sample, as in
+# "tt cload=3e-11 sample 4". The conditions are refine's own, so a place is kept without them.
+proc ::todamp::refine::place {where} {
+    return [regsub -all { [A-Za-z_][A-Za-z0-9_]*=\S+} $where ""]
+}
+
+# The figures of the rows and places asked for, from the values of one or more reports
+proc ::todamp::refine::pick {path values wanted} {
     set found {}
     foreach {row places} $wanted {
         foreach where $places {
@@ -364,12 +230,13 @@ proc ::todamp::refine::read_values {path wanted} {
             dict set found $row $where $value
         }
     }
-    return [list $found $values $netlists]
+    return $found
 }
 
 # SIZES FILE
 # figures and met: the worst simulated figure of each row and its verdict, where known
-proc ::todamp::refine::json {sizes written_by {reference ""} {figures {}} {met {}}} {
+# held: whether it holds the margin that refine asks
+proc ::todamp::refine::json {sizes written_by {reference ""} {figures {}} {met {}} {held {}}} {
     set lines [list "\{" "  \"written_by\": \"$written_by\"," "  \"ibias_ua\": [dict get $sizes ibias_ua],"]
     lappend lines "  \"devices\": \{"
     set entries {}
@@ -386,8 +253,14 @@ proc ::todamp::refine::json {sizes written_by {reference ""} {figures {}} {met {
     if {[dict size $figures]} {
         set shown [lmap {key value} $figures {format {"%s": %s} $key [format %.6g $value]}]
         set verdicts [lmap {key value} $met {format {"%s": %s} $key [expr {$value ? "true" : "false"}]}]
-        lappend lines "  \"figures\": \{[join $shown {, }]\}," \
-            "  \"met\": \{[join $verdicts {, }]\}[expr {$reference eq "" ? "" : ","}]"
+        lappend lines "  \"figures\": \{[join $shown {, }]\},"
+        if {[dict size $held]} {
+            set kept [lmap {key value} $held {format {"%s": %s} $key [expr {$value ? "true" : "false"}]}]
+            lappend lines "  \"met\": \{[join $verdicts {, }]\}," \
+                "  \"held\": \{[join $kept {, }]\}[expr {$reference eq "" ? "" : ","}]"
+        } else {
+            lappend lines "  \"met\": \{[join $verdicts {, }]\}[expr {$reference eq "" ? "" : ","}]"
+        }
     }
     if {$reference ne ""} {
         lappend lines [::todamp::reference::json $reference]
@@ -425,6 +298,7 @@ proc ::todamp::refine::reference {context sizes} {
 # so one run a corner serves every iteration. A first sizing at the current that the reference
 # is sized to deliver carries the netlists.
 proc ::todamp::refine::measure_reference {context folder workers report} {
+    {*}$report [announce $context]
     set provisional [dict create n5 5 n7 27 cc 1.5e-12 l_pair 0.5 l_load 1.0 l_source 1.0 \
         gm_id_pair 15.0 gm_id_load 12.0 gm_id_source 8.0 rz_scale 1.0]
     set planned [expr {[dict get $context spec bias_floor] * (1 + $::todamp::reference::floor_margin)}]
@@ -450,13 +324,135 @@ proc ::todamp::refine::measure_reference {context folder workers report} {
         {*}$report [format "reference at %-8s delivers %.4g uA to M8 and draws %.4g uA itself (bias bench)" \
             $name $delivered $own]
     }
+    set warning [share $context]
+    if {$warning ne ""} {
+        {*}$report "refine: warning: $warning"
+    }
+    set bound [bound $context]
+    if {$bound ne ""} {
+        fail $bound
+    }
     return $context
+}
+
+# The corner where the reference and M8 draw the most, and that current in A
+proc ::todamp::refine::bias_drawn {context} {
+    set found ""
+    dict for {name corner} [dict get $context corners] {
+        set drawn [expr {[dict get $corner own] + [dict get $corner bias]}]
+        if {$found eq "" || $drawn > $most} {
+            set found $name
+            set most $drawn
+        }
+    }
+    return [list $found $most]
+}
+
+# The line that names bias_floor where the reference and M8 take more than half of idd_max
+proc ::todamp::refine::share {context} {
+    lassign [bias_drawn $context] where
+    set corner [dict get $context corners $where]
+    return [::todamp::reference::share_warning [dict get $corner own] [dict get $corner bias] \
+        [dict get $context spec idd_max]]
+}
+
+# BOUND
+# Before the amplifier is simulated: the least supply current that any sizing can draw. M7
+# carries at least SR CL at the corner of the least delivered current, in whole units of M8,
+# and M5 at least one unit. Each unit carries the delivered current of its corner, beside M8
+# and the reference's own branches. Returns why the specification cannot be met, or "".
+proc ::todamp::refine::bound {context} {
+    set spec [dict get $context spec]
+    set least [least $context]
+    set i8 [dict get $context corners $least bias]
+    set output [expr {[dict get $spec slew] * [dict get $spec cl]}]
+    set n7 [expr {max(1, int(ceil($output / $i8 - 1e-9)))}]
+    set found ""
+    dict for {name corner} [dict get $context corners] {
+        set drawn [expr {[dict get $corner own] + (2 + $n7) * [dict get $corner bias]}]
+        if {$found eq "" || $drawn > $most} {
+            set found $name
+            set most $drawn
+        }
+    }
+    if {[::todamp::spec::meets $most max [dict get $spec idd_max]]} {
+        return ""
+    }
+    set corner [dict get $context corners $found]
+    return [format "the specification cannot be met: M7 needs at least %d units of M8 for SR CL =\
+        %.4g uA at %s, where the reference delivers %.4g uA, so at %s the reference's own %.4g uA,\
+        M8, one unit of M5 and M7 draw at least %.4g uA, more than idd_max of %.4g uA" \
+        $n7 [expr {$output * 1e6}] $least [expr {$i8 * 1e6}] $found [expr {[dict get $corner own] * 1e6}] \
+        [expr {$most * 1e6}] [expr {[dict get $spec idd_max] * 1e6}]]
+}
+
+# WORK FOLDER
+# Every run starts from an empty folder, so that no iteration of an earlier specification is
+# left beside the new ones. Only what refine writes there is deleted: a folder that holds
+# anything else is refused.
+proc ::todamp::refine::prepare_work {folder} {
+    if {[file exists $folder] && ![file isdirectory $folder]} {
+        fail "the work folder $folder is not a folder"
+    }
+    set own {}
+    set other {}
+    foreach entry [glob -nocomplain -tails -directory $folder * .*] {
+        if {$entry in {. ..}} {
+            continue
+        }
+        if {[regexp {^(reference|iteration_[0-9]+(_mismatch)?)$} $entry]} {
+            lappend own $entry
+        } else {
+            lappend other $entry
+        }
+    }
+    if {[llength $other]} {
+        fail "the work folder $folder holds [join [lsort $other] {, }], which refine did not write;\
+            give a new or empty folder"
+    }
+    foreach entry $own {
+        file delete -force [file join $folder $entry]
+    }
+    file mkdir $folder
+}
+
+# CONDITIONS
+# Every bench runs at the specification's load and supply. A corner's supply is moved by the
+# ratio of the specification's vdd to that of tt, so that it keeps its place in the range; at
+# the configuration's own supply it is left to the corner.
+proc ::todamp::refine::conditions {context corner} {
+    set spec [dict get $context spec]
+    set at [list cload=[format %.6g [dict get $spec cl]]]
+    set ratio [expr {[dict get $spec vdd] / [dict get $context corners tt vdd]}]
+    if {abs($ratio - 1) > 1e-9} {
+        lappend at vdd=[format %.6g [expr {[dict get $context corners $corner vdd] * $ratio}]]
+    }
+    return $at
+}
+
+# The supply of a corner as refine simulates it, in V
+proc ::todamp::refine::supply_at {context corner} {
+    set supply [dict get $context corners $corner vdd]
+    foreach condition [conditions $context $corner] {
+        regexp {^vdd=(.*)$} $condition -> supply
+    }
+    return $supply
+}
+
+# The first line of a run: the load and the supply at every corner
+proc ::todamp::refine::announce {context} {
+    set supplies [lmap corner [dict keys [dict get $context corners]] {
+        format "%s %.4g V" $corner [supply_at $context $corner]
+    }]
+    return [format "refine: load %.4g pF; supply %s" [expr {[dict get $context spec cl] * 1e12}] \
+        [join $supplies ", "]]
 }
 
 # SIMULATION
 # The benches run on the schematic under signoff sim, with the netlists of this sizing in a
-# folder of its own. wanted: row -> places. Returns the figures of those rows, every figure
-# of the report, and the count of ngspice runs.
+# folder of its own. Corners that share their conditions run in one call. wanted: row ->
+# places. Returns the figures of those rows, every figure of the reports, and the count of
+# ngspice runs.
 proc ::todamp::refine::simulate {context sizes folder workers benches samples wanted} {
     set root [dict get $context root]
     file delete -force $folder
@@ -467,32 +463,52 @@ proc ::todamp::refine::simulate {context sizes folder workers benches samples wa
     close $channel
     ::todamp::sizes::read $path
     ::todamp::netlist::write $path [file join $folder cells]
-
     set cells [file normalize [file join $folder cells]]
-    set out [file join $folder signoff]
-    set command [list signoff sim [dict get $context config] {*}$benches --schematic -j $workers \
-        -D cells=$cells --out $out --samples $samples]
-    if {$samples > 0} {
-        lappend command --corner tt
+
+    set corners [expr {$samples > 0 ? "tt" : [dict keys [dict get $context corners]]}]
+    set groups {}
+    foreach corner $corners {
+        dict lappend groups [conditions $context $corner] $corner
     }
-    set here [pwd]
-    cd $root
-    # signoff sim exits non-zero when a row is missed, so its figures decide, and a run that
-    # gave none of them is the failure.
-    set status [catch {exec {*}$command 2>@1} log]
-    cd $here
-    set channel [open [file join $folder signoff.log] w]
-    puts $channel $log
-    close $channel
-    if {[regexp -line {^SIGNOFF (ERROR|FAIL).*$} $log problem]} {
-        fail "signoff sim: $problem; see [file join $folder signoff.log]"
+    set values {}
+    set runs 0
+    set call 0
+    set logs {}
+    dict for {at group} $groups {
+        set out [file join $folder [expr {[dict size $groups] == 1 ? "signoff" : "signoff_[incr call]"}]]
+        set command [list signoff sim [dict get $context config] {*}$benches --schematic -j $workers \
+            -D cells=$cells --out $out --samples $samples --corner [join $group ,]]
+        foreach condition $at {
+            lappend command --at $condition
+        }
+        set here [pwd]
+        cd $root
+        # signoff sim exits non-zero when a row is missed, so its figures decide, and a run that
+        # gave none of them is the failure.
+        set status [catch {exec {*}$command 2>@1} log]
+        cd $here
+        lappend logs "\$ $command" $log
+        set channel [open [file join $folder signoff.log] w]
+        puts $channel [join $logs \n]
+        close $channel
+        if {[regexp -line {^SIGNOFF (ERROR|FAIL).*$} $log problem]} {
+            fail "signoff sim: $problem; see [file join $folder signoff.log]"
+        }
+        set report [file join $out spec values.csv]
+        lassign [read_report $report] more
+        dict for {row places} $more {
+            dict for {where value} $places {
+                dict set values $row $where $value
+            }
+        }
+        set counted [llength [glob -nocomplain -types d -directory [file join $out spec] */*]]
+        if {$counted == 0} {
+            fail "signoff sim left no run folders in [file join $out spec]"
+        }
+        incr runs $counted
     }
-    lassign [read_values [file join $out spec values.csv] $wanted] found all
-    set runs [llength [glob -nocomplain -types d -directory [file join $out spec] */*]]
-    if {$runs == 0} {
-        fail "signoff sim left no run folders in [file join $out spec]"
-    }
-    return [list $found $all $runs]
+    set found [pick [file join $folder signoff* spec values.csv] $values $wanted]
+    return [list $found $values $runs]
 }
 
 # The rows of the benches at every corner, or over the samples at tt
@@ -514,10 +530,12 @@ proc ::todamp::refine::wanted {context samples} {
 }
 
 # TARGETS
-# A row holds with margin when its worst place reaches the limit moved by the margin.
+# A row holds with margin when its worst place reaches the limit moved by the margin. The gain
+# holds the stretch gain too, where the specification asks for one.
 proc ::todamp::refine::target {context row} {
     variable rows
     variable margin
+    variable stretch_guard_db
     set spec [dict get $context spec]
     foreach {name key sense -} $rows {
         if {$name eq $row} {
@@ -526,7 +544,11 @@ proc ::todamp::refine::target {context row} {
                 slew - gbw {set limit [expr {$limit / 1e6}]}
                 idd_max {set limit [expr {$limit * 1e6}]}
             }
-            return [list $sense $limit [expr {$sense eq "min" ? $limit * (1 + $margin) : $limit * (1 - $margin)}]]
+            set with_margin [expr {$sense eq "min" ? $limit * (1 + $margin) : $limit * (1 - $margin)}]
+            if {$row eq "gain" && [dict exists $spec gain_stretch]} {
+                set with_margin [expr {max($with_margin, [dict get $spec gain_stretch] + $stretch_guard_db)}]
+            }
+            return [list $sense $limit $with_margin]
         }
     }
     fail "no row $row"
@@ -738,7 +760,7 @@ proc ::todamp::refine::start {context} {
     set stretch [expr {[dict get $context corners $least density] / [dict get $context corners tt density]}]
     dict set context pair_peak [expr {0.9 * [peak $context pmos tt 0.5 1.5]}]
     set wanted [dict create pm_deg [expr {[dict get $spec pm] * (1 + $margin) + $pm_guard}] \
-        gbw_mhz [expr {[dict get $spec gbw] * (1 + $margin) / 1e6}] gain_db [expr {[dict get $spec gain] * (1 + $margin)}]]
+        gbw_mhz [expr {[dict get $spec gbw] * (1 + $margin) / 1e6}] gain_db [lindex [target $context gain] 2]]
     lassign [dict get [::todamp::kit::limits sg13_hv_pmos] fingers_max] key most
     set least_cc [expr {min(0.6e-12, 0.1 * [dict get $spec cl])}]
 
@@ -827,18 +849,36 @@ proc ::todamp::refine::better {missed best} {
     return [list $better $shortfall]
 }
 
-# The worst simulated figure of each row and whether it holds its limit, for the sizes file
+# The worst simulated figure of each row, whether it meets the specification's limit and
+# whether it holds the margin that refine asks, for the sizes file and the console
 proc ::todamp::refine::verdicts {context found suffix} {
     variable rows
     set figures {}
     set met {}
+    set held {}
     foreach {row - sense figure} $rows {
-        lassign [target $context $row] - limit
+        lassign [target $context $row] - limit with_margin
         lassign [worst [dict get $found $row$suffix] $sense] - value
         dict set figures $figure$suffix $value
         dict set met $row$suffix [::todamp::spec::meets $value $sense $limit]
+        dict set held $row$suffix [::todamp::spec::meets $value $sense $with_margin]
     }
-    return [list $figures $met]
+    return [list $figures $met $held]
+}
+
+# One line a row: the worst figure and where, the limit and whether it is met, the target
+# with margin and whether it is held
+proc ::todamp::refine::verdict_table {context found suffix} {
+    variable rows
+    set lines [list [format "%-11s %10s %-14s %10s %-4s %10s %s" row worst where limit met target held]]
+    foreach {row - sense -} $rows {
+        lassign [target $context $row] - limit with_margin
+        lassign [worst [dict get $found $row$suffix] $sense] where value
+        lappend lines [format "%-11s %10.4g %-14s %10.4g %-4s %10.4g %s" $row$suffix $value $where \
+            $limit [expr {[::todamp::spec::meets $value $sense $limit] ? "yes" : "no"}] \
+            $with_margin [expr {[::todamp::spec::meets $value $sense $with_margin] ? "yes" : "no"}]]
+    }
+    return [join $lines \n]
 }
 
 # ECONOMY

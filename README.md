@@ -42,9 +42,9 @@ slew rate at the output, I7/(CL + Cc)      6.667 V/us
 slew rate, the lower of the two            6.667 V/us       >= 5 V/us  met
 ```
 
-The warning goes to stderr. A figure exactly at its limit is met, and a command that prints a row NOT MET exits 1 once its whole table is printed. Input that a command cannot use (a missing or empty file, an unknown name, a number without its unit or outside the range where the method holds, a key given twice in a JSON file, a size outside the kit's ranges, or an output that is an input, a folder or an unwritable place) gets one line on stderr and exit status 1, and no file is written or changed.
+The warning goes to stderr. A figure exactly at its limit is met, and a command that prints a row NOT MET exits 1 once its whole table is printed. Input that a command cannot use (a missing or empty file, an unknown name, a number without its unit or outside the range where the method holds, a key given twice in a JSON file, an option given twice or with an empty value, a size outside the kit's ranges, or an output that is an input, a folder, a device node or an unwritable place) gets one line on stderr and exit status 1, and no file is written or changed.
 
-`--json FILE` writes the same as a sizes file that `todampsizer netlist` reads, also when a row is not met, and `todampsizer check-ratios SIZES` holds the mirror ratios and the systematic-offset condition of a sizes file to 1 %. M5 and M7 are drawn as whole units of M8, and the pair and the mirror load in even finger counts, so the layout scripts draw what `size` writes. A sizes file without the reference gives `opamp_core` alone. `todampsizer help` lists the commands.
+`--json FILE` writes the same as a sizes file that `todampsizer netlist` reads, also when a row is not met, and `todampsizer check-ratios SIZES` holds the mirror ratios and the systematic-offset condition of a sizes file to 1 %. `netlist` writes a sizes file that misses one of them, with a warning for each ratio missed. M5 and M7 are drawn as whole units of M8, and the pair and the mirror load in even finger counts, so the layout scripts draw what `size` writes. A sizes file without the reference gives `opamp_core` alone. `todampsizer help` lists the commands.
 
 ## Tables from the kit
 
@@ -63,7 +63,7 @@ w = 10.13 um for id = 5 uA
 
 ## Refinement on simulation
 
-`todampsizer refine SPEC [--from SIZES] [--config TOML] [--iterations N] [-j N] [--json FILE]` sizes opamp_core on the tables for the corners of the sign-off configuration (`signoff/opamp.toml` with its includes, or a scratch one that adds corners). It runs the bias bench of opamp_bias once at every corner for the current delivered to M8, then the ac, slew and op benches on the schematic under `signoff sim`, and moves currents, Cc and lengths until the gain, bandwidth, phase margin, both slew rates and the supply current hold with 10 % margin at their worst corner and over 30 mismatch samples at tt. A sizing that holds then gives back the units and the Cc that its rows leave spare, down to the smallest Cc whose phase margin holds (`doc/refine.rst`). It prints the ngspice runs that it made. When it stops short, it says why, writes the best sizing with its missed rows to `--json` and exits 1. With `--reference SIZES` it takes opamp_bias from a sizes file, such as the one that `todampsizer size design/opamp.spec --limits build/bias_sweep/crossings.toml` writes with the reference sized over the crossings of the range. The committed sizes in `design/opamp_sizes.json` are its output for `design/opamp.spec`, and `doc/refine.out` holds the run that wrote them.
+`todampsizer refine SPEC [--from SIZES] [--config TOML] [--iterations N] [-j N] [--json FILE]` sizes opamp_core on the tables for the corners of the sign-off configuration (`signoff/opamp.toml` with its includes, or a scratch one that adds corners). It runs the bias bench of opamp_bias once at every corner for the current delivered to M8, then the ac, slew and op benches on the schematic under `signoff sim`, every bench at the specification's load and supply, and moves currents, Cc and lengths until the gain, bandwidth, phase margin, both slew rates and the supply current hold with 10 % margin at their worst corner and over 30 mismatch samples at tt. A sizing that holds then gives back the units and the Cc that its rows leave spare, down to the smallest Cc whose phase margin holds (`doc/refine.rst`). It prints the ngspice runs that it made. When it stops short, it says why, writes the best sizing to `--json` and exits 1. For every row its console and its sizes file give the worst figure, whether it meets the specification's limit and whether it holds refine's margin. Each run starts from an empty work folder (`--work`, `build/refine` unless given). With `--reference SIZES` it takes opamp_bias from a sizes file, such as the one that `todampsizer size design/opamp.spec --limits build/bias_sweep/crossings.toml` writes with the reference sized over the crossings of the range. The committed sizes in `design/opamp_sizes.json` are its output for `design/opamp.spec`, and `doc/refine.out` holds the run that wrote them.
 
 `make score` runs refine on every `tests/cases/refine_*.spec` (`SCORE_JOBS` of them at once, 2 unless given) and rewrites the score table in `doc/refine.rst` with `tools/score.tcl`. It takes minutes per specification, so it is part of neither `make` nor `make test`.
 
@@ -101,4 +101,6 @@ Every device of a sizes file is held to the kit's own ranges of finger width, le
 
 After a change of sizes, `make cells` copies the new netlists into `cells/`, because signoff's rebuilt check holds the committed copies equal to the built ones. `make probe` reruns the device probe and the Rz sweep that `doc/opamp.rst` quotes. Their committed outputs were written on the hand sizing (commit 02de12a for the device probe, e92ffd9 for the sweep), so a rerun on today's sizes gives other numbers. `doc/probe/crossing.sh` runs the benches at two crossings of the range on the extracted netlists of the last `signoff run`.
 
-`make bias-sweep` runs the bias bench of `opamp_bias` under `signoff sim` at the 20 crossings of the range and at the three corners of the specification, on the schematic netlists of `build/cells` (`BIAS_SWEEP_JOBS` runs at once, 2 unless given). It prints the delivered and the own current of every corner with the least, the greatest and their spread, and writes the table to `build/bias_sweep/sweep.out` (`tools/bias_sweep.tcl`, `doc/opamp_bias.rst`, Sweep over the range). With `BIAS_SWEEP_NETLIST=layout` signoff sim extracts the layout of the last `signoff run` again and runs on that.
+`make bias-sweep` runs the bias bench of `opamp_bias` under `signoff sim` at the 20 crossings of the range and at the corners of the sign-off, on the schematic netlists of `build/cells` (`BIAS_SWEEP_JOBS` runs at once, 2 unless given). It prints the delivered and the own current of every corner with the least, the greatest and their spread, and writes the table to `build/bias_sweep/sweep.out` (`tools/bias_sweep.tcl`, `doc/opamp_bias.rst`, Sweep over the range). With `BIAS_SWEEP_NETLIST=layout` signoff sim extracts the layout of the last `signoff run` again and runs on that.
+
+`make bias-check` runs the same sweep on the committed netlists in `cells/` and judges its least and greatest delivered current against the corners of `signoff/opamp.toml`. A crossing counts as a corner when a corner has its process, temperature, supply and passives, whatever its name. The check fails when either extreme lies at no corner of the sign-off, and `make test` runs it as the case corners-extremes-covered of `tests/corners.test`.
