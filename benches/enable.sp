@@ -40,9 +40,11 @@ Vin inp 0 dc {vdd/2}
 set num_threads=1
 
 * MEASURE
-* ngspice takes short steps through the settling, so with the chgtol of signoff/opamp.toml
-* a 50 ns limit reads the settling time within 1 ns of a 1 ns limit.
-tran 50n 96u
+* ngspice takes steps of a few ns on its own wherever the block switches or settles, with the
+* chgtol of signoff/opamp.toml and with trtol at 1, as it sets it for XSPICE devices. The limit of
+* 200 ns only bounds the steps while the block is off or settled, and reads the settling time
+* within 1 ns of a 50 ns limit (doc/opamp.rst, Bench run times).
+tran 50n 96u 0 200n
 let half = v(vdd)[0]/2
 let band = 1e-3*half
 let output = v(out)

@@ -19,7 +19,10 @@ Vin inp 0 pwl(0 0.5 0.5u 0.5 0.501u 1.5 2.5u 1.5 2.501u 0.5)
 set num_threads=1
 
 * MEASURE
-tran 1n 4.5u
+* ngspice takes steps of a few ns on its own through each edge, and the rates are read
+* between points, so a 10 ns limit reads them within 0.11 % of a 1 ns limit in a fifth of the time
+* (doc/opamp.rst, Bench run times).
+tran 10n 4.5u
 
 let bottom = 0.5
 let top = 1.5

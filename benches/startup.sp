@@ -33,9 +33,11 @@ set num_threads=1
 * bias_ok counts as high once it lies above half the supply, and only while the
 * supply is at least 1.8 V, about the sum of the NMOS and PMOS thresholds at ss_cold,
 * below which no inverter holds a logic level. A bias_ok that is already high then
-* reads the time at which the supply reached 1.8 V.
+* reads the time at which the supply reached 1.8 V, interpolated between points.
 * FAST RAMP
-tran 10n 20u 0 20n
+* ngspice takes steps of a few ns on its own while the supply ramps and the reference starts.
+* The 200 ns limit only bounds them over the flat rest of the run.
+tran 10n 20u 0 200n
 let supply = v(vdd)
 let level = v(bias_ok) - supply/2
 let points = length(time)
@@ -45,9 +47,10 @@ let index = 1
 while index < points
   if supply[index] >= 1.8
     if level[index] > 0
-      let rise = time[index]
       if valid = 1
         let rise = time[index - 1] - level[index - 1]*(time[index] - time[index - 1])/(level[index] - level[index - 1])
+      else
+        let rise = time[index - 1] + (1.8 - supply[index - 1])*(time[index] - time[index - 1])/(supply[index] - supply[index - 1])
       end
       break
     end
@@ -64,10 +67,10 @@ end
 print startup_fast_us
 
 * SLOW RAMP
-* The slow run only needs the bias_ok edge to about 1 us, so its step is coarse.
+* The row's limit of 1002 us lies 2 us past the end of the ramp, so steps of up to 2 us are fine enough.
 alterparam ramp = 1m
 reset
-tran 1u 1.02m 0 0.5u
+tran 1u 1.02m 0 2u
 let supply = v(vdd)
 let level = v(bias_ok) - supply/2
 let points = length(time)
@@ -77,9 +80,10 @@ let index = 1
 while index < points
   if supply[index] >= 1.8
     if level[index] > 0
-      let rise = time[index]
       if valid = 1
         let rise = time[index - 1] - level[index - 1]*(time[index] - time[index - 1])/(level[index] - level[index - 1])
+      else
+        let rise = time[index - 1] + (1.8 - supply[index - 1])*(time[index] - time[index - 1])/(supply[index] - supply[index - 1])
       end
       break
     end

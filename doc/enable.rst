@@ -24,7 +24,7 @@ The sequencer ``rtl/sequencer.v`` enables the block and releases its clamp. On t
 
 ``tests/sequencer_tb.v`` checks the sequencer alone under Icarus (``tests/sequencer.test``): a normal pulse, a bias_ok that rises 7 ns after en, a stale bias_ok still high when enable rises, one that rose in the cycle before en, one that never rises, enable falling in each waiting state, and pulses back to back. At every edge clamp must be high while en is low.
 
-The enable bench ``benches/enable.sp`` runs the block as a follower at VDD/2 with the sequencer under ngspice ``d_cosim`` (Verilator, built by ``make`` into ``build/sequencer``). It pulses enable with off-times of 1 us, 10 us and 50 us and a long final pulse, and settle_us is the worst time over the pulses from enable rising to the last entry into 0.1 % of VDD/2 around v(inp) plus the offset of the final pulse. The configuration sets ngspice's chgtol to 1e-16 C for every run, for the reason given under Convergence below. The bridge drives en and clamp with edges of 10 ns. With 1 ns edges the copy of the no_startup fault stopped with "Timestep too small" at ff_hot when en fell (``doc/opamp_bias.rst``, Redesign over the range).
+The enable bench ``benches/enable.sp`` runs the block as a follower at VDD/2 with the sequencer under ngspice ``d_cosim`` (Verilator, built by ``make`` into ``build/sequencer``). It pulses enable with off-times of 1 us, 10 us and 50 us and a long final pulse, and settle_us is the worst time over the pulses from enable rising to the last entry into 0.1 % of VDD/2 around v(inp) plus the offset of the final pulse. The configuration sets ngspice's chgtol to 1e-16 C for every run, for the reason given under Convergence below. The transient's step is limited to 200 ns, which only bounds the steps while the block is off or settled, since ngspice takes steps of a few ns wherever the block switches (``doc/opamp.rst``, Bench run times). The bridge drives en and clamp with edges of 10 ns. With 1 ns edges the copy of the no_startup fault stopped with "Timestep too small" at ff_hot when en fell (``doc/opamp_bias.rst``, Redesign over the range).
 
 Hand check
 ----------

@@ -244,3 +244,210 @@ Layout
 ``layout/opamp_core.py`` draws opamp_core with KLayout from its device record (``build/cells/opamp_core.devices.json``, written by ``todampsizer netlist`` with the netlist), and ``layout/opamp.py`` places that cell's GDS and that of opamp_bias in the top cell and labels the ports from the top's record. The PMOS current sources run along the top beside the vdd rail in two diffusion islands side by side: M7, M5 and M8 in the first and M5 and M7 in the second, so that M8 lies in the middle with M5 on either side of it. Each island has a dummy at both ends. The input pair is one row of A B B A groups (A for M1, B for M2) in its own n-well, inside an n+ ring on tail and a p+ ring on vss, with a dummy at each end. M3 and M4 (D A B B A D) and M6 sit along the vss rail at the bottom, and Rz and Cc fill the right side. Every end dummy has its gate, drain and source on one net. Ports are labelled on metal in both cells. With the sizes of ``design/opamp_sizes.json`` opamp_core measures 2263 um2 (signoff run of ``make`` on the tree of commit 066d655). The sizes of commit ffb9c20 measured 2406 um2. The sizes of commit 3842eee, with a pair of 20 fingers of 9.4 um and Cc = 2.47 pF, measured 92.98 um x 51.17 um (4758 um2), the earlier pair of 6 fingers of 31.35 um 68.34 um x 53.48 um (3655 um2), and the hand sizing 58.08 um x 55.2 um (3206 um2).
 
 Extraction of opamp_core adds 182.0 fF of wiring capacitance, of which about 36.2 fF is on st1 and 3.6 fF couples out to st1 (the extracted netlist of ``.ci/run`` on commit 42bd1f6, summed over its capacitors). For the hand sizing the same sums gave 155.5 fF, 33.9 fF and 3.4 fF on commit 64561da. Two faults of the extraction are listed in ``signoff/pending`` (rows ``tool:pex:diffusion_area`` and ``tool:pex:rppd_body``) with the schematic run that stands in for them.
+
+Bench run times
+---------------
+
+The slew, enable and startup benches are transients on the extracted netlist, which has about 2100 equations, and each Newton iteration there cost about 6 ms in load and factorisation on this machine. The run time of a bench is therefore set by its number of time points. ngspice's ``rusage`` on the tt decks of the signoff run on 137b609 (the tree had uncommitted changes) showed where they went:
+
+- The slew bench took every step of its 4.5 us at its 1 ns limit, 4537 points. Through each edge ngspice's own error control takes steps of a few ns, and the rates are read by interpolation between points, so the 1 ns limit moved them by at most 0.11 % (table below).
+- The enable bench took 3792 points. 1800 of its steps lay at the 50 ns limit while the block was off or settled. The rest came in bursts of 30 to 180 steps, down to 4 ps, wherever en, clamp or bias_ok switched. ngspice lowers trtol from 7 to 1 for a deck with XSPICE devices ("Reducing trtol to 1 for xspice 'A' devices" in each log), and with the chgtol of ``signoff/opamp.toml`` its error control keeps these steps short.
+- The fast ramp of the startup bench took 930 of its 1228 steps at the 20 ns limit after bias_ok had risen, and the slow ramp 2015 of its 2168 steps at its 0.5 us limit. At every corner bias_ok is already high when the supply passes 1.8 V, so the slow figure was the first point past that crossing and read up to one step late.
+
+We raised the limits as follows and left the tolerances alone:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Old
+     - New
+     - Reason
+   * - slew
+     - ``tran 1n 4.5u``
+     - ``tran 10n 4.5u``
+     - ngspice's own steps through each edge are shorter than the limit
+   * - enable
+     - ``tran 50n 96u``
+     - ``tran 50n 96u 0 200n``
+     - the limit only bounds the steps while the block is off or settled
+   * - startup, fast ramp
+     - ``tran 10n 20u 0 20n``
+     - ``tran 10n 20u 0 200n``
+     - as for enable, after bias_ok has risen
+   * - startup, slow ramp
+     - ``tran 1u 1.02m 0 0.5u``
+     - ``tran 1u 1.02m 0 2u``
+     - the row's limit of 1002 us lies 2 us past the end of the ramp. A bias_ok that is already high now reads the 1.8 V crossing interpolated between points, which does not depend on the step
+
+The enable bench now takes 2459 points at tt, the fast ramp 389 and the slow ramp 672. Newton's path changes with the steps, so we ran the new decks on several extractions (Convergence, below).
+
+``doc/probe/bench_steps.sh`` writes the old decks of HEAD beside the new ones and runs both under one ``signoff sim`` at -j 2, which extracts the layout of the last signoff run again. A wrapper around ngspice records the wall and CPU seconds of each run. The table comes from ``doc/probe/bench_steps.out``, run on commit 137b609 with uncommitted changes in the tree (among them the new decks), on a machine shared with other work. The seconds are CPU seconds per run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Figure
+     - Old
+     - New
+     - Difference (%)
+     - Old (s)
+     - New (s)
+   * - slew
+     - tt
+     - sr_rise_vus
+     - 6.12038
+     - 6.11958
+     - -0.013
+     - 58.7
+     - 10.9
+   * - slew
+     - tt
+     - sr_fall_vus
+     - 7.72361
+     - 7.71784
+     - -0.075
+     - 58.7
+     - 10.9
+   * - slew
+     - ss_cold
+     - sr_rise_vus
+     - 5.75275
+     - 5.75283
+     - +0.001
+     - 60.4
+     - 11.1
+   * - slew
+     - ss_cold
+     - sr_fall_vus
+     - 6.53202
+     - 6.53433
+     - +0.035
+     - 60.4
+     - 11.1
+   * - slew
+     - ff_hot
+     - sr_rise_vus
+     - 6.54951
+     - 6.54826
+     - -0.019
+     - 57.8
+     - 10.7
+   * - slew
+     - ff_hot
+     - sr_fall_vus
+     - 9.1724
+     - 9.16257
+     - -0.107
+     - 57.8
+     - 10.7
+   * - enable
+     - tt
+     - settle_us
+     - 1.33237
+     - 1.33246
+     - +0.007
+     - 56.1
+     - 43.2
+   * - enable
+     - ss_cold
+     - settle_us
+     - 1.35169
+     - 1.35193
+     - +0.018
+     - 63.1
+     - 45.2
+   * - enable
+     - ff_hot
+     - settle_us
+     - 1.19681
+     - 1.19686
+     - +0.005
+     - 60.7
+     - 41.9
+   * - startup
+     - tt
+     - startup_fast_us
+     - 1.04201
+     - 1.04201
+     - -0.001
+     - 49.2
+     - 20.6
+   * - startup
+     - tt
+     - startup_slow_us
+     - 545.679
+     - 545.455
+     - -0.041
+     - 49.2
+     - 20.6
+   * - startup
+     - ss_cold
+     - startup_fast_us
+     - 1.21439
+     - 1.21435
+     - -0.003
+     - 58.0
+     - 27.3
+   * - startup
+     - ss_cold
+     - startup_slow_us
+     - 600.326
+     - 600
+     - -0.054
+     - 58.0
+     - 27.3
+   * - startup
+     - ff_hot
+     - startup_fast_us
+     - 0.856915
+     - 0.856915
+     - -0.000
+     - 44.8
+     - 17.3
+   * - startup
+     - ff_hot
+     - startup_slow_us
+     - 500.264
+     - 500
+     - -0.053
+     - 44.8
+     - 17.3
+
+Every figure lies within 0.11 % of the old deck's, and settle_us within 0.02 %. The slow start-up figures now read the 1.8 V crossing itself (545.455 us at tt) in place of the next point, and move by -0.04 % to -0.05 %. A slew run takes 18 % to 19 % of its old time, a startup run 39 % to 47 % and an enable run 69 % to 77 %, since the enable bench's bursts at the switching events remain.
+
+Convergence
+~~~~~~~~~~~
+
+``doc/probe/bench_converge.sh 4`` ran the new decks at the three corners on four more extractions, each with its own node order (``doc/probe/bench_converge.out``, same tree). All 36 runs converged. Their slew and start-up figures agree with the table within 0.01 %, and settle_us within 0.08 % (1.33281 us to 1.33347 us at tt), about as much as the old deck's moved between the extraction of the signoff run and that of the table. The old startup deck ran beside them and converged on all four. On an earlier run of ``bench_steps.sh`` on the same tree, whose output was not kept, the old startup deck stopped at ss_cold on its fast ramp with "Timestep too small" at 0.551 us on a piece of vss, the stop of ``doc/enable.rst`` (Start-up), while the new deck converged on that extraction. The new decks have thus converged at every corner on seven extractions: that of the table, the four of ``bench_converge.out`` and those of two earlier runs of ``bench_steps.sh``.
+
+``signoff sim signoff/opamp.toml slew enable --corner tt --samples 30 -j 2`` ran the new decks on the 30 mismatch samples at tt, on yet another extraction, and all 62 runs converged. Against the old decks' samples in the signoff run on 137b609, sample by sample, sr_rise moved by -0.02 % to 0 %, sr_fall by -0.24 % to +0.07 % and settle_us by -0.14 % to +0.14 %. These differences hold the change of extraction as well as that of the decks. The worst samples read 5.6711 V/us rising, 7.1153 V/us falling and 1.3592 us, against 5.6720 V/us, 7.1195 V/us and 1.3594 us.
+
+We left two other ways to shorten the runs:
+
+- ``set xtrtol=7`` in the enable deck restores trtol for the XSPICE run. On the tt deck of the signoff run, with the 200 ns limit, it halved the run time, but settle_us read 1.4171 us against 1.3325 us, 6 % more.
+- We did not try the KLU solver, because the kit's ``.spiceinit`` notes that it does not yet work for every simulation.
+
+The faults check of ``signoff run`` runs the enable bench on the no_startup fault. That build needs ``make`` and ``signoff run``, which we did not start, so the new enable deck has not run on the fault. ``tests/enable.test``, whose en-low case runs the deck with the reference held off, passes.
+
+Time of the spec check
+~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff/opamp.toml`` runs ac, slew, op and enable at each corner and on 30 samples at tt, offset on the 30 samples only, and psrr, pd, bias and startup at each corner. From the CPU seconds per run of ``doc/probe/bench_steps.out``, with each sample taking the time of its bench at tt and two more corners the mean of the three, the check needs on two cores at least:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Decks
+     - 3 corners, 30 samples (s)
+     - 5 corners, 30 samples (s)
+   * - old
+     - 2262
+     - 2451
+   * - new
+     - 1211
+     - 1307
+
+The estimates assume no other load and no idle core. For the old decks CI measured 1656 s on a clean clone, so this machine ran about 1.37 times slower. Scaled by that factor, the new decks would take about 890 s on CI with 3 corners and about 960 s with 5 corners. The enable bench is then about 60 % of the check.
