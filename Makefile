@@ -134,5 +134,14 @@ bias-sweep: netlists
 	@tools/require.sh tcl ngspice signoff kit
 	tclsh tools/bias_sweep.tcl -j $(BIAS_SWEEP_JOBS) --netlist $(BIAS_SWEEP_NETLIST) --command "$(BIAS_SWEEP_COMMAND)"
 
+# CORNERS AT THE EXTREMES
+# The sweep of the committed netlists in cells/, judged against the corners of signoff/opamp.toml,
+# as tests/corners.test runs it in make test. It keeps out of build/bias_sweep.
+.PHONY: bias-check
+bias-check:
+	@tools/require.sh tcl ngspice signoff kit
+	tclsh tools/bias_sweep.tcl -j $(BIAS_SWEEP_JOBS) --cells cells --folder build/bias_check \
+		--check signoff/opamp.toml --command "make bias-check BIAS_SWEEP_JOBS=$(BIAS_SWEEP_JOBS)"
+
 clean:
 	rm -rf build

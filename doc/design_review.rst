@@ -61,7 +61,7 @@ First review
    * - 8
      - No single rounding rule gave the course report's sizes.
      - medium
-     - (W/L)8 is a design input, M5 and M7 are whole units of M8 (the current ratios rounded down), and every other computed W/L is rounded down to an even integer.
+     - (W/L)8 is a design input, M5 and M7 are whole units of M8 (the current ratios rounded to the nearest, and up where that misses the sizer's own slew rate or bandwidth target), and every other computed W/L is rounded down to an even integer.
      - tests/size.test gives the course report's W/L of 16, 16, 8, 8, 40, 32, 80 and 10 from the method, and the swapped_mirror fault of signoff/opamp.toml must fail it.
      - closed
    * - 9
@@ -118,6 +118,18 @@ A third review swept the reference over the crossings of the range and probed th
      - Fix
      - Covered by
      - Status
+   * - 11
+     - A zero-temperature-coefficient MV1 did not hold the spread. With MV1 at 1 um/20 um and RV of 1400 squares of rppd, the delivered current ran from 2.612 uA at ff, -40 C, 3.0 V, wcs to 4.029 uA at ss, 85 C, 3.6 V, bcs, a spread of 1.54, and other sizes of MV1 gave 1.475 to 1.61. The plan had counted the 1.12 that VGS spreads at a fixed current, but MV1 carries a copy of the multiplier's PTAT current, which falls with the rppd of RB and spreads by 1.88 on its own. Scaled to a least of 2.5 uA the greatest comes to 3.86 uA, above bias_greatest, and scaled to a greatest of 3.75 uA the least falls to 2.43 uA.
+     - high
+     - The reference is sized on a sweep of the whole cell at every crossing, aiming at a spread of 1.45, and a crossing still out after three recorded attempts is listed in signoff/pending with its figure. The redesign delivers the weighted sum of the PTAT and the VGS/R currents (doc/opamp_bias.rst, Redesign over the range).
+     - The sweep of the redesigned schematic on commit f8476a9 (doc/bias_sweep.out) gives 2.639 uA at ff, 85 C, 3.0 V, wcs to 3.674 uA at ss, -40 C, 3.6 V, bcs, a spread of 1.392, inside the aimed 2.6 uA to 3.75 uA. The other benches at the crossings and the extracted block come with the crossings study (todo:study:crossings of signoff/pending).
+     - met on the schematic, crossings study open
+   * - 12
+     - The corners added for the extremes of the reference were not at its extremes. With MV1 at 1 um/20 um the planned corner ss, -40 C, bcs gave 3.801 uA where ss, 85 C, 3.6 V, bcs gave 4.029 uA, and the planned ff, 85 C, wcs gave 2.712 uA where ff, -40 C, 3.0 V, wcs gave 2.612 uA, so the sign-off would have judged idd and bias_greatest away from their worst case. On the redesigned reference the least (ff, 85 C, 3.0 V, wcs) and the greatest (ss, -40 C, 3.6 V, bcs) again lie at none of tt, ss_cold and ff_hot.
+     - high
+     - The corners for the extremes are picked once the reference is sized, from the operating-point sweep of the bias bench at every crossing. make test runs that sweep on the committed netlists in cells/ and fails when the least or the greatest lies at a crossing that no [[corner]] of signoff/opamp.toml matches in process, temperature, supply and passives (doc/opamp_bias.rst, Sweep over the range). A corner at each of the two crossings is to be added to signoff/opamp.toml.
+     - tests/corners.test (case corners-extremes-covered) runs the check on the committed design. tests/bias_sweep.test plants sweeps with the least and then the greatest at a crossing outside the corners, against a covered corner in both orders of two unequal currents (bias-sweep-check-least-outside, bias-sweep-check-least-covered, bias-sweep-check-greatest-outside, bias-sweep-check-greatest-covered), both extremes covered (bias-sweep-check-both-covered), a corner one condition away (bias-sweep-covering-one-off, bias-sweep-check-res-off), a missing crossing (bias-sweep-check-missing-crossing) and a missing or garbled configuration (bias-sweep-check-config-absent, bias-sweep-check-config-garbled, bias-sweep-check-config-no-corners).
+     - open
    * - 13
      - The bandwidth knob traded phase margin for little bandwidth. Widening the pair from 117.6 um to 188 um gained 11.76 to 12.34 MHz for 67.8 to 62.9 deg at the greatest-current corner, where a fifth unit of M5 gained 10.11 to 11.76 MHz for 70.4 to 67.8 deg.
      - medium

@@ -436,6 +436,16 @@ The extracted currents lie within 1 nA of the schematic ones, so the layout adds
 
 These are the bias bench alone. The crossings of ac, slew, op and enable remain open under ``todo:study:crossings`` of ``signoff/pending``.
 
+The sign-off must hold a corner where the reference delivers its least and its greatest current, so ``make test`` runs the sweep on the committed design and checks where the two fall. ``tests/corners.test`` (case corners-extremes-covered) runs ``tools/bias_sweep.tcl -j 2 --cells cells --check signoff/opamp.toml`` on the schematic netlists of ``cells/``, in a scratch folder of its own, and ``make bias-check`` runs the same into ``build/bias_check``. A crossing is covered by a ``[[corner]]`` of ``signoff/opamp.toml`` or its includes with the same process, temperature, supply and passives, whatever its name, so ``ss_m40_3v0_wcs`` is covered by ss_cold. The check prints a line for the least and for the greatest with the crossing, its current and the covering corner, then a verdict line. It exits 1 when either extreme lies at no corner of the sign-off, and also when the configuration or a crossing's figure cannot be read. Where corners tie at an extreme, an uncovered one is named. On the committed design the 23 runs take about 10 s on two cores, and the check fails until the sign-off has corners at ff_85_3v0_wcs (2.639 uA) and ss_m40_3v6_bcs (3.674 uA).
+
+The check's own cases are in ``tests/bias_sweep.test``, on planted sweeps and on the configurations of ``tests/cases/bias_check``:
+
+- bias-sweep-covering-renamed, bias-sweep-covering-typical and bias-sweep-covering-one-off match a crossing to a corner, and a corner one condition away (fs, 86 C, 3.05 V, bcs resistors or bcs capacitors) matches nothing.
+- bias-sweep-check-least-outside, bias-sweep-check-least-covered, bias-sweep-check-greatest-outside and bias-sweep-check-greatest-covered put two unequal currents at a crossing outside the corners and at a corner, in both orders.
+- bias-sweep-check-both-outside, bias-sweep-check-both-covered, bias-sweep-check-res-off, bias-sweep-check-renamed and bias-sweep-check-tie judge whole sweeps, and bias-sweep-check-unknown-corner refuses a current of a corner that the sweep does not hold.
+- bias-sweep-check-config-absent, bias-sweep-check-config-garbled, bias-sweep-check-config-no-corners and bias-sweep-check-config-first refuse a configuration that cannot be read, before any file is written.
+- bias-sweep-check-main-fail, bias-sweep-check-main-pass, bias-sweep-check-missing-crossing and bias-sweep-check-exit run the script with a stand-in signoff, which must exit 1 on an uncovered extreme or a missing crossing and 0 when both extremes are covered.
+
 Start-up and bias_ok
 --------------------
 

@@ -8,10 +8,13 @@ set corners [concat {tt ss_cold ff_hot} $names]
 # PLANTED FIGURES
 # A values.csv as signoff sim writes it for the bias bench, the delivered current of each
 # corner 2.5 uA plus a hundredth for each place in the list, the own current 9 uA.
-proc values_text {{changes {}} {netlist schematic}} {
+proc values_text {{changes {}} {netlist schematic} {names {}}} {
+    if {![llength $names]} {
+        set names $::corners
+    }
     set lines [list "row,where,value,unit,netlist"]
     set index 0
-    foreach corner $::corners {
+    foreach corner $names {
         set delivered [format %.3f [expr {2.5 + 0.01 * $index}]]
         set own 9.0
         if {[dict exists $changes $corner]} {
@@ -52,8 +55,8 @@ test bias-sweep-crossing-keys {a crossing's passives are written where they are 
 } -result [list "name = \"ff_m40_3v0_wcs\"\nprocess = \"ff\"\nvdd = 3.0\ntemp = -40\nres = \"wcs\"\ncap = \"wcs\"\n" \
     "name = \"fs_tt\"\nprocess = \"fs\"\nvdd = 3.3\ntemp = 27\n"]
 
-test bias-sweep-read-back {the corner reader reads the configuration back as 23 corners} -body {
-    set read [::bias_sweep::write_configuration [file join $scratch config crossings.toml] \
+test bias-sweep-read-back {the corner reader reads the configuration as 23 corners} -body {
+    set read [::bias_sweep::check_configuration [file join $scratch config crossings.toml] \
         [::bias_sweep::crossings] $root]
     set differ {}
     foreach corner [lrange $read 3 end] crossing [::bias_sweep::crossings] {
@@ -69,8 +72,21 @@ test bias-sweep-read-back {the corner reader reads the configuration back as 23 
 test bias-sweep-repeated-name {a crossing named as a corner of the included files stops the sweep} -body {
     set crossings [::bias_sweep::crossings]
     lset crossings 18 [dict replace [lindex $crossings 18] name ss_cold]
-    ::bias_sweep::write_configuration [file join $scratch repeated crossings.toml] $crossings $root
+    ::bias_sweep::check_configuration [file join $scratch repeated crossings.toml] $crossings $root
 } -returnCodes error -match glob -result {bias sweep: corners: */repeated/crossings.toml: corner ss_cold is given twice*}
+
+test bias-sweep-repeated-unwritten {a refused configuration is not written} -body {
+    set crossings [::bias_sweep::crossings]
+    lset crossings 18 [dict replace [lindex $crossings 18] name ss_cold]
+    catch {::bias_sweep::check_configuration [file join $scratch unwritten crossings.toml] $crossings $root}
+    file exists [file join $scratch unwritten]
+} -result 0
+
+test bias-sweep-written {the configuration written is the one checked} -body {
+    set path [file join $scratch written crossings.toml]
+    ::bias_sweep::write_configuration $path [::bias_sweep::crossings]
+    expr {[slurp $path] eq [::bias_sweep::configuration [::bias_sweep::crossings]]}
+} -result 1
 
 # LEAST AND GREATEST
 test bias-sweep-extremes-least-first {least before greatest} -body {
@@ -103,7 +119,7 @@ test bias-sweep-read-extracted {extracted figures are read when the layout is as
 
 test bias-sweep-printout {the table gives every corner's conditions and the least, greatest and spread} -body {
     set figures [read_planted printout [values_text {ff_85_3v0_wcs {2.118 9.575} ss_m40_3v6_bcs {3.477 5.079}}]]
-    set read [::bias_sweep::write_configuration [file join $scratch printout crossings.toml] \
+    set read [::bias_sweep::check_configuration [file join $scratch printout crossings.toml] \
         [::bias_sweep::crossings] $root]
     set lines [::bias_sweep::printout $read $figures {heading}]
     list [llength $lines] [lindex $lines 2] [lindex $lines 18] [lindex $lines 23] [lrange $lines end-2 end]
@@ -232,13 +248,269 @@ test bias-sweep-layout-missing {a signoff run without its layout fails} -body {
 } -returnCodes error -match glob -result {bias sweep: there is no layout */no-layout/opamp_bias.gds to extract; run make first}
 
 # ARGUMENTS
-test bias-sweep-jobs {a count of jobs below one is refused} -body {
-    ::bias_sweep::main {-j 0}
-} -returnCodes error -result {bias sweep: -j takes a whole number of at least 1, not 0}
+# main runs with the sweep's folder and the files of the signoff run in the scratch folder,
+# and with a signoff on PATH that refuses, so that a check that is lost starts no sweep.
+proc main_in_scratch {name arguments} {
+    set folder [file join $::scratch main-$name]
+    set refusing [file join $::scratch refusing]
+    if {![file exists [file join $refusing signoff]]} {
+        write [file join $refusing signoff] "#!/bin/sh\necho 'SIGNOFF ERROR: stand-in'\nexit 2\n"
+        file attributes [file join $refusing signoff] -permissions 0755
+    }
+    set saved [list $::bias_sweep::folder $::bias_sweep::layout $::bias_sweep::signed [pwd] $::env(PATH)]
+    set ::bias_sweep::folder $folder
+    set ::bias_sweep::layout [file join $folder absent opamp_bias.gds]
+    set ::bias_sweep::signed [file join $folder absent opamp_bias.spice]
+    set ::env(PATH) "$refusing:$::env(PATH)"
+    try {
+        return -code [catch {::bias_sweep::main $arguments} message] $message
+    } finally {
+        lassign $saved ::bias_sweep::folder ::bias_sweep::layout ::bias_sweep::signed directory ::env(PATH)
+        cd $directory
+    }
+}
 
-test bias-sweep-netlist {an unknown choice of netlists is refused} -body {
-    ::bias_sweep::main {--netlist extracted}
-} -returnCodes error -result {bias sweep: --netlist takes schematic or layout, not extracted}
+# Each misuse is refused before the sweep's folder is touched, with the option named.
+foreach {name arguments message} {
+    jobs-zero       {-j 0}                  {bias sweep: -j must be a whole number from 1 to 9999, not '0'}
+    jobs-past       {-j 10000}              {bias sweep: -j must be a whole number from 1 to 9999, not '10000'}
+    jobs-many       {-j 99999}              {bias sweep: -j must be a whole number from 1 to 9999, not '99999'}
+    jobs-octal      {-j 010}                {bias sweep: -j must be a whole number from 1 to 9999, not '010'}
+    jobs-text       {-j two}                {bias sweep: -j must be a whole number from 1 to 9999, not 'two'}
+    netlist         {--netlist extracted}   {bias sweep: --netlist takes schematic or layout, not extracted}
+} {
+    test bias-sweep-$name "a bad value ($arguments) is refused" -body {
+        main_in_scratch $name $arguments
+    } -returnCodes error -result $message
+}
+
+test bias-sweep-jobs-most {the greatest count of jobs passes the check} -body {
+    ::todamp::options::whole -j 9999
+} -result 9999
+
+foreach {name arguments option} {
+    unknown     {--jobs 2}                      '--jobs'
+    no-value    {--netlist}                     --netlist
+    empty       {-j {}}                         -j
+    twice       {-j 2 -j 3}                     -j
+    netlist-twice {--netlist layout --netlist schematic} --netlist
+} {
+    test bias-sweep-misused-$name "a misused option ($arguments) is named above the usage" -body {
+        catch {main_in_scratch misused-$name $arguments} message
+        set lines [split $message \n]
+        list [llength $lines] [string match "bias sweep: *$option*" [lindex $lines 0]] \
+            [string match "usage: tclsh tools/bias_sweep.tcl *" [lindex $lines 1]]
+    } -result {2 1 1}
+}
+
+# A sweep of the layout before any signoff run must leave the last table in place and write no
+# configuration.
+test bias-sweep-layout-untouched {a sweep of the layout without a signoff run writes and deletes nothing} -body {
+    set folder [file join $scratch main-untouched]
+    write [file join $folder sweep.out] "stale table\n"
+    set code [catch {main_in_scratch untouched {--netlist layout}} message]
+    list $code [string match "bias sweep: no signoff run has extracted opamp_bias*" $message] \
+        [lsort [glob -tails -directory $folder *]] [slurp [file join $folder sweep.out]]
+} -result [list 1 1 sweep.out "stale table\n"]
+
+# CORNERS OF THE SIGN-OFF AT THE EXTREMES
+# The sweep's corners are read as main reads them, so that the cases still hold once the
+# sign-off gains corners. Planted configurations are in tests/cases/bias_check.
+set sweep [::bias_sweep::check_configuration [file join $scratch sweep crossings.toml] \
+    [::bias_sweep::crossings] $root]
+set sweepNames [lmap corner $sweep {dict get $corner name}]
+
+proc planted_config {name} {
+    return [::bias_sweep::signoff_corners [file join $::root tests cases bias_check $name] $::root]
+}
+
+proc swept {name} {
+    foreach corner $::sweep {
+        if {[dict get $corner name] eq $name} {
+            return $corner
+        }
+    }
+    return -code error "no corner $name in the sweep"
+}
+
+# The count of uncovered extremes and the lines of the least, the greatest and the verdict
+proc judged {name changes config} {
+    set path [planted check-$name [values_text $changes schematic $::sweepNames]]
+    set figures [::bias_sweep::read_figures $path $::sweepNames schematic]
+    set delivered [dict map {corner pair} $figures {lindex $pair 0}]
+    set judged [::bias_sweep::judge $::sweep $delivered [planted_config $config]]
+    lassign [::bias_sweep::check_lines $judged $config] lines uncovered
+    return [list $uncovered {*}[lrange $lines 1 end]]
+}
+
+test bias-sweep-covering-renamed {a crossing with the conditions of a corner is covered by it} -body {
+    set corners [planted_config three_corners.toml]
+    lmap name {ss_m40_3v0_wcs ff_85_3v6_bcs ff_85_3v0_wcs tt_wcs} {
+        ::bias_sweep::covering [swept $name] $corners
+    }
+} -result {ss_cold ff_hot {} {}}
+
+test bias-sweep-covering-typical {typical passives left out of a corner cover a crossing's typ} -body {
+    set corners [planted_config three_corners.toml]
+    list [::bias_sweep::covering [dict create process tt temp 27 vdd 3.3 res typ cap typ] $corners] \
+        [::bias_sweep::covering [dict create process tt temp 27.0 vdd 3.30 res typ cap typ] $corners] \
+        [::bias_sweep::covering [swept sf_tt] $corners]
+} -result {tt tt {}}
+
+test bias-sweep-covering-one-off {a corner one condition away covers nothing} -body {
+    set corner [dict create name least_current process ff temp 85 vdd 3.0 res wcs cap wcs]
+    set crossing [swept ff_85_3v0_wcs]
+    set found [list [::bias_sweep::covering $crossing [list $corner]]]
+    foreach {key value} {process fs temp 86 vdd 3.05 res bcs cap bcs} {
+        lappend found [::bias_sweep::covering $crossing [list [dict replace $corner $key $value]]]
+    }
+    set found
+} -result {least_current {} {} {} {} {}}
+
+test bias-sweep-check-least-outside {a least at a crossing below a covered corner fails} -body {
+    judged least-outside {ff_85_3v0_wcs {2.118 9.5} ff_hot {2.119 13.2} ss_cold {3.6 6.0}} three_corners.toml
+} -result {1 {least     2.118 uA at ff_85_3v0_wcs (ff, 85 C, 3.0 V, wcs), no corner of the sign-off} {greatest  3.600 uA at ss_cold (ss, -40 C, 3.0 V, wcs), corner ss_cold} {bias sweep check: FAIL, the least (ff_85_3v0_wcs) lies at no corner of three_corners.toml}}
+
+test bias-sweep-check-least-covered {a covered corner below the crossing holds the least and passes} -body {
+    judged least-covered {ff_85_3v0_wcs {2.119 9.5} ff_hot {2.118 13.2} ss_cold {3.6 6.0}} three_corners.toml
+} -result {0 {least     2.118 uA at ff_hot (ff, 85 C, 3.6 V, bcs), corner ff_hot} {greatest  3.600 uA at ss_cold (ss, -40 C, 3.0 V, wcs), corner ss_cold} {bias sweep check: PASS, the least and the greatest lie at corners of three_corners.toml}}
+
+test bias-sweep-check-greatest-outside {a greatest at a crossing above a covered corner fails} -body {
+    judged greatest-outside {tt {2.1 9.3} ss_m40_3v6_bcs {3.601 4.6} ss_cold {3.600 6.0}} three_corners.toml
+} -result {1 {least     2.100 uA at tt (tt, 27 C, 3.3 V, typ), corner tt} {greatest  3.601 uA at ss_m40_3v6_bcs (ss, -40 C, 3.6 V, bcs), no corner of the sign-off} {bias sweep check: FAIL, the greatest (ss_m40_3v6_bcs) lies at no corner of three_corners.toml}}
+
+test bias-sweep-check-greatest-covered {a covered corner above the crossing holds the greatest and passes} -body {
+    judged greatest-covered {tt {2.1 9.3} ss_m40_3v6_bcs {3.600 4.6} ss_cold {3.601 6.0}} three_corners.toml
+} -result {0 {least     2.100 uA at tt (tt, 27 C, 3.3 V, typ), corner tt} {greatest  3.601 uA at ss_cold (ss, -40 C, 3.0 V, wcs), corner ss_cold} {bias sweep check: PASS, the least and the greatest lie at corners of three_corners.toml}}
+
+test bias-sweep-check-both-outside {a least and a greatest both at crossings outside the corners fail} -body {
+    judged both-outside {ff_85_3v0_wcs {2.418 9.555} ss_m40_3v6_bcs {3.674 4.566}} three_corners.toml
+} -result {2 {least     2.418 uA at ff_85_3v0_wcs (ff, 85 C, 3.0 V, wcs), no corner of the sign-off} {greatest  3.674 uA at ss_m40_3v6_bcs (ss, -40 C, 3.6 V, bcs), no corner of the sign-off} {bias sweep check: FAIL, the least (ff_85_3v0_wcs) and the greatest (ss_m40_3v6_bcs) lie at no corner of three_corners.toml}}
+
+test bias-sweep-check-both-covered {the same sweep passes once a corner sits at each extreme} -body {
+    judged both-covered {ff_85_3v0_wcs {2.418 9.555} ss_m40_3v6_bcs {3.674 4.566}} extremes.toml
+} -result {0 {least     2.418 uA at ff_85_3v0_wcs (ff, 85 C, 3.0 V, wcs), corner least_current} {greatest  3.674 uA at ss_m40_3v6_bcs (ss, -40 C, 3.6 V, bcs), corner greatest_current} {bias sweep check: PASS, the least and the greatest lie at corners of extremes.toml}}
+
+test bias-sweep-check-res-off {a corner at the greatest's conditions but with wcs resistors does not cover it} -body {
+    judged res-off {ff_85_3v0_wcs {2.418 9.555} ss_m40_3v6_bcs {3.674 4.566}} greatest_res_wcs.toml
+} -result {1 {least     2.418 uA at ff_85_3v0_wcs (ff, 85 C, 3.0 V, wcs), corner least_current} {greatest  3.674 uA at ss_m40_3v6_bcs (ss, -40 C, 3.6 V, bcs), no corner of the sign-off} {bias sweep check: FAIL, the greatest (ss_m40_3v6_bcs) lies at no corner of greatest_res_wcs.toml}}
+
+test bias-sweep-check-renamed {extremes at the crossings of ss_cold and ff_hot are covered by them} -body {
+    judged renamed {ss_m40_3v0_wcs {2.0 6.0} ff_85_3v6_bcs {3.7 13.2}} three_corners.toml
+} -result {0 {least     2.000 uA at ss_m40_3v0_wcs (ss, -40 C, 3.0 V, wcs), corner ss_cold} {greatest  3.700 uA at ff_85_3v6_bcs (ff, 85 C, 3.6 V, bcs), corner ff_hot} {bias sweep check: PASS, the least and the greatest lie at corners of three_corners.toml}}
+
+test bias-sweep-check-tie {of two corners at the least an uncovered one is named, in both orders} -body {
+    set corners [planted_config three_corners.toml]
+    lmap delivered {{ss_cold 2.1 ff_85_3v0_wcs 2.1 tt 3.0} {ff_85_3v0_wcs 2.1 ss_cold 2.1 tt 3.0}} {
+        lassign [lindex [::bias_sweep::judge $::sweep $delivered $corners] 0] end corner current cover
+        list $end [dict get $corner name] $cover
+    }
+} -result {{least ff_85_3v0_wcs {}} {least ff_85_3v0_wcs {}}}
+
+test bias-sweep-check-unknown-corner {a current of a corner that the sweep does not hold fails} -body {
+    ::bias_sweep::judge $::sweep {tt 2.1 tt_hot 3.0} [planted_config three_corners.toml]
+} -returnCodes error -result {bias sweep: the sweep gives no conditions for tt_hot}
+
+# MISSING OR GARBLED CONFIGURATION
+foreach {name file message} {
+    absent      absent.toml     {bias sweep: corners: cannot read */bias_check/absent.toml}
+    garbled     garbled.toml    {bias sweep: corners: */bias_check/garbled.toml line 6: vdd must be a number, not "3.0"}
+    no-corners  no_corners.toml {bias sweep: corners: */bias_check/no_corners.toml holds no \[\[corner\]\], nor does any file that it includes}
+} {
+    test bias-sweep-check-config-$name "a configuration that cannot be read ($file) fails" -body {
+        planted_config $file
+    } -returnCodes error -match glob -result $message
+}
+
+# MAIN WITH THE CHECK
+# A stand-in signoff on PATH writes the planted values.csv under --out and exits 1, as signoff
+# sim does with missed rows. main runs from the root, with the configuration given relative to it.
+proc planting {name text} {
+    set folder [file join $::scratch planting-$name]
+    set values [file join $folder values.csv]
+    write $values $text
+    set script "#!/bin/sh\nwhile \[ \$# -gt 0 \]; do \[ \"\$1\" = --out \] && out=\$2; shift; done\n"
+    append script "mkdir -p \"\$out/spec\"\ncp $values \"\$out/spec/values.csv\"\n"
+    append script "echo 'row bias_least, missed'\nexit 1\n"
+    write [file join $folder signoff] $script
+    file attributes [file join $folder signoff] -permissions 0755
+    return $folder
+}
+
+proc check_arguments {name config} {
+    return [list --cells [file join $::root cells] --folder [file join $::scratch check-$name] \
+        --check [file join tests cases bias_check $config]]
+}
+
+proc check_main {name changes config} {
+    set stand_in [planting $name [values_text $changes schematic $::sweepNames]]
+    set saved [list [pwd] $::env(PATH)]
+    set ::env(PATH) "$stand_in:$::env(PATH)"
+    cd $::root
+    try {
+        set code [::bias_sweep::main [check_arguments $name $config]]
+    } finally {
+        lassign $saved directory ::env(PATH)
+        cd $directory
+    }
+    set lines [split [string trim [slurp [file join $::scratch check-$name sweep.out]]] \n]
+    return [list $code {*}[lrange $lines end-2 end]]
+}
+
+test bias-sweep-check-main-fail {main returns 1 and writes the check below the table when an extreme is uncovered} -body {
+    check_main main-fail {ff_85_3v0_wcs {2.418 9.555} ss_m40_3v6_bcs {3.674 4.566}} greatest_res_wcs.toml
+} -match glob -output * -result {1 {least     2.418 uA at ff_85_3v0_wcs (ff, 85 C, 3.0 V, wcs), corner least_current} {greatest  3.674 uA at ss_m40_3v6_bcs (ss, -40 C, 3.6 V, bcs), no corner of the sign-off} {bias sweep check: FAIL, the greatest (ss_m40_3v6_bcs) lies at no corner of tests/cases/bias_check/greatest_res_wcs.toml}}
+
+test bias-sweep-check-main-pass {main returns 0 when both extremes are covered} -body {
+    check_main main-pass {ff_85_3v0_wcs {2.418 9.555} ss_m40_3v6_bcs {3.674 4.566}} extremes.toml
+} -match glob -output * -result {0 * {bias sweep check: PASS, the least and the greatest lie at corners of tests/cases/bias_check/extremes.toml}}
+
+test bias-sweep-check-missing-crossing {a sweep without the figure of one crossing fails the check} -body {
+    check_main missing-crossing {ff_85_3v0_wcs {2.418 9.555} ss_85_3v6_bcs {absent 9.2}} extremes.toml
+} -returnCodes error -match glob -output * -result {bias sweep: */values.csv holds no figure of bias_least at ss_85_3v6_bcs}
+
+# The script's exit status, with the stand-in and the planted figures of the cases above
+proc check_exit {name config} {
+    set stand_in [file join $::scratch planting-$name]
+    set status [catch {exec env PATH=$stand_in:$::env(PATH) [info nameofexecutable] \
+        [file join $::root tools bias_sweep.tcl] {*}[check_arguments exit-$name $config]} output options]
+    return [expr {$status ? [exit_status $options] : 0}]
+}
+
+test bias-sweep-check-exit {the script exits 1 on an uncovered extreme, 1 on a missing crossing and 0 when covered} -body {
+    list [check_exit main-fail greatest_res_wcs.toml] [check_exit missing-crossing extremes.toml] \
+        [check_exit main-pass extremes.toml]
+} -result {1 1 0}
+
+test bias-sweep-check-config-first {a configuration that cannot be read stops main before any file is written} -body {
+    set folder [file join $scratch check-config-first]
+    set code [catch {main_in_scratch config-first [list --folder $folder \
+        --check [file join $root tests cases bias_check garbled.toml]]} message]
+    list $code [string match "bias sweep: corners: *garbled.toml line 6: *" $message] [file exists $folder]
+} -result {1 1 0}
+
+test bias-sweep-cells-layout {--cells is refused with the layout} -body {
+    main_in_scratch cells-layout {--netlist layout --cells cells}
+} -returnCodes error -result {bias sweep: --cells names schematic netlists and cannot go with --netlist layout}
+
+test bias-sweep-cells-empty {a cells folder without opamp_bias.spice is refused} -body {
+    file mkdir [file join $scratch empty-cells]
+    main_in_scratch cells-empty [list --cells [file join $scratch empty-cells]]
+} -returnCodes error -match glob -result {bias sweep: there is no opamp_bias.spice in */empty-cells to sweep}
+
+test bias-sweep-folder-relative {a relative --folder is taken from the caller's folder} -body {
+    set stand_in [planting relative [values_text {} schematic $sweepNames]]
+    set saved [list [pwd] $::env(PATH)]
+    set ::env(PATH) "$stand_in:$::env(PATH)"
+    cd $scratch
+    try {
+        ::bias_sweep::main [list --cells [file join $root cells] --folder relative]
+    } finally {
+        lassign $saved directory ::env(PATH)
+        cd $directory
+    }
+    list [file exists [file join $scratch relative sweep.out]] [file exists [file join $root relative]]
+} -match glob -output * -result {1 0}
 
 file delete -force $scratch
 cleanupTests

@@ -14,7 +14,8 @@ namespace eval ::bias_sweep {
     # Marks of the bias bench where it finds no current: delivered and own
     variable no_delivered -1
     variable no_own 1e6
-    variable usage "usage: tclsh tools/bias_sweep.tcl \[-j N\] \[--netlist schematic|layout\] \[--command TEXT\]"
+    variable usage "usage: tclsh tools/bias_sweep.tcl \[-j N\] \[--netlist schematic|layout\] \[--cells FOLDER\]\
+        \[--folder FOLDER\] \[--check CONFIG\] \[--command TEXT\]"
 }
 
 proc ::bias_sweep::fail {message} {
@@ -70,17 +71,28 @@ proc ::bias_sweep::configuration {crossings} {
     return [join $lines \n]\n
 }
 
-# The configuration is read back as signoff will read it, so a crossing that repeats a corner
-# of the included files stops the sweep before any run.
-proc ::bias_sweep::write_configuration {path crossings root} {
+# The configuration is read as signoff will read it, so a crossing that repeats a corner of the
+# included files stops the sweep before any run. It is read from a temporary copy, so that a
+# refused configuration leaves the sweep's folder as it was.
+proc ::bias_sweep::check_configuration {path crossings root} {
+    set channel [file tempfile temporary]
+    puts -nonewline $channel [configuration $crossings]
+    close $channel
+    try {
+        set read [::todamp::corners::read $temporary $root]
+    } on error message {
+        fail [string map [list $temporary $path] $message]
+    } finally {
+        file delete $temporary
+    }
+    return [dict get $read corners]
+}
+
+proc ::bias_sweep::write_configuration {path crossings} {
     file mkdir [file dirname $path]
     set channel [open $path w]
     puts -nonewline $channel [configuration $crossings]
     close $channel
-    if {[catch {::todamp::corners::read $path $root} read]} {
-        fail $read
-    }
-    return [dict get $read corners]
 }
 
 # SIGNOFF'S FIGURES
@@ -173,6 +185,89 @@ proc ::bias_sweep::printout {corners figures heading} {
     return $lines
 }
 
+# CORNERS OF THE SIGN-OFF AT THE EXTREMES
+proc ::bias_sweep::signoff_corners {path root} {
+    if {[catch {::todamp::corners::read $path $root} read]} {
+        fail $read
+    }
+    return [dict get $read corners]
+}
+
+# A corner of the sign-off covers a crossing when process, temperature, supply and both
+# passives are the same, whatever the corner is called. The reader gives absent passives as typ.
+proc ::bias_sweep::covering {crossing corners} {
+    foreach corner $corners {
+        set same [expr {[dict get $corner process] eq [dict get $crossing process]
+            && [dict get $corner temp] == [dict get $crossing temp]
+            && [dict get $corner vdd] == [dict get $crossing vdd]}]
+        foreach key {res cap} {
+            set same [expr {$same && [dict get $corner $key] eq [dict get $crossing $key]}]
+        }
+        if {$same} {
+            return [dict get $corner name]
+        }
+    }
+    return ""
+}
+
+# judged: least and greatest, each as end, swept corner, current and covering corner ("" for none).
+# Where corners tie at an extreme, an uncovered one is named, so that the order of the sweep
+# cannot hide it.
+proc ::bias_sweep::judge {sweep delivered signoff} {
+    set conditions {}
+    foreach corner $sweep {
+        dict set conditions [dict get $corner name] $corner
+    }
+    lassign [extremes $delivered] least greatest
+    set judged {}
+    foreach {end name} [list least $least greatest $greatest] {
+        set current [dict get $delivered $name]
+        set pick {}
+        dict for {other value} $delivered {
+            if {$value != $current} {
+                continue
+            }
+            if {![dict exists $conditions $other]} {
+                fail "the sweep gives no conditions for $other"
+            }
+            set corner [dict get $conditions $other]
+            set cover [covering $corner $signoff]
+            if {![llength $pick] || $cover eq ""} {
+                set pick [list $end $corner $current $cover]
+            }
+            if {$cover eq ""} {
+                break
+            }
+        }
+        lappend judged $pick
+    }
+    return $judged
+}
+
+# Lines of the check and the count of extremes at no corner
+proc ::bias_sweep::check_lines {judged config} {
+    set lines [list ""]
+    set uncovered {}
+    foreach item $judged {
+        lassign $item end corner current cover
+        set name [dict get $corner name]
+        set where [format "%s, %s C, %s V, %s" [dict get $corner process] [dict get $corner temp] \
+            [dict get $corner vdd] [passives $corner]]
+        set covered [expr {$cover eq "" ? "no corner of the sign-off" : "corner $cover"}]
+        lappend lines [format "%-9s %.3f uA at %s (%s), %s" $end $current $name $where $covered]
+        if {$cover eq ""} {
+            lappend uncovered "the $end ($name)"
+        }
+    }
+    if {[llength $uncovered] == 0} {
+        lappend lines "bias sweep check: PASS, the least and the greatest lie at corners of $config"
+    } else {
+        set verb [expr {[llength $uncovered] == 1 ? "lies" : "lie"}]
+        lappend lines "bias sweep check: FAIL, [join $uncovered { and }] $verb at no corner of $config"
+    }
+    return [list $lines [llength $uncovered]]
+}
+
 # RUN OF SIGNOFF
 # signoff sim exits non-zero when a row is missed, and rows are missed at some crossings, so
 # its exit status decides nothing and the figures in values.csv do.
@@ -252,46 +347,87 @@ proc ::bias_sweep::main {arguments} {
     variable signed
     variable netlists
     variable usage
-    if {[catch {::todamp::options::pairs $arguments [dict create -j 2 --netlist schematic --command ""]} options]} {
-        fail $usage
+    set defaults [dict create -j 2 --netlist schematic --cells $cells --folder $folder --check "" --command ""]
+    if {[catch {::todamp::options::pairs $arguments $defaults} options]} {
+        fail "$options\n$usage"
     }
-    set jobs [dict get $options -j]
-    if {![string is digit -strict $jobs] || $jobs < 1} {
-        fail "-j takes a whole number of at least 1, not $jobs"
+    if {[catch {::todamp::options::whole -j [dict get $options -j]} jobs]} {
+        fail $jobs
     }
     set netlist [dict get $options --netlist]
     if {![dict exists $netlists $netlist]} {
         fail "--netlist takes [join [dict keys $netlists] { or }], not $netlist"
+    }
+    set given [lmap {option value} $arguments {set option}]
+    if {$netlist eq "layout" && "--cells" in $given} {
+        fail "--cells names schematic netlists and cannot go with --netlist layout"
     }
     set command [dict get $options --command]
     if {$command eq ""} {
         set command [concat tclsh tools/bias_sweep.tcl $arguments]
     }
 
+    # PATHS
+    # A path given on the command line is taken from the caller's folder, a default from the root.
+    set paths {}
+    foreach option {--cells --folder --check} {
+        set path [dict get $options $option]
+        if {$option in $given} {
+            set path [file join [pwd] $path]
+        }
+        dict set paths $option $path
+    }
     cd $root
-    set out_path [file join $folder sweep.out]
-    file delete $out_path
-    set corners [write_configuration [file join $folder crossings.toml] [crossings] $root]
+    dict for {option path} $paths {
+        if {$path ne ""} {
+            dict set paths $option [file normalize $path]
+        }
+    }
+    set sweep_folder [dict get $paths --folder]
+    set cells_shown [dict get $options --cells]
+    set config_shown [dict get $options --check]
+
+    # CHECKS BEFORE ANY FILE IS TOUCHED
+    set signoff {}
+    if {$config_shown ne ""} {
+        set signoff [signoff_corners [dict get $paths --check] $root]
+    }
+    if {$netlist eq "schematic" && ![file isfile [file join [dict get $paths --cells] opamp_bias.spice]]} {
+        fail "there is no opamp_bias.spice in $cells_shown to sweep"
+    }
+    set config [file join $sweep_folder crossings.toml]
+    set corners [check_configuration $config [crossings] $root]
     set names [lmap corner $corners {dict get $corner name}]
     set commit [commit $root]
     if {$netlist eq "layout"} {
         check_layout $layout $signed
     }
-    set out [file join $folder signoff]
-    simulate [file join $folder crossings.toml] $out $jobs $netlist [file join $root $cells] [llength $names]
+
+    set out_path [file join $sweep_folder sweep.out]
+    file delete $out_path
+    write_configuration $config [crossings]
+    set out [file join $sweep_folder signoff]
+    simulate $config $out $jobs $netlist [dict get $paths --cells] [llength $names]
     set figures [read_figures [file join $out spec values.csv] $names $netlist]
 
-    set source [expr {$netlist eq "schematic" ? "the schematic netlists of $cells" \
+    set source [expr {$netlist eq "schematic" ? "the schematic netlists of $cells_shown" \
         : "the layout $layout that the last signoff run extracted, extracted again by signoff sim"}]
     set heading [list "written by tools/bias_sweep.tcl from '$command' on commit $commit" \
         "bias bench of opamp_bias under signoff sim on $source, ibias held at VDD - 0.9 V"]
     set lines [printout $corners $figures $heading]
+    set status 0
+    if {$config_shown ne ""} {
+        set delivered [dict map {name pair} $figures {lindex $pair 0}]
+        lassign [check_lines [judge $corners $delivered $signoff] $config_shown] check uncovered
+        lappend lines {*}$check
+        set status [expr {$uncovered ? 1 : 0}]
+    }
     puts ""
     puts [join $lines \n]
     set channel [open $out_path w]
     puts $channel [join $lines \n]
     close $channel
-    return 0
+    return $status
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -1,0 +1,17 @@
+include = "tests/cases/bias_check/three_corners.toml"
+
+[[corner]]
+name = "least_current"
+process = "ff"
+vdd = 3.0
+temp = 85
+res = "wcs"
+cap = "wcs"
+
+[[corner]]
+name = "greatest_current"
+process = "ss"
+vdd = 3.6
+temp = -40
+res = "wcs"
+cap = "bcs"
