@@ -23,7 +23,7 @@ The reference is simulated, not typed into the specification. refine takes opamp
 Conditions of the specification
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Every bench that refine runs, the bias bench and the mismatch samples included, runs at the specification's load, which refine hands to ``signoff sim`` as ``--at cload=``. The supply of each corner is scaled by the ratio of the specification's vdd to the supply of tt, so that a corner keeps its place in the range: a specification at 3.0 V runs tt at 3.0 V, ss_cold at 2.73 V and ff_hot at 3.27 V, in one call of ``signoff sim`` a corner. At 3.3 V the corners keep their own supplies and share one call. refine's first line names the load and the supply of every corner. signoff names each figure's place with the conditions that ``--at`` set (``tt cload=3e-11 sample 4``), and refine reads the place back without them.
+Every bench that refine runs, the mismatch samples included, runs at the specification's load, which refine hands to ``signoff sim`` as ``--at cload=``. The bias bench holds opamp_bias alone with no load, and signoff refuses a condition that no deck of a call reads, so it runs at the supply alone. The supply of each corner is scaled by the ratio of the specification's vdd to the supply of tt, so that a corner keeps its place in the range: a specification at 3.0 V runs tt at 3.0 V, ss_cold at 2.73 V and ff_hot at 3.27 V, in one call of ``signoff sim`` for each supply. At 3.3 V the corners keep their own supplies and share one call. refine's first line names the load and the supply of every corner. signoff names each figure's place with the conditions that ``--at`` set (``tt cload=3e-11 sample 4``), and refine reads the place back without them.
 
 Up to and including commit 137b609 refine left the load out, so every bench ran at the 10 pF of ``benches/conditions.sp`` whatever the specification asked. ``tests/refine.test`` (case refine-conditions-simulated) catches that: refine's simulate on a 30 pF copy of ``design/opamp.spec`` gives the committed cells a rising edge of 2.218 V/us at tt, the same as ``signoff sim`` with ``--at cload=30p``, where the 10 pF default gives 6.11 V/us.
 

@@ -3,7 +3,19 @@ source [file join $root tools bias_sweep.tcl]
 
 set scratch [scratch_folder bias_sweep]
 set names [lmap crossing [::bias_sweep::crossings] {dict get $crossing name}]
-set corners [concat {tt ss_cold ff_hot} $names]
+set signed [lmap corner [dict get [::todamp::corners::read [file join $root signoff opamp.toml] $root] corners] {
+    dict get $corner name
+}]
+set corners [concat $signed $names]
+set count [llength $corners]
+
+# The line of a corner in the printout, and the current that values_text plants there
+proc printed {name own} {
+    set index [lsearch -exact $::corners $name]
+    set corner [lindex [::bias_sweep::crossings] [expr {$index - [llength $::signed]}]]
+    format "%-16s %-8s %8s %8.1f  %-8s %15.3f %9.3f" $name [dict get $corner process] [dict get $corner temp] \
+        [dict get $corner vdd] [::bias_sweep::passives $corner] [expr {2.5 + 0.01 * $index}] $own
+}
 
 # PLANTED FIGURES
 # A values.csv as signoff sim writes it for the bias bench, the delivered current of each
@@ -55,11 +67,11 @@ test bias-sweep-crossing-keys {a crossing's passives are written where they are 
 } -result [list "name = \"ff_m40_3v0_wcs\"\nprocess = \"ff\"\nvdd = 3.0\ntemp = -40\nres = \"wcs\"\ncap = \"wcs\"\n" \
     "name = \"fs_tt\"\nprocess = \"fs\"\nvdd = 3.3\ntemp = 27\n"]
 
-test bias-sweep-read-back {the corner reader reads the configuration as 23 corners} -body {
+test bias-sweep-read-back {the corner reader reads the configuration as the sign-off's corners and the 20 crossings} -body {
     set read [::bias_sweep::check_configuration [file join $scratch config crossings.toml] \
         [::bias_sweep::crossings] $root]
     set differ {}
-    foreach corner [lrange $read 3 end] crossing [::bias_sweep::crossings] {
+    foreach corner [lrange $read [llength $signed] end] crossing [::bias_sweep::crossings] {
         foreach key {name process vdd temp res cap} {
             if {[dict get $corner $key] ne [dict get $crossing $key]} {
                 lappend differ "[dict get $crossing name] $key"
@@ -67,7 +79,7 @@ test bias-sweep-read-back {the corner reader reads the configuration as 23 corne
         }
     }
     list [llength $read] [lmap corner $read {dict get $corner name}] $differ
-} -result [list 23 $corners {}]
+} -result [list $count $corners {}]
 
 test bias-sweep-repeated-name {a crossing named as a corner of the included files stops the sweep} -body {
     set crossings [::bias_sweep::crossings]
@@ -111,22 +123,23 @@ test bias-sweep-extremes-empty {no current to pick from fails} -body {
 test bias-sweep-read {every corner's delivered and own current, in the order of the corners} -body {
     set figures [read_planted good [values_text {ff_hot {2.7077 13.362}}]]
     list [dict size $figures] [dict get $figures tt] [dict get $figures ff_hot] [dict get $figures tt_bcs]
-} -result {23 {2.500 9.0} {2.7077 13.362} {2.720 9.0}}
+} -result [list $count {2.500 9.0} {2.7077 13.362} [list [format %.3f [expr {2.5 + 0.01 * ($count - 1)}]] 9.0]]
 
 test bias-sweep-read-extracted {extracted figures are read when the layout is asked for} -body {
     dict get [read_planted extracted [values_text {} layout] layout] tt_wcs
-} -result {2.710 9.0}
+} -result [list [format %.3f [expr {2.5 + 0.01 * [lsearch $corners tt_wcs]}]] 9.0]
 
 test bias-sweep-printout {the table gives every corner's conditions and the least, greatest and spread} -body {
     set figures [read_planted printout [values_text {ff_85_3v0_wcs {2.118 9.575} ss_m40_3v6_bcs {3.477 5.079}}]]
     set read [::bias_sweep::check_configuration [file join $scratch printout crossings.toml] \
         [::bias_sweep::crossings] $root]
     set lines [::bias_sweep::printout $read $figures {heading}]
-    list [llength $lines] [lindex $lines 2] [lindex $lines 18] [lindex $lines 23] [lrange $lines end-2 end]
-} -result [list 30 \
+    list [llength $lines] [lindex $lines 2] [lindex $lines [expr {3 + [lsearch $corners ff_85_3v0_wcs]}]] \
+        [lindex $lines [expr {3 + [lsearch $corners fs_tt]}]] [lrange $lines end-2 end]
+} -result [list [expr {$count + 7}] \
     "corner           process  temp (C)  VDD (V)  passives  delivered (uA)  own (uA)" \
     "ff_85_3v0_wcs    ff             85      3.0  wcs                2.118     9.575" \
-    "fs_tt            fs             27      3.3  typ                2.700     9.000" \
+    [printed fs_tt 9.0] \
     {{least delivered current     2.118 uA at ff_85_3v0_wcs} {greatest delivered current  3.477 uA at ss_m40_3v6_bcs} {spread, greatest over least 1.642}}]
 
 # MISSING OR GARBLED
@@ -202,7 +215,7 @@ proc simulate_with {folder} {
     set ::env(PATH) "$folder:$saved"
     set out [file join $::scratch run-[file tail $folder] signoff]
     try {
-        ::bias_sweep::simulate config.toml $out 2 schematic cells 23
+        ::bias_sweep::simulate config.toml $out 2 schematic cells $::count
     } finally {
         set ::env(PATH) $saved
     }
@@ -211,8 +224,8 @@ proc simulate_with {folder} {
 
 test bias-sweep-missed-rows {signoff's exit status of a missed row leaves the figures to decide} -body {
     simulate_with [stand_in "row bias_least, missed" 1]
-} -match glob -output {bias sweep: 23 runs of the bias bench planned, 2 at once: signoff sim config.toml bias*row bias_least, missed
-bias sweep: signoff sim exited 1, *} -result 1
+} -match glob -output "bias sweep: $count runs of the bias bench planned, 2 at once: signoff sim config.toml bias*row bias_least, missed
+bias sweep: signoff sim exited 1, *" -result 1
 
 test bias-sweep-signoff-error {a line SIGNOFF ERROR fails the run} -body {
     simulate_with [stand_in "SIGNOFF ERROR: cannot read config.toml" 2]

@@ -119,7 +119,7 @@ test reference-range-prediction {the least and greatest predicted over the cross
         $predicted_least $least $predicted_greatest $greatest]
     list [llength $currents] [expr {abs($predicted_least / $least - 1) <= 0.1}] \
         [expr {abs($predicted_greatest / $greatest - 1) <= 0.1}]
-} -result {23 1 1}
+} -result [list [expr {20 + [llength [dict get [::todamp::corners::read [file join $root signoff opamp.toml] $root] corners]]}] 1 1]
 
 # RANGE OF THE FLOOR
 # Over the three corners of opamp.limits.toml, RV of 28 rppd segments from 6 um to 1 mm serves

@@ -6,6 +6,7 @@ set cache [file join $scratch tables]
 set config [file join $root signoff opamp.toml]
 set design [file join $root design opamp.spec]
 set designText [slurp $design]
+set signed [lmap corner [dict get [::todamp::corners::read $config $root] corners] {dict get $corner name}]
 
 # A PATH whose signoff is the stand-in of tests/cases, which copies planted figures
 set standIn [file join $scratch bin]
@@ -24,7 +25,10 @@ proc spec_variant {name from to} {
 
 # PLANTED FIGURES
 # figures: row -> value at every corner, with places -> value pairs to override
-proc planted {name figures {overrides {}} {corners {tt ss_cold ff_hot}}} {
+proc planted {name figures {overrides {}} {corners ""}} {
+    if {![llength $corners]} {
+        set corners $::signed
+    }
     set lines [list "row,where,value,unit,netlist"]
     foreach {row value} $figures {
         foreach corner $corners {
@@ -282,18 +286,18 @@ test refine-failed-run {a run that signoff reports as failed is an error} -body 
 # CONDITIONS OF THE SPECIFICATION
 # Every call of signoff sim, the bias bench and the samples among them, carries the load of the
 # specification, and a supply other than that of tt moves every corner's.
-test refine-conditions-load {every bench runs at the specification's load, and the first line names it} -body {
+test refine-conditions-load {every bench but the bias bench runs at the specification's load, and the first line names it} -body {
     set env(REFINE_PLANTED_LOG) [file join $scratch load.log]
     file delete $env(REFINE_PLANTED_LOG)
     set run [refine_planted [planted load $passing] [planted_mismatch load_mc $passing]]
     unset env(REFINE_PLANTED_LOG)
     set calls [split [string trim [slurp [file join $scratch load.log]]] \n]
     list [dict get $run code] [llength $calls] [llength [lsearch -all $calls "* --at cload=1e-11*"]] \
-        [llength [lsearch -all $calls "* --at vdd=*"]] \
-        [regexp {^refine: load 10 pF; supply tt 3.3 V, ss_cold 3 V, ff_hot 3.6 V\n} [dict get $run stdout]]
-} -result {0 3 3 0 1}
+        [llength [lsearch -all $calls "* bias *--at*"]] [llength [lsearch -all $calls "* --at vdd=*"]] \
+        [regexp {^refine: load 10 pF; supply tt 3.3 V, ss_cold 3 V, ff_hot 3.6 V(, [a-z_]+ 3(.6)? V)*\n} [dict get $run stdout]]
+} -result {0 3 2 0 0 1}
 
-test refine-conditions-supply {a supply of 3.0 V moves every corner by 3.0/3.3, in a call a corner, and the figures are read back} -body {
+test refine-conditions-supply {a supply of 3.0 V moves every corner by 3.0/3.3, in a call for each supply, and the figures are read back} -body {
     set env(REFINE_PLANTED_LOG) [file join $scratch supply.log]
     file delete $env(REFINE_PLANTED_LOG)
     set saved $design
@@ -303,11 +307,13 @@ test refine-conditions-supply {a supply of 3.0 V moves every corner by 3.0/3.3, 
     unset env(REFINE_PLANTED_LOG)
     set calls [split [string trim [slurp [file join $scratch supply.log]]] \n]
     list [dict get $run code] [llength $calls] \
-        [llength [lsearch -all $calls "* --corner ss_cold --at cload=1e-11 --at vdd=2.72727"]] \
-        [llength [lsearch -all $calls "* --corner ff_hot --at cload=1e-11 --at vdd=3.27273"]] \
+        [llength [lsearch -all $calls "* --corner *ss_cold* --at cload=1e-11 --at vdd=2.72727"]] \
+        [llength [lsearch -all $calls "* --corner *ff_hot* --at cload=1e-11 --at vdd=3.27273"]] \
         [llength [lsearch -all $calls "* --corner tt --at cload=1e-11 --at vdd=3"]] \
+        [llength [lsearch -all $calls "sim * bias * --corner tt --at vdd=3"]] \
         [regexp -line {^1 .* 66.3 ff_hot } [dict get $run stdout]]
-} -result {0 7 2 2 3 1}
+} -result [list 0 [expr {2 * [llength [lsort -unique [lmap corner [dict get [::todamp::corners::read $config $root] corners] {
+    dict get $corner vdd}]]] + 1}] 1 1 2 1 1]
 
 test refine-places {a place read back from signoff loses the conditions of --at, and keeps its sample} -body {
     list [::todamp::refine::place "tt cload=3e-11 vdd=3.1"] [::todamp::refine::place "tt cload=3e-11 sample 4"] \
@@ -409,7 +415,7 @@ cap = "wcs"}
 
 test refine-config-corner {a corner that a scratch configuration adds is simulated, measured and sized for} -body {
     set path [scratch_config hot $hot]
-    set corners {tt ss_cold ff_hot ss_hot}
+    set corners [concat $signed ss_hot]
     set env(REFINE_PLANTED_BIAS) [planted hot_bias $delivered {{bias_least ss_hot} 2.55} $corners]
     set env(REFINE_PLANTED_LOG) [file join $scratch hot.log]
     set run [refine_planted [planted hot $passing {{pm ss_hot} 66.2} $corners] \
@@ -620,7 +626,7 @@ test refine-pm-estimate {the phase margin estimate lies within 2 deg of the sche
         }
     }
     list [llength $corners] $problems
-} -result {3 {}}
+} -result [list [llength $signed] {}]
 
 # STARTING FROM A SIZES FILE
 test refine-from-sizes {the knobs read back from the committed sizes give the committed sizes again} -body {

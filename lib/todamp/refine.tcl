@@ -21,6 +21,9 @@ namespace eval ::todamp::refine {
         idd     idd_max max idd_ua
     }
     variable benches {ac slew op}    ;# at every corner and over the samples
+    # The bias bench holds opamp_bias alone, with no load, and signoff refuses a condition
+    # that no deck of the call reads.
+    variable unloaded {bias}
 
     # Role of each device: type, length knob, VDS of its table look-up (vdd2 is VDD/2)
     variable roles {
@@ -417,12 +420,22 @@ proc ::todamp::refine::prepare_work {folder} {
 }
 
 # CONDITIONS
-# Every bench runs at the specification's load and supply. A corner's supply is moved by the
-# ratio of the specification's vdd to that of tt, so that it keeps its place in the range; at
-# the configuration's own supply it is left to the corner.
-proc ::todamp::refine::conditions {context corner} {
+# Every bench runs at the specification's load and supply, the bias bench at its supply alone.
+# A corner's supply is moved by the ratio of the specification's vdd to that of tt, so that it
+# keeps its place in the range; at the configuration's own supply it is left to the corner.
+proc ::todamp::refine::conditions {context corner {benches {}}} {
+    variable unloaded
     set spec [dict get $context spec]
-    set at [list cload=[format %.6g [dict get $spec cl]]]
+    set at {}
+    set loaded [expr {![llength $benches]}]
+    foreach bench $benches {
+        if {$bench ni $unloaded} {
+            set loaded 1
+        }
+    }
+    if {$loaded} {
+        lappend at cload=[format %.6g [dict get $spec cl]]
+    }
     set ratio [expr {[dict get $spec vdd] / [dict get $context corners tt vdd]}]
     if {abs($ratio - 1) > 1e-9} {
         lappend at vdd=[format %.6g [expr {[dict get $context corners $corner vdd] * $ratio}]]
@@ -468,7 +481,7 @@ proc ::todamp::refine::simulate {context sizes folder workers benches samples wa
     set corners [expr {$samples > 0 ? "tt" : [dict keys [dict get $context corners]]}]
     set groups {}
     foreach corner $corners {
-        dict lappend groups [conditions $context $corner] $corner
+        dict lappend groups [conditions $context $corner $benches] $corner
     }
     set values {}
     set runs 0
