@@ -509,11 +509,11 @@ foreach {name from to message} {
 test refine-estimates {estimates of the committed sizes agree with the committed run's simulation} -body {
     set lines [split [slurp [file join $root doc refine.out]] \n]
     set last [lindex [lsearch -all -inline -regexp $lines {^[0-9]+ }] end]
-    set cells [regexp -all -inline {(\S+) +(\S+) +(tt|ss_cold|ff_hot)} $last]
+    set cells [regexp -all -inline "(\\S+) +(\\S+) +([join $signed |])( |\$)" $last]
     set context [committed_context]
     set sizes [::todamp::sizes::read [file join $root design opamp_sizes.json]]
     set problems {}
-    foreach {- estimate simulated where} $cells figure {gain_db gbw_mhz pm_deg sr_rise_vus sr_fall_vus idd_ua} {
+    foreach {- estimate simulated where -} $cells figure {gain_db gbw_mhz pm_deg sr_rise_vus sr_fall_vus idd_ua} {
         set again [dict get [::todamp::refine::estimate $context $sizes $where] $figure]
         if {abs($again / $estimate - 1) > 0.01} {
             lappend problems "$figure at $where: printed $estimate, made again $again"
@@ -523,7 +523,7 @@ test refine-estimates {estimates of the committed sizes agree with the committed
         }
     }
     list [llength $cells] $problems
-} -result {24 {}}
+} -result {30 {}}
 
 # RISING EDGE AGAINST A SECOND SIMULATION
 # The committed cells at tt: the current of M7 from an operating point of the follower at the
@@ -590,6 +590,23 @@ test refine-step-finger-limit {a step never asks for more units than the kit's f
     set fingers [dict get [::todamp::refine::design $context $stepped] devices M7 fingers]
     list [expr {$fingers <= 100}] [expr {[dict get $stepped n7] > [dict get $knobs n7]}]
 } -result {1 1}
+
+test refine-step-gain {a short gain takes the sources to 2 um first, then M3, M4 and M6 longer by the rest of the shortfall} -body {
+    set context [committed_context]
+    lassign [::todamp::refine::knobs_from $context [::todamp::sizes::read [file join $root design opamp_sizes.json]]] \
+        context knobs
+    set found {}
+    foreach row {gain gbw pm sr_rise sr_fall idd} value {79.3 12 70 6 8 90} {
+        foreach corner $signed {
+            dict set found $row $corner $value
+        }
+    }
+    set knobs [dict replace $knobs l_source 1.0 l_load 1.0]
+    lassign [::todamp::refine::step $context $knobs {gain {tt 79.3 80.5}} $found] first
+    lassign [::todamp::refine::step $context $first {gain {tt 79.3 80.5}} $found] second
+    lassign [::todamp::refine::step $context $first {gain {tt 80.2 80.5}} $found] small
+    list [dict get $first l_source] [dict get $first l_load] [dict get $second l_load] [dict get $small l_load]
+} -result {2.0 1.07 1.11 1.07}
 
 test refine-design-m6-fingers {M6 keeps within the kit's finger count and at the current density of M4} -body {
     set context [committed_context]

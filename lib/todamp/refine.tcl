@@ -10,6 +10,8 @@ namespace eval ::todamp::refine {
     # The stretch gain of the specification is held without the margin of the binding rows,
     # with a little for the layout, whose gain lay within 0.1 dB of the schematic's.
     variable stretch_guard_db 0.5
+    variable gain_source_um 2.0      ;# length of M5, M7 and M8 that a short gain takes first
+    variable gain_per_doubling 10.0  ;# dB of gain for each doubling of the length of M3, M4, M6
 
     # Rows that refine chases: name, spec name, sense, figure of signoff
     variable rows {
@@ -657,6 +659,8 @@ proc ::todamp::refine::changes {before after} {
 # Moves the knobs against each missed row, in proportion to its shortfall. found holds the
 # simulated figures, to find where the phase margin binds.
 proc ::todamp::refine::step {context knobs missed found} {
+    variable gain_source_um
+    variable gain_per_doubling
     set peak [dict get $context pair_peak]
     set bandwidth_short [dict exists $missed gbw]
     set sizes [design $context $knobs]
@@ -727,14 +731,19 @@ proc ::todamp::refine::step {context knobs missed found} {
                 }
             }
             gain {
-                if {[dict get $knobs gm_id_load] < 15} {
-                    dict set knobs gm_id_load [expr {min(15.0, [dict get $knobs gm_id_load] * 1.25)}]
-                    continue
+                # The estimates read the gain 2 to 3 dB high, so the step follows the schematic's
+                # (doc/probe/gain_knobs.out). Longer sources add about 0.5 dB at no cost in phase
+                # margin and come first. M3, M4 and M6 then lengthen by the shortfall, at about
+                # 10 dB a doubling, which costs less phase margin per dB than a higher gm/ID of
+                # the load.
+                set short [expr {$wanted - $value}]
+                if {[dict get $base l_source] < $gain_source_um} {
+                    dict set knobs l_source $gain_source_um
+                    set short [expr {$short - 0.5}]
                 }
-                if {[dict get $knobs l_load] < 4.0 || [dict get $knobs l_source] < 4.0} {
-                    foreach knob {l_load l_source} {
-                        dict set knobs $knob [::todamp::sizes::grid [expr {min(4.0, [dict get $knobs $knob] * 1.5)}]]
-                    }
+                if {$short > 0 && [dict get $base l_load] < 4.0} {
+                    dict set knobs l_load [::todamp::sizes::grid [expr {min(4.0,
+                        [dict get $base l_load] * 2 ** (($short + 0.3) / $gain_per_doubling))}]]
                 }
             }
         }
@@ -843,11 +852,21 @@ proc ::todamp::refine::start {context} {
 }
 
 # LOOP
-proc ::todamp::refine::cell {estimate simulated where} {
+# A cell of the table: estimate, simulated figure and place, the place as wide as the longest
+# corner's name
+proc ::todamp::refine::cell {estimate simulated where width} {
     if {$estimate eq "-"} {
-        return [format "%7s %7.4g %-7s" - $simulated $where]
+        return [format "%7s %7.4g %-*s" - $simulated $width $where]
     }
-    return [format "%7.4g %7.4g %-7s" $estimate $simulated $where]
+    return [format "%7.4g %7.4g %-*s" $estimate $simulated $width $where]
+}
+
+proc ::todamp::refine::place_width {context} {
+    set width 7
+    foreach name [dict keys [dict get $context corners]] {
+        set width [expr {max($width, [string length $name])}]
+    }
+    return $width
 }
 
 # Fewer rows missed is better, then the smaller sum of shortfalls
@@ -997,10 +1016,11 @@ proc ::todamp::refine::samples {context sizes folder workers report} {
     variable benches
     lassign [simulate $context $sizes $folder $workers $benches 30 [wanted $context 30]] found - count
     set missed [short $context $found _mc 1]
+    set width [place_width $context]
     set line [format "%-4s %-40s" "" "30 mismatch samples at tt"]
     foreach {row - sense -} $rows {
         lassign [worst [dict get $found ${row}_mc] $sense] where value
-        append line [format " %23s" [cell - $value "#[lindex $where end]"]]
+        append line " [cell - $value "#[lindex $where end]" $width]"
     }
     return [list $missed $found $count $line]
 }
@@ -1015,9 +1035,10 @@ proc ::todamp::refine::run {context knobs iterations workers report} {
     set best ""
     set passed ""
     set changed "start"
+    set width [place_width $context]
     set header [format "%-4s %-40s" it changed]
     foreach {row - - -} $rows {
-        append header [format " %23s" "$row est/sim where"]
+        append header [format " %*s" [expr {16 + $width}] "$row est/sim where"]
     }
     {*}$report "$header   runs"
     set visited [list $knobs]
@@ -1034,7 +1055,7 @@ proc ::todamp::refine::run {context knobs iterations workers report} {
         foreach {row - sense figure} $rows {
             lassign [worst [dict get $found $row] $sense] where value
             set estimate [dict get [estimate $context $sizes $where] $figure]
-            append line [format " %23s" [cell $estimate $value $where]]
+            append line " [cell $estimate $value $where $width]"
         }
         {*}$report "$line   [dict get $context runs]"
 
