@@ -36,7 +36,7 @@ XMS2_8 ms2_7 vss ms2_8 vdd sg13_hv_pmos w=0.5u l=10u ng=1
 XMS2_9 ms2_8 vss ms2_9 vdd sg13_hv_pmos w=0.5u l=10u ng=1
 XMS2_10 ms2_9 vss vdd vdd sg13_hv_pmos w=0.5u l=10u ng=1
 XMS3 s nb vss vss sg13_hv_nmos w=20u l=1u ng=2
-XMD1 d ibias vdd vdd sg13_hv_pmos w=3.85u l=1u ng=1
+XMD1 d ibias vdd vdd sg13_hv_pmos w=7.27u l=2u ng=1
 XMD2 e d vss vss sg13_hv_nmos w=2u l=1u ng=1
 XMD3 e vss vdd vdd sg13_hv_pmos w=0.3u l=10u ng=1
 XMO1 bias_ok e vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1
