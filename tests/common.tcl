@@ -5,6 +5,12 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set tool [file join $root bin todampsizer]
 lappend auto_path [file join $root lib]
 
+# The test files that size from the tables share one cache, so that a table is swept once in
+# a run of make test. A table holds the device, corner and conditions that it was swept at,
+# and one that differs from what a test asks is swept again. Two test files that sweep the same
+# table at once would share its run folder, so they run one after the other.
+set testTables [file join $root build test-tables]
+
 # Each test file gets one scratch folder, made empty at the start and removed by cleanup.
 proc scratch_folder {name} {
     set temporary [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]

@@ -3,7 +3,7 @@ package require todamp
 
 set scratch [scratch_folder reference]
 set limits [file join $root signoff opamp.limits.toml]
-set cache [file join $scratch tables]
+set cache $testTables
 
 # The current through M8 of the committed sizes, fed by opamp_bias of the committed sizes, and
 # the cell's own supply current, from a direct ngspice operating point at tt with the kit's models

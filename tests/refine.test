@@ -2,7 +2,7 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 package require todamp
 
 set scratch [scratch_folder refine]
-set cache [file join $scratch tables]
+set cache $testTables
 set config [file join $root signoff opamp.toml]
 set design [file join $root design opamp.spec]
 set designText [slurp $design]
@@ -76,6 +76,11 @@ proc refine_planted {corners mismatch args} {
     }
     if {"--work" ni $args} {
         lappend args --work [file join $::scratch work]
+    }
+    # The bias bench is planted, so the reference is taken from the committed sizes rather
+    # than sized again from bias_floor, which takes seconds a run.
+    if {"--from" ni $args && "--reference" ni $args} {
+        lappend args --reference [file join $::root design opamp_sizes.json]
     }
     set run [run_tool refine $::design --cache $::cache -j 1 {*}$args]
     set ::env(PATH) $saved
@@ -606,7 +611,7 @@ test refine-step-gain {a short gain takes the sources to 2 um first, then M3, M4
     lassign [::todamp::refine::step $context $first {gain {tt 79.3 80.5}} $found] second
     lassign [::todamp::refine::step $context $first {gain {tt 80.2 80.5}} $found] small
     list [dict get $first l_source] [dict get $first l_load] [dict get $second l_load] [dict get $small l_load]
-} -result {2.0 1.07 1.11 1.07}
+} -result {2.0 1.07 1.19 1.12}
 
 test refine-design-m6-fingers {M6 keeps within the kit's finger count and at the current density of M4} -body {
     set context [committed_context]

@@ -6,7 +6,7 @@ set cases [file join $root tests cases]
 set report [file join $cases course_report.spec]
 set rule [file join $cases course_report_rule.spec]
 set ruleText [slurp $rule]
-set cache [file join $scratch tables]
+set cache $testTables
 
 # SPECIFICATION FILES
 # Each edit replaces text that occurs exactly once, so a variant can never equal its base.

@@ -21,7 +21,8 @@ proc ::todamp::refine::loop {node where} {
         "the loop's unity-gain crossing $where"]
     set phase 0.0
     set previous [response {*}$values 1.0]
-    set steps 100
+    # Each step turns the phase by well under 180 deg, so the sum unwraps it exactly.
+    set steps 25
     for {set step 1} {$step <= $steps} {incr step} {
         set here [response {*}$values [expr {$crossing ** ($step / double($steps))}]]
         lassign [divide $here $previous] re im

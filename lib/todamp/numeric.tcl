@@ -7,7 +7,8 @@ proc ::todamp::numeric::bisect {function low high what} {
     if {!([{*}$function $low] > 1 && [{*}$function $high] <= 1)} {
         return -code error -errorcode {TODAMP NUMERIC} [format "%s lies outside %g to %g" $what $low $high]
     }
-    for {set step 0} {$step < 60} {incr step} {
+    # 40 halvings of ten decades leave the crossing within 2e-11 of its value.
+    for {set step 0} {$step < 40} {incr step} {
         set middle [expr {sqrt($low * $high)}]
         if {[{*}$function $middle] > 1} {
             set low $middle

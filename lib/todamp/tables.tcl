@@ -215,16 +215,17 @@ proc ::todamp::tables::load {path expected points} {
     if {[llength $rows] != $wanted_rows} {
         fail "$path holds [llength $rows] rows, not $wanted_rows"
     }
+    # Every row as write_table writes it: the numbers of every column, one space apart
+    set value {[-+]?[0-9]+\.[0-9]+(?:e[-+][0-9]+)?}
+    set pattern "^${value}(?: ${value}){[expr {[llength $columns] - 1}]}\$"
     set table {}
     set number $count
     foreach row $rows {
         incr number
-        set values [regexp -all -inline {\S+} $row]
-        if {[llength $values] != [llength $columns]
-                || [lsearch -not -regexp $values {^[-+]?[0-9]+\.[0-9]+(e[-+][0-9]+)?$}] >= 0} {
+        if {![regexp $pattern $row]} {
             fail "$path line $number cannot be read: '$row'"
         }
-        lappend table $values
+        lappend table [split $row " "]
     }
     return $table
 }
@@ -392,14 +393,21 @@ proc ::todamp::tables::sweep {limits devices corner_names lengths workers cache 
 
 # LOOK-UP
 # Columns of the rows at one VDS and VSB, in VGS order
-proc ::todamp::tables::curve {table vds vsb} {
-    set curve {}
+# The curves of a table at VSB = 0, keyed by each VDS of the sweep, in one pass
+proc ::todamp::tables::curves {table} {
+    variable vds_list
+    set keys {}
+    foreach vds $vds_list {
+        dict set keys [format %.4f $vds] $vds
+        dict set found $vds {}
+    }
     foreach row $table {
-        if {abs([lindex $row 1] - $vds) < 1e-6 && abs([lindex $row 2] - $vsb) < 1e-6} {
-            lappend curve $row
+        lassign $row - vds vsb
+        if {abs($vsb) < 1e-6 && [dict exists $keys $vds]} {
+            dict lappend found [dict get $keys $vds] $row
         }
     }
-    return $curve
+    return $found
 }
 
 proc ::todamp::tables::blend {one other fraction} {
@@ -544,12 +552,13 @@ proc ::todamp::tables::point {limits cache device corner_name length_um vds by v
     foreach length $needed {
         set path [path $cache $device $corner $length]
         if {![info exists loaded($path)]} {
-            sweep $limits [list $device] [list $corner_name] [list $length] 1 $cache "" $report
-            set table [load $path [header $device $corner $length $sums $step] [points $corner $step]]
-            set loaded($path) {}
-            foreach vds_row $::todamp::tables::vds_list {
-                dict set loaded($path) $vds_row [curve $table $vds_row 0]
+            # A table that loads needs no sweep, which would load it once more to check it.
+            set header [header $device $corner $length $sums $step]
+            if {[catch {load $path $header [points $corner $step]} table]} {
+                sweep $limits [list $device] [list $corner_name] [list $length] 1 $cache "" $report
+                set table [load $path $header [points $corner $step]]
             }
+            set loaded($path) [curves $table]
         }
         lappend rows [at_vds $loaded($path) $vds $by $value "[model $device] at $corner_name, L = [length_text $length] um"]
     }
