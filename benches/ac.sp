@@ -24,7 +24,9 @@ Vin inp 0 dc {vdd/2} ac 1
 set num_threads=1
 
 * MEASURE
-ac dec 100 1 1G
+* 20 points a decade read the crossing within 0.11 % of 100 points a decade, wherever
+* it falls between two points (doc/opamp.rst, Bench run times).
+ac dec 20 1 1G
 
 let loop = v(out)/(v(inp) - v(inn))
 let magnitude = db(loop)
