@@ -127,12 +127,18 @@ A third review swept the reference over the crossings of the range and probed th
    * - 12
      - The corners added for the extremes of the reference were not at its extremes. With MV1 at 1 um/20 um the planned corner ss, -40 C, bcs gave 3.801 uA where ss, 85 C, 3.6 V, bcs gave 4.029 uA, and the planned ff, 85 C, wcs gave 2.712 uA where ff, -40 C, 3.0 V, wcs gave 2.612 uA, so the sign-off would have judged idd and bias_greatest away from their worst case. On the redesigned reference the least (ff, 85 C, 3.0 V, wcs) and the greatest (ss, -40 C, 3.6 V, bcs) again lie at none of tt, ss_cold and ff_hot.
      - high
-     - The corners for the extremes are picked once the reference is sized, from the operating-point sweep of the bias bench at every crossing. make test runs that sweep on the committed netlists in cells/ and fails when the least or the greatest lies at a crossing that no [[corner]] of signoff/opamp.toml matches in process, temperature, supply and passives (doc/opamp_bias.rst, Sweep over the range). A corner at each of the two crossings is to be added to signoff/opamp.toml.
-     - tests/corners.test (case corners-extremes-covered) runs the check on the committed design. tests/bias_sweep.test plants sweeps with the least and then the greatest at a crossing outside the corners, against a covered corner in both orders of two unequal currents (bias-sweep-check-least-outside, bias-sweep-check-least-covered, bias-sweep-check-greatest-outside, bias-sweep-check-greatest-covered), both extremes covered (bias-sweep-check-both-covered), a corner one condition away (bias-sweep-covering-one-off, bias-sweep-check-res-off), a missing crossing (bias-sweep-check-missing-crossing) and a missing or garbled configuration (bias-sweep-check-config-absent, bias-sweep-check-config-garbled, bias-sweep-check-config-no-corners).
-     - open
+     - The corners for the extremes are picked once the reference is sized, from the operating-point sweep of the bias bench at every crossing, and signoff/opamp.toml holds them as least_current (ff, 85 C, 3.0 V, wcs) and greatest_current (ss, -40 C, 3.6 V, bcs). make test runs that sweep on the committed netlists in cells/ and fails when the least or the greatest lies at a crossing that no [[corner]] of signoff/opamp.toml matches in process, temperature, supply and passives (doc/opamp_bias.rst, Sweep over the range).
+     - tests/corners.test (case corners-extremes-covered) runs the check on the committed design. tests/bias_sweep.test plants sweeps with the least and then the greatest at a crossing outside the corners, against a covered corner in both orders of two unequal currents (bias-sweep-check-least-outside, bias-sweep-check-least-covered, bias-sweep-check-greatest-outside, bias-sweep-check-greatest-covered), both extremes covered (bias-sweep-check-both-covered), a corner one condition away (bias-sweep-covering-one-off, bias-sweep-check-res-off), a missing crossing (bias-sweep-check-missing-crossing) and a missing or garbled configuration (bias-sweep-check-config-absent, bias-sweep-check-config-garbled, bias-sweep-check-config-no-corners). The signoff run on commit e05bd1b holds every row at the two corners (doc/refine.rst, The design after extraction).
+     - closed
    * - 13
      - The bandwidth knob traded phase margin for little bandwidth. Widening the pair from 117.6 um to 188 um gained 11.76 to 12.34 MHz for 67.8 to 62.9 deg at the greatest-current corner, where a fifth unit of M5 gained 10.11 to 11.76 MHz for 70.4 to 67.8 deg.
      - medium
      - A short bandwidth takes the knob that loses the least phase margin per MHz gained, one more unit of M5 or a tenth more gm/ID of the pair, from refine's estimates at the corner where the simulated phase margin binds (doc/refine.rst, Steps).
      - tests/refine.test: refine-bandwidth-knob picks the cheaper knob with the costs in both orders, and refine-bandwidth-finding-13 finds a unit of M5 cheaper than a wider pair on the committed sizes at ff_hot. The score of refine over nine specifications of our own (doc/refine.rst, Score over our own specifications).
+     - closed
+   * - 14
+     - The tail's line of the current budget was about 18 % short. At 85 C the pair's gm/ID is 17 to 18, not 20, so 11.4 uA of tail gave 10.1 MHz at the least delivered current where 11 MHz was planned.
+     - low
+     - refine sizes the units of M5 and M7 on the least delivered current of all corners of the sign-off, which is now least_current itself, and holds the bandwidth and the supply current there and at greatest_current with 10 % margin on the schematic. The amplifier was sized again at the five corners (doc/refine.rst, Committed run): 3 units in M5 and 26 in M7.
+     - The rows gbw and idd at the five corners in every signoff run. On commit e05bd1b: gbw 10.93 MHz at least_current (16.44 MHz at tt, 22.45 MHz at ss_cold, 13.55 MHz at ff_hot, 25.27 MHz at greatest_current), and idd 120.54 uA at greatest_current (102.13 uA at tt, 95.75 uA at ss_cold, 109.20 uA at ff_hot, 86.21 uA at least_current).
      - closed

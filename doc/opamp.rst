@@ -20,46 +20,46 @@ The sizes in ``design/opamp_sizes.json`` are written by ``todampsizer refine`` f
      - Current at the least bias
    * - M1, M2
      - sg13_hv_pmos
-     - 51.06/0.5
-     - 6
-     - 2.943 uA
+     - 68.64/0.5
+     - 8
+     - 3.958 uA
    * - M3, M4
      - sg13_hv_nmos
-     - 1.94/1
+     - 2.76/1.07
      - 2
-     - 2.943 uA
+     - 3.958 uA
    * - M5
      - sg13_hv_pmos
-     - 7.7/1
-     - 2
-     - 5.886 uA
+     - 21.81/2
+     - 3
+     - 7.916 uA
    * - M6
      - sg13_hv_nmos
-     - 42.68/1
-     - 44
-     - 64.74 uA
+     - 47.95/1.07
+     - 35
+     - 68.61 uA
    * - M7
      - sg13_hv_pmos
-     - 84.7/1
-     - 22
-     - 64.74 uA
+     - 189.02/2
+     - 26
+     - 68.61 uA
    * - M8
      - sg13_hv_pmos
-     - 3.85/1
+     - 7.27/2
      - 1
-     - 2.943 uA
+     - 2.639 uA
    * - Cc
      - cap_cmim
-     - 22.21 x 22.21
+     - 25.53 x 25.53
      -
-     - 0.74 pF typical, 0.81 pF at wcs
+     - 0.98 pF typical, 1.08 pF at wcs
    * - Rz
      - rppd
-     - 8 x (1 x 10.7)
+     - 6 x (1 x 10.44)
      -
-     - 22.3 kOhm typical
+     - 16.3 kOhm typical
 
-The currents are those at the least current that opamp_bias delivers over the three corners, 2.943 uA at ss_cold, which refine measures with the bias bench. The whole amplifier then takes 73.6 uA, and the reference its own 5.9 uA to 12.4 uA on top (``doc/refine.out``). M3, M4 and M6 work at gm/ID = 10, which refine chose over 12 because the smaller devices let Cc shrink (``doc/refine.rst``). Over the range the reference delivers as little as 2.639 uA (``doc/opamp_bias.rst``), 10 % below the current on which the amplifier is sized, and the amplifier has not yet been simulated at those crossings.
+The currents are those at the least current that opamp_bias delivers over the five corners of the sign-off, 2.639 uA at least_current (ff, 85 C, 3.0 V, wcs), which refine measures with the bias bench. The whole amplifier then takes 79.2 uA, and the reference its own 3.7 uA to 12.4 uA on top (``doc/refine.out``). M3, M4 and M6 work at gm/ID = 10. They are 1.07 um long and M5, M7 and M8 2 um, which lifts the gain over the 80 dB of the stretch row gain_80 at every corner (``doc/refine.rst``). least_current is the least current of the whole range on the schematic (``doc/opamp_bias.rst``, Sweep over the range), so the amplifier is sized where its slew rate and bandwidth are least.
 
 Hand sizing
 -----------
@@ -432,22 +432,161 @@ We left two other ways to shorten the runs:
 
 The faults check of ``signoff run`` runs the enable bench on the no_startup fault. That build needs ``make`` and ``signoff run``, which we did not start, so the new enable deck has not run on the fault. ``tests/enable.test``, whose en-low case runs the deck with the reference held off, passes.
 
-Time of the spec check
-~~~~~~~~~~~~~~~~~~~~~~
+Sweep points and the enable clock
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``signoff/opamp.toml`` runs ac, slew, op and enable at each corner and on 30 samples at tt, offset on the 30 samples only, and psrr, pd, bias and startup at each corner. From the CPU seconds per run of ``doc/probe/bench_steps.out``, with each sample taking the time of its bench at tt and two more corners the mean of the three, the check needs on two cores at least:
+The ac bench swept ``ac dec 100 1 1G``, 901 points, and now sweeps ``ac dec 20 1 1G``, 181 points. The deck reads the gain and the phase at its first point, 1 Hz, and interpolates the crossing and its phase in log frequency between the two points around it, so only the crossing depends on the grid. ``doc/probe/bench_points.sh`` reads the old deck's sweep as the deck would on every coarser grid that the sweep holds. The grids that start past 1 Hz place the crossing elsewhere between their points, so the worst of them bounds the error wherever the crossing falls, in a mismatch sample as well. Over the three corners on the extraction and the five on the schematic, the worst errors against the full sweep were:
 
 .. list-table::
    :header-rows: 1
 
-   * - Decks
+   * - Points a decade
+     - gbw_mhz (%)
+     - pm_deg (%)
+   * - 10
+     - -0.432
+     - -0.156
+   * - 20
+     - -0.104
+     - -0.038
+   * - 25
+     - -0.068
+     - -0.022
+
+The worst crossing is that of ss_cold. At 10 points a decade it can read 0.43 % low, too close to the 0.5 % we allow, so the deck takes 20. The planted resonance of ``tests/bench_measure.test`` (ac_three_crossings) lies above 0 dB from 22 to 34 MHz (from the parameters of the test), which holds three or four points of the new grid, and still reads as two falling crossings and one rising one. The psrr bench already reads one frequency (``ac lin 1 200k 200k``) and is unchanged.
+
+The enable bench is unchanged, because its clock costs no time points. Every edge of the 10 MHz d_osc was thought to force one, and we tried stopping the clock where the sequencer has nothing to do. ngspice handles the events of d_osc and of the sequencer between analog time points and sets a breakpoint only where an event changes an analog output, here en and clamp through the bridge. Of the 2583 points of the tt run, 9 lie within 1 ps of a clock edge. The points lie in the bursts where en, clamp and bias_ok switch, and at the 200 ns limit elsewhere.
+
+In the trial (enable_paused in the probe), tune follows a PWL, and the clock runs from 1 us before each enable edge to 5 us after a rising one and 1 us after a falling one. A release later than the 5 us of the settle row fails the row in either deck. d_osc of ngspice 45 keeps no phase over a stop and starts again with a rising edge as its control rises, so the control falls 10 ns after a falling edge and rises, in 1 ps, at the time of a due rising edge. At each corner the 295 rising edges that remain lay within 0.1 ps of the running clock's, and the sequencer's 13 events had the same states at times within 0.1 ps. Each step of the control is a breakpoint, after which ngspice starts again with short steps, so the run took 11 % more points and more CPU time, and we did not keep it.
+
+The table comes from ``doc/probe/bench_points.out``, run on commit e05bd1b with uncommitted changes in the tree (among them the new ac deck), on an extraction of the layout then in ``build/gds``, and on the schematic netlists of ``build/cells``, which equal the committed ones. It runs both ac decks, the enable deck and the trial under one ``signoff sim`` at -j 2, on a machine shared with other work, and records the CPU seconds of each run. For enable, Old is the deck and New the trial.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Figure
+     - Old
+     - New
+     - Difference (%)
+     - Old (s)
+     - New (s)
+   * - ac
+     - tt
+     - gain_db
+     - 81.7359
+     - 81.7359
+     - 0
+     - 11.2
+     - 6.8
+   * - ac
+     - tt
+     - gbw_mhz
+     - 16.4396
+     - 16.4327
+     - -0.042
+     - 11.2
+     - 6.8
+   * - ac
+     - tt
+     - pm_deg
+     - 72.1202
+     - 72.0979
+     - -0.031
+     - 11.2
+     - 6.8
+   * - ac
+     - ss_cold
+     - gain_db
+     - 81.7269
+     - 81.7269
+     - 0
+     - 11.2
+     - 6.8
+   * - ac
+     - ss_cold
+     - gbw_mhz
+     - 22.455
+     - 22.4529
+     - -0.009
+     - 11.2
+     - 6.8
+   * - ac
+     - ss_cold
+     - pm_deg
+     - 69.4978
+     - 69.4984
+     - +0.001
+     - 11.2
+     - 6.8
+   * - ac
+     - ff_hot
+     - gain_db
+     - 81.4586
+     - 81.4586
+     - 0
+     - 11.7
+     - 6.9
+   * - ac
+     - ff_hot
+     - gbw_mhz
+     - 13.5542
+     - 13.552
+     - -0.016
+     - 11.7
+     - 6.9
+   * - ac
+     - ff_hot
+     - pm_deg
+     - 67.8376
+     - 67.8215
+     - -0.024
+     - 11.7
+     - 6.9
+   * - enable, trial
+     - tt
+     - settle_us
+     - 1.29661
+     - 1.29661
+     - 0
+     - 46.7
+     - 47.1
+   * - enable, trial
+     - ss_cold
+     - settle_us
+     - 1.41837
+     - 1.41904
+     - +0.047
+     - 50.4
+     - 56.9
+   * - enable, trial
+     - ff_hot
+     - settle_us
+     - 1.27177
+     - 1.27182
+     - +0.004
+     - 39.9
+     - 50.2
+
+The enable runs took 2583, 2663 and 2518 points, and the trial 2863, 2936 and 2790. On the schematic at the five corners of ``signoff/opamp.toml``, gbw_mhz moved by -0.090 % to -0.007 % and pm_deg by -0.037 % to +0.002 %. On the 30 mismatch samples at tt, on another extraction, gain_db did not move, gbw_mhz moved by -0.052 % to -0.005 % and pm_deg by -0.036 % to -0.004 %, sample by sample. The least samples read 15.6417 MHz and 70.9682 deg against 15.6441 MHz and 70.9774 deg. An ac run takes 51 % to 61 % of its old time, not a fifth. A hand run of the tt deck of the probe with ``ac dec 1 1 1G``, 10 points, still took 3.8 s, for the netlist and the operating point, which ngspice reaches by gmin stepping in 929 iterations.
+
+Time of the spec check
+~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff/opamp.toml`` runs ac, slew, op and enable at each corner and on 30 samples at tt, offset on the 30 samples only, and psrr, pd, bias and startup at each corner. From the CPU seconds per run of ``doc/probe/bench_points.out``, with each sample taking the time of its bench at tt and two more corners the mean of the three, the check needs on two cores at least:
+
+.. list-table::
+   :header-rows: 1
+
+   * - ac deck
      - 3 corners, 30 samples (s)
      - 5 corners, 30 samples (s)
-   * - old
-     - 2262
-     - 2451
-   * - new
-     - 1211
-     - 1307
+   * - 100 points a decade
+     - 1302
+     - 1402
+   * - 20 points a decade
+     - 1228
+     - 1324
 
-The estimates assume no other load and no idle core. For the old decks CI measured 1656 s on a clean clone, so this machine ran about 1.37 times slower. Scaled by that factor, the new decks would take about 890 s on CI with 3 corners and about 960 s with 5 corners. The enable bench is then about 60 % of the check.
+The estimates assume no other load and no idle core. The enable bench takes 63 % of the check's CPU seconds. For the decks before the step limits were raised, CI measured 1656 s on a clean clone where ``doc/probe/bench_steps.out`` estimated 2262 s, so the estimates may run high.

@@ -436,7 +436,33 @@ The extracted currents lie within 1 nA of the schematic ones, so the layout adds
 
 These are the bias bench alone. The crossings of ac, slew, op and enable remain open under ``todo:study:crossings`` of ``signoff/pending``.
 
-The sign-off must hold a corner where the reference delivers its least and its greatest current, so ``make test`` runs the sweep on the committed design and checks where the two fall. ``tests/corners.test`` (case corners-extremes-covered) runs ``tools/bias_sweep.tcl -j 2 --cells cells --check signoff/opamp.toml`` on the schematic netlists of ``cells/``, in a scratch folder of its own, and ``make bias-check`` runs the same into ``build/bias_check``. A crossing is covered by a ``[[corner]]`` of ``signoff/opamp.toml`` or its includes with the same process, temperature, supply and passives, whatever its name, so ``ss_m40_3v0_wcs`` is covered by ss_cold. The check prints a line for the least and for the greatest with the crossing, its current and the covering corner, then a verdict line. It exits 1 when either extreme lies at no corner of the sign-off, and also when the configuration or a crossing's figure cannot be read. Where corners tie at an extreme, an uncovered one is named. On the committed design the 23 runs take about 10 s on two cores, and the check fails until the sign-off has corners at ff_85_3v0_wcs (2.639 uA) and ss_m40_3v6_bcs (3.674 uA).
+The sign-off must hold a corner where the reference delivers its least and its greatest current, so ``make test`` runs the sweep on the committed design and checks where the two fall. ``tests/corners.test`` (case corners-extremes-covered) runs ``tools/bias_sweep.tcl -j 2 --cells cells --check signoff/opamp.toml`` on the schematic netlists of ``cells/``, in a scratch folder of its own, and ``make bias-check`` runs the same into ``build/bias_check``. A crossing is covered by a ``[[corner]]`` of ``signoff/opamp.toml`` or its includes with the same process, temperature, supply and passives, whatever its name, so ``ss_m40_3v0_wcs`` is covered by ss_cold. The check prints a line for the least and for the greatest with the crossing, its current and the covering corner, then a verdict line. It exits 1 when either extreme lies at no corner of the sign-off, and also when the configuration or a crossing's figure cannot be read. Where corners tie at an extreme, an uncovered one is named. On the weighted-sum reference the least falls at ff_85_3v0_wcs (2.639 uA) and the greatest at ss_m40_3v6_bcs (3.674 uA), so ``signoff/opamp.toml`` holds both as the corners least_current and greatest_current, and the check passes. Its 25 runs take about 8 s on two cores.
+
+The signoff run on a scratch checkout of commit e05bd1b (``make``, SIGNOFF PASS at the five corners) gave, on the extracted netlists:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Delivered (uA)
+     - Own (uA)
+     - Start-up, 1 us ramp (us)
+     - Start-up, 1 ms ramp (us)
+     - Settle (us)
+   * - least_current (ff, 85 C, 3.0 V, wcs)
+     - 2.638
+     - 9.471
+     - 1.147
+     - 600.0
+     - 1.428
+   * - greatest_current (ss, -40 C, 3.6 V, bcs)
+     - 3.674
+     - 3.384
+     - 1.103
+     - 500.0
+     - 1.269
+
+The rows bias_least and bias_greatest bind at these two corners, with 5.5 % and 2.0 % to spare. The reference's own current is greatest at ff_hot (11.93 uA against the 12 uA of the stretch row bias_supply). The amplifier's figures at the two corners are in ``doc/refine.rst``, The design after extraction.
 
 The check's own cases are in ``tests/bias_sweep.test``, on planted sweeps and on the configurations of ``tests/cases/bias_check``:
 

@@ -59,7 +59,7 @@ Each iteration writes the netlists of its sizing to a folder of its own and runs
    * - pm
      - a larger Cc, or more units in M7 while the bandwidth is short as well
    * - gain
-     - a higher gm/ID of the load up to 15, then longer M3, M4, M6 and sources up to 4 um
+     - the sources M5, M7 and M8 at 2 um first, then M3, M4 and M6 longer by the shortfall at 10 dB a doubling, up to 4 um
    * - idd
      - fewer units in M7, as many as its rising edge leaves spare over the row's target, then fewer in M5, as many as both edges and the bandwidth leave spare
 
@@ -89,21 +89,21 @@ After extraction the loop loses more than the schematic shows. On two trial sizi
 Committed run
 -------------
 
-``doc/refine.out`` holds the run that wrote ``design/opamp_sizes.json``, ``bin/todampsizer refine design/opamp.spec --reference build/reference.json -j 4 --json design/opamp_sizes.json`` on the tree of commit 52e76f5, with the tables already in the cache. ``build/reference.json`` was written by ``bin/todampsizer size design/opamp.spec --limits build/bias_sweep/crossings.toml --json build/reference.json``, which sizes opamp_bias over the crossings of the range (``doc/opamp_bias.rst``, Redesign over the range), and refine takes opamp_bias from it. The bias bench gave 3.123 uA at tt, 2.943 uA at ss_cold and 3.321 uA at ff_hot, and the units are sized on the least of them. Each row of the table gives the estimate and the simulated figure at the row's worst corner.
+``doc/refine.out`` holds the run that wrote ``design/opamp_sizes.json``, ``bin/todampsizer refine design/opamp.spec --reference design/opamp_sizes.json -j 2 --json build/refine18/sizes.json --work build/refine18/work`` on commit 5b35f84, whose sizes file was then copied over ``design/opamp_sizes.json``. refine takes opamp_bias from the sizes before, which were sized over the crossings of the range (``doc/opamp_bias.rst``, Redesign over the range), and sizes the amplifier at the five corners of the sign-off. The bias bench gave 2.639 uA at least_current and 3.674 uA at greatest_current, the extremes of the range, beside 3.123 uA, 2.943 uA and 3.321 uA at tt, ss_cold and ff_hot, and the units are sized on the least. ``design/opamp.spec`` asks for the stretch gain of 80 dB, so refine holds the gain at 80.5 dB. Each row of the table gives the estimate and the simulated figure at the row's worst corner.
 
 .. literalinclude:: refine.out
    :language: text
 
-The first sizing takes the load at gm/ID = 10 and Cc = 0.80 pF, with 2 units in M5 and 23 in M7. Economy takes Cc down to 0.74 pF and then gives back one unit of M7. The run took 3 iterations and 123 ngspice runs: 3 of the bias bench, 27 at the corners and 93 over the samples. The aim of a pass in at most 60 runs is met at the corners but not with the check over the samples.
+The first sizing takes the load at gm/ID = 10, Cc = 0.98 pF, 3 units in M5 and 26 in M7. It holds every row but the gain, 79.34 dB at least_current. The gain step takes M5, M7 and M8 to 2 um and M3, M4 and M6 to 1.07 um, which gives 80.84 dB, and every row then holds with its margin. Economy finds nothing to give back, because the rising edge holds 5.543 V/us against its target of 5.5 V/us, and the samples hold too. The run took 2 iterations and 128 ngspice runs: 5 of the bias bench, 30 at the corners and 93 over the samples.
 
-The estimates lie within 1 % of the simulation for the bandwidth, 3 % for the rising edge, 8 % for the falling edge and 3 % for the supply current, and the phase margin within 1.4 deg. The gain reads 3 dB high. ``tests/refine.test`` (case refine-estimates) makes these estimates again from the committed sizes, with the currents of the reference as the run printed them, and holds them within 20 % of the simulated figures.
+The estimates of the sizing it ends on lie within 0.5 % of the simulation for the bandwidth, 4.5 % for the rising edge, 4.6 % for the falling edge and 5.6 % for the supply current, and the phase margin within 1.43 deg at every corner. The gain reads 2.3 dB high. ``tests/refine.test`` (case refine-estimates) makes these estimates again from the committed sizes, with the currents of the reference as the run printed them, and holds them within 20 % of the simulated figures.
 
-The sizing before, on commit ffb9c20, was refine's on the first reference, which delivered 2.708 uA at ff_hot. It took Cc = 1.15 pF, 4 units in M5 and 26 in M7. Its figures after extraction and its figure of merit are in the next section.
+The sizing before, on commit 066d655, was refine's at the three corners tt, ss_cold and ff_hot on the same reference, sized on the 2.943 uA of ss_cold. It took Cc = 0.74 pF, 2 units in M5 and 22 in M7, and drew 93.01 uA at ff_hot after extraction, but at ff, 85 C, 3.0 V with wcs passives, where the reference delivers its least, its bandwidth fell to 9.40 MHz and its rising edge to 4.97 V/us (the plan, todampsizer and the opamp block, section Crossings: a probe of six crossings on the extracted netlists of commit 137b609), and its gain of 79.12 dB at ff_hot missed the stretch row.
 
 The design after extraction
 ---------------------------
 
-``make`` with ``signoff run signoff/opamp.toml`` on the tree of the commit that brought these sizes in (the redesign of the reference, its sizes and the enable bench's 10 ns edges) gave SIGNOFF PASS, with every binding row at least 10 % from its limit at every corner and over the 30 mismatch samples:
+``make`` with ``signoff run signoff/opamp.toml`` on a scratch checkout of commit e05bd1b, which brought these sizes in, gave SIGNOFF PASS at the five corners and over the 30 mismatch samples, with the stretch rows gain_80 (80.86 dB) and bias_supply (11.93 uA at ff_hot) met as well:
 
 .. list-table::
    :header-rows: 1
@@ -114,42 +114,74 @@ The design after extraction
      - Worst, samples at tt
      - Margin
    * - gain
-     - 79.12 dB at ff_hot
-     - 13.0 %
-     - 79.25 dB
-     - 13.2 %
+     - 80.86 dB at least_current
+     - 15.5 %
+     - 81.67 dB
+     - 16.7 %
    * - gbw
-     - 11.78 MHz at ff_hot
-     - 17.8 %
-     - 13.04 MHz
-     - 30.4 %
+     - 10.93 MHz at least_current
+     - 9.3 %
+     - 15.64 MHz
+     - 56.4 %
    * - pm
-     - 66.71 deg at ff_hot
-     - 11.2 %
-     - 69.96 deg
-     - 16.6 %
+     - 65.45 deg at greatest_current
+     - 9.1 %
+     - 70.98 deg
+     - 18.3 %
    * - sr_rise
-     - 5.75 V/us at ss_cold
-     - 15.1 %
-     - 5.67 V/us
-     - 13.4 %
+     - 5.54 V/us at least_current
+     - 10.7 %
+     - 6.61 V/us
+     - 32.2 %
    * - sr_fall
-     - 6.53 V/us at ss_cold
-     - 30.6 %
-     - 7.12 V/us
-     - 42.4 %
+     - 6.77 V/us at least_current
+     - 35.4 %
+     - 8.49 V/us
+     - 69.9 %
    * - idd
-     - 93.01 uA at ff_hot
-     - 38.4 %
-     - 90.63 uA
-     - 40.0 %
+     - 120.54 uA at greatest_current
+     - 20.2 %
+     - 107.16 uA
+     - 29.0 %
    * - settle
-     - 1.35 us at ss_cold
-     - 73.0 %
-     - 1.36 us
-     - 72.8 %
+     - 1.43 us at least_current
+     - 71.4 %
+     - 1.30 us
+     - 73.9 %
 
-The figure of merit at tt is 14.35 MHz x 10 pF / 86.82 uA = 1652 MHz pF/mA, with Cc = 0.74 pF. The reference delivers more at tt than before (3.12 uA against 2.73 uA), so the block draws more at the same bandwidth, and the figure of merit stays below the 1800 MHz pF/mA we aimed at, as with the sizing before.
+Every worst corner of a binding row is one of the two new corners. The bandwidth and the phase margin end under the 10 % that refine asks on the schematic: the layout takes 0.17 MHz (11.09 to 10.93 MHz) at least_current and 2.6 deg (68.04 to 65.45 deg) at greatest_current. refine holds the 3 deg guard for the layout in its estimates only, and the simulated phase margin of 68.04 deg lies 1 deg short of the 69 deg that the guard asks.
+
+The figures at the two new corners, from the same run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Delivered current
+     - Gain
+     - Bandwidth
+     - Phase margin
+     - Rising, falling edge
+     - Supply current
+     - Settle
+   * - least_current (ff, 85 C, 3.0 V, wcs)
+     - 2.638 uA
+     - 80.86 dB
+     - 10.93 MHz
+     - 76.77 deg
+     - 5.54, 6.77 V/us
+     - 86.21 uA
+     - 1.43 us
+   * - greatest_current (ss, -40 C, 3.6 V, bcs)
+     - 3.674 uA
+     - 82.33 dB
+     - 25.27 MHz
+     - 65.45 deg
+     - 8.18, 11.58 V/us
+     - 120.54 uA
+     - 1.27 us
+
+The figure of merit at tt is 16.44 MHz x 10 pF / 102.13 uA = 1610 MHz pF/mA, with Cc = 0.98 pF. The sizing before reached 1652 MHz pF/mA at tt (14.35 MHz, 86.82 uA, Cc = 0.74 pF), but it held neither the least-current corner nor the stretch gain. Sizing the units on the 2.639 uA of least_current, 10 % below the 2.943 uA of ss_cold, asks 11 % more units for the same edges and bandwidth, and the stretch gain asks longer devices and a larger Cc.
 
 The sizing before the redesign of the reference, on commit ffb9c20, gave these figures after extraction (``make`` with ``signoff run`` on the tree of commit bb7ce9a):
 
@@ -270,11 +302,11 @@ That sizing of refine bought its phase margin with a larger Cc and paid for the 
 Other specifications
 --------------------
 
-``tests/refine.test`` runs refine on two specifications of our own beside ``design/opamp.spec``, on the schematic with two workers. The figures below are from the runs of the score below, on the tree of commit af9fa8c.
+``tests/refine.test`` runs refine on two specifications of our own beside ``design/opamp.spec``, on the schematic with two workers, at the corners of the sign-off. The figures below are from the score run on commit 22d9ca6, whose sign-off had three corners.
 
-With 20 pF, 4 V/us and 8 MHz (``tests/cases/refine_20p.spec``) it reaches a pass in 2 iterations and 207 ngspice runs. The first sizing held every row at the corners and drew 136.2 uA over the samples, just past the 135.9 uA that the supply row allows with its margin. One unit of M7 was given up, and the block drew 133.6 uA over the samples.
+With 20 pF, 4 V/us and 8 MHz (``tests/cases/refine_20p.spec``) it stops after 2 iterations and 21 ngspice runs, because no knob moves against the supply current. Its rising edge at ss_cold holds 4.494 V/us from 38 units of M8 in M7 against the 4.4 V/us of its target with margin, so it leaves 0.8 unit spare, and at ff_hot, where the reference delivers 3.057 uA and draws 12.4 uA itself, the block draws 138.6 uA against the 135.9 uA that the supply row allows with its margin. The limit of 151 uA is met. M5 cannot give up a unit either, because its falling edge holds 5.88 V/us from 3 units. On commit af9fa8c this specification passed, but every bench then ran at 10 pF. The case stays in the test as a listed miss in ``signoff/pending``.
 
-With 5 pF at most 80 uA (``tests/cases/refine_5p.spec``) it does not reach a pass in 8 iterations (75 runs). Its estimate of the phase margin reads 13 deg above the simulation for the sizing it ends on, and the steps on M5, M7 and Cc trade the phase margin against the bandwidth and the supply current without settling. Its best sizing, of iteration 2, has 50.73 deg at ff_hot and draws 83.14 uA. The case stays in the test as a listed miss in ``signoff/pending``, with its best figures.
+With 5 pF at most 80 uA (``tests/cases/refine_5p.spec``) it reaches a pass in 2 iterations and 114 runs. It missed while its benches ran at 10 pF, twice its load.
 
 Score over our own specifications
 ---------------------------------
@@ -291,7 +323,7 @@ We score refine over every ``tests/cases/refine_*.spec``, the two above and seve
 
 .. score table begins
 
-The table below is written by ``tools/score.tcl`` from the runs of ``make score SCORE_JOBS=4`` on the tree of commit af9fa8c.
+The table below is written by ``tools/score.tcl`` from the runs of ``make score SCORE_JOBS=4`` on the tree of commit 22d9ca6.
 
 .. list-table::
    :header-rows: 1
@@ -315,65 +347,65 @@ The table below is written by ``tools/score.tcl`` from the runs of ``make score 
      - 12 MHz
      - 300 uA
      - pass
-     - 4
-     - 225
-     - sr_rise
-     - 11.13 V/us
-     - 11.3 %
-     - -2.03 deg
+     - 5
+     - 141
+     - idd
+     - 268.3 uA
+     - 10.6 %
+     - -1.85 deg
      -
    * - ``refine_20p.spec``
      - 20 pF
      - 4 V/us
      - 8 MHz
      - 151 uA
-     - pass
+     - miss
      - 2
-     - 207
-     - pm
-     - 69.06 deg
-     - 15.1 %
-     - -17.36 deg
-     -
+     - 21
+     - idd
+     - 138.6 uA
+     - 8.2 %
+     - -0.89 deg
+     - no knob moves against idd
    * - ``refine_2p.spec``
      - 2 pF
      - 5 V/us
      - 10 MHz
      - 100 uA
-     - miss
-     - 8
-     - 75
-     - pm
-     - 30.15 deg
-     - -49.8 %
-     - +27.93 deg
-     - the count of 8 iterations is spent
+     - pass
+     - 2
+     - 114
+     - gain
+     - 78.27 dB
+     - 11.8 %
+     - -2.29 deg
+     -
    * - ``refine_30p.spec``
      - 30 pF
      - 3 V/us
      - 4 MHz
      - 250 uA
-     - miss
-     - 8
-     - 75
-     - sr_rise
-     - 3.298 V/us
-     - 9.9 %
-     - -30.80 deg
-     - the count of 8 iterations is spent
+     - pass
+     - 3
+     - 123
+     - gain
+     - 78.71 dB
+     - 12.4 %
+     - +0.86 deg
+     -
    * - ``refine_3p_30u.spec``
      - 3 pF
      - 0.5 V/us
      - 1 MHz
      - 30 uA
-     - miss
-     - 8
-     - 75
-     - pm
-     - 48.85 deg
-     - -18.6 %
-     - +28.87 deg
-     - the count of 8 iterations is spent
+     - pass
+     - 3
+     - 123
+     - gain
+     - 78.25 dB
+     - 11.8 %
+     - +16.06 deg
+     -
    * - ``refine_3p_fast.spec``
      - 3 pF
      - 20 V/us
@@ -383,9 +415,9 @@ The table below is written by ``tools/score.tcl`` from the runs of ``make score 
      - 8
      - 75
      - idd
-     - 366.2 uA
-     - -83.1 %
-     - +19.36 deg
+     - 289.8 uA
+     - -44.9 %
+     - -3.28 deg
      - the count of 8 iterations is spent
    * - ``refine_50p.spec``
      - 50 pF
@@ -396,41 +428,44 @@ The table below is written by ``tools/score.tcl`` from the runs of ``make score 
      - 2
      - 114
      - gain
-     - 78.5 dB
-     - 12.1 %
-     - -41.68 deg
+     - 78.26 dB
+     - 11.8 %
+     - +4.39 deg
      -
    * - ``refine_5p.spec``
      - 5 pF
      - 5 V/us
      - 10 MHz
      - 80 uA
-     - miss
-     - 8
-     - 75
-     - pm
-     - 50.73 deg
-     - -15.4 %
-     - +13.00 deg
-     - the count of 8 iterations is spent
+     - pass
+     - 2
+     - 114
+     - gain
+     - 78.73 dB
+     - 12.5 %
+     - +2.81 deg
+     -
    * - ``refine_5p_60u.spec``
      - 5 pF
      - 2 V/us
      - 3 MHz
      - 60 uA
-     - miss
-     - 8
-     - 75
-     - pm
-     - 65.03 deg
-     - 8.4 %
-     - +14.07 deg
-     - the count of 8 iterations is spent
+     - pass
+     - 2
+     - 114
+     - gain
+     - 78.27 dB
+     - 11.8 %
+     - +3.54 deg
+     -
 
-The score is 3 passes of 9 specifications.
+The score is 7 passes of 9 specifications.
 
 .. score table ends
 
-On the run of commit af9fa8c, three specifications pass: 10 pF at 10 V/us in 4 iterations, and 20 pF and 50 pF in 2 each. The other six spend the 8 iterations. Before, on commit 871440b, 2 pF and 3 pF at 20 V/us ended on errors of refine (a first sizing that found no Cc below a quarter of the load, and a step that asked 109 fingers of M7). Those runs now stop with their best sizing, because the first search of Cc starts at a tenth of a light load and no step passes the kit's finger count. 30 pF misses the target of its rising edge by 0.06 % after three steps on M7 that did not move it (3.29, 3.29 and 3.28 V/us), so its edge is held by something that the estimate leaves out.
+On commit 22d9ca6 seven specifications pass and two stop short. On commit af9fa8c, before the benches ran at each specification's load, three passed. What binds the two misses:
 
-The estimate of the phase margin lies within 2 deg of the schematic on ``design/opamp.spec`` and within 2.03 deg on 10 pF at 10 V/us, but not on the other two passes. On 20 pF it reads 8 deg high at ss_cold and 9 to 17 deg low at tt and ff_hot, and on 50 pF 42 deg low at ff_hot, where the simulated phase margin passes 90 deg (117 to 126 deg) because the zero of Rz lies below the crossing. These sizings draw M3, M4 and M6 in fingers of 0.8 um to 1.8 um, against the 10 um finger of the tables, and the gain of 50 pF also reads 3.6 dB above the simulation, so the tables' single wide finger is the first suspect. On the misses the estimate reads 13 to 29 deg high, and 31 deg low on 30 pF. ``tests/score.test`` (case score-pm-estimate-recorded) holds every pass of the recorded table to 2 deg and fails, a listed miss in ``signoff/pending``.
+- ``refine_20p.spec``: the rising edge with its margin and the spread of the reference leave no whole unit of M7 to give up for the supply current (section Other specifications).
+- ``refine_3p_fast.spec``: 20 V/us with its margin asks about 125 uA of M7 at the least delivered current into 3 pF, 1.25 Cc and 0.5 pF, and with the tail that sinks the current of Cc, M8 and the reference's own 12.4 uA the block draws about 200 uA at ff_hot before any of the 20 MHz of bandwidth is bought. Its best sizing draws 289.8 uA, and its simulated rising edge (23.27 V/us) lies 24 % below the estimate (30.42 V/us).
+
+The estimate of the phase margin lies within 2 deg on 10 pF at 10 V/us (-1.85 deg), on 20 pF (-0.89 deg) and on 30 pF (+0.86 deg). On commit af9fa8c, with every bench at 10 pF, 20 pF had read -17.36 deg and 50 pF -41.68 deg, and with the load given both gaps are gone. Five passes still lie further off: 2 pF at -2.29 deg, 5 pF at +2.81 deg, 5 pF at 60 uA at +3.54 deg, 50 pF at +4.39 deg, and 3 pF at 30 uA at +16.06 deg (84.83 deg estimated against 68.77 deg at ss_cold). These sizings draw M5 and M7 in one to a few units and the pair at 1.3 uA to 2.6 uA a side, and the worst has M6 at 3.2 um in 4 fingers, against the 10 um finger of the tables, and an Rz of 46 rppd segments, whose body capacitance the loop leaves out. Both are suspects that no probe has tested yet. ``tests/score.test`` (case score-pm-estimate-recorded) holds every pass of the recorded table to 2 deg and fails, a listed miss in ``signoff/pending``.

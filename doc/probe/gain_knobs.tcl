@@ -17,6 +17,10 @@ set corners [dict keys [dict get $context corners]]
 
 # ONE KNOB AT A TIME
 set commit [exec git rev-parse --short HEAD]
+set changes [string trim [exec git status --porcelain --untracked-files=no]]
+if {$changes ne ""} {
+    append commit ", with local changes to [llength [split $changes \n]] files"
+}
 puts "written by doc/probe/gain_knobs.tcl on commit $commit (ac bench on the schematic under signoff sim)"
 puts [format "first sizing: l_load %.2f um, l_source %.2f um, load gm/ID %.1f" \
     [dict get $knobs l_load] [dict get $knobs l_source] [dict get $knobs gm_id_load]]
