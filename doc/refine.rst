@@ -65,6 +65,8 @@ Each iteration writes the netlists of its sizing to a folder of its own and runs
 
 Rows that raise the same source take the greatest of their demands, each from the sizing simulated, so that they do not compound. The cost of each bandwidth knob is read from the estimates, one more unit of M5 against a tenth more gm/ID of the pair, both judged by the same estimate at the same corner.
 
+The gain step follows the schematic and not the estimates, which read the gain 2 to 3 dB high and show no gain from a higher gm/ID of the load. ``doc/probe/gain_knobs.tcl`` moves one knob at a time from refine's first sizing for ``design/opamp.spec`` and runs the ac bench at the five corners (``doc/probe/gain_knobs.out``, commit d4f597a). From 79.34 dB at least_current, M5, M7 and M8 at 2 um gave 79.82 dB for 0.3 deg of phase margin, M3, M4 and M6 at 1.25 um gave 82.52 dB for 8.7 deg, and a gm/ID of 12 in the load gave 80.20 dB for 4.1 deg. The longer load thus costs 2.7 deg a dB against 4.7 deg a dB for the higher gm/ID, and a quarter more length gives 3.2 dB, about 10 dB a doubling.
+
 A sizing that holds every row gives back what it does not need (economy). Each figure at each corner is taken from its simulation and scaled: both slew rates and the bandwidth with the units of M5 and M7 over Cc, and the supply current by the units given up. The phase margin is taken from the estimate, moved by its distance from the simulation at that corner. Cc steps down by 2 % while the phase margin holds 66 deg and the 3 deg guard, and at each Cc, M5 and M7 keep the fewest units that hold both edges and the bandwidth. The sizing of the least supply current is simulated next, and of equal currents the one of the smaller Cc, so refine ends on the smallest Cc whose simulated phase margin holds the target. Rz follows Cc. An economy step that misses a row ends the search, and the sizing of least supply current that held is kept.
 
 When every row holds and economy has nothing more to give, the ac, slew and op benches run over 30 mismatch samples at tt on the sizing of least supply current, and a sample short of a row's target with 10 % margin sends refine on from that sizing. refine stops after a fixed count of iterations (8 by default), when no knob moves against the rows still short, or when a step returns to a sizing already simulated, and it names the reason. It then prints the sizing with the fewest rows missed, writes that sizing to ``--json`` and exits 1. A sizing that holds exits 0 and writes the same. For every row the console prints a line with the worst figure and its place, the specification's limit and whether it is met, and refine's target with margin and whether it is held. The sizes file keeps the same three things, ``figures``, ``met`` and ``held``, so a rising edge of 5.398 V/us is met and not held in both. Every run starts from an empty work folder (``--work``, ``build/refine`` unless given). refine deletes only the folders that it writes there, ``reference`` and ``iteration_N``, and refuses a folder that holds anything else. refine counts the ngspice runs that signoff made (one run folder each) and prints the count after each iteration. The stretch rows psrr and offset_sigma are left to the sign-off. A specification may ask for the stretch gain (``gain_stretch``, 80 dB in ``design/opamp.spec`` for the row gain_80). refine's target for the gain is then the greater of the binding row with its 10 % margin and the stretch gain with 0.5 dB to spare for the layout, whose gain lay within 0.1 dB of the schematic's in the committed run.
