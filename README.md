@@ -13,7 +13,7 @@ make        # checks the tools, builds netlists and layouts, runs signoff run si
 make test   # the tool's and the benches' own tests, ending with "N passed, N failed"
 ```
 
-Each target checks only what it uses, installs Tcl and tcllib from Debian if they are missing, and stops with a message naming any other tool that is not on PATH. Every KLayout run of `make` and of the tests gets a temporary folder of its own under `build/tmp`, because the kit's PCell library writes fixed file names there, so two builds can run side by side. `make test` needs tclsh with tcllib, ngspice 45 or later, KLayout (for the test of the layout's record reader), signoff (for the runs of refine), Icarus Verilog (for the sequencer's testbench) and the kit. `make` needs Magic and Netgen as well.
+Each target checks only what it uses, installs Tcl and tcllib from Debian if they are missing, and stops with a message naming any other tool that is not on PATH. Every KLayout run of `make` and of the tests gets a temporary folder of its own under `build/tmp`, because the kit's PCell library writes fixed file names there, so two builds can run side by side. `make test` needs tclsh with tcllib, ngspice 45 or later, KLayout (for the test of the layout's record reader), signoff (for the runs of refine), Icarus Verilog (for the sequencer's testbench) and the kit. The test files that size from the gm/ID tables share one cache in `build/test-tables`, so a table is swept once in a run of `make test`. `make` needs Magic and Netgen as well.
 
 ## Sizing from a specification
 
