@@ -428,9 +428,9 @@ Convergence
 We left two other ways to shorten the runs:
 
 - ``set xtrtol=7`` in the enable deck restores trtol for the XSPICE run. On the tt deck of the signoff run, with the 200 ns limit, it halved the run time, but settle_us read 1.4171 us against 1.3325 us, 6 % more.
-- We did not try the KLU solver, because the kit's ``.spiceinit`` notes that it does not yet work for every simulation.
+- We did not try the KLU solver at the time, because the kit's ``.spiceinit`` notes that it does not yet work for every simulation. It was compared later and taken (KLU solver, below).
 
-The faults check of ``signoff run`` runs the enable bench on the no_startup fault. That build needs ``make`` and ``signoff run``, which we did not start, so the new enable deck has not run on the fault. ``tests/enable.test``, whose en-low case runs the deck with the reference held off, passes.
+The faults check of ``signoff run`` runs the enable bench on the no_startup fault. The signoff runs on commit e05bd1b and on a clean clone of commit 2ae6c61 (``.ci/run``) ran the new enable deck there, and the fault failed settle as it must. ``tests/enable.test``, whose en-low case runs the deck with the reference held off, passes too.
 
 Sweep points and the enable clock
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -590,3 +590,151 @@ Time of the spec check
      - 1324
 
 The estimates assume no other load and no idle core. The enable bench takes 63 % of the check's CPU seconds. For the decks before the step limits were raised, CI measured 1656 s on a clean clone where ``doc/probe/bench_steps.out`` estimated 2262 s, so the estimates may run high.
+
+KLU solver
+~~~~~~~~~~
+
+ngspice factors the circuit matrix with Sparse 1.3 unless an option names KLU. With ``klu`` on the options line of ``[spice]`` in ``signoff/opamp.toml``, signoff writes it into the ``.option`` line of every deck, and the log of each run reads "Using KLU as Direct Linear Solver". On the extracted netlist KLU takes a quarter to a half off the CPU time of a run, and about half off the enable bench. On the schematic it saves next to nothing, and a run takes 0.5 s to 2 s with either solver. The kit's ``.spiceinit`` leaves KLU off because it does not yet work for every simulation, so we compared it with Sparse on every kind of run that ``signoff/opamp.toml`` makes before taking it.
+
+``doc/probe/bench_solver.sh`` runs both solvers under ``signoff sim`` from two copies of ``signoff/opamp.toml`` that differ only in ``klu``:
+
+- every bench at the five corners, and ac, slew, op, offset and enable on the 30 samples at tt, on the extraction
+- ac, slew, op and bias at the five corners, and ac, slew and op on the 30 samples, on the schematic as refine runs them
+- the bias bench on the schematic at the 20 crossings of ``tools/bias_sweep.tcl``, as ``make bias-sweep`` and ``make bias-check`` run it
+- every bench with KLU at the five corners on three more extractions
+
+Each signoff sim extracts the layout again with a node order of its own, and the change of extraction alone moves settle_us by up to 0.08 % (Convergence, above). The probe therefore also runs the Sparse decks again with ``klu`` added to their option line, which compares the two solvers on the same extraction.
+
+All 1016 runs converged, and none printed an error. With KLU the bias bench at least_current printed "Warning: singular matrix" for a node of the reference's extracted wiring on every extraction. It then reached the operating point by dynamic gmin stepping, as Sparse does in that run, with the same currents. On the same extraction, the largest moves at the five corners were -0.084 % in ipd_na (1 pA), +0.008 % in vos_mv and +0.037 % in settle_us, and every other figure moved by 0.002 % or less. Over the 30 samples, settle_us moved by -0.057 % to +0.094 % sample by sample and every other figure by 0.001 % or less. On its own four extractions KLU kept settle_us within -0.072 % to +0.035 % of Sparse's, ipd_na within -0.086 % and every other figure within 0.008 %. On the schematic and at the crossings no figure moved by 0.001 % or more. Every row of the specification has the same verdict with both solvers, and all are met.
+
+The table gives each figure at the corner where KLU moved it most on the same extraction, or at tt where the corners tie. The seconds are the mean CPU seconds of a run over the five corners through ``signoff sim`` at -j 4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Figure
+     - Sparse
+     - KLU
+     - Difference (%)
+     - Sparse (s)
+     - KLU (s)
+   * - ac
+     - tt
+     - gain_db
+     - 81.7359
+     - 81.7367
+     - +0.001
+     - 5.4
+     - 3.9
+   * - ac
+     - tt
+     - gbw_mhz
+     - 16.4327
+     - 16.4327
+     - +0.000
+     - 5.4
+     - 3.9
+   * - ac
+     - tt
+     - pm_deg
+     - 72.0979
+     - 72.0978
+     - -0.000
+     - 5.4
+     - 3.9
+   * - slew
+     - tt
+     - sr_rise_vus
+     - 6.821
+     - 6.821
+     - -0.000
+     - 10.4
+     - 6.6
+   * - slew
+     - tt
+     - sr_fall_vus
+     - 8.80673
+     - 8.80673
+     - -0.000
+     - 10.4
+     - 6.6
+   * - psrr
+     - tt
+     - psrr_db
+     - 67.05
+     - 67.05
+     - -0.000
+     - 3.2
+     - 2.2
+   * - offset
+     - ss_cold
+     - vos_mv
+     - -0.0613569
+     - -0.0613522
+     - +0.008
+     - 3.6
+     - 2.1
+   * - op
+     - tt
+     - idd_ua
+     - 102.126
+     - 102.126
+     - -0.000
+     - 3.3
+     - 1.9
+   * - pd
+     - tt
+     - ipd_na
+     - 1.23424
+     - 1.23321
+     - -0.084
+     - 2.0
+     - 1.5
+   * - bias
+     - tt
+     - idel_ua
+     - 3.12256
+     - 3.12256
+     - -0.000
+     - 1.3
+     - 0.9
+   * - bias
+     - tt
+     - iref_ua
+     - 8.4834
+     - 8.4834
+     - -0.000
+     - 1.3
+     - 0.9
+   * - startup
+     - ss_cold
+     - startup_fast_us
+     - 1.30384
+     - 1.30383
+     - -0.001
+     - 19.7
+     - 11.4
+   * - startup
+     - tt
+     - startup_slow_us
+     - 545.455
+     - 545.455
+     - +0.000
+     - 19.7
+     - 11.4
+   * - enable
+     - ss_cold
+     - settle_us
+     - 1.41848
+     - 1.41901
+     - +0.037
+     - 43.2
+     - 22.5
+
+One at a time on an idle core, the tt run of enable took 38.5 s with Sparse and 22.3 s with KLU, startup 19.9 s and 9.7 s, slew 9.6 s and 5.4 s, and ac 5.4 s and 2.9 s. An earlier run of the probe, made before the crossings were added and not kept, gave 17.9 s for the enable run with KLU, so these seconds move by about 20 % with the load on the other cores.
+
+From the CPU seconds of the probe's runs, the spec check with five corners and 30 samples takes 2600 CPU s with Sparse and 1454 CPU s with KLU. On two cores that is at least 1300 s and 727 s, with the assumptions of Time of the spec check (above). The enable bench is still 60 % of it.
+
+The figures come from ``doc/probe/bench_solver.out``, written by ``BENCH_SOLVER_JOBS=4 taskset -c 4,5,6,7 doc/probe/bench_solver.sh 3`` on commit 2ae6c61 with the probe itself not yet committed. It ran on the layout then in ``build/gds``, on the schematic netlists of ``build/cells``, which equal the committed ones, and on a machine with other work on the other four cores. ``signoff run``, its faults check (whose enable run on the no_startup fault now takes KLU) and ``make test`` have not run with KLU.
