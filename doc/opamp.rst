@@ -737,4 +737,50 @@ One at a time on an idle core, the tt run of enable took 38.5 s with Sparse and 
 
 From the CPU seconds of the probe's runs, the spec check with five corners and 30 samples takes 2600 CPU s with Sparse and 1454 CPU s with KLU. On two cores that is at least 1300 s and 727 s, with the assumptions of Time of the spec check (above). The enable bench is still 60 % of it.
 
+CI on two cores
+~~~~~~~~~~~~~~~
+
+``.ci/run`` ran on clean clones with the shared files beside them, under ``taskset -c 0,1`` and an empty HOME, on a machine whose other cores ran other work. The figures are the wall seconds of the whole run and the seconds that signoff printed for its spec and faults checks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - Corners
+     - What had changed
+     - .ci/run (s)
+     - spec (s)
+     - faults (s)
+     - Exit
+   * - 137b609
+     - 3
+     - (before this work, as the issue measured it)
+     - 2442
+     - 1656
+     -
+     -
+   * - ca4dcf6
+     - 3
+     - step limits of slew, enable and startup
+     - 1921
+     - 1297
+     - 85
+     - 1, the swapped_mirror patch no longer applied
+   * - 2ae6c61
+     - 5
+     - least_current and greatest_current, ac at 20 points a decade
+     - 2019
+     - 1398
+     - 136
+     - 0
+   * - d7eeb30
+     - 5
+     - KLU
+     - 1176
+     - 698
+     - 65
+     - 1, two tests of the configuration read its options line before klu
+
+With the two new corners and KLU, ``.ci/run`` takes 1176 s, under the 25 minutes of our aim and the 60 minutes that CI may take at most. The spec check takes 59 % of it and ``make test`` about 390 s. The commit after d7eeb30 mends the two tests of the configuration's options line, which read the line and run nothing.
+
 The figures come from ``doc/probe/bench_solver.out``, written by ``BENCH_SOLVER_JOBS=4 taskset -c 4,5,6,7 doc/probe/bench_solver.sh 3`` on commit 2ae6c61 with the probe itself not yet committed. It ran on the layout then in ``build/gds``, on the schematic netlists of ``build/cells``, which equal the committed ones, and on a machine with other work on the other four cores. ``signoff run``, its faults check (whose enable run on the no_startup fault now takes KLU) and ``make test`` have not run with KLU.

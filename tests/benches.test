@@ -426,16 +426,16 @@ test configuration-charge-tolerance {every run gets chgtol at 1e-16 C or below, 
 
 test configuration-charge-tolerance-missing {a configuration without chgtol among its options is reported} -body {
     set path [file join $scratch no_chgtol.toml]
-    write $path [regsub -line {^options = "rshunt=1e12 chgtol=1e-16"$} $configurationText {options = "rshunt=1e12"}]
+    write $path [regsub -line {^options = "rshunt=1e12 chgtol=1e-16([^"]*)"$} $configurationText {options = "rshunt=1e12\1"}]
     list [charge_tolerance $path] [expr {[slurp $path] ne $configurationText}]
 } -result {{} 1}
 
 test configuration-charge-tolerance-comment {a chgtol in a comment of the [spice] table does not count} -body {
     set path [file join $scratch comment_chgtol.toml]
-    write $path [regsub -line {^options = "rshunt=1e12 chgtol=1e-16"$} $configurationText \
-        "options = \"rshunt=1e12\" # chgtol=1e-16"]
-    charge_tolerance $path
-} -result {}
+    write $path [regsub -line {^options = "rshunt=1e12 chgtol=1e-16([^"]*)"$} $configurationText \
+        {options = "rshunt=1e12\1" # chgtol=1e-16}]
+    list [charge_tolerance $path] [expr {[slurp $path] ne $configurationText}]
+} -result {{} 1}
 
 test benches-own-charge-tolerance {no deck sets a chgtol of its own in place of the configuration's} -body {
     own_charge_tolerance [bench_decks $benches]
