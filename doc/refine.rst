@@ -306,7 +306,7 @@ Other specifications
 
 ``tests/refine.test`` runs refine on two specifications of our own beside ``design/opamp.spec``, on the schematic with two workers, at the corners of the sign-off. The figures below are from the score run on commit 22d9ca6, whose sign-off had three corners.
 
-With 20 pF, 4 V/us and 8 MHz (``tests/cases/refine_20p.spec``) it stops after 2 iterations and 21 ngspice runs, because no knob moves against the supply current. Its rising edge at ss_cold holds 4.494 V/us from 38 units of M8 in M7 against the 4.4 V/us of its target with margin, so it leaves 0.8 unit spare, and at ff_hot, where the reference delivers 3.057 uA and draws 12.4 uA itself, the block draws 138.6 uA against the 135.9 uA that the supply row allows with its margin. The limit of 151 uA is met. M5 cannot give up a unit either, because its falling edge holds 5.88 V/us from 3 units. On commit af9fa8c this specification passed, but every bench then ran at 10 pF. The case stays in the test as a listed miss in ``signoff/pending``.
+With 20 pF, 4 V/us and 8 MHz (``tests/cases/refine_20p.spec``) it stops after 2 iterations and 21 ngspice runs, because no knob moves against the supply current. Its rising edge at ss_cold holds 4.494 V/us from 38 units of M8 in M7 against the 4.4 V/us of its target with margin, so it leaves 0.8 unit spare, and at ff_hot, where the reference delivers 3.057 uA and draws 12.4 uA itself, the block draws 138.6 uA against the 135.9 uA that the supply row allows with its margin. The limit of 151 uA is met. M5 cannot give up a unit either, because its falling edge holds 5.88 V/us from 3 units. On commit af9fa8c this specification passed, but every bench then ran at 10 pF. At the five corners of the sign-off (a run of refine on commit 49ca6d9) it misses the limit itself: the rising edge needs 40 units of M7 on the 2.607 uA of least_current, and at greatest_current, where each unit carries 3.618 uA, the block draws 174.0 uA against 151 uA. The case stays in the test as a listed miss in ``signoff/pending``.
 
 With 5 pF at most 80 uA (``tests/cases/refine_5p.spec``) it reaches a pass in 2 iterations and 114 runs. It missed while its benches ran at 10 pF, twice its load.
 
