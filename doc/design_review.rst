@@ -142,3 +142,23 @@ A third review swept the reference over the crossings of the range and probed th
      - refine sizes the units of M5 and M7 on the least delivered current of all corners of the sign-off, which is now least_current itself, and holds the bandwidth and the supply current there and at greatest_current with 10 % margin on the schematic. The amplifier was sized again at the five corners (doc/refine.rst, Committed run): 3 units in M5 and 26 in M7.
      - The rows gbw and idd at the five corners in every signoff run. On commit e05bd1b: gbw 10.93 MHz at least_current (16.44 MHz at tt, 22.45 MHz at ss_cold, 13.55 MHz at ff_hot, 25.27 MHz at greatest_current), and idd 120.54 uA at greatest_current (102.13 uA at tt, 95.75 uA at ss_cold, 109.20 uA at ff_hot, 86.21 uA at least_current).
      - closed
+
+Later findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 26 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 15
+     - With no reset or enable synchroniser, enable high from power-up or in a setup window can leave the block off or clamped, and en below vdd cuts the reference's current.
+     - medium
+     - Documents state the drive.
+     - Enable and settling
+     - documented only

@@ -1,7 +1,9 @@
 Enable and settling
 ===================
 
-The sequencer ``rtl/sequencer.v`` enables the block and releases its clamp. On the clock edge that sees ``enable`` high it asserts en with clamp high. It then waits until its two-flop copy of bias_ok has been low and then high after en rose, counts three more cycles of the 10 MHz clock, and releases clamp. On the edge that sees ``enable`` low, clamp rises and en falls together. The second flop of the synchroniser is held high while the sequencer is off, so a bias_ok that rose in the cycle before en cannot stand in for the low that the sequencer waits for.
+The sequencer ``rtl/sequencer.v`` enables the block and releases its clamp. In OFF, on the clock edge that sees ``enable`` high, it asserts en with clamp high. It then waits until its two-flop copy of bias_ok has been low and then high after en rose, counts three more cycles of the 10 MHz clock, and releases clamp. On the edge that sees ``enable`` low, clamp rises and en falls together. The second flop of the synchroniser is held high while the sequencer is off, so a bias_ok that rose in the cycle before en cannot stand in for the low that the sequencer waits for.
+
+The flops have no reset. They take their start values (state OFF, en low, clamp high) only from the initialisers of their declarations, which simulators honour and a synthesised chip does not. ``enable`` must therefore be low at one clock edge at least after power-up, which brings the sequencer to OFF. With ``enable`` high from power-up the sequencer can start in a state in which it never asserts en, or never releases the clamp, until ``enable`` falls. The block then fails for the whole of that first pulse.
 
 .. list-table::
    :header-rows: 1
@@ -14,15 +16,15 @@ The sequencer ``rtl/sequencer.v`` enables the block and releases its clamp. On t
      - 10 MHz
    * - enable
      - input
-     - request from the system
+     - request from the system, synchronous to clk, because the sequencer does not synchronise it
    * - bias_ok
      - input
      - from the block, through two flops
    * - en, clamp
      - output
-     - to the block
+     - to the block, driven between vss and the block's own vdd (through a level shifter from core logic), because a lower high level on en leaves the reference short of its current
 
-``tests/sequencer_tb.v`` checks the sequencer alone under Icarus (``tests/sequencer.test``): a normal pulse, a bias_ok that rises 7 ns after en, a stale bias_ok still high when enable rises, one that rose in the cycle before en, one that never rises, enable falling in each waiting state, and pulses back to back. At every edge clamp must be high while en is low.
+``tests/sequencer_tb.v`` checks the sequencer alone under Icarus (``tests/sequencer.test``), from the start values of the declarations: a normal pulse, a bias_ok that rises 7 ns after en, a stale bias_ok still high when enable rises, one that rose in the cycle before en, one that never rises, enable falling in each waiting state, and pulses back to back. At every edge clamp must be high while en is low.
 
 The enable bench ``benches/enable.sp`` runs the block as a follower at VDD/2 with the sequencer under ngspice ``d_cosim`` (Verilator, built by ``make`` into ``build/sequencer``). It pulses enable with off-times of 1 us, 10 us and 50 us and a long final pulse, and settle_us is the worst time over the pulses from enable rising to the last entry into 0.1 % of VDD/2 around v(inp) plus the offset of the final pulse. The configuration sets ngspice's chgtol to 1e-16 C for every run, for the reason given under Convergence below. The transient's step is limited to 200 ns, which only bounds the steps while the block is off or settled, since ngspice takes steps of a few ns wherever the block switches (``doc/opamp.rst``, Bench run times). The bridge drives en and clamp with edges of 10 ns. With 1 ns edges the copy of the no_startup fault stopped with "Timestep too small" at ff_hot when en fell (``doc/opamp_bias.rst``, Redesign over the range).
 

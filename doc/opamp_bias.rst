@@ -14,7 +14,7 @@ opamp_bias is the reference of the block. It sinks from M8 of the amplifier the 
      - 3.0 V to 3.6 V
    * - en
      - input
-     - high to run the reference, low to gate it off
+     - high to run the reference, low to gate it off, driven between vss and vdd (through a level shifter from core logic), because a lower high level leaves the reference short of its current
    * - ibias
      - output
      - sinks the bias current from M8 of opamp_core
